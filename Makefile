@@ -1,0 +1,48 @@
+PDK := ihp-sg13g2
+export PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CONFIG := signoff/miller_opamp.toml
+
+NETLIST := build/netlist/miller_opamp.spice
+GDS := build/layout/miller_opamp.gds
+
+.PHONY: all netlist layout signoff test cases lock clean
+
+all: signoff
+
+netlist: $(NETLIST)
+
+# xschem exits 1 without a netlist when its HOME lacks .xschem, so it gets a home of its own
+$(NETLIST): xschem/miller_opamp.sch xschem/miller_opamp.sym
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "PDK_ROOT does not hold $(PDK)"; exit 1; }
+	mkdir -p build/netlist build/xschem_home/.xschem
+	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N miller_opamp.raw.spice xschem/miller_opamp.sch
+	sed -e 's|^\*\* sch_path: .*|** written by xschem from xschem/miller_opamp.sch (make netlist)|' \
+	  build/netlist/miller_opamp.raw.spice > $@
+	grep -q '^\.subckt miller_opamp INP INN OUT VDD VSS' $@
+
+layout: $(GDS)
+
+$(GDS): layout/miller_opamp.tcl
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "PDK_ROOT does not hold $(PDK)"; exit 1; }
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/miller_opamp.tcl < /dev/null
+	test -s $@
+
+signoff: $(NETLIST) $(GDS)
+	signoff run $(CONFIG)
+
+cases: $(NETLIST)
+	tests/run
+
+test: cases signoff
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,11 @@
+.subckt miller_opamp INP INN OUT VDD VSS
+.param supply = 100u current_step = 0 output_step = 0 settled = 20u
+
+* bias gates for the forced run to take hold of
+rnbias nbias VSS 1meg
+rpbias pbias VDD 1meg
+
+* the .op sees time = 0, so each step shows in the transient runs only
+bsupply VDD VSS i = {supply}*(1 + {current_step}*u(time - {settled}))
+bout OUT VSS v = v(INP, VSS) + {output_step}*u(time - {settled})
+.ends

@@ -1,0 +1,49 @@
+# Dewmoc
+
+Dewmoc sizes, draws and signs off `miller_opamp`, a two-stage Miller-compensated amplifier on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). The amplifier is the error amplifier of an on-chip 2:1 switched-capacitor step-down converter running from 2.7 to 3.6 V over -40 to 125 C with a 10 pF load. It carries its own constant-gm bias and start-up leg, so it needs only a supply. The project is for the designers who use the block in the converter and for those who change it.
+
+| port | direction | meaning |
+|---|---|---|
+| INP | input | non-inverting input |
+| INN | input | inverting input |
+| OUT | output | amplifier output, 10 pF load |
+| VDD | supply | 2.7 to 3.6 V |
+| VSS | supply | ground and substrate |
+
+The design, its hand calculation and its sign-off figures are described in the datasheet and design notes under `doc/`.
+
+## Commands
+
+On a fresh machine of the project's kind, from the repository root:
+
+    make          # writes the netlist with xschem, draws the layout with Magic, runs sign-off
+    make test     # runs the project's own test cases, then sign-off, as CI does
+
+`.ci/run` installs the Debian packages it calls, checks for the EDA tools of the machine's image and runs `make test`. Both commands need `PDK_ROOT` to hold `ihp-sg13g2`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| xschem 3.4 | schematic and symbol (`xschem/`), and the netlist that sign-off reads |
+| Magic 8.3 | layout, drawn by `layout/miller_opamp.tcl` with the kit's device generators |
+| ngspice 45 | every bench under `benches/` |
+| signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification at every corner on the extracted netlist |
+
+`signoff run signoff/miller_opamp.toml` prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which CI prints at its end.
+
+CACE, which the architecture names for the datasheet, is not installed by this project yet. Until it is, the plain ngspice decks under `benches/` stand in for it, and the datasheet says which made each figure. OpenVAF and tcllib, named for later steps, are on the machine's image.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `xschem/` | schematic and symbol |
+| `netlist/` | netlist written by xschem (committed copy of `build/netlist/`) |
+| `benches/` | ngspice decks that sign-off runs |
+| `layout/` | Magic Tcl script of the layout |
+| `signoff/` | configuration, the locked specification and the pending list |
+| `tests/` | `run`, test cases (`cases/`), planted faults (`faults/`) |
+| `doc/` | datasheet and design notes |
+
+`signoff/miller_opamp.limits.toml` is a copy of the locked specification, made by `make lock`, and is never edited.
