@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/miller_opamp.toml
 
-NETLIST := build/netlist/miller_opamp.spice
+NETLIST := netlist/miller_opamp.spice
 GDS := build/layout/miller_opamp.gds
 
 .PHONY: all netlist layout signoff test cases lock clean
@@ -14,8 +14,9 @@ all: signoff
 
 netlist: $(NETLIST)
 
+# rewritten on every run, because a fresh clone gives the committed copy and the schematic the same time
 # xschem exits 1 without a netlist when its HOME lacks .xschem, so it gets a home of its own
-$(NETLIST): xschem/miller_opamp.sch xschem/miller_opamp.sym
+$(NETLIST): xschem/miller_opamp.sch xschem/miller_opamp.sym FORCE
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "PDK_ROOT does not hold $(PDK)"; exit 1; }
 	mkdir -p build/netlist build/xschem_home/.xschem
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -27,7 +28,7 @@ $(NETLIST): xschem/miller_opamp.sch xschem/miller_opamp.sym
 
 layout: $(GDS)
 
-$(GDS): layout/miller_opamp.tcl
+$(GDS): layout/miller_opamp.tcl FORCE
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "PDK_ROOT does not hold $(PDK)"; exit 1; }
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/miller_opamp.tcl < /dev/null
@@ -46,3 +47,5 @@ lock:
 
 clean:
 	rm -rf build
+
+FORCE:

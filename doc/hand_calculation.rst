@@ -38,7 +38,7 @@ The phase margin is 180 degrees plus the phase at the frequency f0 where the pro
 Figures
 -------
 
-Operating-point values (from ``doc/operating_point.sh CORNER``, which runs ngspice on ``build/netlist/miller_opamp.spice``):
+Operating-point values (from ``doc/operating_point.sh CORNER`` at commit c6698fa, which runs ngspice on ``build/netlist/miller_opamp.spice``):
 
 ==================  ========  ===========  =================
 quantity            tt        ss_2v7_125   ss_3v6_125_rcfast
@@ -71,6 +71,16 @@ f0 (MHz)            4.59      3.49         4.96
 phase margin (deg)  70.8      72.0         66.3
 ==================  ========  ===========  =================
 
-BENCH_TABLE
+The loop bench on the same schematic netlist (``signoff sim signoff/miller_opamp.toml loop --corner CORNER --schematic`` at commit c6698fa):
+
+==================  ========  ===========  =================
+figure              tt        ss_2v7_125   ss_3v6_125_rcfast
+==================  ========  ===========  =================
+gain_db             95.32     87.89        83.42
+ugf_mhz             4.545     3.446        4.867
+pm_deg              68.60     70.02        64.05
+==================  ========  ===========  =================
+
+The hand figures agree with the bench within 0.2 dB in gain and 3 percent in unity-gain frequency. The hand phase margin is 2.0 to 2.3 degrees high at all three corners. The model leaves out the tail node and the gate-drain capacitance of XMN5, the likeliest sources of that lag, which were not simulated apart.
 
 The unity-gain frequency follows gm1 / Cc, which falls to 0.75 of tt at ss_2v7_125, where rppd sets a lower gm and cap_cmim is 10 percent high. It still clears 3 MHz by about 15 percent. At ss_3v6_125_rcfast the bias current is 1.48 times tt and the first-stage gain falls with go1, which more than triples, so the DC gain is lowest there, about 12 dB under tt. The phase margin is lowest at the fast-passive corners, where Cc is small against CL and p2 moves less than f0.
