@@ -10,6 +10,10 @@ cl out 0 {cload}
 * bias gates off at t = 0: in the ramp runs VDD starts at 0 V, so this is the state they start from anyway
 .ic v(xdut.nbias) = 0 v(xdut.pbias) = {forced*vdd}
 
+* the forced state leaves tail, mir, n1 and OUT at leakage level, whose pivots fall under the default
+* pivtol of 1e-13 on some extractions; the held op then fails and ngspice's transient fallback drops the .ic
+.option pivtol=1e-15
+
 .control
 * reference state at full vdd
 op
