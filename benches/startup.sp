@@ -8,11 +8,9 @@ vin inp 0 {vcm}
 cl out 0 {cload}
 
 * bias gates off at t = 0: in the ramp runs VDD starts at 0 V, so this is the state they start from anyway
-.ic v(xdut.nbias) = 0 v(xdut.pbias) = {forced*vdd}
-
-* the forced state leaves tail, mir, n1 and OUT at leakage level, whose pivots fall under the default
-* pivtol of 1e-13 on some extractions; the held op then fails and ngspice's transient fallback drops the .ic
-.option pivtol=1e-15
+* OUT is held at VSS as well: with the bias off, the follower loop through tail, mir, n1 and OUT sits at
+* leakage level, and on some extractions the held op then fails and ngspice's transient fallback drops the .ic
+.ic v(xdut.nbias) = 0 v(xdut.pbias) = {forced*vdd} v(out) = 0
 
 .control
 * reference state at full vdd
@@ -87,11 +85,12 @@ foreach run 0 1 2
     let pbias_0 = -1e3
     let nbias_0 = v(xdut.nbias)[0]
     let pbias_0 = v(xdut.pbias)[0]
-    echo "startup run 2: nbias $&nbias_0 V, pbias $&pbias_0 V at t = 0"
-    if (abs(nbias_0) le 5m) and (abs(pbias_0 - vdd_ref) le 5m)
+    let out_0 = v(out)[0]
+    echo "startup run 2: nbias $&nbias_0 V, pbias $&pbias_0 V, out $&out_0 V at t = 0"
+    if (abs(nbias_0) le 5m) and (abs(pbias_0 - vdd_ref) le 5m) and (abs(out_0) le 5m)
       set forced_ok = 1
     else
-      echo "startup: the forced run did not start from nbias = 0 and pbias = vdd"
+      echo "startup: the forced run did not start from nbias = 0, pbias = vdd and out = 0"
     end
   end
 end

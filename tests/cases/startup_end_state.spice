@@ -7,5 +7,7 @@ rpbias pbias VDD 1meg
 
 * the .op sees time = 0, so each step shows in the transient runs only
 bsupply VDD VSS i = {supply}*(1 + {current_step}*u(time - {settled}))
-bout OUT VSS v = v(INP, VSS) + {output_step}*u(time - {settled})
+* through 1 kOhm, so that the forced run's hold on OUT takes
+bout follow VSS v = v(INP, VSS) + {output_step}*u(time - {settled})
+rout follow OUT 1k
 .ends
