@@ -38,7 +38,7 @@ The phase margin is 180 degrees plus the phase at the frequency f0 where the pro
 Figures
 -------
 
-Operating-point values (from ``doc/operating_point.sh CORNER`` at commit c6698fa, which runs ngspice on ``build/netlist/miller_opamp.spice``):
+Operating-point values (from ``doc/operating_point.sh CORNER`` at commit c6698fa, which runs ngspice on ``netlist/miller_opamp.spice``):
 
 ==================  ========  ===========  =================
 quantity            tt        ss_2v7_125   ss_3v6_125_rcfast

@@ -59,4 +59,45 @@ The pair row has room for sixteen fingers and a dummy at each end, the first sta
 Sign-off
 --------
 
-SIGNOFF_RESULTS
+The figures below come from ``signoff run signoff/miller_opamp.toml`` inside ``.ci/run`` on a fresh clone of commit 1648d27 with an empty HOME, which ended in SIGNOFF PASS. Every row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (213.7 fF and 437 resistors of wiring). The offset row is the standard deviation of 30 mismatch samples at tt. The plain ngspice decks under ``benches/`` made every figure. CACE was not run.
+
+=======================  ===============  ===========  ==================  =====================
+row                      limit            worst        corner              range over corners
+=======================  ===============  ===========  ==================  =====================
+dc_gain                  at least 70 dB   81.18 dB     ff_2v7_125          81.18 to 98.44
+unity_gain_frequency     at least 3 MHz   3.437 MHz    ss_2v7_125          3.437 to 5.949
+phase_margin             at least 55 deg  63.56 deg    ss_3v6_125_rcfast   63.56 to 73.45
+supply_current           at most 250 uA   186.9 uA     ss_3v6_125_rcfast   93.0 to 186.9
+offset_sigma             at most 2 mV     0.888 mV     tt, 30 samples
+psrr_10k                 at least 55 dB   75.51 dB     ff_2v7_125          75.51 to 93.64
+start_up                 at least 1       1            all nine            1 to 1
+psrr_vss_10k (stretch)   at least 55 dB   51.03 dB     ss_3v6_125_rcfast   51.03 to 56.56
+=======================  ===============  ===========  ==================  =====================
+
+Every binding row is met at every corner. DRC found no violation in the kit's KLayout deck (density and antenna rules are not run by the check), and LVS matched all 17 devices and the five ports. The planted fault start_up_disabled, which leaves the start-up leg's output open in the schematic and the layout, was caught by the start_up row at all nine corners.
+
+The VSS rejection at 10 kHz is a stretch row and is missed at eight of the nine corners. VSS ripple reaches the gate of XMN5 through Cc, so the first stage must supply s Cc v_ss and the rejection is about gm1 / (2 pi f Cc). At 10 kHz that estimate gives 54.2 dB at tt, where the bench reads 54.0 dB. At ss_3v6_125_rcfast it gives 55.1 dB against 51.0 dB simulated, so a second path, not identified yet, adds to the ripple there. Meeting 55 dB at every corner needs a change of topology. The VDD rejection, which the converter's ripple sets, is 75.5 dB at its worst.
+
+The slew, noise and swing rows are stretch rows whose benches (step, noise, swing) are not built yet, so they are not measured.
+
+Per corner:
+
+==================  =======  =======  =======  =======  =======  ===========
+corner              gain     ugf      pm       idd      psrr     psrr_vss
+                    (dB)     (MHz)    (deg)    (uA)     (dB)     (dB)
+==================  =======  =======  =======  =======  =======  ===========
+tt                  95.31    4.531    68.17    126.0    91.29    53.98
+ss_2v7_125          87.87    3.437    69.62    133.4    80.47    51.24
+ss_2v7_m40          98.44    4.008    70.83    93.0     92.62    52.85
+ff_3v6_m40          97.62    5.949    65.52    129.8    93.64    56.56
+ff_2v7_125          81.18    4.867    63.60    174.0    75.51    53.64
+ss_3v6_125_rcfast   83.39    4.845    63.56    186.9    77.22    51.03
+ff_3v6_m40_rcslow   97.81    4.745    73.45    112.0    75.93    54.52
+sf_3v3_27           95.51    4.589    67.78    127.3    90.84    54.08
+fs_3v3_27           95.06    4.471    68.58    124.6    91.64    53.85
+==================  =======  =======  =======  =======  =======  ===========
+
+Start-up
+--------
+
+The start-up bench runs three transients at each corner: VDD ramped from 0 V in 1 us, in 1 ms, and held at full value from a forced zero-current state in which nbias is held at VSS, pbias at VDD and OUT at VSS for the initial operating point. Each run must end with the supply current within 10 percent of the same deck's operating point at full VDD and OUT within 10 mV of INP. The forced run prints no figure unless every held node reads its forced value within 5 mV at t = 0, because ngspice only warns about an .ic on a missing node, and when the held operating point does not converge its transient fallback drops the .ic. OUT is held as well because the follower loop through the unbiased first stage sits at leakage level, and on some extractions the held operating point failed to converge with the bias gates held alone.

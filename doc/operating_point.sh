@@ -3,7 +3,7 @@
 set -eu -o pipefail
 cd "$(dirname "$0")/.."
 corner=${1:?usage: doc/operating_point.sh CORNER}
-netlist=build/netlist/miller_opamp.spice
+netlist=netlist/miller_opamp.spice
 [ -s "$netlist" ] || { echo "missing $netlist (make netlist)"; exit 1; }
 
 read -r process vdd temp res cap vcm cload < <(python3 - "$corner" <<'PY'
