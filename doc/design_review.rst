@@ -26,5 +26,5 @@ Three cases came from a second reading of the plan and the specification. Each h
      - none yet
    * - 3
      - The forced zero-current start-up run names bias gates inside the block. An .ic on a missing node only warns, so the run could begin from the normal state and pass with a dead start-up leg.
-     - The bench reads each forced gate at t = 0 and prints no figure when a node is missing or lies more than 5 mV from its forced value. The layout labels nbias, pbias and the other inner nets with their schematic names.
-     - ``tests/cases/startup_missing_node.sh`` (no nbias, no started figure), ``tests/cases/startup_forced_value.sh`` (4 mV prints a figure, 6 mV and 0.7 V print none) and ``tests/cases/startup_dead_leg.sh`` (started reads 0 with the start-up drain open).
+     - The bench reads each forced gate at t = 0 and prints no figure when a node is missing or lies more than 5 mV from its forced value. The layout labels nbias, pbias and the other inner nets with their schematic names. OUT is held at VSS too, because with the bias gates held alone the held operating point failed to converge on some extractions, and ngspice's transient fallback then started the run from the normal state (seen at fs_3v3_27 and ff_3v6_m40 in repeated sign-off runs; the bench refused a figure each time).
+     - ``tests/cases/startup_missing_node.sh`` (no nbias, no started figure), ``tests/cases/startup_forced_value.sh`` (nbias or OUT 4 mV off its forced value prints a figure, 6 mV off or at a normal-state voltage prints none) and ``tests/cases/startup_dead_leg.sh`` (started reads 0 with the start-up drain open).
