@@ -28,6 +28,7 @@ $(NETLIST): xschem/miller_opamp.sch xschem/miller_opamp.sym FORCE
 
 layout: $(GDS)
 
+# rebuilt on every run too, so that a patched copy never keeps a GDS drawn before the patch
 $(GDS): layout/miller_opamp.tcl FORCE
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "PDK_ROOT does not hold $(PDK)"; exit 1; }
 	mkdir -p build/layout
