@@ -7,10 +7,13 @@ vss vss 0 0
 vin inp 0 {vcm}
 cl out 0 {cload}
 
-* bias gates off at t = 0: in the ramp runs VDD starts at 0 V, so this is the state they start from anyway
-* OUT is held at VSS as well: with the bias off, the follower loop through tail, mir, n1 and OUT sits at
-* leakage level, and on some extractions the held op then fails and ngspice's transient fallback drops the .ic
-.ic v(xdut.nbias) = 0 v(xdut.pbias) = {forced*vdd} v(out) = 0
+* Bias gates off at t = 0: in the ramp runs VDD starts at 0 V, so this is the state they start from anyway.
+* Every node that a dead bias core leaves to leakage is held too: tail, mir, n1 and OUT at VSS, with no
+* current in the pair, the mirror or the driver, and su, the start-up leg's sense node, at VDD. With only
+* the bias gates and OUT held, the held op did not converge on some extractions (at ss_2v7_m40 and
+* fs_3v3_27, say), and ngspice's transient fallback then drops the .ic.
+.ic v(xdut.nbias) = 0 v(xdut.pbias) = {forced*vdd} v(xdut.su) = {forced*vdd}
++ v(xdut.tail) = 0 v(xdut.mir) = 0 v(xdut.n1) = 0 v(out) = 0
 
 .control
 * reference state at full vdd
@@ -81,16 +84,26 @@ foreach run 0 1 2
 
   * ngspice only warns on an .ic for a missing node, so prove the forced start
   if $run = 2
+    * placeholders that fail the check stand where a node is missing
     let nbias_0 = 1e3
     let pbias_0 = -1e3
+    let su_0 = -1e3
+    let tail_0 = 1e3
+    let n1_0 = 1e3
+    let out_0 = 1e3
     let nbias_0 = v(xdut.nbias)[0]
     let pbias_0 = v(xdut.pbias)[0]
     let out_0 = v(out)[0]
-    echo "startup run 2: nbias $&nbias_0 V, pbias $&pbias_0 V, out $&out_0 V at t = 0"
-    if (abs(nbias_0) le 5m) and (abs(pbias_0 - vdd_ref) le 5m) and (abs(out_0) le 5m)
+    let su_0 = v(xdut.su)[0]
+    let tail_0 = v(xdut.tail)[0]
+    let n1_0 = v(xdut.n1)[0]
+    echo "startup run 2: nbias $&nbias_0 V, pbias $&pbias_0 V, su $&su_0 V, tail $&tail_0 V, n1 $&n1_0 V, out $&out_0 V at t = 0"
+    let held_ok = (abs(nbias_0) le 5m) and (abs(pbias_0 - vdd_ref) le 5m) and (abs(su_0 - vdd_ref) le 5m)
+    let held_ok = held_ok and (abs(tail_0) le 5m) and (abs(n1_0) le 5m) and (abs(out_0) le 5m)
+    if held_ok
       set forced_ok = 1
     else
-      echo "startup: the forced run did not start from nbias = 0, pbias = vdd and out = 0"
+      echo "startup: the forced run did not start from the dead state it holds"
     end
   end
 end

@@ -2,7 +2,7 @@
 source "$(dirname "$0")/common.bash"
 
 # a held node is driven by an ideal source, which an .ic cannot move: 4 mV is within the deck's 5 mV
-# of the forced 0 V, 6 mV and a normal-state voltage are not
+# of the forced value (0 V, or VDD = 3.3 V at tt for su), 6 mV and a normal-state voltage are not
 summary=""
 try() {
   local node=$1 model_line=$2 source_line=$3 field=$4 held=$5 dir reading
@@ -14,17 +14,23 @@ try() {
   [ -n "$reading" ] || fail "$node held at $held, the deck did not reach its forced-start check"
   if printed "$dir" startup tt started; then
     summary="$summary, $node $reading V: started printed"
-    [ "$held" = 4m ] || fail "forced start${summary}"
+    [ "$held" = "$inside" ] || fail "forced start${summary}"
   else
     summary="$summary, $node $reading V: no figure"
-    [ "$held" != 4m ] || fail "forced start${summary}"
+    [ "$held" != "$inside" ] || fail "forced start${summary}"
   fi
 }
+
+inside=4m
 
 for held in 4m 6m 0.7; do
   try nbias "rnbias nbias VSS 1meg" "vnbias nbias VSS" 5 "$held"
 done
 for held in 4m -6m 1.2; do
-  try out "rout follow OUT 1k" "vouthold OUT VSS" 11 "$held"
+  try out "rout follow OUT 1k" "vouthold OUT VSS" 20 "$held"
 done
-echo "forced run against nbias = 0 V and out = 0 V within 5 mV${summary}"
+inside=3.296
+for held in 3.296 3.306 0; do
+  try su "rsu su VDD 1meg" "vsuhold su VSS" 11 "$held"
+done
+echo "forced run against nbias = 0 V, out = 0 V and su = 3.3 V within 5 mV${summary}"
