@@ -9,6 +9,10 @@ cl out 0 {cload}
 * and OUT carries 1/cmrr of it
 vfeedback inn out dc 0 ac 1
 
+* the default reltol lets a DC point sit up to a few mV off, which the 0.1 percent band on a 2 mV
+* derivative cannot stand
+.option reltol = 1e-5
+
 .control
 * rejection at 1 kHz
 let points = 100

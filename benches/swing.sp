@@ -8,6 +8,10 @@ rin drive inn 100k
 rfeedback inn out 100k
 cl out 0 {cload}
 
+* the default reltol lets a DC point sit up to a few mV off, which the 1 percent band on a 1 mV
+* derivative cannot stand
+.option reltol = 1e-5
+
 .control
 op
 let vdd_now = v(vdd)
