@@ -5,9 +5,20 @@ vss vss 0 0
 vin inp 0 {vcm}
 cl out 0 {cload}
 
+* plain newton iteration can settle the follower in a state with OUT far above VDD (59 V on one
+* mismatch sample of the offset bench); starting OUT at vcm avoids it, and the check refuses any such state
+.nodeset v(out) = {vcm}
+
 .control
 op
 let vos_mv = (v(out) - v(inp))*1e3
-echo "vos_mv = $&vos_mv"
+let idd_ua = -i(vdd)*1e6
+let out_v = v(out)
+let vdd_v = v(vdd)
+if (out_v ge 0) and (out_v le vdd_v) and (idd_ua gt 0)
+  echo "vos_mv = $&vos_mv"
+else
+  echo "offset: OUT at $&out_v V with $&idd_ua uA drawn from VDD is no physical state, so no figure"
+end
 .endc
 .end

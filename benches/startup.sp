@@ -89,6 +89,7 @@ foreach run 0 1 2
     let pbias_0 = -1e3
     let su_0 = -1e3
     let tail_0 = 1e3
+    let mir_0 = 1e3
     let n1_0 = 1e3
     let out_0 = 1e3
     let nbias_0 = v(xdut.nbias)[0]
@@ -96,10 +97,11 @@ foreach run 0 1 2
     let out_0 = v(out)[0]
     let su_0 = v(xdut.su)[0]
     let tail_0 = v(xdut.tail)[0]
+    let mir_0 = v(xdut.mir)[0]
     let n1_0 = v(xdut.n1)[0]
-    echo "startup run 2: nbias $&nbias_0 V, pbias $&pbias_0 V, su $&su_0 V, tail $&tail_0 V, n1 $&n1_0 V, out $&out_0 V at t = 0"
+    echo "startup run 2: nbias $&nbias_0 V, pbias $&pbias_0 V, su $&su_0 V, tail $&tail_0 V, mir $&mir_0 V, n1 $&n1_0 V, out $&out_0 V at t = 0"
     let held_ok = (abs(nbias_0) le 5m) and (abs(pbias_0 - vdd_ref) le 5m) and (abs(su_0 - vdd_ref) le 5m)
-    let held_ok = held_ok and (abs(tail_0) le 5m) and (abs(n1_0) le 5m) and (abs(out_0) le 5m)
+    let held_ok = held_ok and (abs(tail_0) le 5m) and (abs(mir_0) le 5m) and (abs(n1_0) le 5m) and (abs(out_0) le 5m)
     if held_ok
       set forced_ok = 1
     else

@@ -1,7 +1,70 @@
 Design review
 =============
 
-The table of findings R1 to R10 of the first review of the plan is not written yet. Each finding's test or run is named where its part is built.
+First review of the plan
+------------------------
+
+The first review of the plan raised ten findings, R1 to R10. Each row gives the case that failed, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its rows stay on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - R1
+     - high
+     - A sizing tool that holds the tt currents at every corner misses the constant-gm bias, which draws up to about twice the tt current at ss_3v6_125_rcfast, and the moves of rppd and cap_cmim with their corners.
+     - Not built yet. The sizing tool, with a constant-gm bias model over the nine locked corners, is a later part of the work.
+     - None yet. The tool's rows (``dewmoc:sizing:*``, ``dewmoc:proof:*``) are pending.
+   * - R2
+     - high
+     - The plan's starting budget (gm1 60 uS, Cc 2.5 pF) gave 2.83 MHz at ss_2v7_125 against the 3 MHz limit.
+     - The input pair was widened to 8 fingers of 30 um by 2.5 um for gm1 of 77 uS at tt, with Cc at 2.41 pF and the tt supply current near 126 uA.
+     - The loop bench at ss_2v7_125 on the extracted netlist, 3.437 MHz in the sign-off run of ``.ci/run`` at commit 472ea60.
+   * - R3
+     - high
+     - Halving the driver alone moves the phase margin only 4 to 5 degrees, so a sound design does not catch that fault.
+     - Not built yet. The fault is to halve the whole second stage in both views.
+     - None yet (``dewmoc:fault:second_stage_halved`` is pending).
+   * - R4
+     - high
+     - A finger moved out of the common centroid shifts the offset by microvolts, far under what fails the offset row, and an extracted netlist carries no positions to hang a gradient on.
+     - Not built yet. The common-centroid pair and the structure check that finds a moved finger in the GDS come with the layout's later step. The offset row's part of the fault stays a listed miss.
+     - None yet (``dewmoc:layout:common_centroid``, ``dewmoc:check:layout_structure``, ``dewmoc:fault:finger_out_of_centroid`` and ``dewmoc:fault:finger_offset_row`` are pending).
+   * - R5
+     - medium
+     - A start-up check that compares the bias with its own final value passes a leakage-level end state.
+     - Each run's end state is held to the same deck's .op at full VDD within 10 percent (supply current) and 10 mV (OUT against INP). A third run starts from a forced zero-current state set by .ic without uic.
+     - The planted fault start_up_disabled (start-up drain open in both views) is caught by the start_up row at all nine corners in every sign-off run. ``tests/cases/startup_supply_band.sh`` and ``startup_follow_band.sh`` put a step just inside and just past each band.
+   * - R6
+     - medium
+     - A wrapped phase read a loop with Cc ineffective as a margin of 352 degrees.
+     - Phase from cph(), its sign taken from the 10 Hz reading. A margin outside 0 to 180 degrees or a second crossover prints no figure.
+     - ``tests/cases/loop_cc_removed.sh`` (Cc removed: margin -34 degrees, no figure), ``loop_margin_floor.sh``, ``loop_margin_ceiling.sh`` and ``loop_single_crossover.sh``.
+   * - R7
+     - medium
+     - CACE and signoff cannot agree to 1 percent on a sampled figure, and the phase margin moves about 1 percent between schematic and extraction.
+     - Not built yet. The comparison is to be made on one netlist at tt, deterministic figures only.
+     - None yet. CACE has not been run (``dewmoc:sizing:cace_datasheet`` and ``dewmoc:view:cace_datasheet`` are pending).
+   * - R8
+     - medium
+     - Magic writes rppd without EXTBlock, and contact bars on the resistors break CntB.h1.
+     - The layout script draws both resistors with ``bar 0`` and puts EXTBlock (111/0) over each through a mask-hints property of the top cell.
+     - The kit's DRC reports no violation in every sign-off run. Without EXTBlock the DRC raises no Rppd.d marker at all, because the rule only measures an EXTBlock that is there, but LVS then finds no rppd in the layout. The planted fault extblock_missing drops the mask hint and is caught by LVS.
+   * - R9
+     - low
+     - A 0.1 percent gain-error edge in the inverting stage measures loop gain, not swing, once the open-loop gain nears 70 dB.
+     - The swing bench takes the edge where the incremental gain has moved 1 percent from its value at vcm, with reltol 1e-5 so that a 1 mV step is read cleanly.
+     - ``tests/cases/swing_clip_model.sh`` (a stage clipping at known levels in both orders, and knees at 0.9 and 1.1 percent). The swing bench at ss_3v6_125_rcfast on the extracted netlist, 0.179 V from VSS and 0.270 V from VDD in the sign-off run at commit 472ea60.
+   * - R10
+     - low
+     - VSS ripple reaches the driver's gate through Cc, so the rejection at 10 kHz is about gm1 / (2 pi f Cc), near 50 dB.
+     - None in the topology, because the row is a stretch row. The limit is stated in the notes on the amplifier and the row is printed with its figure.
+     - The psrr bench at all nine corners in every sign-off run. At commit 472ea60 it read 51.03 dB at ss_3v6_125_rcfast and missed 55 dB at eight corners.
 
 Second review of the plan
 -------------------------
@@ -22,9 +85,9 @@ Three cases came from a second reading of the plan and the specification. Each h
      - ``tests/cases/loop_two_pole_model.sh``: a 90 dB model with its first pole at 50 Hz reads 51.0 and 60.0 degrees against true margins of 51.0 and 60.0. A bench that subtracts the 10 Hz phase reads 62.3 and 71.3.
    * - 2
      - The crossings that the nine corners leave out were to be closed with the op bench alone, which sees only supply current, and only once, before the amplifier is resized.
-     - Not built yet. The pending row of the crossing runs says that every binding row's bench runs on each crossing and that the runs are repeated on the final extracted netlist.
-     - none yet
+     - ``crossings/run`` runs the bench of every binding row (op, loop, offset, psrr and startup) on the RC-extracted netlist at 180 crossings: each of the five processes at both supply ends and both temperature ends, against every pair of resistor and capacitor corners. The runs must be repeated whenever the amplifier or its layout changes, before the corners count as closed again.
+     - The crossing report in ``doc/`` names its run and gives the worst figure of each row. At commit 472ea60 every binding row was met at all 180 crossings.
    * - 3
      - The forced zero-current start-up run names bias gates inside the block. An .ic on a missing node only warns, so the run could begin from the normal state and pass with a dead start-up leg.
-     - The bench reads each forced gate at t = 0 and prints no figure when a node is missing or lies more than 5 mV from its forced value. The layout labels nbias, pbias and the other inner nets with their schematic names. OUT is held at VSS too, because with the bias gates held alone the held operating point failed to converge on some extractions, and ngspice's transient fallback then started the run from the normal state (seen at fs_3v3_27 and ff_3v6_m40 in repeated sign-off runs; the bench refused a figure each time).
-     - ``tests/cases/startup_missing_node.sh`` (no nbias, no started figure), ``tests/cases/startup_forced_value.sh`` (nbias or OUT 4 mV off its forced value prints a figure, 6 mV off or at a normal-state voltage prints none) and ``tests/cases/startup_dead_leg.sh`` (started reads 0 with the start-up drain open).
+     - The forced run holds nbias, tail, mir, n1 and OUT at VSS and pbias and su at VDD, reads each of them at t = 0, and prints no figure when a node is missing or lies more than 5 mV from its forced value. The layout labels these nets with their schematic names. The inner nodes are held as well as the bias gates because, with the gates and OUT held alone, the held operating point failed to converge on some extractions, and ngspice's transient fallback then started the run from the normal state (seen in earlier sign-off runs, at ss_2v7_m40 among other corners, where the bench refused a figure each time).
+     - ``tests/cases/startup_missing_node.sh`` (no nbias, no started figure), ``tests/cases/startup_forced_value.sh`` (nbias, OUT, mir or su 4 mV off its forced value prints a figure, 6 mV off or at a normal-state voltage prints none) and ``tests/cases/startup_dead_leg.sh`` (started reads 0 with the start-up drain open).

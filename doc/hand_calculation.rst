@@ -84,3 +84,35 @@ pm_deg              68.60     70.02        64.05
 The hand figures agree with the bench within 0.2 dB in gain and 3 percent in unity-gain frequency. The hand phase margin is 2.0 to 2.3 degrees high at all three corners. The model leaves out the tail node and the gate-drain capacitance of XMN5, the likeliest sources of that lag, which were not simulated apart.
 
 The unity-gain frequency follows gm1 / Cc, which falls to 0.75 of tt at ss_2v7_125, where rppd sets a lower gm and cap_cmim is 10 percent high. It still clears 3 MHz by about 15 percent. At ss_3v6_125_rcfast the bias current is 1.48 times tt and the first-stage gain falls with go1, which more than triples, so the DC gain is lowest there, about 12 dB under tt. The phase margin is lowest at the fast-passive corners, where Cc is small against CL and p2 moves less than f0.
+
+Slew
+----
+
+The step bench drives a unity-gain inverting stage (100 kOhm in and in feedback, so the loop runs at a feedback factor of 1/2) with a 1 V step each way and reads the 20 to 80 percent slope of OUT. While the amplifier slews, the pair is switched to one side and n1 hardly moves, so Cc carries the first stage's net current and OUT follows it.
+
+On a falling edge the tail current flows through XMP5 into n1 and Cc, and the driver XMN5 can sink any current that CL needs, so the slope is I_tail / Cc. On a rising edge the mirror sinks the tail current from n1, and the load XMP6 must charge both CL and Cc, so the slope is the lesser of I_tail / Cc and I_2 / (CL + Cc). The rising edge is therefore the slower one. With the currents of the operating point (``doc/operating_point.sh CORNER`` at commit 472ea60):
+
+==================  ========  ===========  =================
+figure              tt        ss_2v7_m40   ss_3v6_125_rcfast
+==================  ========  ===========  =================
+I_tail (uA)         20.82     15.33        31.06
+I_2 (uA)            94.0      69.43        140.2
+Cc (pF)             2.406     2.647        2.165
+hand fall (V/us)    8.65      5.79         14.3
+hand rise (V/us)    7.58      5.49         11.5
+bench fall (V/us)   7.10      5.17         9.50
+bench rise (V/us)   6.46      4.70         5.85
+==================  ========  ===========  =================
+
+The bench figures come from ``signoff sim signoff/miller_opamp.toml step noise cmrr swing loop --corner tt,ss_3v6_125_rcfast,ss_2v7_m40,ss_2v7_125 --schematic --samples 0`` at commit 472ea60, on the schematic netlist. Both edges read 0.82 to 0.89 of the hand bound at tt and ss_2v7_m40, because the 20 to 80 percent window includes the start and end of the slewing, and the rising edge is the slower one at all nine corners of the sign-off run, as the hand figures predict.
+
+At ss_3v6_125_rcfast the rising edge reaches only half its hand bound. A transient of the same deck at that corner, with zero-volt sources in the drains of XMN3, XMN4 and XMP5 and in series with Cc (run once at commit 472ea60, not kept in the repository), shows why. On the rising edge the pair steers only 14.4 uA of the 31 uA tail into Cc, because the mirror diode's gate rises to 1.89 V at this corner while the tail sits near 2.0 V. XMP4 then has about 0.1 V across it and runs in the linear region, so XMP5 keeps about 8 uA. 14.4 uA over 2.165 pF is 6.6 V/us, against 5.85 V/us read by the bench. The falling edge has no such limit and Cc carries up to 25 uA. The same run at tt shows 19.8 uA of the 20.8 uA tail in Cc on the rising edge and 19.3 uA on the falling edge.
+
+Noise
+-----
+
+The noise bench reads the input-referred density of the unity-gain follower at 100 kHz. At that frequency the input pair and the mirror dominate. Their thermal part is
+
+    v_n^2 = 2 (4 k T gamma / gm1) (1 + gm3 / gm1)
+
+With gamma = 2/3, gm1 = 77.3 uS and gm3 = 29.8 uS at tt, this gives 19.9 nV/rtHz. The flicker part is taken from the bench's own reading at 1 kHz (117.4 nV/rtHz, 115.7 after the thermal part is removed) and scaled as 1/f to 100 kHz, which gives 11.6 nV/rtHz. The sum is 23.0 nV/rtHz against 25.36 read by the bench in the run named above (0.91 of the bench). The bias core, the tail and the second stage are left out of the hand figure. At the other two corners of that run the bench reads 30.25 nV/rtHz (ss_3v6_125_rcfast) and 22.47 nV/rtHz (ss_2v7_m40).

@@ -59,45 +59,71 @@ The pair row has room for sixteen fingers and a dummy at each end, the first sta
 Sign-off
 --------
 
-The figures below come from ``signoff run signoff/miller_opamp.toml`` inside ``.ci/run`` on a fresh clone of commit 1648d27 with an empty HOME, which ended in SIGNOFF PASS. Every row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (213.7 fF and 437 resistors of wiring). The offset row is the standard deviation of 30 mismatch samples at tt. The plain ngspice decks under ``benches/`` made every figure. CACE was not run.
+The figures below come from ``signoff run signoff/miller_opamp.toml`` inside ``.ci/run`` on a fresh clone of commit 472ea60 with an empty HOME, which ended in SIGNOFF PASS after 3 min 42 s. Every row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (213.7 fF and 437 resistors of wiring). The offset row is the standard deviation of 30 mismatch samples at tt. The plain ngspice decks under ``benches/`` made every figure. CACE was not run.
 
-=======================  ===============  ===========  ==================  =====================
-row                      limit            worst        corner              range over corners
-=======================  ===============  ===========  ==================  =====================
-dc_gain                  at least 70 dB   81.18 dB     ff_2v7_125          81.18 to 98.44
-unity_gain_frequency     at least 3 MHz   3.437 MHz    ss_2v7_125          3.437 to 5.949
-phase_margin             at least 55 deg  63.56 deg    ss_3v6_125_rcfast   63.56 to 73.45
-supply_current           at most 250 uA   186.9 uA     ss_3v6_125_rcfast   93.0 to 186.9
-offset_sigma             at most 2 mV     0.888 mV     tt, 30 samples
-psrr_10k                 at least 55 dB   75.51 dB     ff_2v7_125          75.51 to 93.64
-start_up                 at least 1       1            all nine            1 to 1
-psrr_vss_10k (stretch)   at least 55 dB   51.03 dB     ss_3v6_125_rcfast   51.03 to 56.56
-=======================  ===============  ===========  ==================  =====================
+=======================  ==================  ===========  ==================  =====================
+row                      limit               worst        corner              range over corners
+=======================  ==================  ===========  ==================  =====================
+dc_gain                  at least 70 dB      81.18 dB     ff_2v7_125          81.18 to 98.44
+unity_gain_frequency     at least 3 MHz      3.437 MHz    ss_2v7_125          3.437 to 5.949
+phase_margin             at least 55 deg     63.56 deg    ss_3v6_125_rcfast   63.56 to 73.45
+supply_current           at most 250 uA      186.9 uA     ss_3v6_125_rcfast   93.0 to 186.9
+offset_sigma             at most 2 mV        0.888 mV     tt, 30 samples
+psrr_10k                 at least 55 dB      75.51 dB     ff_2v7_125          75.51 to 93.64
+start_up                 at least 1          1            all nine            1 to 1
+slew_rise (stretch)      at least 2 V/us     4.70 V/us    ss_2v7_m40          4.70 to 7.15
+slew_fall (stretch)      at least 2 V/us     5.12 V/us    ss_2v7_m40          5.12 to 9.45
+input_noise (stretch)    at most 40 nV/rtHz  32.46        ss_2v7_125          20.04 to 32.46
+swing_low (stretch)      at most 0.3 V       0.179 V      ss_3v6_125_rcfast   0.061 to 0.179
+swing_high (stretch)     at most 0.3 V       0.270 V      ss_3v6_125_rcfast   0.040 to 0.270
+psrr_vss_10k (stretch)   at least 55 dB      51.03 dB     ss_3v6_125_rcfast   51.03 to 56.56
+=======================  ==================  ===========  ==================  =====================
 
-Every binding row is met at every corner. DRC found no violation in the kit's KLayout deck (density and antenna rules are not run by the check), and LVS matched all 17 devices and the five ports. The planted fault start_up_disabled, which leaves the start-up leg's output open in the schematic and the layout, was caught by the start_up row at all nine corners.
+Every binding row is met at every corner, and so is every stretch row but the VSS rejection. DRC found no violation in the kit's KLayout deck (density and antenna rules are not run by the check), and LVS matched all 17 devices and the five ports. Two planted faults were caught. start_up_disabled, which leaves the start-up leg's output open in the schematic and the layout, failed the start_up row at all nine corners. extblock_missing, which drops the EXTBlock mask hint from the layout, was caught by LVS, because without EXTBlock the extraction finds no rppd device at all. The kit's DRC raises no marker in that case.
 
 The VSS rejection at 10 kHz is a stretch row and is missed at eight of the nine corners. VSS ripple reaches the gate of XMN5 through Cc, so the first stage must supply s Cc v_ss and the rejection is about gm1 / (2 pi f Cc). At 10 kHz that estimate gives 54.2 dB at tt, where the bench reads 54.0 dB. At ss_3v6_125_rcfast it gives 55.1 dB against 51.0 dB simulated, so a second path, not identified yet, adds to the ripple there. Meeting 55 dB at every corner needs a change of topology. The VDD rejection, which the converter's ripple sets, is 75.5 dB at its worst.
 
-The slew, noise and swing rows are stretch rows whose benches (step, noise, swing) are not built yet, so they are not measured.
-
 Per corner:
 
-==================  =======  =======  =======  =======  =======  ===========
-corner              gain     ugf      pm       idd      psrr     psrr_vss
-                    (dB)     (MHz)    (deg)    (uA)     (dB)     (dB)
-==================  =======  =======  =======  =======  =======  ===========
-tt                  95.31    4.531    68.17    126.0    91.29    53.98
-ss_2v7_125          87.87    3.437    69.62    133.4    80.47    51.24
-ss_2v7_m40          98.44    4.008    70.83    93.0     92.62    52.85
-ff_3v6_m40          97.62    5.949    65.52    129.8    93.64    56.56
-ff_2v7_125          81.18    4.867    63.60    174.0    75.51    53.64
-ss_3v6_125_rcfast   83.39    4.845    63.56    186.9    77.22    51.03
-ff_3v6_m40_rcslow   97.81    4.745    73.45    112.0    75.93    54.52
-sf_3v3_27           95.51    4.589    67.78    127.3    90.84    54.08
-fs_3v3_27           95.06    4.471    68.58    124.6    91.64    53.85
-==================  =======  =======  =======  =======  =======  ===========
+==================  =====  =====  =====  =====  =====  ========  =====  =====  =====  =====  =====
+corner              gain   ugf    pm     idd    psrr   psrr_vss  rise   fall   noise  low    high
+                    (dB)   (MHz)  (deg)  (uA)   (dB)   (dB)      (V/us) (V/us) (nV)   (V)    (V)
+==================  =====  =====  =====  =====  =====  ========  =====  =====  =====  =====  =====
+tt                  95.31  4.531  68.17  126.0  91.29  53.98     6.45   7.04   25.25  0.088  0.081
+ss_2v7_125          87.87  3.437  69.62  133.4  80.47  51.24     4.87   5.74   32.46  0.135  0.176
+ss_2v7_m40          98.44  4.008  70.83  93.0   92.62  52.85     4.70   5.12   22.38  0.061  0.040
+ff_3v6_m40          97.62  5.949  65.52  129.8  93.64  56.56     7.15   8.64   20.04  0.070  0.048
+ff_2v7_125          81.18  4.867  63.60  174.0  75.51  53.64     6.51   9.27   29.51  0.175  0.262
+ss_3v6_125_rcfast   83.39  4.845  63.56  186.9  77.22  51.03     5.83   9.45   30.11  0.179  0.270
+ff_3v6_m40_rcslow   97.81  4.745  73.45  112.0  75.93  54.52     5.72   6.00   20.73  0.065  0.052
+sf_3v3_27           95.51  4.589  67.78  127.3  90.84  54.08     6.52   7.15   24.94  0.089  0.078
+fs_3v3_27           95.06  4.471  68.58  124.6  91.64  53.85     6.36   6.93   25.58  0.086  0.085
+==================  =====  =====  =====  =====  =====  ========  =====  =====  =====  =====  =====
+
+The slopes rise and fall are the step bench's 20 to 80 percent slopes of a 1 V step, noise is the input-referred density at 100 kHz in nV/rtHz, and low and high are the swing bench's distances from VSS and to VDD where the incremental gain of a gain-of-minus-one stage has moved 1 percent from its value at vcm. The rising edge is the slower one at every corner, as the hand calculation explains.
+
+Common-mode rejection
+---------------------
+
+The cmrr bench prints the rejection at 1 kHz and the input range over which the follower's incremental gain stays within 0.1 percent of 1. No row of the specification uses these figures, so sign-off does not run the bench. A run on the schematic (``signoff sim signoff/miller_opamp.toml step noise cmrr swing loop --corner tt,ss_3v6_125_rcfast,ss_2v7_m40,ss_2v7_125 --schematic --samples 0`` at commit 472ea60) gave:
+
+==================  ==========  ======================
+corner              cmrr (dB)   input range (V)
+==================  ==========  ======================
+tt                  70.0        0.872 to 2.266
+ss_2v7_m40          76.1        0.664 to 1.658
+ss_2v7_125          61.2        1.154 to 1.480
+ss_3v6_125_rcfast   52.5        none
+==================  ==========  ======================
+
+At hot corners the rejection falls with the output resistance of the tail. At ss_3v6_125_rcfast the gain error at vcm from the rejection alone is 2.4e-3, above the 0.1 percent bound, so the bench prints no range there. A user who needs the follower's gain to 0.1 percent at 125 C must not count on it. At ss_2v7_125 the range includes vcm = 1.2 V by only 46 mV.
+
+Sizing record
+-------------
+
+The plan's starting budget (gm1 about 60 uS and Cc about 2.5 pF) gave 2.83 MHz at ss_2v7_125 by hand, under the 3 MHz limit. The pair was widened to 8 fingers of 30 um by 2.5 um and Cc set to the 40 um plate (2.41 pF at tt), which is the design of commit c6698fa. That design met every binding row at all nine corners in the first whole sign-off run (commit 1648d27), with the phase margin at 63.56 degrees at its worst corner, inside the 60 to 65 degrees aimed at, so no further attempt was needed. The schematic and the layout have not changed since that run, and the run of commit 472ea60 gives the same figures.
 
 Start-up
 --------
 
-The start-up bench runs three transients at each corner: VDD ramped from 0 V in 1 us, in 1 ms, and held at full value from a forced zero-current state in which nbias is held at VSS, pbias at VDD and OUT at VSS for the initial operating point. Each run must end with the supply current within 10 percent of the same deck's operating point at full VDD and OUT within 10 mV of INP. The forced run prints no figure unless every held node reads its forced value within 5 mV at t = 0, because ngspice only warns about an .ic on a missing node, and when the held operating point does not converge its transient fallback drops the .ic. OUT is held as well because the follower loop through the unbiased first stage sits at leakage level, and on some extractions the held operating point failed to converge with the bias gates held alone.
+The start-up bench runs three transients at each corner: VDD ramped from 0 V in 1 us, in 1 ms, and held at full value from a forced zero-current state. Each run must end with the supply current within 10 percent of the same deck's operating point at full VDD and OUT within 10 mV of INP. In the forced run the initial operating point holds every node that a dead bias core leaves to leakage: nbias, tail, mir, n1 and OUT at VSS, and pbias and the start-up sense node su at VDD. The run prints no figure unless each of these nodes reads its forced value within 5 mV at t = 0, because ngspice only warns about an .ic on a missing node, and when the held operating point does not converge its transient fallback drops the .ic. With only the bias gates and OUT held, the held operating point failed to converge on some extractions, which is why the inner nodes are held as well. The layout labels these nodes with their schematic names, so the same deck serves the schematic and the extracted netlist.

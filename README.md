@@ -44,6 +44,7 @@ CACE, which the architecture names for the datasheet, is not installed by this p
 | `layout/` | Magic Tcl script of the layout |
 | `signoff/` | configuration, the locked specification and the pending list |
 | `tests/` | `run`, test cases (`cases/`), planted faults (`faults/`) |
+| `crossings/` | crossing runs outside CI, `crossings/run [JOBS]`, which writes `doc/crossings.rst` |
 | `doc/` | datasheet and design notes |
 
 `signoff/miller_opamp.limits.toml` is a copy of the locked specification, made by `make lock`, and is never edited.
