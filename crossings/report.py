@@ -106,7 +106,7 @@ def main(argv):
         where = "on the RC-extracted netlist"
     else:
         where = "on the netlists signoff names " + (", ".join(sorted(netlists)) or "none")
-    print(f"Run {run_name}, {where}, {len(corners)} crossing corners.")
+    print(f"Written by crossings/report.py, which crossings/run calls, from run {run_name}, {where}, {len(corners)} crossing corners.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")

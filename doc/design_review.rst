@@ -24,7 +24,7 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
      - high
      - The plan's starting budget (gm1 60 uS, Cc 2.5 pF) gave 2.83 MHz at ss_2v7_125 against the 3 MHz limit.
      - The input pair was widened to 8 fingers of 30 um by 2.5 um for gm1 of 77 uS at tt, with Cc at 2.41 pF and the tt supply current near 126 uA.
-     - The loop bench at ss_2v7_125 on the extracted netlist, 3.437 MHz in the sign-off run of ``.ci/run`` at commit 472ea60.
+     - The loop bench at ss_2v7_125 on the extracted netlist, 3.437 MHz in the sign-off run of ``.ci/run`` at commit f82652c.
    * - R3
      - high
      - Halving the driver alone moves the phase margin only 4 to 5 degrees, so a sound design does not catch that fault.
@@ -59,12 +59,12 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
      - low
      - A 0.1 percent gain-error edge in the inverting stage measures loop gain, not swing, once the open-loop gain nears 70 dB.
      - The swing bench takes the edge where the incremental gain has moved 1 percent from its value at vcm, with reltol 1e-5 so that a 1 mV step is read cleanly.
-     - ``tests/cases/swing_clip_model.sh`` (a stage clipping at known levels in both orders, and knees at 0.9 and 1.1 percent). The swing bench at ss_3v6_125_rcfast on the extracted netlist, 0.179 V from VSS and 0.270 V from VDD in the sign-off run at commit 472ea60.
+     - ``tests/cases/swing_clip_model.sh`` (a stage clipping at known levels in both orders, and knees at 0.9 and 1.1 percent). The swing bench at ss_3v6_125_rcfast on the extracted netlist, 0.179 V from VSS and 0.270 V from VDD in the sign-off run at commit f82652c.
    * - R10
      - low
      - VSS ripple reaches the driver's gate through Cc, so the rejection at 10 kHz is about gm1 / (2 pi f Cc), near 50 dB.
      - None in the topology, because the row is a stretch row. The limit is stated in the notes on the amplifier and the row is printed with its figure.
-     - The psrr bench at all nine corners in every sign-off run. At commit 472ea60 it read 51.03 dB at ss_3v6_125_rcfast and missed 55 dB at eight corners.
+     - The psrr bench at all nine corners in every sign-off run. At commit f82652c it read 51.03 dB at ss_3v6_125_rcfast and missed 55 dB at eight corners.
 
 Second review of the plan
 -------------------------
@@ -86,7 +86,7 @@ Three cases came from a second reading of the plan and the specification. Each h
    * - 2
      - The crossings that the nine corners leave out were to be closed with the op bench alone, which sees only supply current, and only once, before the amplifier is resized.
      - ``crossings/run`` runs the bench of every binding row (op, loop, offset, psrr and startup) on the RC-extracted netlist at 180 crossings: each of the five processes at both supply ends and both temperature ends, against every pair of resistor and capacitor corners. The runs must be repeated whenever the amplifier or its layout changes, before the corners count as closed again.
-     - The crossing report in ``doc/`` names its run and gives the worst figure of each row. At commit 472ea60 every binding row was met at all 180 crossings.
+     - The crossing report in ``doc/`` names its run and gives the worst figure of each row. In the run of commit f82652c every binding row was met at all 180 crossings, the unity-gain frequency at 3.437 MHz at worst (ss, 2.7 V, 125 C, both passives at wcs).
    * - 3
      - The forced zero-current start-up run names bias gates inside the block. An .ic on a missing node only warns, so the run could begin from the normal state and pass with a dead start-up leg.
      - The forced run holds nbias, tail, mir, n1 and OUT at VSS and pbias and su at VDD, reads each of them at t = 0, and prints no figure when a node is missing or lies more than 5 mV from its forced value. The layout labels these nets with their schematic names. The inner nodes are held as well as the bias gates because, with the gates and OUT held alone, the held operating point failed to converge on some extractions, and ngspice's transient fallback then started the run from the normal state (seen in earlier sign-off runs, at ss_2v7_m40 among other corners, where the bench refused a figure each time).

@@ -59,7 +59,7 @@ The pair row has room for sixteen fingers and a dummy at each end, the first sta
 Sign-off
 --------
 
-The figures below come from ``signoff run signoff/miller_opamp.toml`` inside ``.ci/run`` on a fresh clone of commit 472ea60 with an empty HOME, which ended in SIGNOFF PASS after 3 min 42 s. Every row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (213.7 fF and 437 resistors of wiring). The offset row is the standard deviation of 30 mismatch samples at tt. The plain ngspice decks under ``benches/`` made every figure. CACE was not run.
+The figures below come from ``signoff run signoff/miller_opamp.toml`` inside ``.ci/run`` on a fresh clone of commit f82652c with an empty HOME, which ended in SIGNOFF PASS after 4 min 59 s. The run of commit 472ea60, before the op, offset and psrr benches gained their state check, gave the same figures to the digits shown. Every row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (213.7 fF and 437 resistors of wiring). The offset row is the standard deviation of 30 mismatch samples at tt. The plain ngspice decks under ``benches/`` made every figure. CACE was not run.
 
 =======================  ==================  ===========  ==================  =====================
 row                      limit               worst        corner              range over corners
@@ -102,6 +102,27 @@ fs_3v3_27           95.06  4.471  68.58  124.6  91.64  53.85     6.36   6.93   2
 
 The slopes rise and fall are the step bench's 20 to 80 percent slopes of a 1 V step, noise is the input-referred density at 100 kHz in nV/rtHz, and low and high are the swing bench's distances from VSS and to VDD where the incremental gain of a gain-of-minus-one stage has moved 1 percent from its value at vcm. The rising edge is the slower one at every corner, as the hand calculation explains.
 
+Crossings
+---------
+
+The nine locked corners leave out most combinations of process, supply, temperature and passive corner. ``crossings/run`` runs the bench of every binding row on the extracted netlist at 180 crossings: each of the five processes at 2.7 and 3.6 V and at -40 and 125 C, against every pair of resistor and capacitor corners, with 30 mismatch samples for the offset at each. The crossing report in ``doc/`` gives the worst figure of each row. In the run of commit f82652c every binding row was met at all 180 crossings:
+
+======================  ===============  ===========  ========================
+row                     limit            worst        crossing
+======================  ===============  ===========  ========================
+dc_gain                 at least 70 dB   80.79 dB     x_ff_3v6_125_rbcs_cwcs
+unity_gain_frequency    at least 3 MHz   3.437 MHz    x_ss_2v7_125_rwcs_cwcs
+phase_margin            at least 55 deg  63.01 deg    x_sf_2v7_125_rbcs_cbcs
+supply_current          at most 250 uA   186.9 uA     x_ss_3v6_125_rbcs_ctyp
+offset_sigma            at most 2 mV     0.901 mV     x_fs_3v6_125_rbcs_ctyp
+psrr_10k                at least 55 dB   70.89 dB     x_ss_2v7_125_rbcs_cwcs
+start_up                at least 1       1            all 180
+======================  ===============  ===========  ========================
+
+The worst unity-gain frequency is the locked ss_2v7_125 corner itself, so the skewed processes at 125 C with both passives at wcs do not fall below it. The VSS rejection, a stretch row, reads 48.61 dB at its worst crossing (x_sf_3v6_125_rbcs_cwcs) and is below 55 dB at 142 of the 180.
+
+The first crossing run (commit 472ea60) read an offset sigma of 10.6 V at the three crossings of fs, 3.6 V, -40 C with typical resistors. One mismatch sample there had converged to a state with OUT at 59 V and 1 A flowing back into VDD, a solution of plain Newton iteration that no real circuit can reach. Started from gmin stepping or with OUT set to vcm, the same sample gave 0.23 mV. The op, offset and psrr benches now start OUT at vcm and print no figure for a state with OUT outside the rails or no current drawn from VDD (``tests/cases/op_state_guard.sh``). The exact state could not be kept as a case, because the node names of an extraction change from one extraction to the next and the state went away with them.
+
 Common-mode rejection
 ---------------------
 
@@ -116,12 +137,12 @@ ss_2v7_125          61.2        1.154 to 1.480
 ss_3v6_125_rcfast   52.5        none
 ==================  ==========  ======================
 
-At hot corners the rejection falls with the output resistance of the tail. At ss_3v6_125_rcfast the gain error at vcm from the rejection alone is 2.4e-3, above the 0.1 percent bound, so the bench prints no range there. A user who needs the follower's gain to 0.1 percent at 125 C must not count on it. At ss_2v7_125 the range includes vcm = 1.2 V by only 46 mV.
+The rejection is lowest at the hot corners. Its cause was not simulated apart, and the falling output resistance of the tail at 125 C is the likeliest. At ss_3v6_125_rcfast the gain error at vcm from the rejection alone is 2.4e-3, above the 0.1 percent bound, so the bench prints no range there. A user who needs the follower's gain to 0.1 percent at 125 C must not count on it. At ss_2v7_125 the range includes vcm = 1.2 V by only 46 mV.
 
 Sizing record
 -------------
 
-The plan's starting budget (gm1 about 60 uS and Cc about 2.5 pF) gave 2.83 MHz at ss_2v7_125 by hand, under the 3 MHz limit. The pair was widened to 8 fingers of 30 um by 2.5 um and Cc set to the 40 um plate (2.41 pF at tt), which is the design of commit c6698fa. That design met every binding row at all nine corners in the first whole sign-off run (commit 1648d27), with the phase margin at 63.56 degrees at its worst corner, inside the 60 to 65 degrees aimed at, so no further attempt was needed. The schematic and the layout have not changed since that run, and the run of commit 472ea60 gives the same figures.
+The plan's starting budget (gm1 about 60 uS and Cc about 2.5 pF) gave 2.83 MHz at ss_2v7_125 by hand, under the 3 MHz limit. The pair was widened to 8 fingers of 30 um by 2.5 um and Cc set to the 40 um plate (2.41 pF at tt), which is the design of commit c6698fa. That design met every binding row at all nine corners in the first whole sign-off run (commit 1648d27), with the phase margin at 63.56 degrees at its worst corner, inside the 60 to 65 degrees aimed at, so no further attempt was needed. The schematic and the layout have not changed since that run, and the runs of commits 472ea60 and f82652c give the same figures.
 
 Start-up
 --------
