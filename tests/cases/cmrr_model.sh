@@ -53,9 +53,7 @@ refused() {
   error=$(log "$dir" cmrr tt | awk '/^cmrr: gain error/ { print $4 }')
   [ -n "$error" ] || fail "$name, the deck did not reach its range check"
   log "$dir" cmrr tt | grep -q 'so no input range$' || fail "$name, the deck did not say why it gave no range"
-  for key in range_low_v range_high_v; do
-    printed "$dir" cmrr tt "$key" && fail "$name, yet the deck printed $key = $(log "$dir" cmrr tt | awk -v key="$key" '$1 == key { print $3 }')"
-  done
+  none_printed "$dir" cmrr tt "$name" range_low_v range_high_v
   summary="$summary, $name (gain error $error at vcm): no range"
 }
 

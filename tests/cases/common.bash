@@ -76,6 +76,17 @@ log() {
   cat "$dir/build/sim/spec/$bench/$corner/run.log"
 }
 
+# fails when the deck printed any of the keys
+none_printed() {
+  local dir=$1 bench=$2 corner=$3 what=$4 key
+  shift 4
+  for key in "$@"; do
+    printed "$dir" "$bench" "$corner" "$key" \
+      && fail "$what, yet the deck printed $key = $(log "$dir" "$bench" "$corner" | awk -v key="$key" '$1 == key { print $3 }')"
+  done
+  return 0
+}
+
 holds() {
   awk "BEGIN { exit !($1) }"
 }

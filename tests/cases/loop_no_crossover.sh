@@ -7,7 +7,6 @@ sed -i "s/gain = [0-9.e]*/gain = 0.5/" "$dir/netlist/miller_opamp.spice"
 simulate "$dir" loop tt
 
 gain=$(number "$dir" loop tt gain_db) || exit 1
-printed "$dir" loop tt ugf_mhz && fail "a loop below 0 dB printed ugf_mhz = $(figure "$dir" loop tt ugf_mhz)"
-printed "$dir" loop tt pm_deg && fail "a loop below 0 dB printed pm_deg = $(figure "$dir" loop tt pm_deg)"
+none_printed "$dir" loop tt "a loop below 0 dB" ugf_mhz pm_deg
 near "$gain" -6.19 0.05 || fail "gain_db reads $gain, not -6.19"
 echo "a loop at gain_db $gain against -6.19 dB prints no ugf_mhz and no pm_deg"

@@ -35,14 +35,12 @@ try 10e3 10
 
 # follower gain 0.889 at an open-loop gain of 8, and a dead OUT: no figure
 refused() {
-  local label=$1 edit=$2 dir key
+  local label=$1 edit=$2 dir
   dir=$(copy_with "$label" noise_resistor.spice) || exit 1
   sed -i -E "$edit" "$dir/netlist/miller_opamp.spice"
   simulate "$dir" noise tt
   log "$dir" noise tt | grep -q '^noise: OUT does not follow INP' || fail "$label, the deck did not say why it gave no figure"
-  for key in vn_1k_nv vn_100k_nv; do
-    printed "$dir" noise tt "$key" && fail "$label, yet the deck printed $key"
-  done
+  none_printed "$dir" noise tt "$label" vn_1k_nv vn_100k_nv
   summary="$summary, $label: $(log "$dir" noise tt | awk '/^noise: follower gain/ { print "gain " $4 }'), no figure"
 }
 refused "open-loop gain 8" 's/\bgain = [0-9.e]+/gain = 8/'
@@ -55,9 +53,7 @@ simulate "$dir" noise tt
 read_at=$(log "$dir" noise tt | awk '/^noise: read at/ { print $4 }')
 [ -n "$read_at" ] || fail "sweep from 2 Hz, the deck did not reach its grid check"
 log "$dir" noise tt | grep -q '^noise: the grid misses 100 kHz' || fail "sweep from 2 Hz, the deck did not say why it gave no figure"
-for key in vn_1k_nv vn_100k_nv; do
-  printed "$dir" noise tt "$key" && fail "sweep from 2 Hz read at $read_at Hz, yet the deck printed $key = $(log "$dir" noise tt | awk -v key="$key" '$1 == key { print $3 }')"
-done
+none_printed "$dir" noise tt "sweep from 2 Hz read at $read_at Hz" vn_1k_nv vn_100k_nv
 summary="$summary, sweep from 2 Hz (read at $read_at Hz): no figure"
 
 echo "resistor model${summary}"

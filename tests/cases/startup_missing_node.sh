@@ -9,6 +9,6 @@ simulate "$dir" startup tt
 log "$dir" startup tt | grep -q '^startup run 2: nbias' || fail "the deck did not reach its forced-start check"
 passes=$(log "$dir" startup tt | grep -c '^startup run [0-9]: last .* pass 1$')
 [ "$passes" = 3 ] || fail "only $passes of the 3 runs settled, so the node check is not what stops the figure"
-printed "$dir" startup tt started && fail "nbias missing, yet the deck printed started = $(log "$dir" startup tt | awk '/^started = / { print $3 }')"
+none_printed "$dir" startup tt "nbias missing" started
 nbias=$(log "$dir" startup tt | awk '/^startup run 2: nbias/ { print $5 }')
 echo "nbias missing (its reading left at the placeholder $nbias V, against 0 V), all 3 runs settled, and the deck prints no started figure"

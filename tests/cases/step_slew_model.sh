@@ -44,7 +44,5 @@ grep -q '^bbuffer' "$dir/netlist/miller_opamp.spice" || fail "the model has no '
 simulate "$dir" step tt
 levels=$(log "$dir" step tt | awk '/^step: OUT at / { print $4 " and " $10 }')
 [ -n "$levels" ] || fail "OUT clipped to 0.5 V, the deck did not reach its step check"
-for figure in slew_rise_vus slew_fall_vus settle_rise_ns settle_fall_ns; do
-  printed "$dir" step tt "$figure" && fail "a 0.25 V step printed $figure = $(figure "$dir" step tt "$figure")"
-done
+none_printed "$dir" step tt "a 0.25 V step" slew_rise_vus slew_fall_vus settle_rise_ns settle_fall_ns
 echo "slew model${summary}; OUT held to 0.45..0.95 V steps between $levels V, no slew figure"
