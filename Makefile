@@ -7,8 +7,9 @@ CONFIG := signoff/miller_opamp.toml
 
 NETLIST := netlist/miller_opamp.spice
 GDS := build/layout/miller_opamp.gds
+REPORT := build/dewmoc/report.txt
 
-.PHONY: all netlist layout signoff test cases lock clean
+.PHONY: all netlist layout report signoff test cases tool lock clean
 
 all: signoff
 
@@ -35,13 +36,23 @@ $(GDS): layout/miller_opamp.tcl FORCE
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/miller_opamp.tcl < /dev/null
 	test -s $@
 
-signoff: $(NETLIST) $(GDS)
+# the tool's report on the schematic's sizes, compared with the committed copy in doc/ by sign-off
+report: $(REPORT)
+
+$(REPORT): $(NETLIST) FORCE
+	mkdir -p build/dewmoc
+	bin/dewmoc report --netlist $(NETLIST) --out $@
+
+signoff: $(NETLIST) $(GDS) $(REPORT)
 	signoff run $(CONFIG)
 
 cases: $(NETLIST)
 	tests/run
 
-test: cases signoff
+tool: $(NETLIST)
+	tclsh tests/tool/all.tcl
+
+test: cases tool signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -18,8 +18,8 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
    * - R1
      - high
      - A sizing tool that holds the tt currents at every corner misses the constant-gm bias, which draws up to about twice the tt current at ss_3v6_125_rcfast, and the moves of rppd and cap_cmim with their corners.
-     - Not built yet. The sizing tool, with a constant-gm bias model over the nine locked corners, is a later part of the work.
-     - None yet. The tool's rows (``dewmoc:sizing:*``, ``dewmoc:proof:*``) are pending.
+     - ``bin/dewmoc`` evaluates all nine locked corners. At each it solves the constant-gm core from the device tables of the corner's process and temperature, with rppd from cornerRES and its temperature coefficients and cap_cmim from cornerCAP, both read from the kit's model files. Every current follows from the core, so none is held at its tt value.
+     - ``tests/tool/corners.test``: the tool's supply current, dc gain, unity-gain frequency and phase margin at ss_3v6_125_rcfast, ss_2v7_125 and ff_2v7_125 against ``signoff sim`` of the op and loop benches on the schematic, within 10 percent, 1 dB and 3 degrees. ``passives_decide_the_rows`` in ``tests/tool/circuit.test``: a design with a 44 um Cc meets every row the tool predicts at ss_2v7_125 with typical passives and misses the unity-gain frequency with wcs ones. The figures are in the note on the sizing tool.
    * - R2
      - high
      - The plan's starting budget (gm1 60 uS, Cc 2.5 pF) gave 2.83 MHz at ss_2v7_125 against the 3 MHz limit.
@@ -28,8 +28,8 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
    * - R3
      - high
      - Halving the driver alone moves the phase margin only 4 to 5 degrees, so a sound design does not catch that fault.
-     - Not built yet. The fault is to halve the whole second stage in both views.
-     - None yet (``dewmoc:fault:second_stage_halved`` is pending).
+     - The fault is to halve the whole second stage in both views. The patch is not written yet.
+     - The tool's fault margins, in its report, predict 46.5 degrees at ss_3v6_125_rcfast with the whole stage halved, under the 55 degree limit. The planted fault is pending (``dewmoc:fault:second_stage_halved``).
    * - R4
      - high
      - A finger moved out of the common centroid shifts the offset by microvolts, far under what fails the offset row, and an extracted netlist carries no positions to hang a gradient on.

@@ -79,7 +79,7 @@ swing_high (stretch)     at most 0.3 V       0.270 V      ss_3v6_125_rcfast   0.
 psrr_vss_10k (stretch)   at least 55 dB      51.03 dB     ss_3v6_125_rcfast   51.03 to 56.56
 =======================  ==================  ===========  ==================  =====================
 
-Every binding row is met at every corner, and so is every stretch row but the VSS rejection. DRC found no violation in the kit's KLayout deck (density and antenna rules are not run by the check), and LVS matched all 17 devices and the five ports. Two planted faults were caught. start_up_disabled, which leaves the start-up leg's output open in the schematic and the layout, failed the start_up row at all nine corners. extblock_missing, which drops the EXTBlock mask hint from the layout, was caught by LVS, because without EXTBlock the extraction finds no rppd device at all. The kit's DRC raises no marker in that case.
+Every binding row is met at every corner, and so is every stretch row of that run but the VSS rejection. The specification has since gained four stretch rows (systematic_offset, cmrr_1k, input_range_low and input_range_high), which that run did not measure. A sign-off run of commit 386edc7 with the grown specification missed all four, at worst at ss_3v6_125_rcfast, and ``signoff/pending`` lists each with its worst figure and corner. DRC found no violation in the kit's KLayout deck (density and antenna rules are not run by the check), and LVS matched all 17 devices and the five ports. Two planted faults were caught. start_up_disabled, which leaves the start-up leg's output open in the schematic and the layout, failed the start_up row at all nine corners. extblock_missing, which drops the EXTBlock mask hint from the layout, was caught by LVS, because without EXTBlock the extraction finds no rppd device at all. The kit's DRC raises no marker in that case.
 
 The VSS rejection at 10 kHz is a stretch row and is missed at eight of the nine corners. VSS ripple reaches the gate of XMN5 through Cc, so the first stage must supply s Cc v_ss and the rejection is about gm1 / (2 pi f Cc). At 10 kHz that estimate gives 54.2 dB at tt, where the bench reads 54.0 dB. At ss_3v6_125_rcfast it gives 55.1 dB against 51.0 dB simulated, so a second path, not identified yet, adds to the ripple there. Meeting 55 dB at every corner needs a change of topology. The VDD rejection, which the converter's ripple sets, is 75.5 dB at its worst.
 
@@ -126,7 +126,7 @@ The first crossing run (commit 472ea60) read an offset sigma of 10.6 V at the th
 Common-mode rejection
 ---------------------
 
-The cmrr bench prints the rejection at 1 kHz and the input range over which the follower's incremental gain stays within 0.1 percent of 1. No row of the specification uses these figures, so sign-off does not run the bench. A run on the schematic (``signoff sim signoff/miller_opamp.toml step noise cmrr swing loop --corner tt,ss_3v6_125_rcfast,ss_2v7_m40,ss_2v7_125 --schematic --samples 0`` at commit 472ea60) gave:
+The cmrr bench prints the rejection at 1 kHz and the input range over which the follower's incremental gain stays within 0.1 percent of 1. The stretch rows cmrr_1k, input_range_low and input_range_high use these figures, so sign-off runs the bench at every corner. A run on the schematic (``signoff sim signoff/miller_opamp.toml step noise cmrr swing loop --corner tt,ss_3v6_125_rcfast,ss_2v7_m40,ss_2v7_125 --schematic --samples 0`` at commit 472ea60) gave:
 
 ==================  ==========  ======================
 corner              cmrr (dB)   input range (V)

@@ -1,0 +1,329 @@
+namespace eval ::dewmoc::circuit {
+    # instance, nodes and device of the schematic in xschem/miller_opamp.sch
+    variable topology {
+        XMP1 {{nbias pbias VDD VDD} sg13_hv_pmos}
+        XMP2 {{pbias pbias VDD VDD} sg13_hv_pmos}
+        XMN1 {{nbias nbias VSS VSS} sg13_hv_nmos}
+        XMN2 {{pbias nbias src VSS} sg13_hv_nmos}
+        XRB {{src VSS VSS} rppd}
+        XMS3 {{su VSS VDD VDD} sg13_hv_pmos}
+        XMS2 {{su nbias VSS VSS} sg13_hv_nmos}
+        XMS1 {{pbias su VSS VSS} sg13_hv_nmos}
+        XMP3 {{tail pbias VDD VDD} sg13_hv_pmos}
+        XMP4 {{mir INN tail tail} sg13_hv_pmos}
+        XMP5 {{n1 INP tail tail} sg13_hv_pmos}
+        XMN3 {{mir mir VSS VSS} sg13_hv_nmos}
+        XMN4 {{n1 mir VSS VSS} sg13_hv_nmos}
+        XMP6 {{OUT pbias VDD VDD} sg13_hv_pmos}
+        XMN5 {{OUT n1 VSS VSS} sg13_hv_nmos}
+        XCC {{cz n1} cap_cmim}
+        XRZ {{cz OUT VSS} rppd}
+    }
+    variable ports {INP INN OUT VDD VSS}
+    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+}
+
+# a spice number with its scale letter, in SI units
+proc ::dewmoc::circuit::spice_number {text} {
+    variable scales
+    set text [string tolower $text]
+    if {[regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa scale]} {
+        set factor [expr {$scale eq {} ? 1.0 : [dict get $scales $scale]}]
+        return [expr {$mantissa * $factor}]
+    }
+    return -code error "'$text' is not a spice number"
+}
+
+# device sizes of the amplifier from its netlist; widths and lengths in um
+proc ::dewmoc::circuit::read_netlist {path} {
+    variable topology
+    variable ports
+    if {![file readable $path]} {
+        ::dewmoc::refuse "netlist $path cannot be read"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    # continuation lines joined first
+    regsub -all {\n\+} $text { } text
+    set inside 0
+    set found 0
+    set design [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {[lindex $words 1] ne "miller_opamp"} {
+                continue
+            }
+            if {[lrange $words 2 end] ne $ports} {
+                ::dewmoc::refuse "netlist $path: miller_opamp has ports [lrange $words 2 end], not $ports"
+            }
+            set inside 1
+            set found 1
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        set name [string toupper [lindex $words 0]]
+        if {![dict exists $topology $name]} {
+            ::dewmoc::refuse "netlist $path line $number: instance $name is not part of the topology"
+        }
+        lassign [dict get $topology $name] nodes kind
+        set count [llength $nodes]
+        if {[lrange $words 1 $count] ne $nodes || [lindex $words [expr {$count + 1}]] ne $kind} {
+            ::dewmoc::refuse "netlist $path line $number: $name is '[lrange $words 1 [expr {$count + 1}]]', not '$nodes $kind'"
+        }
+        set values [dict create kind $kind]
+        foreach pair [lrange $words [expr {$count + 2}] end] {
+            if {![regexp {^([A-Za-z_]+)=(.+)$} $pair -> key value]} {
+                ::dewmoc::refuse "netlist $path line $number: '$pair' is not a parameter"
+            }
+            if {[catch {spice_number $value} parsed]} {
+                ::dewmoc::refuse "netlist $path line $number: $key of $name is $parsed"
+            }
+            dict set values [string tolower $key] $parsed
+        }
+        if {[dict exists $values m] && [dict get $values m] != 1} {
+            ::dewmoc::refuse "netlist $path line $number: $name has m = [dict get $values m]; the tool reads single instances only"
+        }
+        set needed [expr {$kind eq "cap_cmim" ? {w l} : ($kind eq "rppd" ? {w l} : {w l ng})}]
+        foreach key $needed {
+            if {![dict exists $values $key] || [dict get $values $key] <= 0} {
+                ::dewmoc::refuse "netlist $path line $number: $name has no positive $key"
+            }
+        }
+        # sizes in um, rounded to the picometre so that 30u reads as the table length 30
+        set device [dict create kind $kind w [expr {round([dict get $values w] * 1e12) / 1e6}] \
+            l [expr {round([dict get $values l] * 1e12) / 1e6}]]
+        if {$kind in {sg13_hv_nmos sg13_hv_pmos}} {
+            dict set device ng [expr {int(round([dict get $values ng]))}]
+        }
+        if {$kind eq "rppd"} {
+            dict set device b [expr {[dict exists $values b] ? int([dict get $values b]) : 0}]
+        }
+        if {[dict exists $design $name]} {
+            ::dewmoc::refuse "netlist $path line $number: $name appears twice"
+        }
+        dict set design $name $device
+    }
+    if {!$found} {
+        ::dewmoc::refuse "netlist $path has no .subckt miller_opamp"
+    }
+    foreach name [dict keys $topology] {
+        if {![dict exists $design $name]} {
+            ::dewmoc::refuse "netlist $path lacks $name"
+        }
+    }
+    return $design
+}
+
+# table process for a corner's process at its temperature
+proc ::dewmoc::circuit::table_temp {temp} {
+    foreach known {-40 27 125} {
+        if {abs($temp - $known) < 1e-6} {
+            return $known
+        }
+    }
+    ::dewmoc::refuse "the device tables hold -40, 27 and 125 C, not $temp C"
+}
+
+# drain current of an instance at its terminal voltages (magnitudes for pmos)
+proc ::dewmoc::circuit::current {state name vgs vds {vsb 0.0}} {
+    set device [dict get $state design $name]
+    dict with device {}
+    dict get [::dewmoc::tables::device $kind [dict get $state process] [dict get $state temp] \
+        $w $l $ng $vgs $vds $vsb] id
+}
+
+proc ::dewmoc::circuit::point {state name vgs vds {vsb 0.0}} {
+    set device [dict get $state design $name]
+    dict with device {}
+    ::dewmoc::tables::device $kind [dict get $state process] [dict get $state temp] $w $l $ng $vgs $vds $vsb
+}
+
+proc ::dewmoc::circuit::gate_voltage {state name id vds {vsb 0.0}} {
+    set device [dict get $state design $name]
+    dict with device {}
+    ::dewmoc::tables::vgs_for $kind [dict get $state process] [dict get $state temp] $l [expr {$id / $w}] $vds $vsb
+}
+
+# a diode-connected device, vds = vgs
+proc ::dewmoc::circuit::diode_voltage {state name id {vsb 0.0}} {
+    set voltage 1.0
+    for {set step 0} {$step < 50} {incr step} {
+        set next [gate_voltage $state $name $id $voltage $vsb]
+        if {abs($next - $voltage) < 1e-7} {
+            return $next
+        }
+        set voltage $next
+    }
+    return $voltage
+}
+
+# constant-gm core: XMN1 diode, XMN2 four times wider over XRB, XMP1 and XMP2 mirroring
+proc ::dewmoc::circuit::core_residual {state current} {
+    set vdd [dict get $state vdd]
+    set source [expr {$current * [dict get $state rb]}]
+    set vsg [diode_voltage $state XMP2 $current]
+    set pbias [expr {$vdd - $vsg}]
+    set vgs2 [gate_voltage $state XMN2 $current [expr {$pbias - $source}] $source]
+    set nbias [expr {$source + $vgs2}]
+    set sunk [current $state XMN1 $nbias $nbias]
+    set supplied [current $state XMP1 $vsg [expr {$vdd - $nbias}]]
+    dict create residual [expr {$supplied - $sunk}] current $current nbias $nbias pbias $pbias \
+        src $source vsg $vsg mirror_current $supplied
+}
+
+proc ::dewmoc::circuit::solve_core {state} {
+    # well under the design current, yet above the leakage of a hot, fast diode
+    set low 1e-7
+    if {[catch {core_residual $state $low} first]} {
+        ::dewmoc::refuse "bias core: no table point at [format %.3g $low] A ($first)"
+    }
+    if {[dict get $first residual] <= 0} {
+        ::dewmoc::refuse "bias core: the mirror supplies less than XMN1 sinks even at [format %.3g $low] A, so there is no constant-gm state"
+    }
+    set high $low
+    while 1 {
+        set high [expr {$high * 1.5}]
+        if {$high > 1e-2} {
+            ::dewmoc::refuse "bias core: no operating point under 10 mA"
+        }
+        if {[catch {core_residual $state $high} result]} {
+            ::dewmoc::refuse "bias core: the state leaves the device tables near [format %.3g $high] A ($result)"
+        }
+        if {[dict get $result residual] <= 0} {
+            break
+        }
+        set low $high
+    }
+    for {set step 0} {$step < 80} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set result [core_residual $state $middle]
+        if {[dict get $result residual] > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+        if {$high / $low - 1 < 1e-10} {
+            break
+        }
+    }
+    core_residual $state [expr {sqrt($low * $high)}]
+}
+
+# operating point and small-signal model of the follower at vcm, at one corner
+proc ::dewmoc::circuit::evaluate {design corner} {
+    set process [dict get $corner process]
+    set temp [table_temp [dict get $corner temp]]
+    set vdd [expr {double([dict get $corner vdd])}]
+    set vcm [expr {double([dict get $corner params vcm])}]
+    set cload [expr {double([dict get $corner params cload])}]
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    set temperature [dict get $corner temp]
+
+    set rb [::dewmoc::passives::resistance $res $temperature \
+        [dict get $design XRB w] [dict get $design XRB l] [dict get $design XRB b]]
+    set rz [::dewmoc::passives::resistance $res $temperature \
+        [dict get $design XRZ w] [dict get $design XRZ l] [dict get $design XRZ b]]
+    set cc [::dewmoc::passives::capacitance $cap $temperature [dict get $design XCC w] [dict get $design XCC l]]
+    set state [dict create design $design process $process temp $temp vdd $vdd rb $rb]
+
+    # bias
+    set core [solve_core $state]
+    set vsg_bias [dict get $core vsg]
+    set pbias [dict get $core pbias]
+
+    # second stage, OUT held at vcm by the follower
+    set second [current $state XMP6 $vsg_bias [expr {$vdd - $vcm}]]
+    set n1 [gate_voltage $state XMN5 $second $vcm]
+
+    # first stage, the tail and the pair solved together
+    set tail [expr {$vcm + 1.0}]
+    for {set step 0} {$step < 100} {incr step} {
+        if {$vdd - $tail < 0.1} {
+            ::dewmoc::refuse "corner [dict get $corner name]: the tail is left [format %.3f [expr {$vdd - $tail}]] V, outside the tables"
+        }
+        set tail_current [current $state XMP3 $vsg_bias [expr {$vdd - $tail}]]
+        set half [expr {$tail_current / 2}]
+        set mir [diode_voltage $state XMN3 $half]
+        set vsg_pair [gate_voltage $state XMP5 $half [expr {$tail - $n1}]]
+        set next [expr {$vcm + $vsg_pair}]
+        if {abs($next - $tail) < 1e-7} {
+            set tail $next
+            break
+        }
+        set tail [expr {0.5 * ($tail + $next)}]
+    }
+
+    # start-up leg: XMS3 pulls su against XMS2, which holds it within tens of mV of VSS
+    set startup [current $state XMS3 $vdd $vdd]
+    set idd [expr {[dict get $core current] + [dict get $core mirror_current] + $tail_current + $second + $startup}]
+
+    # small signal
+    set p4 [point $state XMP4 [expr {$tail - $vcm}] [expr {$tail - $mir}]]
+    set p5 [point $state XMP5 [expr {$tail - $vcm}] [expr {$tail - $n1}]]
+    set n3 [point $state XMN3 $mir $mir]
+    set n4 [point $state XMN4 $mir $n1]
+    set n5 [point $state XMN5 $n1 $vcm]
+    set p6 [point $state XMP6 $vsg_bias [expr {$vdd - $vcm}]]
+
+    set gm1 [expr {0.5 * ([dict get $p4 gm] + [dict get $p5 gm])}]
+    set go1 [expr {[dict get $p5 gds] + [dict get $n4 gds]}]
+    set gm2 [dict get $n5 gm]
+    set go2 [expr {[dict get $n5 gds] + [dict get $p6 gds]}]
+    set c1 [expr {[dict get $n5 cgg] - [dict get $n5 cgd] + [dict get $p5 cgd] + [dict get $p5 cjd]
+                  + [dict get $n4 cgd] + [dict get $n4 cjd]}]
+    # INN's gate loads OUT through the probe, with its source half following it
+    set cl [expr {$cload + [dict get $n5 cjd] + [dict get $p6 cjd] + [dict get $p6 cgd]
+                  + [dict get $p4 cgg] - 0.5 * [dict get $p4 cgs]}]
+    set params [dict create gm1 $gm1 gm2 $gm2 go1 $go1 go2 $go2 c1 $c1 cl $cl \
+        cc [expr {$cc + [dict get $n5 cgd]}] rz $rz]
+    set mirror_capacitance [expr {[dict get $n3 cgg] + [dict get $n4 cgg] + [dict get $n3 cjd] + [dict get $p4 cgd] + [dict get $p4 cjd]}]
+
+    set exact [::dewmoc::twonode::exact $params]
+    set mirror_pole [expr {-[dict get $n3 gm] / $mirror_capacitance}]
+    dict create corner [dict get $corner name] \
+        voltages [dict create nbias [dict get $core nbias] pbias $pbias src [dict get $core src] tail $tail mir $mir n1 $n1 out $vcm] \
+        currents [dict create branch [dict get $core current] tail $tail_current second $second startup $startup] \
+        idd $idd rb $rb rz $rz cc $cc params $params \
+        mirror_pole $mirror_pole \
+        margin [::dewmoc::twonode::margin $params $exact] \
+        loop [::dewmoc::twonode::margin $params [::dewmoc::twonode::with_mirror $exact $mirror_pole]] \
+        exact $exact \
+        approximate [::dewmoc::twonode::approximate $params] \
+        separation [::dewmoc::twonode::separation $params]
+}
+
+# the design with a planted fault: Cc at half its area, or the second stage at half its width
+proc ::dewmoc::circuit::variant {design fault} {
+    switch -- $fault {
+        cc_area_halved {
+            dict set design XCC l [expr {[dict get $design XCC l] / 2.0}]
+        }
+        second_stage_halved {
+            foreach name {XMN5 XMP6} {
+                dict set design $name w [expr {[dict get $design $name w] / 2.0}]
+                dict set design $name ng [expr {max(1, [dict get $design $name ng] / 2)}]
+            }
+        }
+        default {
+            ::dewmoc::refuse "no fault $fault; the tool plants cc_area_halved and second_stage_halved"
+        }
+    }
+    return $design
+}

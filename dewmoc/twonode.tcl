@@ -1,0 +1,443 @@
+namespace eval ::dewmoc::twonode {
+    variable keys {gm1 gm2 go1 go2 c1 cl cc rz}
+    # the least ratio of the two poles at which the approximate roots may feed a decision
+    variable separation_bound 10.0
+    variable pi [expr {acos(-1)}]
+}
+
+# complex numbers as {re im}
+proc ::dewmoc::twonode::cadd {x y} {
+    list [expr {[lindex $x 0] + [lindex $y 0]}] [expr {[lindex $x 1] + [lindex $y 1]}]
+}
+
+proc ::dewmoc::twonode::csub {x y} {
+    list [expr {[lindex $x 0] - [lindex $y 0]}] [expr {[lindex $x 1] - [lindex $y 1]}]
+}
+
+proc ::dewmoc::twonode::cmul {x y} {
+    lassign $x a b
+    lassign $y c d
+    list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]
+}
+
+proc ::dewmoc::twonode::cdiv {x y} {
+    lassign $x a b
+    lassign $y c d
+    set norm [expr {$c * $c + $d * $d}]
+    list [expr {($a * $c + $b * $d) / $norm}] [expr {($b * $c - $a * $d) / $norm}]
+}
+
+proc ::dewmoc::twonode::cabs {x} {
+    expr {hypot([lindex $x 0], [lindex $x 1])}
+}
+
+# polynomial in s, coefficients from the constant term up, at a complex point
+proc ::dewmoc::twonode::peval {coefficients s} {
+    set value {0.0 0.0}
+    foreach coefficient [lreverse $coefficients] {
+        set value [cadd [cmul $value $s] [list $coefficient 0.0]]
+    }
+    return $value
+}
+
+proc ::dewmoc::twonode::check {params} {
+    variable keys
+    foreach key $keys {
+        if {![dict exists $params $key]} {
+            ::dewmoc::refuse "two-node model needs $key"
+        }
+        set value [dict get $params $key]
+        if {![string is double -strict $value]} {
+            ::dewmoc::refuse "two-node model has $key = '$value', not a number"
+        }
+        if {$value < 0 || ($value == 0 && $key ni {rz})} {
+            ::dewmoc::refuse "two-node model has $key = $value, which must be positive"
+        }
+    }
+}
+
+# denominator a s^2 + b s + c without Rz, and the cubic with Rz in series with Cc
+proc ::dewmoc::twonode::coefficients {params} {
+    check $params
+    dict with params {}
+    set a [expr {$c1 * $cc + $c1 * $cl + $cc * $cl}]
+    set b [expr {$cc * ($gm2 + $go1 + $go2) + $c1 * $go2 + $cl * $go1}]
+    set c [expr {$go1 * $go2}]
+    dict create a $a b $b c $c \
+        d0 $c \
+        d1 [expr {$b + $rz * $cc * $go1 * $go2}] \
+        d2 [expr {$a + $rz * $cc * ($go1 * $cl + $go2 * $c1)}] \
+        d3 [expr {$rz * $cc * $c1 * $cl}]
+}
+
+# roots of a s^2 + b s + c in the form that loses no digits when they are far apart
+proc ::dewmoc::twonode::quadratic {a b c} {
+    if {$a == 0} {
+        if {$b == 0} {
+            ::dewmoc::refuse "a quadratic with a = b = 0 has no root"
+        }
+        return [list [list [expr {-double($c) / $b}] 0.0]]
+    }
+    set discriminant [expr {double($b) * $b - 4.0 * $a * $c}]
+    if {$discriminant >= 0} {
+        set root [expr {sqrt($discriminant)}]
+        set q [expr {$b >= 0 ? -0.5 * ($b + $root) : -0.5 * ($b - $root)}]
+        if {$q == 0} {
+            return [list {0.0 0.0} {0.0 0.0}]
+        }
+        set first [expr {$q / $a}]
+        set second [expr {$c / $q}]
+        return [lsort -real -index 0 -decreasing [list [list $first 0.0] [list $second 0.0]]]
+    }
+    set real [expr {-$b / (2.0 * $a)}]
+    set imaginary [expr {sqrt(-$discriminant) / (2.0 * abs($a))}]
+    list [list $real $imaginary] [list $real [expr {-$imaginary}]]
+}
+
+# one real root of a cubic; the side of zero follows from the signs of d0 and d3, and the bracket is
+# walked and halved in the logarithm of the magnitude, because the roots of a loop lie decades apart
+proc ::dewmoc::twonode::real_root {d3 d2 d1 d0} {
+    if {$d0 == 0} {
+        return 0.0
+    }
+    set side [expr {($d0 > 0) == ($d3 > 0) ? -1.0 : 1.0}]
+    set largest [expr {max(abs($d1), abs($d2), abs($d3))}]
+    set low [expr {abs($d0) / (abs($d0) + $largest)}]
+    set high [expr {1.0 + max(abs($d2 / $d3), abs($d1 / $d3), abs($d0 / $d3))}]
+    set sign [expr {$d0 > 0}]
+    set inner $low
+    for {set outer [expr {2 * $low}]} {$outer < $high} {set outer [expr {2 * $outer}]} {
+        set s [expr {$side * $outer}]
+        if {((($d3 * $s + $d2) * $s + $d1) * $s + $d0 > 0) != $sign} {
+            break
+        }
+        set inner $outer
+    }
+    set outer [expr {min($outer, $high)}]
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($inner * $outer)}]
+        if {$middle <= $inner || $middle >= $outer} {
+            break
+        }
+        set s [expr {$side * $middle}]
+        set value [expr {(($d3 * $s + $d2) * $s + $d1) * $s + $d0}]
+        if {$value == 0} {
+            return $s
+        }
+        if {($value > 0) == $sign} {
+            set inner $middle
+        } else {
+            set outer $middle
+        }
+    }
+    expr {$side * sqrt($inner * $outer)}
+}
+
+# newton steps on the full cubic, to polish a root found after deflation
+proc ::dewmoc::twonode::polish {coefficients root} {
+    lassign $coefficients d0 d1 d2 d3
+    set derivative [list $d1 [expr {2 * $d2}] [expr {3 * $d3}]]
+    for {set step 0} {$step < 8} {incr step} {
+        set slope [peval $derivative $root]
+        if {[cabs $slope] == 0} {
+            break
+        }
+        set next [csub $root [cdiv [peval $coefficients $root] $slope]]
+        if {[cabs [csub $next $root]] <= 1e-15 * [cabs $root]} {
+            set root $next
+            break
+        }
+        set root $next
+    }
+    return $root
+}
+
+# the three roots of d3 s^3 + d2 s^2 + d1 s + d0, complex ones kept complex
+proc ::dewmoc::twonode::cubic {d3 d2 d1 d0} {
+    if {$d3 == 0} {
+        return [quadratic $d2 $d1 $d0]
+    }
+    set real [real_root $d3 $d2 $d1 $d0]
+    # divide out (s - real) from the top; the quotient's roots are polished on the full cubic after
+    set q2 $d3
+    set q1 [expr {$d2 + $real * $q2}]
+    set q0 [expr {$d1 + $real * $q1}]
+    set coefficients [list $d0 $d1 $d2 $d3]
+    set roots [list [list $real 0.0]]
+    foreach root [quadratic $q2 $q1 $q0] {
+        lappend roots [polish $coefficients $root]
+    }
+    # a pair that newton drove apart from conjugates is put back as one
+    lassign [lrange $roots 1 2] first second
+    if {[lindex $first 1] != 0 && abs([lindex $first 1] + [lindex $second 1]) <= 1e-9 * [cabs $first]} {
+        set re [expr {0.5 * ([lindex $first 0] + [lindex $second 0])}]
+        set im [expr {0.5 * abs([lindex $first 1] - [lindex $second 1])}]
+        set roots [list [lindex $roots 0] [list $re $im] [list $re [expr {-$im}]]]
+    }
+    lsort -command ::dewmoc::twonode::by_size $roots
+}
+
+proc ::dewmoc::twonode::by_size {x y} {
+    set left [cabs $x]
+    set right [cabs $y]
+    expr {$left < $right ? -1 : ($left > $right ? 1 : 0)}
+}
+
+proc ::dewmoc::twonode::complex {roots} {
+    foreach root $roots {
+        if {[lindex $root 1] != 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# poles, zero and dc gain of the exact model; poles and zeros are in rad/s, a stable pole negative
+proc ::dewmoc::twonode::exact {params} {
+    set coefficients [coefficients $params]
+    dict with params {}
+    dict with coefficients {}
+    if {$rz > 0} {
+        set poles [cubic $d3 $d2 $d1 $d0]
+    } else {
+        set poles [quadratic $a $b $c]
+        set poles [lsort -command ::dewmoc::twonode::by_size $poles]
+    }
+    set lag [expr {$cc * (1 - $gm2 * $rz)}]
+    set zeros [expr {$lag == 0 ? {} : [list [list [expr {$gm2 / $lag}] 0.0]]}]
+    dict create poles $poles zeros $zeros complex [complex $poles] \
+        a0 [expr {$gm1 * $gm2 / ($go1 * $go2)}] \
+        numerator [list [expr {$gm1 * $gm2}] [expr {-$gm1 * $lag}]] \
+        denominator [expr {$rz > 0 ? [list $d0 $d1 $d2 $d3] : [list $c $b $a]}]
+}
+
+# the textbook roots, with p1 written through the miller factor of the second stage
+proc ::dewmoc::twonode::approximate {params} {
+    set coefficients [coefficients $params]
+    dict with params {}
+    dict with coefficients {}
+    set miller [expr {1 + $gm2 / $go2}]
+    set p1 [expr {-$go1 / ($c1 + $cc * $miller + ($cc + $cl) * $go1 / $go2)}]
+    set p2 [expr {-$b / $a}]
+    set result [dict create p1 $p1 p2 $p2 zero [expr {$gm2 / $cc}] \
+        miller_factor $miller miller_capacitance [expr {$cc * $miller}] \
+        ratio [expr {$b * $b / ($a * $c)}]]
+    if {$rz > 0} {
+        set lag [expr {$cc * (1 - $gm2 * $rz)}]
+        dict set result zero [expr {$lag == 0 ? "inf" : $gm2 / $lag}]
+        dict set result p3 [expr {-1.0 / ($rz * $c1)}]
+    }
+    return $result
+}
+
+# the approximations against the exact roots; a flagged case must not feed a decision
+proc ::dewmoc::twonode::separation {params {bound {}}} {
+    variable separation_bound
+    if {$bound eq {}} {
+        set bound $separation_bound
+    }
+    set exact [exact $params]
+    set approximate [approximate [dict replace $params rz 0.0]]
+    set poles [dict get $exact poles]
+    set complex [dict get $exact complex]
+    set result [dict create complex $complex bound $bound \
+        approximate_ratio [dict get $approximate ratio]]
+    if {$complex} {
+        dict set result ratio 1.0
+        dict set result flagged 1
+        dict set result reason "the poles are complex"
+        return $result
+    }
+    lassign $poles first second
+    set p1 [lindex $first 0]
+    set p2 [lindex $second 0]
+    set ratio [expr {$p2 / $p1}]
+    dict set result ratio $ratio
+    dict set result p1_error [expr {[dict get $approximate p1] / $p1 - 1}]
+    dict set result p2_error [expr {[dict get $approximate p2] / $p2 - 1}]
+    if {$ratio < $bound} {
+        dict set result flagged 1
+        dict set result reason "the poles are [format %.3g $ratio] apart, under the bound of $bound"
+    } else {
+        dict set result flagged 0
+        dict set result reason ""
+    }
+    return $result
+}
+
+# gain of the loop at w rad/s, against its dc value, and its phase unwrapped from dc in degrees
+proc ::dewmoc::twonode::response {exact w} {
+    variable pi
+    set s [list 0.0 $w]
+    set value [cdiv [peval [dict get $exact numerator] $s] [peval [dict get $exact denominator] $s]]
+    set dc [expr {[lindex [dict get $exact numerator] 0] / double([lindex [dict get $exact denominator] 0])}]
+    set phase 0.0
+    foreach zero [dict get $exact zeros] {
+        set phase [expr {$phase + [factor_phase $zero $w]}]
+    }
+    foreach pole [dict get $exact poles] {
+        set phase [expr {$phase - [factor_phase $pole $w]}]
+    }
+    list [expr {[cabs $value] / abs($dc) * [dict get $exact a0]}] [expr {$phase * 180 / $pi}]
+}
+
+# phase of (1 - j w / root), which stays continuous for w > 0 unless the root lies on the imaginary axis
+proc ::dewmoc::twonode::factor_phase {root w} {
+    set term [cdiv [list 0.0 $w] $root]
+    expr {atan2(-[lindex $term 1], 1.0 - [lindex $term 0])}
+}
+
+# every 0 dB crossing of the loop gain, in rad/s
+proc ::dewmoc::twonode::crossovers {exact} {
+    set sizes [lmap root [concat [dict get $exact poles] [dict get $exact zeros]] {cabs $root}]
+    set low [expr {[tcl::mathfunc::min {*}$sizes] * 1e-3}]
+    set high [expr {[tcl::mathfunc::max {*}$sizes] * 1e3}]
+    set points_per_decade 50
+    set count [expr {int(ceil(log10($high / $low) * $points_per_decade))}]
+    set found {}
+    set w_before $low
+    set above_before [expr {[lindex [response $exact $low] 0] >= 1}]
+    for {set index 1} {$index <= $count} {incr index} {
+        set w [expr {$low * pow(10.0, double($index) / $points_per_decade)}]
+        set above [expr {[lindex [response $exact $w] 0] >= 1}]
+        if {$above != $above_before} {
+            lappend found [bisect $exact $w_before $w]
+        }
+        set w_before $w
+        set above_before $above
+    }
+    return $found
+}
+
+proc ::dewmoc::twonode::bisect {exact low high} {
+    set above_low [expr {[lindex [response $exact $low] 0] >= 1}]
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {$middle == $low || $middle == $high} {
+            break
+        }
+        if {([lindex [response $exact $middle] 0] >= 1) == $above_low} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {sqrt($low * $high)}
+}
+
+# polynomial product, coefficients from the constant term up
+proc ::dewmoc::twonode::pmul {left right} {
+    set product [lrepeat [expr {[llength $left] + [llength $right] - 1}] 0.0]
+    set i 0
+    foreach x $left {
+        set j 0
+        foreach y $right {
+            lset product [expr {$i + $j}] [expr {[lindex $product [expr {$i + $j}]] + $x * $y}]
+            incr j
+        }
+        incr i
+    }
+    return $product
+}
+
+# the first stage's mirror adds a pole at pm and a zero at 2 pm, since half the signal current takes the mirror
+proc ::dewmoc::twonode::with_mirror {exact pole} {
+    dict lappend exact poles [list $pole 0.0]
+    dict lappend exact zeros [list [expr {2.0 * $pole}] 0.0]
+    dict set exact numerator [pmul [dict get $exact numerator] [list 1.0 [expr {-0.5 / $pole}]]]
+    dict set exact denominator [pmul [dict get $exact denominator] [list 1.0 [expr {-1.0 / $pole}]]]
+    return $exact
+}
+
+# unity-gain frequency and phase margin, as the loop bench defines them, of the model or of a model with more roots
+proc ::dewmoc::twonode::margin {params {exact {}}} {
+    variable pi
+    if {$exact eq {}} {
+        set exact [exact $params]
+    }
+    set result [dict create gain_db [expr {20 * log10([dict get $exact a0])}] \
+        gbw_hz [expr {[dict get $params gm1] / (2 * $pi * [dict get $params cc])}]]
+    set found [crossovers $exact]
+    dict set result crossovers [llength $found]
+    if {[llength $found] != 1} {
+        dict set result reason "the loop gain crosses 0 dB [llength $found] times"
+        return $result
+    }
+    set w0 [lindex $found 0]
+    dict set result ugf_hz [expr {$w0 / (2 * $pi)}]
+    set pm [expr {180 + [lindex [response $exact $w0] 1]}]
+    dict set result margin $pm
+    if {$pm < 0 || $pm > 180} {
+        dict set result reason "the margin of [format %.2f $pm] degrees lies outside 0 to 180"
+        return $result
+    }
+    dict set result pm_deg $pm
+    return $result
+}
+
+# p2 that gives a phase margin of phi with two poles, from 1 + A0 cos(phi) = w0^2 / (w1 w2)
+proc ::dewmoc::twonode::place_p2 {a0 w1 phi} {
+    variable pi
+    if {!($phi > 0 && $phi < 90)} {
+        ::dewmoc::refuse "a phase margin of $phi degrees cannot be placed with two poles, which give between 0 and 90"
+    }
+    set angle [expr {$phi * $pi / 180}]
+    # x = w0 / w1 and y = w0 / w2 are the roots of t^2 - A0 sin(phi) t + 1 + A0 cos(phi)
+    set sum [expr {$a0 * sin($angle)}]
+    set product [expr {1 + $a0 * cos($angle)}]
+    if {$product <= 0 || $sum * $sum < 4 * $product} {
+        ::dewmoc::refuse "a dc gain of [format %.4g $a0] cannot reach a phase margin of $phi degrees with two poles"
+    }
+    lassign [quadratic 1.0 [expr {-$sum}] $product] larger smaller
+    set x [lindex $larger 0]
+    set y [lindex $smaller 0]
+    set w0 [expr {$x * $w1}]
+    dict create w0 $w0 w2 [expr {$w0 * $w0 / ($w1 * $product)}] x $x y $y
+}
+
+# gm2 whose p2 gives the margin phi, then the margin of the exact model with the zero and third pole
+proc ::dewmoc::twonode::place {params phi {bound {}}} {
+    set params [dict replace $params gm2 [expr {max([dict get $params gm2], 1e-9)}]]
+    for {set step 0} {$step < 60} {incr step} {
+        set coefficients [coefficients $params]
+        set a0 [expr {[dict get $params gm1] * [dict get $params gm2] / ([dict get $params go1] * [dict get $params go2])}]
+        set w1 [expr {-[dict get [approximate $params] p1]}]
+        set placed [place_p2 $a0 $w1 $phi]
+        dict with params {}
+        set target [expr {([dict get $placed w2] * [dict get $coefficients a] - $c1 * $go2 - $cl * $go1) / $cc - $go1 - $go2}]
+        if {$target <= 0} {
+            ::dewmoc::refuse "no positive gm2 places p2 for $phi degrees"
+        }
+        set change [expr {abs($target / $gm2 - 1)}]
+        dict set params gm2 $target
+        if {$change < 1e-9} {
+            break
+        }
+    }
+    set separation [separation $params $bound]
+    if {[dict get $separation flagged]} {
+        ::dewmoc::refuse "the placed case is not separated: [dict get $separation reason]"
+    }
+    dict create gm2 [dict get $params gm2] w0 [dict get $placed w0] w2 [dict get $placed w2] \
+        check [margin $params] separation $separation
+}
+
+# Rz that puts the zero at ratio times the crossover in the left half plane, and the third pole it brings
+proc ::dewmoc::twonode::nulling_resistor {params w0 {ratio 1.0}} {
+    dict with params {}
+    if {!($ratio > 0)} {
+        ::dewmoc::refuse "the zero must lie a positive ratio of the crossover away, not $ratio"
+    }
+    set resistance [expr {1.0 / $gm2 + 1.0 / ($ratio * $w0 * $cc)}]
+    set with [dict replace $params rz $resistance]
+    set exact [exact $with]
+    set zero [lindex [dict get $exact zeros] 0 0]
+    set third [lindex [dict get $exact poles] end]
+    if {[dict get $exact complex]} {
+        ::dewmoc::refuse "with Rz = [format %.4g $resistance] Ohm p2 and the third pole form a complex pair"
+    }
+    if {[cabs $third] <= abs($zero)} {
+        ::dewmoc::refuse "with Rz = [format %.4g $resistance] Ohm the third pole ([format %.4g [cabs $third]] rad/s) lies below the zero ([format %.4g [expr {abs($zero)}]] rad/s), so it costs more phase than the zero returns"
+    }
+    dict create rz $resistance zero $zero p3 $third p3_approximate [expr {-1.0 / ($resistance * $c1)}]
+}

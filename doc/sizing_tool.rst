@@ -1,0 +1,142 @@
+Sizing tool
+===========
+
+``bin/dewmoc`` is the Tcl command of the ``dewmoc`` package under ``dewmoc/``. It reads the locked specification ``signoff/miller_opamp.limits.toml``, the device tables under ``tables/`` and a netlist of ``miller_opamp``, and predicts at every locked corner the operating point, the two-node model, its poles and zero, the crossover and the phase margin. It does not size the amplifier yet. It reads the sizes of the netlist that xschem writes.
+
+Command
+-------
+
+::
+
+    bin/dewmoc report [--netlist FILE] [--spec FILE] [--tables DIR] [--margin DEG] [--values] [--out FILE]
+
+=============  =================================================================================
+option         meaning
+=============  =================================================================================
+``--netlist``  netlist holding ``.subckt miller_opamp``, default ``netlist/miller_opamp.spice``
+``--spec``     limits file, default ``signoff/miller_opamp.limits.toml``
+``--tables``   folder of device tables, default ``tables/``
+``--margin``   phase margin for which p2 is placed, default the phase_margin row's limit
+``--values``   one line a corner and figure (``tt loop.pm_deg = 70.29``) in place of the report
+``--out``      file to write, only once every corner has been evaluated
+=============  =================================================================================
+
+The report holds, for each corner, the bias currents and node voltages, the model (gm1, go1, gm2, go2, C1, CL, Cc, Rz), the exact and approximate roots, the separation test, the crossover and margin of the two-node model and of the model with the mirror's doublet. It then gives the worst corner of each binding row the tool predicts, the p2 and Rz that the placement rules ask for at each corner beside the design's own, and the fault margins. ``make report`` writes it for the schematic's netlist to ``build/dewmoc/report.txt``, and sign-off compares that file with the committed ``doc/tool_report.txt``. A refusal (a missing or garbled input, a target the rules cannot meet) prints one line starting with ``dewmoc:``, exits with status 1 and writes no file.
+
+The specification is turned into JSON by Python's tomllib and read with tcllib's json package. A corner must give its process (tt, ss, ff, sf, fs), supply, temperature, resistor and capacitor corner (typ, bcs, wcs), vcm and cload.
+
+Two-node model
+--------------
+
+Node 1 is the first stage's output n1, with conductance go1 and capacitance C1. Node 2 is OUT, with go2 and CL. gm1 drives node 1 from the input, gm2 drives OUT from node 1, and Cc in series with Rz joins them. The transfer function is
+
+::
+
+    H(s) = gm1 (gm2 - s Cc (1 - gm2 Rz)) / D(s)
+
+    D(s) = c + b s + a s^2                                       (Rz = 0)
+    a = C1 Cc + C1 CL + Cc CL
+    b = Cc (gm2 + go1 + go2) + C1 go2 + CL go1
+    c = go1 go2
+
+    D(s) = c + (b + Rz Cc go1 go2) s + (a + Rz Cc (go1 CL + go2 C1)) s^2 + Rz Cc C1 CL s^3
+
+The zero lies at 1 / (Cc (1/gm2 - Rz)), in the right half plane while Rz is under 1/gm2. The quadratic is solved in the form that keeps both roots when they lie decades apart. The cubic's real root is bracketed and halved in the logarithm of its magnitude, the quotient's roots are solved as a quadratic and polished by Newton steps on the full cubic, and a complex pair stays complex. With positive conductances and capacitances the quadratic's discriminant equals (C1 go2 - CL go1 + Cc (go2 - go1))^2 + 4 Cc^2 go1 go2 plus terms in gm2 that are all positive, so without Rz the poles are always real. Complex poles come only from the cubic, when Rz brings the third pole down onto p2.
+
+The approximate roots are
+
+::
+
+    p1 = -go1 / (C1 + Cc M + (Cc + CL) go1/go2),  M = 1 + gm2/go2     (equal to -c/b)
+    p2 = -b/a
+    zero = gm2/Cc,   p3 = -1/(Rz C1)
+
+Cc M is the Miller capacitance at node 1. The separation test compares p1 and p2 with the exact roots and flags a case whose poles are complex or lie less than 10 times apart (a bound the design file can raise). At a ratio of 10 the approximations are off by about 10 percent, at 100 by about 1 percent. A flagged case is refused by the placement and is never used for a decision.
+
+The phase of the loop is unwrapped from the roots. Each root r contributes the angle of (1 - j w / r), which stays continuous for w > 0, so no phase is ever wrapped. The crossover is searched on 50 points a decade from a thousandth of the smallest root to a thousand times the largest and refined by bisection. As in the loop bench, a loop with no crossover or more than one, or a margin outside 0 to 180 degrees, gives no figure.
+
+The first stage's current mirror adds a pole at gm3 / Cmir and a zero at twice that frequency, because half of the signal current passes the mirror. Cmir holds the gates of XMN3 and XMN4 and the drains at the mirror node. The figures the tool predicts include this doublet, which costs 6 to 8 degrees at the locked corners. The two-node model alone is what the proof against ngspice checks.
+
+Placement and nulling resistor
+------------------------------
+
+For two poles the loop gain at the crossover w0 satisfies
+
+::
+
+    1 + A0 cos(phi) = w0^2 / (w1 w2),    w0 (1/w1 + 1/w2) = A0 sin(phi)
+
+so x = w0/w1 and y = w0/w2 are the roots of t^2 - A0 sin(phi) t + 1 + A0 cos(phi). The tool takes the larger root as x and places p2 at w2 = w0^2 / (w1 (1 + A0 cos(phi))), with w0 the true crossover rather than the gain-bandwidth product. A margin of 90 degrees or more, or a gain too low for the margin asked, is refused. To place gm2, the tool repeats this with the p1 and A0 of each new gm2 until gm2 settles, and then computes the margin of the exact model with the zero and Rz. The right-half-plane zero takes its share there, so the exact margin lies under the placed one.
+
+The nulling resistor is chosen as Rz = 1/gm2 + 1 / (k w0 Cc), which puts the zero in the left half plane at k times the crossover (k = 1 unless asked otherwise). The choice is refused when p2 and the third pole become a complex pair, or when the third pole lies under the zero and so costs more phase than the zero returns. The report gives, at each corner, the p2 that the phase-margin limit needs and the Rz that puts the zero at the crossover, beside the design's values.
+
+Corners
+-------
+
+Every corner of the locked list is evaluated on the transistor sizes of the netlist.
+
+The bias core is solved from the tables at the corner's process and temperature. For a trial current I in XMN2, the source of XMN2 sits at I Rb, XMP2 takes the gate voltage of a diode at I, XMN2 the gate voltage for I at its own drain and source voltages (with its body effect), and nbias follows. The current XMP1 supplies at that pbias is compared with the current XMN1 sinks at nbias, and I is bisected until they agree, starting above the leakage of a hot, fast diode. This is the constant-gm law (current as 1/(beta R^2), gm as 1/R) as the devices give it, in moderate inversion as well. Over the nine corners gm of XMN1 times Rb stays within a 25 percent band around 1.
+
+Each PMOS copy is evaluated at its own source-drain voltage: the tail at VDD minus the tail node, the second-stage load at VDD minus vcm. OUT is held at vcm, as the follower holds it, n1 is the driver's gate voltage at the load's current, mir is the diode voltage of XMN3 at half the tail current, and the tail node is solved with the pair at half the tail current each. The start-up pull-up XMS3 is taken at VSG = VSD = VDD, because XMS2 holds su within tens of mV of VSS, below the table's lowest drain voltage. The supply current is the sum of both core branches, the tail, the second stage and the start-up leg.
+
+===========  =========================================================================================
+quantity     from
+===========  =========================================================================================
+gm1          mean of XMP4 and XMP5
+go1          gds of XMP5 and XMN4
+gm2, go2     XMN5, and gds of XMN5 and XMP6
+C1           gate of XMN5 less its gate-drain part, gate-drain and drain junction of XMP5 and XMN4
+Cc           cap_cmim plate, plus the gate-drain capacitance of XMN5
+CL           cload, drain junctions of XMN5 and XMP6, gate-drain of XMP6, gate of XMP4 (INN) with half
+             its gate-source part, since the tail follows INN
+Rz, Rb       rppd
+===========  =========================================================================================
+
+rppd and cap_cmim are computed from the kit's own files: the sheet resistance of the resistor corner from cornerRES.lib, and the width offsets, end resistance and temperature coefficients (tc1, tc2 of the body, tc1rc of the ends) from the rppd subcircuit and model in resistors_mod.lib; the area density of the capacitor corner from cornerCAP.lib, and the perimeter term and temperature coefficients from the cmim_core model in capacitors_mod.lib.
+
+::
+
+    R = rsh L / (W + 12 nm) (1 + tc1 dT + tc2 dT^2) + 2 rzspec / W (1 + tc1rc dT)
+    C = (carea W L + cjsw 2 (W + L)) (1 + TC1 dT + TC2 dT^2),   dT = T - 27 C
+
+``tests/tool/passives.test`` holds both to ngspice at three corners and temperatures within 0.05 percent.
+
+Device tables
+-------------
+
+The device tables under ``tables/`` hold DC characterisations of sg13_hv_nmos and sg13_hv_pmos made with ngspice 45. They cover the mos_tt, mos_ss and mos_ff corners of cornerMOShv.lib at -40, 27 and 125 C, and mos_sf and mos_fs at 27 C only, where the locked corners use them. The skewed corners are not the ss and ff devices mixed, so they have tables of their own. Each table is a gzip file of whitespace-separated rows over a grid of L (0.5, 1, 2, 2.5, 4, 8, 10 and 30 um), VSB (NMOS 0, 0.1, 0.2, 0.4, 0.7 and 1.2 V, PMOS 0), VDS (0.1 to 3.6 V in 14 steps, closest around the saturation knee) and VGS (0 to 3.6 V in steps of 0.1 V). For the PMOS the voltages are magnitudes and the current is positive. The reference device is w = 4 um with ng = 1. The columns are the drain current per um of width, gm/ID, gds/ID, the total gate, gate-source and gate-drain capacitances (overlaps included) and the drain junction capacitance, all per um of width. The stored gate capacitance adds PSP's intrinsic cgg, both overlaps and the gate-bulk overlap, and matches an AC measurement of the gate current within 0.01 percent. Header lines give the generating command, the reference geometry, and the gate-bulk overlap and outer fringe of one finger, which ``dewmoc/tables.tcl`` uses to scale to other finger counts. The kit's model is specified only up to L = 10 um, so the 30 um rows serve the start-up pull-up alone. The tables are regenerated with ``char/all [JOBS]`` (54 s on one core), or one at a time with ``char/sweep DEVICE PROCESS TEMP``, and are never edited.
+
+Along VGS, ln(ID/W) is interpolated as a cubic whose end slopes are the stored gm/ID, limited so that it never overshoots. Along VDS the same is done with gds/ID as the slope, and gds and the gate-drain capacitance are interpolated on their logarithms, because gds falls by a decade across the saturation knee. VSB and the other quantities take a monotone cubic through the neighbouring points. A length must be one of the table's, and a voltage outside the grid is refused. At the design's operating points (the pair, the driver and the mirror) the tables give gm, gds and the gate capacitance within 2.7 percent of a direct ngspice operating point. The drain junction scales with the drain area of the finger count alone and reads 5 to 7 percent high for multi-finger devices. Narrow fingers are outside a 4 um table: the 0.5 um start-up pull-up reads about 13 percent low in current, about 0.2 uA of the supply current.
+
+``tests/tool/tables.test`` rebuilds one NMOS and one PMOS slice in CI and holds every value to the committed table within 1.5e-4, and holds table points at the design's operating points to direct ngspice runs.
+
+Fault margins
+-------------
+
+The report evaluates two variants of the design at every corner beside the clean one: Cc at half its area (cc_area_halved) and the driver and its load at half their width and fingers, so that the second stage's current halves too (second_stage_halved). The worst phase margin and gain of each show before layout whether the design would catch the fault.
+
+Results
+-------
+
+The figures below are those of the tool's report on the netlist of commit c6698fa (``doc/tool_report.txt``, which sign-off rebuilds and compares on every run) and of ``signoff sim signoff/miller_opamp.toml op loop --schematic --samples 0`` on the same netlist, which is what ``tests/tool/corners.test`` runs at the three corners it holds the tool to.
+
+==================  ======================  ======================  =======================  =======================
+corner              supply current (uA)     dc gain (dB)            crossover (MHz)          phase margin (deg)
+                    tool / bench            tool / bench            tool / bench             tool / bench
+==================  ======================  ======================  =======================  =======================
+tt                  126.28 / 126.78         95.26 / 95.32           4.554 / 4.545            70.29 / 68.60
+ss_3v6_125_rcfast   187.77 / 188.14         83.40 / 83.42           4.909 / 4.867            65.61 / 64.05
+ss_2v7_125          134.05 / 134.15         87.81 / 87.89           3.471 / 3.446            71.37 / 70.02
+ff_2v7_125          175.08 / 175.21         81.08 / 81.22           4.933 / 4.887            65.77 / 64.05
+==================  ======================  ======================  =======================  =======================
+
+The supply current agrees within 0.4 percent, the gain within 0.14 dB, the crossover within 0.94 percent and the margin within 1.72 degrees, the tool reading high. The cause of the remaining margin difference was not traced. The model leaves out the tail node and the pair's gate-drain paths. The tool's worst corners match sign-off's: gain at ff_2v7_125, crossover at ss_2v7_125, margin and supply current at ss_3v6_125_rcfast.
+
+Against ngspice on the controlled-source two-node circuit (``tests/tool/proof.test``: the cases with and without Rz, a complex pair, and the models the tool extracts at tt, ss_2v7_125 and ss_3v6_125_rcfast), the exact poles and zeros agree within 4e-12, the crossover within 3.5e-6 and the margin within 6.1e-7, relative. The approximate p1 and p2 of the well-separated case (poles about 5e4 apart) lie within 2 percent of ngspice's poles, and a case with poles 3 apart is flagged. The planted fault miller_factor_dropped, which drops the Miller factor from p1, fails that test.
+
+The fault margins predict both layout faults caught by the phase_margin row: Cc at half area gives 45.73 degrees and the halved second stage 46.49 degrees, both at ss_3v6_125_rcfast, against 65.61 degrees clean. Neither moves the gain.
+
+Not modelled
+------------
+
+The model has no systematic offset, common-mode rejection or input range yet, and it takes both pair devices at half the tail current. Temperatures other than -40, 27 and 125 C and the skewed processes away from 27 C have no tables and are refused. The start-up leg's node su is not solved.

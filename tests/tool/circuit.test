@@ -1,0 +1,111 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set netlist [file join $::root netlist miller_opamp.spice]
+set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
+
+# the committed netlist with one substitution, in a scratch file
+proc netlist_variant {name from to} {
+    set handle [open $::netlist]
+    set text [read $handle]
+    close $handle
+    set changed [regsub -line -- $from $text $to text]
+    if {$changed != 1} {
+        error "the netlist variant $name matched $changed lines"
+    }
+    set path [file join [scratch circuit_$name] miller_opamp.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test netlist_reads {the committed netlist gives every instance, sizes in um} -body {
+    set design [::dewmoc::circuit::read_netlist $netlist]
+    list [dict size $design] [dict get $design XMS3 l] [dict get $design XMP4 w] [dict get $design XMP6 ng] \
+        [dict get $design XRB l] [dict get $design XCC w]
+} -result {17 30.0 30.0 18 65.0 40.0}
+
+test netlist_missing_file {a missing netlist is refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [file join $::root build no_such.spice]}
+} -match glob -result {netlist */no_such.spice cannot be read}
+
+test netlist_missing_instance {a netlist without XRZ is refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant no_rz {^XRZ .*$} {}]}
+} -match glob -result {netlist * lacks XRZ}
+
+test netlist_multiplier {m = 2 on the driver is refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant multiplier {^(XMN5 .*) m=1$} {\1 m=2}]}
+} -match glob -result {*XMN5 has m = 2*}
+
+test netlist_wrong_node {a driver whose drain is on n1 is refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant node {^XMN5 OUT n1} {XMN5 n1 n1}]}
+} -match glob -result {*XMN5 is 'n1 n1 VSS VSS sg13_hv_nmos', not 'OUT n1 VSS VSS sg13_hv_nmos'}
+
+test netlist_garbled_number {w=20x on the driver is refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant garbled {^(XMN5 .*) w=20u} {\1 w=20x}]}
+} -match glob -result {*w of XMN5 is '20x' is not a spice number}
+
+test netlist_extra_instance {an instance outside the topology is refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant extra {^(XRZ .*)$} "\\1\nXEXTRA OUT VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1"]}
+} -match glob -result {*instance XEXTRA is not part of the topology}
+
+test netlist_port_order {ports in another order are refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant ports {^\.subckt miller_opamp INP INN} {.subckt miller_opamp INN INP}]}
+} -match glob -result {*miller_opamp has ports INN INP OUT VDD VSS, not INP INN OUT VDD VSS}
+
+test corner_temperature_outside_tables {a corner at 85 C has no table and is refused} -body {
+    set corner [dict replace [::dewmoc::spec::corner $spec tt] temp 85]
+    refusal {::dewmoc::circuit::evaluate [::dewmoc::circuit::read_netlist $netlist] $corner}
+} -result {the device tables hold -40, 27 and 125 C, not 85 C}
+
+test variant_cc_area_halved {Cc at half its area} -body {
+    set design [::dewmoc::circuit::variant [::dewmoc::circuit::read_netlist $netlist] cc_area_halved]
+    list [dict get $design XCC w] [dict get $design XCC l]
+} -result {40.0 20.0}
+
+test variant_second_stage_halved {driver and load at half their width and fingers} -body {
+    set design [::dewmoc::circuit::variant [::dewmoc::circuit::read_netlist $netlist] second_stage_halved]
+    list [dict get $design XMN5 w] [dict get $design XMN5 ng] [dict get $design XMP6 w] [dict get $design XMP6 ng]
+} -result {10.0 2 36.0 9}
+
+test variant_unknown {a fault the tool cannot plant is refused} -body {
+    refusal {::dewmoc::circuit::variant [::dewmoc::circuit::read_netlist $netlist] finger_out_of_centroid}
+} -match glob -result {no fault finger_out_of_centroid*}
+
+# a design with a 44 um Cc sits between the two: at ss_2v7_125 its crossover clears 3 MHz only with
+# typical passives, because wcs rppd lowers gm and wcs cap_cmim raises Cc
+test passives_decide_the_rows {a design that meets every row with typical passives misses with wcs ones} -body {
+    set design [::dewmoc::circuit::read_netlist $netlist]
+    dict set design XCC w 44.0
+    dict set design XCC l 44.0
+    set slow [::dewmoc::spec::corner $spec ss_2v7_125]
+    set met {}
+    foreach passives {typ wcs} {
+        set corner [dict replace $slow res $passives cap $passives]
+        set figures [::dewmoc::report::figures [::dewmoc::circuit::evaluate $design $corner]]
+        set count 0
+        foreach figure $::dewmoc::report::predicted {
+            incr count [::dewmoc::spec::meets [::dewmoc::spec::row $spec $figure] [dict get $figures $figure]]
+        }
+        lappend met $count [format %.2f [dict get $figures loop.ugf_mhz]]
+    }
+    list [lindex $met 0] [lindex $met 2] [expr {[lindex $met 1] >= 3}] [expr {[lindex $met 3] < 3}]
+} -result {4 3 1 1}
+
+test constant_gm_tracks_resistor {the core's XMN1 transconductance stays near 1/Rb at every corner (K = 4)} -body {
+    set design [::dewmoc::circuit::read_netlist $netlist]
+    set products {}
+    foreach corner [::dewmoc::spec::corners $spec] {
+        set evaluation [::dewmoc::circuit::evaluate $design $corner]
+        set state [dict create design $design process [dict get $corner process] \
+            temp [dict get $corner temp] vdd [dict get $corner vdd] rb [dict get $evaluation rb]]
+        set nbias [dict get $evaluation voltages nbias]
+        set gm [dict get [::dewmoc::circuit::point $state XMN1 $nbias $nbias] gm]
+        lappend products [expr {$gm * [dict get $evaluation rb]}]
+    }
+    set low [tcl::mathfunc::min {*}$products]
+    set high [tcl::mathfunc::max {*}$products]
+    list [expr {$low > 0.6 && $high < 1.4}] [expr {$high / $low < 1.25}]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,61 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# the tool against signoff's op and loop benches on the schematic, at the corners where the bias model matters most
+set corners {ss_3v6_125_rcfast ss_2v7_125 ff_2v7_125}
+
+proc simulated {} {
+    set dir [scratch corners]
+    set here [pwd]
+    cd $::root
+    set status [catch {exec signoff sim signoff/miller_opamp.toml op loop --corner [join $::corners ,] \
+        --schematic --samples 0 -j 3 --out $dir 2>@1} log]
+    cd $here
+    set result [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(op|loop) (\S+): (.*)$} $line -> bench corner figures]} {
+            foreach pair [split $figures ,] {
+                lassign [split [string trim $pair] =] name value
+                dict set result $corner $bench.$name $value
+            }
+        }
+    }
+    foreach corner $::corners {
+        foreach figure {op.idd_ua loop.gain_db loop.ugf_mhz loop.pm_deg} {
+            if {![dict exists $result $corner $figure]} {
+                error "signoff sim printed no $figure at $corner (status $status):\n$log"
+            }
+        }
+    }
+    return $result
+}
+
+set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
+set design [::dewmoc::circuit::read_netlist [file join $::root netlist miller_opamp.spice]]
+set benches [simulated]
+
+foreach corner $corners {
+    set tool [::dewmoc::report::figures [::dewmoc::circuit::evaluate $design [::dewmoc::spec::corner $spec $corner]]]
+    set bench [dict get $benches $corner]
+
+    test corner_idd_$corner "supply current at $corner within 10 percent of the op bench" -body {
+        list [expr {[relative [dict get $tool op.idd_ua] [dict get $bench op.idd_ua]] < 0.10}] \
+            [dict get $tool op.idd_ua] [dict get $bench op.idd_ua]
+    } -match glob -result {1 *}
+
+    test corner_gain_$corner "dc gain at $corner within 1 dB of the loop bench" -body {
+        list [expr {abs([dict get $tool loop.gain_db] - [dict get $bench loop.gain_db]) < 1.0}] \
+            [dict get $tool loop.gain_db] [dict get $bench loop.gain_db]
+    } -match glob -result {1 *}
+
+    test corner_ugf_$corner "unity-gain frequency at $corner within 10 percent of the loop bench" -body {
+        list [expr {[relative [dict get $tool loop.ugf_mhz] [dict get $bench loop.ugf_mhz]] < 0.10}] \
+            [dict get $tool loop.ugf_mhz] [dict get $bench loop.ugf_mhz]
+    } -match glob -result {1 *}
+
+    test corner_margin_$corner "phase margin at $corner within 3 degrees of the loop bench" -body {
+        list [expr {abs([dict get $tool loop.pm_deg] - [dict get $bench loop.pm_deg]) < 3.0}] \
+            [dict get $tool loop.pm_deg] [dict get $bench loop.pm_deg]
+    } -match glob -result {1 *}
+}
+
+cleanupTests

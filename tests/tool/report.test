@@ -1,0 +1,100 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set minimum {name phase_margin min 55}
+set maximum {name supply_current max 250}
+set window {name systematic_offset min -0.5 max 0.5}
+
+test worst_least_first {the least of a min row, given first} -body {
+    ::dewmoc::report::worst {{a 58.0} {b 61.0}} $minimum
+} -result {a 58.0 1}
+
+test worst_least_last {the least of a min row, given last} -body {
+    ::dewmoc::report::worst {{b 61.0} {a 58.0}} $minimum
+} -result {a 58.0 1}
+
+test worst_greatest_first {the greatest of a max row, given first} -body {
+    ::dewmoc::report::worst {{a 190.0} {b 120.0}} $maximum
+} -result {a 190.0 1}
+
+test worst_greatest_last {the greatest of a max row, given last} -body {
+    ::dewmoc::report::worst {{b 120.0} {a 190.0}} $maximum
+} -result {a 190.0 1}
+
+test worst_window_both_orders {the value nearest an edge of a two-sided row, in both orders} -body {
+    list [::dewmoc::report::worst {{a -0.4} {b 0.45}} $window] [::dewmoc::report::worst {{b 0.45} {a -0.4}} $window]
+} -result {{b 0.45 1} {b 0.45 1}}
+
+test worst_just_past_min {54.999 deg misses a limit of 55} -body {
+    ::dewmoc::report::worst {{a 60.0} {b 54.999}} $minimum
+} -result {b 54.999 0}
+
+test worst_at_min {55 deg meets a limit of 55} -body {
+    lindex [::dewmoc::report::worst {{a 55.0}} $minimum] 2
+} -result 1
+
+test worst_just_past_max {250.001 uA misses a limit of 250} -body {
+    ::dewmoc::report::worst {{a 250.001}} $maximum
+} -result {a 250.001 0}
+
+test worst_missing_value {a corner with no figure is the worst and misses} -body {
+    ::dewmoc::report::worst {{a 60.0} {b {}} {c 50.0}} $minimum
+} -result {b {} 0}
+
+test worst_nothing {no values is refused} -body {
+    refusal {::dewmoc::report::worst {} $minimum}
+} -result {no values to pick the worst of for phase_margin}
+
+# the command line, in a folder of its own; a refusal must leave no file behind
+proc dewmoc_run {name args} {
+    set dir [scratch cli_$name]
+    set out [file join $dir report.txt]
+    set status [catch {exec tclsh [file join $::root bin dewmoc] {*}$args --out $out 2>@1} message]
+    list $status [file exists $out] $message
+}
+
+test cli_missing_spec {a missing specification fails, names the file and writes nothing} -body {
+    dewmoc_run missing_spec report --spec [file join $::root build no_such.toml]
+} -match glob -result {1 0 {dewmoc: specification */no_such.toml cannot be read*}}
+
+test cli_garbled_spec {a garbled specification fails and writes nothing} -body {
+    set path [file join [scratch cli_garbled_input] limits.toml]
+    set handle [open $path w]
+    puts $handle "\[\[corner\]\nname = "
+    close $handle
+    dewmoc_run garbled_spec report --spec $path
+} -match glob -result {1 0 {dewmoc: specification * is not valid TOML*}}
+
+test cli_missing_tables {an empty table folder fails, names the table and writes nothing} -body {
+    dewmoc_run missing_tables report --tables [scratch cli_empty_tables]
+} -match glob -result {1 0 {dewmoc: *cli_empty_tables*}}
+
+test cli_unreachable_margin {a phase margin of 95 deg is refused before anything is written} -body {
+    dewmoc_run unreachable report --margin 95
+} -match glob -result {1 0 {dewmoc: a phase margin of 95 degrees cannot be placed*}}
+
+test cli_bad_option {an unknown option fails with the usage} -body {
+    lrange [dewmoc_run bad_option report --netlists x] 0 1
+} -result {1 0}
+
+test cli_report_every_corner {the report covers every locked corner, the rows, the placement and the fault margins} -body {
+    lassign [dewmoc_run report report] status written message
+    set handle [open [file join $::root build tests tool cli_report report.txt]]
+    set text [read $handle]
+    close $handle
+    set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
+    set missing {}
+    foreach corner [::dewmoc::spec::corners $spec] {
+        set name [dict get $corner name]
+        if {![regexp -line "^$name: " $text] || ![regexp -line "^  $name +p2 needed" $text]} {
+            lappend missing $name
+        }
+    }
+    foreach heading {{worst corner of each row} {fault margins} {  cc_area_halved } {  second_stage_halved }} {
+        if {[string first $heading $text] < 0} {
+            lappend missing $heading
+        }
+    }
+    list $status $written $missing
+} -result {0 1 {}}
+
+cleanupTests

@@ -10,14 +10,14 @@ Dewmoc sizes, draws and signs off `miller_opamp`, a two-stage Miller-compensated
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | supply | ground and substrate |
 
-The design, its hand calculation and its sign-off figures are described in the datasheet and design notes under `doc/`.
+The design, its hand calculation and its sign-off figures are described in the datasheet and design notes under `doc/`. The sizing tool `bin/dewmoc` evaluates the amplifier's two-node model at every locked corner from device tables swept in ngspice, and is described in the note on the sizing tool.
 
 ## Commands
 
 On a fresh machine of the project's kind, from the repository root:
 
-    make          # writes the netlist with xschem, draws the layout with Magic, runs sign-off
-    make test     # runs the project's own test cases, then sign-off, as CI does
+    make          # writes the netlist with xschem, draws the layout with Magic, writes the tool's report, runs sign-off
+    make test     # runs the project's own test cases and the tool's tests, then sign-off, as CI does
 
 `.ci/run` installs the Debian packages it calls, checks for the EDA tools of the machine's image and runs `make test`. Both commands need `PDK_ROOT` to hold `ihp-sg13g2`.
 
@@ -27,24 +27,28 @@ On a fresh machine of the project's kind, from the repository root:
 |---|---|
 | xschem 3.4 | schematic and symbol (`xschem/`), and the netlist that sign-off reads |
 | Magic 8.3 | layout, drawn by `layout/miller_opamp.tcl` with the kit's device generators |
-| ngspice 45 | every bench under `benches/` |
+| ngspice 45 | every bench under `benches/`, the device sweeps under `char/` and the tool's proof |
+| tclsh 8.6, tcllib | the sizing tool `bin/dewmoc` and its tcltest suite |
+| python3 | reads the TOML specification for the tool (tomllib) |
 | signoff | the project's sign-off: DRC, LVS, extraction and every row of the specification at every corner on the extracted netlist |
 
-`signoff run signoff/miller_opamp.toml` prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which CI prints at its end.
+`signoff` is a tool the project needs and does not build. `signoff run signoff/miller_opamp.toml` prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which CI prints at its end.
 
-CACE, which the architecture names for the datasheet, is not installed by this project yet. Until it is, the plain ngspice decks under `benches/` stand in for it, and the datasheet says which made each figure. OpenVAF and tcllib, named for later steps, are on the machine's image.
+CACE, which the architecture names for the datasheet, is not installed by this project yet. Until it is, the plain ngspice decks under `benches/` stand in for it, and the datasheet says which made each figure. OpenVAF, named for a later step, is on the machine's image.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
+| `dewmoc/`, `bin/dewmoc` | the sizing tool (Tcl package and command) |
+| `char/`, `tables/` | device sweeps and the tables they write |
 | `xschem/` | schematic and symbol |
 | `netlist/` | netlist written by xschem (committed copy of `build/netlist/`) |
 | `benches/` | ngspice decks that sign-off runs |
 | `layout/` | Magic Tcl script of the layout |
 | `signoff/` | configuration, the locked specification and the pending list |
-| `tests/` | `run`, test cases (`cases/`), planted faults (`faults/`) |
+| `tests/` | `run`, test cases (`cases/`), the tool's tcltest suite (`tool/`, run by `tclsh tests/tool/all.tcl`), planted faults (`faults/`) |
 | `crossings/` | crossing runs outside CI, `crossings/run [JOBS]`, which writes `doc/crossings.rst` |
-| `doc/` | datasheet and design notes |
+| `doc/` | datasheet, design notes, the note on the sizing tool and its report (`doc/tool_report.txt`, written by `make report`) |
 
 `signoff/miller_opamp.limits.toml` is a copy of the locked specification, made by `make lock`, and is never edited.
