@@ -170,7 +170,7 @@ proc ::dewmoc::circuit::diode_voltage {state name id {vsb 0.0}} {
         }
         set voltage $next
     }
-    return $voltage
+    ::dewmoc::refuse "the diode $name at [format %.4g $id] A did not settle in 50 steps"
 }
 
 # constant-gm core: XMN1 diode, XMN2 four times wider over XRB, XMP1 and XMP2 mirroring
@@ -268,6 +268,9 @@ proc ::dewmoc::circuit::evaluate {design corner} {
             break
         }
         set tail [expr {0.5 * ($tail + $next)}]
+    }
+    if {abs($next - $tail) >= 1e-7} {
+        ::dewmoc::refuse "corner [dict get $corner name]: the tail node did not settle in 100 steps"
     }
 
     # start-up leg: XMS3 pulls su against XMS2, which holds it within tens of mV of VSS

@@ -111,6 +111,14 @@ proc ::dewmoc::report::faults {design spec {clean {}}} {
     return $summary
 }
 
+# a refusal's message; any other error goes on up
+proc ::dewmoc::report::refusal {message options} {
+    if {[lrange [dict get $options -errorcode] 0 1] ne {DEWMOC REFUSED}} {
+        return -options $options $message
+    }
+    return $message
+}
+
 proc ::dewmoc::report::hz {w} {
     variable pi
     expr {abs($w) / (2 * $pi)}
@@ -216,12 +224,21 @@ proc ::dewmoc::report::text {design spec source {target {}}} {
         }
         set approximate [::dewmoc::twonode::approximate $without]
         set a0 [expr {[dict get $params gm1] * [dict get $params gm2] / ([dict get $params go1] * [dict get $params go2])}]
-        set placed [::dewmoc::twonode::place_p2 $a0 [expr {-[dict get $approximate p1]}] $target]
         set actual [expr {-[dict get $approximate p2]}]
-        set rule [::dewmoc::twonode::nulling_resistor $params [dict get $placed w0]]
-        lappend lines [format "  %-18s p2 needed %.4g Hz, design %.4g Hz (%.2f times); Rz for a zero at w0 %.3f kOhm, design %.3f kOhm" \
-            [dict get $corner name] [hz [dict get $placed w2]] [hz $actual] [expr {$actual / [dict get $placed w2]}] \
-            [expr {[dict get $rule rz] / 1e3}] [expr {[dict get $params rz] / 1e3}]]
+        set line [format "  %-18s" [dict get $corner name]]
+        if {[catch {::dewmoc::twonode::place_p2 $a0 [expr {-[dict get $approximate p1]}] $target} placed options]} {
+            lappend lines "$line not placed: [refusal $placed $options]"
+            continue
+        }
+        append line [format " p2 needed %.4g Hz, design %.4g Hz (%.2f times);" [hz [dict get $placed w2]] [hz $actual] \
+            [expr {$actual / [dict get $placed w2]}]]
+        if {[catch {::dewmoc::twonode::nulling_resistor $params [dict get $placed w0]} rule options]} {
+            append line " no Rz for a zero at w0: [refusal $rule $options]"
+        } else {
+            append line [format " Rz for a zero at w0 %.3f kOhm, design %.3f kOhm" [expr {[dict get $rule rz] / 1e3}] \
+                [expr {[dict get $params rz] / 1e3}]]
+        }
+        lappend lines $line
     }
 
     lappend lines "" "fault margins, worst corner of each"

@@ -414,6 +414,9 @@ proc ::dewmoc::twonode::place {params phi {bound {}}} {
             break
         }
     }
+    if {$change >= 1e-9} {
+        ::dewmoc::refuse "gm2 placed for $phi degrees did not settle in 60 steps"
+    }
     set separation [separation $params $bound]
     if {[dict get $separation flagged]} {
         ::dewmoc::refuse "the placed case is not separated: [dict get $separation reason]"
