@@ -8,6 +8,7 @@ CONFIG := signoff/miller_opamp.toml
 NETLIST := netlist/miller_opamp.spice
 GDS := build/layout/miller_opamp.gds
 REPORT := build/dewmoc/report.txt
+BUDGET := build/dewmoc/budget.txt
 
 .PHONY: all netlist layout report signoff test cases tool lock clean
 
@@ -36,14 +37,19 @@ $(GDS): layout/miller_opamp.tcl FORCE
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/miller_opamp.tcl < /dev/null
 	test -s $@
 
-# the tool's report on the schematic's sizes, compared with the committed copy in doc/ by sign-off
-report: $(REPORT)
+# the tool's reports on the schematic's sizes and on the plan's starting budget, which sign-off
+# compares with the committed copies in doc/
+report: $(REPORT) $(BUDGET)
 
 $(REPORT): $(NETLIST) FORCE
 	mkdir -p build/dewmoc
 	bin/dewmoc report --netlist $(NETLIST) --out $@
 
-signoff: $(NETLIST) $(GDS) $(REPORT)
+$(BUDGET): designs/starting_budget.txt FORCE
+	mkdir -p build/dewmoc
+	bin/dewmoc report --budget designs/starting_budget.txt --out $@
+
+signoff: $(NETLIST) $(GDS) $(REPORT) $(BUDGET)
 	signoff run $(CONFIG)
 
 cases: $(NETLIST)

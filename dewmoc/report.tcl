@@ -200,7 +200,22 @@ proc ::dewmoc::report::text {design spec source {target {}}} {
     }
     ::dewmoc::twonode::place_p2 1e6 1.0 $target
     set results [evaluate_all $design $spec]
-    set lines [list "dewmoc report of $source, written by bin/dewmoc report; regenerate it, do not edit" ""]
+    set lines [list "dewmoc report of $source, written by bin/dewmoc report; regenerate it, do not edit" "" "devices"]
+    dict for {name device} $design {
+        dict with device {}
+        switch -- $kind {
+            cap_cmim {
+                lappend lines [format "  %-5s %-13s w %8.3f um  l %8.3f um" $name $kind $w $l]
+            }
+            rppd {
+                lappend lines [format "  %-5s %-13s w %8.3f um  l %8.3f um  %.1f squares" $name $kind $w $l [expr {$l / $w}]]
+            }
+            default {
+                lappend lines [format "  %-5s %-13s w %8.3f um  l %8.3f um  ng %d" $name $kind $w $l $ng]
+            }
+        }
+    }
+    lappend lines ""
     foreach corner [::dewmoc::spec::corners $spec] {
         lappend lines [corner_text $corner [dict get $results [dict get $corner name]]] ""
     }
@@ -235,8 +250,10 @@ proc ::dewmoc::report::text {design spec source {target {}}} {
         if {[catch {::dewmoc::twonode::nulling_resistor $params [dict get $placed w0]} rule options]} {
             append line " no Rz for a zero at w0: [refusal $rule $options]"
         } else {
-            append line [format " Rz for a zero at w0 %.3f kOhm, design %.3f kOhm" [expr {[dict get $rule rz] / 1e3}] \
-                [expr {[dict get $params rz] / 1e3}]]
+            set width [dict get $design XRZ w]
+            set length [::dewmoc::passives::length_for [dict get $corner res] [dict get $corner temp] $width [dict get $rule rz]]
+            append line [format " Rz for a zero at w0 %.3f kOhm (%.1f squares of rppd at w = %g um), design %.3f kOhm" \
+                [expr {[dict get $rule rz] / 1e3}] [expr {$length / $width}] $width [expr {[dict get $params rz] / 1e3}]]
         }
         lappend lines $line
     }
@@ -245,8 +262,14 @@ proc ::dewmoc::report::text {design spec source {target {}}} {
     foreach entry [faults $design $spec $results] {
         dict with entry {}
         set shown [expr {$pm eq {} ? "no margin" : [format "%.2f deg" $pm]}]
-        lappend lines [format "  %-20s phase margin %-10s at %-18s %-7s gain %.2f dB at %-18s %s" $fault $shown $pm_corner \
-            [expr {$pm_met ? "met" : "missed"}] $gain $gain_corner [expr {$gain_met ? "met" : "missed"}]]
+        set failing [concat [expr {$pm_met ? {} : {phase_margin}}] [expr {$gain_met ? {} : {dc_gain}}]]
+        if {$fault eq "clean"} {
+            set verdict [expr {$failing eq {} ? "both rows met" : "misses [join $failing { and }]"}]
+        } else {
+            set verdict [expr {$failing eq {} ? "escapes both rows" : "caught by [join $failing { and }]"}]
+        }
+        lappend lines [format "  %-20s phase margin %-10s at %-18s gain %.2f dB at %-18s %s" $fault $shown $pm_corner \
+            $gain $gain_corner $verdict]
     }
     join $lines \n
 }

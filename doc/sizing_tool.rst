@@ -1,19 +1,20 @@
 Sizing tool
 ===========
 
-``bin/dewmoc`` is the Tcl command of the ``dewmoc`` package under ``dewmoc/``. It reads the locked specification ``signoff/miller_opamp.limits.toml``, the device tables under ``tables/`` and a netlist of ``miller_opamp``, and predicts at every locked corner the operating point, the two-node model, its poles and zero, the crossover and the phase margin. It does not size the amplifier yet. It reads the sizes of the netlist that xschem writes.
+``bin/dewmoc`` is the Tcl command of the ``dewmoc`` package under ``dewmoc/``. It reads the locked specification ``signoff/miller_opamp.limits.toml``, the device tables under ``tables/``, and either a netlist of ``miller_opamp`` or a budget file, and predicts at every locked corner the operating point, the two-node model, its poles and zero, the crossover and the phase margin. It reads the sizes of the netlist that xschem writes, or turns a budget at tt into devices. It does not size the amplifier for the specification yet.
 
 Command
 -------
 
 ::
 
-    bin/dewmoc report [--netlist FILE] [--spec FILE] [--tables DIR] [--margin DEG] [--values] [--out FILE]
+    bin/dewmoc report [--netlist FILE | --budget FILE] [--spec FILE] [--tables DIR] [--margin DEG] [--values] [--out FILE]
 
 =============  =================================================================================
 option         meaning
 =============  =================================================================================
 ``--netlist``  netlist holding ``.subckt miller_opamp``, default ``netlist/miller_opamp.spice``
+``--budget``   budget file in place of a netlist, such as ``designs/starting_budget.txt``
 ``--spec``     limits file, default ``signoff/miller_opamp.limits.toml``
 ``--tables``   folder of device tables, default ``tables/``
 ``--margin``   phase margin for which p2 is placed, default the phase_margin row's limit
@@ -21,9 +22,39 @@ option         meaning
 ``--out``      file to write, only once every corner has been evaluated
 =============  =================================================================================
 
-The report holds, for each corner, the bias currents and node voltages, the model (gm1, go1, gm2, go2, C1, CL, Cc, Rz), the exact and approximate roots, the separation test, the crossover and margin of the two-node model and of the model with the mirror's doublet. It then gives the worst corner of each binding row the tool predicts, the p2 and Rz that the placement rules ask for at each corner beside the design's own, and the fault margins. ``make report`` writes it for the schematic's netlist to ``build/dewmoc/report.txt``, and sign-off compares that file with the committed ``doc/tool_report.txt``. A refusal (a missing or garbled input, a target the rules cannot meet) prints one line starting with ``dewmoc:``, exits with status 1 and writes no file.
+The report lists the devices and then holds, for each corner, the bias currents and node voltages, the model (gm1, go1, gm2, go2, C1, CL, Cc, Rz), the exact and approximate roots, the separation test, the crossover and margin of the two-node model and of the model with the mirror's doublet. It then gives the worst corner of each binding row the tool predicts, the p2 and Rz that the placement rules ask for at each corner beside the design's own, and the fault margins. ``make report`` writes it for the schematic's netlist to ``build/dewmoc/report.txt`` and for the plan's starting budget to ``build/dewmoc/budget.txt``, and sign-off compares them with the committed ``doc/tool_report.txt`` and ``doc/tool_budget_report.txt``. A refusal (a missing or garbled input, a target the rules cannot meet) prints one line starting with ``dewmoc:``, exits with status 1 and writes no file.
 
 The specification is turned into JSON by Python's tomllib and read with tcllib's json package. A corner must give its process (tt, ss, ff, sf, fs), supply, temperature, resistor and capacitor corner (typ, bcs, wcs), vcm and cload.
+
+Budget
+------
+
+A budget file gives one entry a line, a name and its values, with ``#`` for comments. Every entry must be there, once, with positive numbers.
+
+===================  ===================================================================================
+entry                meaning
+===================  ===================================================================================
+branch_current       current of each bias-core branch at tt (A)
+tail_current         tail current, a whole number of branch currents (A)
+second_current       second-stage current, a whole number of branch currents (A)
+gm1, gm2             transconductance of each pair device and of the driver at tt (S)
+cc                   Cc at tt (F), drawn as a square plate
+zero_ratio           the left-half-plane zero at this multiple of gm1/Cc
+finger_width         width of every mirror, pair and driver finger at most (um)
+unit_length          length of the PMOS unit that the core mirror, tail and load repeat (um)
+core_length          length of XMN1 and XMN2 (um)
+core_fingers         fingers of XMN1
+core_ratio           width of XMN2 over XMN1
+pair_length          length of the input pair (um)
+driver_length        length of the driver XMN5 (um)
+mirror               width (um), length (um) and fingers of XMN3 and XMN4
+resistor_width       rppd width of Rb and Rz (um)
+startup_pullup       width and length of XMS3 (um)
+startup_sense        width and length of XMS2 (um)
+startup_switch       width and length of XMS1 (um)
+===================  ===================================================================================
+
+The devices follow at the tt corner. The tail and the second-stage load repeat the PMOS unit of the core mirror. Rb is solved so that the core carries the branch current, with XMN2's body effect. The pair and the driver take the gm/ID that their gm needs at their current, with an even number of fingers no wider than the finger width, and a gm/ID that the device cannot reach at its length is refused. Cc is the square plate of that capacitance, and Rz = 1/gm2 + 1/(zero_ratio gm1) puts the zero at zero_ratio times gm1/Cc. ``designs/starting_budget.txt`` holds the plan's starting budget: 5 uA a branch, a 20 uA tail, 90 uA in the second stage, gm1 70 uS, gm2 0.8 mS and Cc 2.5 pF.
 
 Two-node model
 --------------
@@ -135,6 +166,8 @@ The supply current agrees within 0.4 percent, the gain within 0.14 dB, the cross
 Against ngspice on the controlled-source two-node circuit (``tests/tool/proof.test``: the cases with and without Rz, a complex pair, and the models the tool extracts at tt, ss_2v7_125 and ss_3v6_125_rcfast), the exact poles and zeros agree within 4e-12, the crossover within 3.5e-6 and the margin within 6.1e-7, relative. The approximate p1 and p2 of the well-separated case (poles about 5e4 apart) lie within 2 percent of ngspice's poles, and a case with poles 3 apart is flagged. The planted fault miller_factor_dropped, which drops the Miller factor from p1, fails that test.
 
 The fault margins predict both layout faults caught by the phase_margin row: Cc at half area gives 45.73 degrees and the halved second stage 46.49 degrees, both at ss_3v6_125_rcfast, against 65.61 degrees clean. Neither moves the gain.
+
+The plan's starting budget (``doc/tool_budget_report.txt``) gives back 70.2 uS, 0.805 mS and 5.03 uA at tt. It meets every binding row the tool predicts: 73.08 dB at ff_2v7_125, 3.186 MHz at ss_2v7_125, 73.25 degrees at ff_2v7_125 and 182.1 uA at ss_3v6_125_rcfast. Its crossover clears the limit by 6 percent where the signed-off design clears it by 16 percent. The budget's larger gm2 puts p2 far out, so with the second stage halved its worst margin is still 56.85 degrees and that fault would escape the phase_margin row. Cc at half area still fails it, at 53.84 degrees.
 
 Not modelled
 ------------

@@ -1,0 +1,75 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set budget_file [file join $::root designs starting_budget.txt]
+set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
+
+# the committed budget with one line changed, in a scratch file
+proc budget_variant {name from to} {
+    set handle [open $::budget_file]
+    set text [read $handle]
+    close $handle
+    set changed [regsub -line -- $from $text $to text]
+    if {$changed != 1} {
+        error "the budget variant $name matched $changed lines"
+    }
+    set path [file join [scratch budget_$name] budget.txt]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test budget_sized_at_tt {the budget's devices give its currents, gm1, gm2 and Cc back at tt} -body {
+    set design [::dewmoc::budget::design [::dewmoc::budget::read $budget_file] $spec]
+    set evaluation [::dewmoc::circuit::evaluate $design [::dewmoc::spec::corner $spec tt]]
+    set currents [dict get $evaluation currents]
+    set params [dict get $evaluation params]
+    list [expr {[relative [dict get $currents branch] 5e-6] < 0.02}] \
+        [expr {[relative [dict get $currents tail] 20e-6] < 0.03}] \
+        [expr {[relative [dict get $currents second] 90e-6] < 0.03}] \
+        [expr {[relative [dict get $params gm1] 70e-6] < 0.03}] \
+        [expr {[relative [dict get $params gm2] 0.8e-3] < 0.03}] \
+        [expr {[relative [dict get $evaluation cc] 2.5e-12] < 0.005}] \
+        [dict get $design XMP3 ng] [dict get $design XMP6 ng] [dict get $design XMN2 ng]
+} -result {1 1 1 1 1 1 4 18 8}
+
+test budget_missing_file {a missing budget is refused} -body {
+    refusal {::dewmoc::budget::read [file join $::root build no_such_budget.txt]}
+} -match glob -result {budget */no_such_budget.txt cannot be read}
+
+test budget_missing_entry {a budget without gm1 is refused} -body {
+    refusal {::dewmoc::budget::read [budget_variant no_gm1 {^gm1 .*$} {}]}
+} -match glob -result {budget * has no gm1}
+
+test budget_garbled_value {gm2 given as 0.8m is refused} -body {
+    refusal {::dewmoc::budget::read [budget_variant garbled {^gm2 .*$} {gm2 0.8m}]}
+} -match glob -result {*gm2 has '0.8m', not a positive number}
+
+test budget_unknown_entry {an entry the tool does not know is refused} -body {
+    refusal {::dewmoc::budget::read [budget_variant unknown {^gm2 (.*)$} "gm2 \\1\ngm3 1e-3"]}
+} -match glob -result {*no entry is called gm3}
+
+test budget_twice {an entry given twice is refused} -body {
+    refusal {::dewmoc::budget::read [budget_variant twice {^gm2 (.*)$} "gm2 \\1\ngm2 1e-3"]}
+} -match glob -result {*gm2 is given twice}
+
+test budget_value_count {a mirror without its finger count is refused} -body {
+    refusal {::dewmoc::budget::read [budget_variant count {^mirror .*$} {mirror 4 10}]}
+} -match glob -result {*mirror takes 3 value(s), not 2}
+
+test budget_gm1_unreachable {gm1 of 1 mS from a 10 uA device needs a gm/ID of 100, which is refused} -body {
+    refusal {::dewmoc::budget::design [::dewmoc::budget::read [budget_variant gm1_high {^gm1 .*$} {gm1 1e-3}]] $spec}
+} -match glob -result {gm1 needs a gm/ID of 100, above the * that a 2.5 um sg13_hv_pmos reaches at tt}
+
+test budget_gm2_unreachable {gm2 of 10 uS from 90 uA needs a gm/ID of 0.11, which is refused} -body {
+    refusal {::dewmoc::budget::design [::dewmoc::budget::read [budget_variant gm2_low {^gm2 .*$} {gm2 10e-6}]] $spec}
+} -match glob -result {gm2 needs a gm/ID of 0.111, under what a 1 um sg13_hv_nmos gives at 2.5 V}
+
+test budget_cli_garbled {a garbled budget on the command line writes nothing} -body {
+    set out [file join [scratch budget_cli] report.txt]
+    set status [catch {exec tclsh [file join $::root bin dewmoc] report \
+        --budget [budget_variant cli {^cc .*$} {cc two}] --out $out 2>@1} message]
+    list $status [file exists $out] $message
+} -match glob -result {1 0 {dewmoc: budget * cc has 'two', not a positive number*}}
+
+cleanupTests
