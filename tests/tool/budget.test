@@ -3,20 +3,8 @@ source [file join [file dirname [info script]] common.tcl]
 set budget_file [file join $::root designs starting_budget.txt]
 set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
 
-# the committed budget with one line changed, in a scratch file
 proc budget_variant {name from to} {
-    set handle [open $::budget_file]
-    set text [read $handle]
-    close $handle
-    set changed [regsub -line -- $from $text $to text]
-    if {$changed != 1} {
-        error "the budget variant $name matched $changed lines"
-    }
-    set path [file join [scratch budget_$name] budget.txt]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
+    variant_file $::budget_file budget_$name $from $to
 }
 
 test budget_sized_at_tt {the budget's devices give its currents, gm1, gm2 and Cc back at tt} -body {

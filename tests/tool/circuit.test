@@ -3,20 +3,8 @@ source [file join [file dirname [info script]] common.tcl]
 set netlist [file join $::root netlist miller_opamp.spice]
 set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
 
-# the committed netlist with one substitution, in a scratch file
 proc netlist_variant {name from to} {
-    set handle [open $::netlist]
-    set text [read $handle]
-    close $handle
-    set changed [regsub -line -- $from $text $to text]
-    if {$changed != 1} {
-        error "the netlist variant $name matched $changed lines"
-    }
-    set path [file join [scratch circuit_$name] miller_opamp.spice]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
+    variant_file $::netlist circuit_$name $from $to
 }
 
 test netlist_reads {the committed netlist gives every instance, sizes in um} -body {

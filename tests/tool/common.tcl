@@ -76,3 +76,19 @@ proc logged {log name} {
     }
     return $value
 }
+
+# a copy of a committed file with one line changed, in a scratch folder
+proc variant_file {source name from to} {
+    set handle [open $source]
+    set text [read $handle]
+    close $handle
+    set changed [regsub -line -- $from $text $to text]
+    if {$changed != 1} {
+        error "the variant $name of $source matched $changed lines"
+    }
+    set path [file join [scratch $name] [file tail $source]]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
