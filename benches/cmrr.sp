@@ -23,33 +23,53 @@ echo "cmrr: read at $&f_1k Hz"
 let cmrr_db = -db(v(out))[at_1k]
 echo "cmrr_db = $&cmrr_db"
 
-* input range, as the last grid points on each side of vcm where the follower's gain stays within 0.1 percent of 1
+* input range, as the last grid points on each side of vcm where the follower's gain stays within 0.1 percent of 1.
+* Each sweep starts at vcm, from the bench's own operating point, and walks out towards one rail. Within about
+* 0.2 V of VDD the pair is cut off and OUT jumps to VDD between two grid points (2.06 to 2.70 V at an input of
+* 2.494 to 2.496 V at ss_2v7_m40 on the extracted netlist); newton iteration cannot follow the jump, and a sweep
+* up to VDD reached the next point only through ngspice's transient fallback, so the upper sweep stops 0.3 V
+* short of VDD. A range that reaches past that end reads as no range.
 op
 let vdd_now = v(vdd)
 let vcm_now = v(inp)
 let step = 2m
-dc vin 0 $&vdd_now $&step
-let vdd_now = op1.vdd_now
-let vcm_now = op1.vcm_now
-let step = op1.step
-let input = v(inp)
-let error = abs(1 - deriv(v(out)))
-let bad = error gt 1m
-let n = length(input)
+let down = -step
+let top = vdd_now - 0.3
+* sweep limits as text for the dc lines; every figure below reads the vectors themselves
+set vcm_now = "$&vcm_now"
+set top = "$&top"
+set step = "$&step"
+set down = "$&down"
+dc vin $vcm_now 0 $down
+dc vin $vcm_now $top $step
+
+* below vcm: the highest grid point with the gain error past 0.1 percent, or -big where none is
+setplot dc1
 let big = 1e3
-let bad_below = bad*(input lt vcm_now)
-let bad_above = bad*(input gt vcm_now)
-let first_bad_above = vecmin(input + big*(1 - bad_above))
-let last_bad_below = vecmax(input*bad_below - big*(1 - bad_below))
-let at_vcm = vecmin(error + big*(abs(input - vcm_now) gt step/2))
+let input = v(inp)
+let bad = (abs(1 - deriv(v(out))) gt 1m)*(input lt op1.vcm_now)
+let last_bad_below = vecmax(input*bad - big*(1 - bad))
+
+* above vcm: the lowest such point, or vcm + big where none is
+setplot dc2
+let big = 1e3
+let input = v(inp)
+let bad = (abs(1 - deriv(v(out))) gt 1m)*(input gt op1.vcm_now)
+let first_bad_above = vecmin(input + big*(1 - bad))
+let last_bad_below = dc1.last_bad_below
+let step = op1.step
+let top = op1.top
+
+* gain error at vcm from the grid points one step to either side
+let at_vcm = abs(1 - (v(out)[1] - dc1.v(out)[1])/(2*step))
 echo "cmrr: gain error $&at_vcm at vcm, last bad point below $&last_bad_below V, first above $&first_bad_above V"
-if (at_vcm le 1m) and (last_bad_below ge 0) and (first_bad_above le vdd_now)
+if (at_vcm le 1m) and (last_bad_below ge 0) and (first_bad_above le top)
   let range_low_v = last_bad_below + step
   let range_high_v = first_bad_above - step
   echo "range_low_v = $&range_low_v"
   echo "range_high_v = $&range_high_v"
 else
-  echo "cmrr: the gain error does not leave 0.1 percent on both sides of vcm within the sweep, so no input range"
+  echo "cmrr: the gain error does not leave 0.1 percent on both sides of vcm within the sweeps, so no input range"
 end
 .endc
 .end

@@ -25,7 +25,7 @@ mkdir -p "$run"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
 cp "$netlist" "$run/miller_opamp.spice"
 
-devices="n.xdut.xmn1.nsg13_hv_nmos n.xdut.xmp5.nsg13_hv_pmos n.xdut.xmn3.nsg13_hv_nmos n.xdut.xmn4.nsg13_hv_nmos n.xdut.xmn5.nsg13_hv_nmos n.xdut.xmp6.nsg13_hv_pmos n.xdut.xmp3.nsg13_hv_pmos"
+devices="n.xdut.xmn1.nsg13_hv_nmos n.xdut.xmp4.nsg13_hv_pmos n.xdut.xmp5.nsg13_hv_pmos n.xdut.xmn3.nsg13_hv_nmos n.xdut.xmn4.nsg13_hv_nmos n.xdut.xmn5.nsg13_hv_nmos n.xdut.xmp6.nsg13_hv_pmos n.xdut.xmp3.nsg13_hv_pmos"
 {
   echo "miller_opamp operating point at $corner"
   echo ".lib cornerMOShv.lib mos_$process"

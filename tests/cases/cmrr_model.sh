@@ -47,6 +47,10 @@ range "$dir" "gain 0.9991 past the edges" 0.1 2.2
 dir=$(variant outside_band outside=0.9989) || exit 1
 range "$dir" "gain 0.9989 past the edges" 0.3 2.0
 
+# the upper sweep stops 0.3 V short of VDD (3.0 V at tt): an edge at 2.9 V is read, one at 3.1 V is past the sweep
+dir=$(variant edge_inside_sweep high=2.9) || exit 1
+range "$dir" "upper edge 0.1 V inside the sweep" 0.3 2.9
+
 # no range to read
 refused() {
   local dir=$1 name=$2 error
@@ -67,5 +71,7 @@ dir=$(variant open_below low=-1 lowest=-1) || exit 1
 refused "$dir" "no edge below vcm"
 dir=$(variant open_above high=5 highest=5) || exit 1
 refused "$dir" "no edge above vcm"
+dir=$(variant edge_past_sweep high=3.1 highest=3.2) || exit 1
+refused "$dir" "upper edge 0.1 V past the sweep"
 
 echo "cmrr model${summary}"
