@@ -91,3 +91,28 @@ Three cases came from a second reading of the plan and the specification. Each h
      - The forced zero-current start-up run names bias gates inside the block. An .ic on a missing node only warns, so the run could begin from the normal state and pass with a dead start-up leg.
      - The forced run holds nbias, tail, mir, n1 and OUT at VSS and pbias and su at VDD, reads each of them at t = 0, and prints no figure when a node is missing or lies more than 5 mV from its forced value. The layout labels these nets with their schematic names. The inner nodes are held as well as the bias gates because, with the gates and OUT held alone, the held operating point failed to converge on some extractions, and ngspice's transient fallback then started the run from the normal state (seen in earlier sign-off runs, at ss_2v7_m40 among other corners, where the bench refused a figure each time).
      - ``tests/cases/startup_missing_node.sh`` (no nbias, no started figure), ``tests/cases/startup_forced_value.sh`` (nbias, OUT, mir or su 4 mV off its forced value prints a figure, 6 mV off or at a normal-state voltage prints none) and ``tests/cases/startup_dead_leg.sh`` (started reads 0 with the start-up drain open).
+
+Review of the signed-off amplifier
+----------------------------------
+
+A second measurement of the signed-off amplifier, recorded in the Design review of the plan, section Review of the signed-off amplifier (A1 and A2), found two faults. Its confirmations of the loop, the VDD rejection and start-up came from runs outside the project, which the project has not repeated, so these notes quote none of its figures. Each row below gives the project's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - fault
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - A1
+     - medium
+     - The NMOS mirror (4 um by 10 um) needs far more gate voltage than the driver XMN5 (20 um by 1 um) at their currents. At ss_3v6_125_rcfast mir sits at 1.648 V and n1 at 1.025 V, so XMP4 keeps 0.486 V from source to drain and its gds is 0.253 uS against 0.069 uS for XMP5 (``doc/operating_point.sh ss_3v6_125_rcfast`` at commit a280a75). The common-mode rejection follows gm1 / abs(gds4 - gds5) within 0.45 dB at all nine corners and is 52.53 dB at worst. The same cause gives a systematic offset of -0.59 mV at tt and -1.88 mV at ss_3v6_125_rcfast, and leaves no 0.1 percent input range at ff_2v7_125 and ss_3v6_125_rcfast. No binding row fails.
+     - None in this step: the mirror is resized by the sizing tool, which is to match the mirror's and the driver's gate-source voltages at every corner. The notes on the amplifier now give this cause in place of the tail's output resistance, with the figures of each corner.
+     - The stretch rows systematic_offset, cmrr_1k, input_range_low and input_range_high at all nine corners in every sign-off run; at commit a280a75 they miss at 6, 4, 4 and 3 corners, and ``signoff/pending`` lists each with its worst figure. ``tests/cases/cmrr_hand.sh`` holds the cmrr bench to gm1 / abs(gds4 - gds5) within 1 dB at ss_3v6_125_rcfast (52.46 against 52.53 dB).
+   * - A2
+     - medium
+     - The op, offset and psrr benches ran at ngspice's default reltol of 1e-3, at which Newton iteration can stop with OUT short of its solution. On the schematic, mismatch sample 263 of the tt draw reads 1.449 mV there and 0.871 mV at 1e-4 to 1e-7. Each extraction names its nets differently, so which samples move changes from run to run, and the sigma of one design could differ between runs.
+     - The three benches run at reltol 1e-5, as the cmrr and swing benches already did.
+     - ``tests/cases/offset_tolerance.sh``: sample 263 at the deck's tolerance and a decade tighter agrees to 0.01 mV, and a copy of the deck without its tolerance line moves it by 0.58 mV, which the test requires. The sign-off run of commit a280a75 reads a sigma of 0.88839 mV; its 30 sample decks rerun at the default tolerance read 0.88836 mV.

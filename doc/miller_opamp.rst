@@ -47,7 +47,7 @@ XCC     cap_cmim      40 by 40                     Cc, 2.41 pF (tt)
 XRZ     rppd          1           20      bar 0    Rz, 5.24 kOhm (tt)
 ======  ============  ==========  ======  =======  ==============================
 
-The long, narrow mirror devices keep the mirror's share of the offset small (gm3 is about 0.39 gm1). The hand calculation of the currents, poles, zero and phase margin is in the note on the hand calculation.
+The long, narrow mirror devices keep the mirror's share of the random offset small (gm3 is about 0.39 gm1), but at W/L 0.4 against 20 for the driver XMN5 they need far more gate voltage than XMN5 at their currents. That costs the common-mode rejection, the systematic offset and the low end of the input range, as the section on common-mode rejection shows. The hand calculation of the currents, poles, zero and phase margin is in the note on the hand calculation.
 
 Layout
 ------
@@ -59,7 +59,9 @@ The pair row has room for sixteen fingers and a dummy at each end, the first sta
 Sign-off
 --------
 
-The figures below come from ``signoff run signoff/miller_opamp.toml`` inside ``.ci/run`` on a fresh clone of commit f82652c with an empty HOME, which ended in SIGNOFF PASS after 4 min 59 s. The run of commit 472ea60, before the op, offset and psrr benches gained their state check, gave the same figures to the digits shown. Every row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (213.7 fF and 437 resistors of wiring). The offset row is the standard deviation of 30 mismatch samples at tt. The plain ngspice decks under ``benches/`` made every figure. CACE was not run.
+The figures below come from ``signoff run signoff/miller_opamp.toml`` inside ``.ci/run`` on a fresh clone of commit a280a75 with an empty HOME, which ended in SIGNOFF PASS. Every row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (213.7 fF and 437 resistors of wiring). The offset row is the standard deviation of 30 mismatch samples at tt. The plain ngspice decks under ``benches/`` made every figure. CACE was not run.
+
+Since commit a280a75 the op, offset and psrr benches run at a reltol of 1e-5, as the cmrr and swing benches already did. At ngspice's default of 1e-3 Newton iteration can stop with OUT short of its solution, and a mismatch sample can then read a different offset from one extraction to the next, because each extraction names its nets differently. On the schematic, sample 263 of the tt draw reads 1.449 mV at the default and 0.871 mV at 1e-4 to 1e-7, and the sigma of 300 samples at tt falls from 0.984 to 0.980 mV (``signoff sim signoff/miller_opamp.toml offset --corner tt --schematic --samples 300`` with each tolerance). On the extracted netlist of the sign-off run of commit a280a75 the same 30 sample decks, rerun with ngspice at the default tolerance, give a sigma of 0.88836 mV against 0.88839 mV at 1e-5, and no sample moves by more than 1.3 uV. The sign-off runs of commits 40f8294 and 1a31d0e, at the default tolerance, read 0.88836 mV. ``tests/cases/offset_tolerance.sh`` holds sample 263 to 0.01 mV between the deck's tolerance and one a decade tighter, and shows the default moving it by 0.58 mV.
 
 =======================  ==================  ===========  ==================  =====================
 row                      limit               worst        corner              range over corners
@@ -77,9 +79,13 @@ input_noise (stretch)    at most 40 nV/rtHz  32.46        ss_2v7_125          20
 swing_low (stretch)      at most 0.3 V       0.179 V      ss_3v6_125_rcfast   0.061 to 0.179
 swing_high (stretch)     at most 0.3 V       0.270 V      ss_3v6_125_rcfast   0.040 to 0.270
 psrr_vss_10k (stretch)   at least 55 dB      51.03 dB     ss_3v6_125_rcfast   51.03 to 56.56
+systematic_offset (s.)   -0.5 to 0.5 mV      -1.884 mV    ss_3v6_125_rcfast   -1.884 to -0.364
+cmrr_1k (stretch)        at least 70 dB      52.53 dB     ss_3v6_125_rcfast   52.53 to 76.15
+input_range_low (s.)     at most 0.9 V       none         ff_2v7_125, rcfast  0.662 to 1.154
+input_range_high (s.)    at least 1.5 V      none         ff_2v7_125, rcfast  1.480 to 2.682
 =======================  ==================  ===========  ==================  =====================
 
-Every binding row is met at every corner, and so is every stretch row of that run but the VSS rejection. The specification has since gained four stretch rows (systematic_offset, cmrr_1k, input_range_low and input_range_high), which that run did not measure. A sign-off run of commit 386edc7 with the grown specification missed all four, at worst at ss_3v6_125_rcfast, and ``signoff/pending`` lists each with its worst figure and corner. DRC found no violation in the kit's KLayout deck (density and antenna rules are not run by the check), and LVS matched all 17 devices and the five ports. Two planted faults were caught. start_up_disabled, which leaves the start-up leg's output open in the schematic and the layout, failed the start_up row at all nine corners. extblock_missing, which drops the EXTBlock mask hint from the layout, was caught by LVS, because without EXTBlock the extraction finds no rppd device at all. The kit's DRC raises no marker in that case.
+Every binding row is met at every corner. Five stretch rows are missed: the VSS rejection at eight corners, the systematic offset at six, the common-mode rejection at four, and both ends of the input range, which the cmrr bench cannot give at ff_2v7_125 and ss_3v6_125_rcfast and which misses its limit at ss_2v7_125 (1.154 and 1.480 V) and, at the low end, at sf_3v3_27 (0.934 V). In the table, "none" means that no 0.1 percent range exists at those two corners, and the range over corners is that of the seven corners with a value. ``signoff/pending`` lists each missed stretch row with its worst figure and corner. The section on common-mode rejection gives the cause of the last four. DRC found no violation in the kit's KLayout deck (density and antenna rules are not run by the check), and LVS matched all 17 devices and the five ports. Two planted faults were caught. start_up_disabled, which leaves the start-up leg's output open in the schematic and the layout, failed the start_up row at all nine corners. extblock_missing, which drops the EXTBlock mask hint from the layout, was caught by LVS, because without EXTBlock the extraction finds no rppd device at all. The kit's DRC raises no marker in that case.
 
 The VSS rejection at 10 kHz is a stretch row and is missed at eight of the nine corners. VSS ripple reaches the gate of XMN5 through Cc, so the first stage must supply s Cc v_ss and the rejection is about gm1 / (2 pi f Cc). At 10 kHz that estimate gives 54.2 dB at tt, where the bench reads 54.0 dB. At ss_3v6_125_rcfast it gives 55.1 dB against 51.0 dB simulated, so a second path, not identified yet, adds to the ripple there. Meeting 55 dB at every corner needs a change of topology. The VDD rejection, which the converter's ripple sets, is 75.5 dB at its worst.
 
@@ -126,18 +132,45 @@ The first crossing run (commit 472ea60) read an offset sigma of 10.6 V at the th
 Common-mode rejection
 ---------------------
 
-The cmrr bench prints the rejection at 1 kHz and the input range over which the follower's incremental gain stays within 0.1 percent of 1. The stretch rows cmrr_1k, input_range_low and input_range_high use these figures, so sign-off runs the bench at every corner. A run on the schematic (``signoff sim signoff/miller_opamp.toml step noise cmrr swing loop --corner tt,ss_3v6_125_rcfast,ss_2v7_m40,ss_2v7_125 --schematic --samples 0`` at commit 472ea60) gave:
+The cmrr bench prints the rejection at 1 kHz and the input range over which the follower's incremental gain stays within 0.1 percent of 1. The stretch rows cmrr_1k, input_range_low and input_range_high use these figures, so sign-off runs the bench at every corner. The range comes from two DC sweeps that start at vcm and walk out towards each rail, the upper one ending 0.3 V short of VDD. Within about 0.2 V of VDD the pair is cut off and OUT jumps to VDD between two 2 mV grid points, and a sweep that ran on to VDD reached the next point only through ngspice's transient fallback (at ss_2v7_m40 and fs_3v3_27 in the sign-off run of commit 1a31d0e). A range that reaches past the sweep's end reads as no range. Since commit a280a75 every cmrr run of the sign-off converges by Newton iteration or gmin stepping, and ``tests/cases/cmrr_converges.sh`` holds the bench to that at both corners.
 
-==================  ==========  ======================
-corner              cmrr (dB)   input range (V)
-==================  ==========  ======================
-tt                  70.0        0.872 to 2.266
-ss_2v7_m40          76.1        0.664 to 1.658
-ss_2v7_125          61.2        1.154 to 1.480
-ss_3v6_125_rcfast   52.5        none
-==================  ==========  ======================
+The rejection is set by the pair's output conductances. The NMOS mirror diode XMN3 needs far more gate voltage than the driver XMN5, whose gate is n1, so the two halves of the pair see different drain voltages: XMP4, on the diode side, is left with little source-drain voltage and a large output conductance, and the common mode reaches n1 through the difference gds4 - gds5. The rejection is then about gm1 / |gds4 - gds5|. The operating point at each corner (``doc/operating_point.sh CORNER`` on the schematic at commit a280a75) against the cmrr bench on the schematic (``signoff sim signoff/miller_opamp.toml cmrr --schematic --samples 0`` at the same commit) and in the sign-off run on the extracted netlist:
 
-The rejection is lowest at the hot corners. Its cause was not simulated apart, and the falling output resistance of the tail at 125 C is the likeliest. At ss_3v6_125_rcfast the gain error at vcm from the rejection alone is 2.4e-3, above the 0.1 percent bound, so the bench prints no range there. A user who needs the follower's gain to 0.1 percent at 125 C must not count on it. At ss_2v7_125 the range includes vcm = 1.2 V by only 46 mV.
+==================  ========  ========  =======  =======  ==========  ==========  ==========
+corner              VSD4 (V)  VSD5 (V)  gds4     gds5     gm1/|d|     bench,      sign-off
+                                        (nS)     (nS)     (dB)        schematic   (dB)
+==================  ========  ========  =======  =======  ==========  ==========  ==========
+tt                  0.764     1.174     68       44       70.11       70.02       70.04
+ss_2v7_125          0.595     1.118     101      48       61.61       61.22       61.24
+ss_2v7_m40          0.877     1.210     43       32       76.41       76.14       76.15
+ff_3v6_m40          0.836     1.199     63       45       73.94       73.88       73.89
+ff_2v7_125          0.549     1.109     162      64       58.04       57.59       57.63
+ss_3v6_125_rcfast   0.486     1.108     253      69       52.53       52.46       52.53
+ff_3v6_m40_rcslow   0.863     1.202     52       38       75.62       75.55       75.55
+sf_3v3_27           0.701     1.120     75       46       68.63       68.56       68.57
+fs_3v3_27           0.828     1.229     61       41       71.51       71.40       71.42
+==================  ========  ========  =======  =======  ==========  ==========  ==========
+
+The estimate is within 0.45 dB of the bench at every corner. At ss_3v6_125_rcfast mir sits at 1.648 V and n1 at 1.025 V with the tail at 2.133 V, so XMP4 keeps 0.486 V from source to drain and its gds is 0.253 uS against 0.069 uS for XMP5. Earlier notes named the falling output resistance of the tail as the likeliest cause. That was wrong: the estimate leaves the tail out and already matches the bench. ``tests/cases/cmrr_hand.sh`` holds the bench to the estimate within 1 dB at ss_3v6_125_rcfast.
+
+The same cause sets the systematic offset and the low end of the input range. The offset without mismatch, in the sign-off run of commit a280a75, is -0.59 mV at tt and lies outside 0.5 mV at six corners: -1.15 mV at ss_2v7_125, -1.79 mV at ff_2v7_125, -1.88 mV at ss_3v6_125_rcfast, -0.60 mV at sf_3v3_27 and -0.58 mV at fs_3v3_27, besides tt. XMP4 leaves saturation once its gate falls below mir by about a threshold, so the higher the mirror node, the higher the lowest usable input. The ranges of that run:
+
+==================  ==================  ======================
+corner              offset without      input range (V)
+                    mismatch (mV)
+==================  ==================  ======================
+tt                  -0.59               0.872 to 2.270
+ss_2v7_125          -1.15               1.154 to 1.480
+ss_2v7_m40          -0.36               0.662 to 1.664
+ff_3v6_m40          -0.44               0.742 to 2.656
+ff_2v7_125          -1.79               none
+ss_3v6_125_rcfast   -1.88               none
+ff_3v6_m40_rcslow   -0.40               0.690 to 2.682
+sf_3v3_27           -0.60               0.934 to 2.298
+fs_3v3_27           -0.58               0.806 to 2.240
+==================  ==================  ======================
+
+The input range falls short of 0.9 V at its low end at ss_2v7_125 and sf_3v3_27 and of 1.5 V at its high end at ss_2v7_125, where it includes vcm = 1.2 V by only 46 mV. At ff_2v7_125 and ss_3v6_125_rcfast the rejection alone leaves a gain error above 0.1 percent at vcm (1.2e-3 and 2.3e-3 on the extracted netlist), so there is no range at all. A user who needs the follower's gain to 0.1 percent at 125 C must not count on it. The fix belongs to the sizing tool, which is to match the mirror's and the driver's gate-source voltages at every corner; until then the four stretch rows stand on ``signoff/pending``.
 
 Sizing record
 -------------
