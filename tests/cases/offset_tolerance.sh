@@ -25,6 +25,7 @@ sample_deck() {
 tolerance() {
   local deck=$1 lines
   lines=$(grep -c -E '^\.option reltol = ' "$deck")
+  [ "$(grep -c -i 'reltol' "$deck")" = "$lines" ] || fail "$deck sets reltol in a form other than '.option reltol = N'"
   case $lines in
     0) echo 1e-3 ;;
     1) awk '/^\.option reltol = / { print $4 }' "$deck" ;;
