@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-Written by crossings/report.py, which crossings/run calls, from run f82652c on 2026-12-25, on the RC-extracted netlist, 180 crossing corners.
+Written by crossings/report.py, which crossings/run calls, from run a280a75 on 2026-12-25, on the RC-extracted netlist, 180 crossing corners.
 
 .. list-table::
    :header-rows: 1
@@ -38,13 +38,13 @@ Written by crossings/report.py, which crossings/run calls, from run f82652c on 2
      - 0
    * - offset_sigma
      - at most 2 mV
-     - 0.901088 mV
+     - 0.900099 mV
      - x_fs_3v6_125_rbcs_ctyp
      - 180 of 180
      - 0
    * - psrr_10k
      - at least 55 dB
-     - 70.8939 dB
+     - 70.8892 dB
      - x_ss_2v7_125_rbcs_cwcs
      - 180 of 180
      - 0
