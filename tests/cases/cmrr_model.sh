@@ -74,4 +74,10 @@ refused "$dir" "no edge above vcm"
 dir=$(variant edge_past_sweep high=3.1 highest=3.2) || exit 1
 refused "$dir" "upper edge 0.1 V past the sweep"
 
+# a supply that delivers current is no physical state: neither the rejection nor the range is printed
+dir=$(variant supply_delivers supply=-0.0001) || exit 1
+log "$dir" cmrr tt | grep -q 'is no physical state' || fail "a supply delivering 100 uA was not refused by the state check"
+none_printed "$dir" cmrr tt "a supply delivering 100 uA" cmrr_db range_low_v range_high_v
+summary="$summary, a supply delivering 100 uA: no figure"
+
 echo "cmrr model${summary}"

@@ -10,7 +10,7 @@ try() {
   sed -i "s/^\.param shift = .*/.param shift = $shift supply = $supply/" "$dir/netlist/miller_opamp.spice"
   grep -q "^\.param shift = $shift supply = $supply\$" "$dir/netlist/miller_opamp.spice" || fail "the model has no .param line to set"
   summary="$summary, OUT = vcm + $shift V at $supply A:"
-  for bench in op:idd_ua offset:vos_mv psrr:psrr_10k_db; do
+  for bench in op:idd_ua offset:vos_mv psrr:psrr_10k_db cmrr:cmrr_db; do
     key=${bench#*:}
     bench=${bench%:*}
     simulate "$dir" "$bench" tt
