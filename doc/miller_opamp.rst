@@ -59,7 +59,7 @@ The pair row has room for sixteen fingers and a dummy at each end, the first sta
 Sign-off
 --------
 
-The figures below come from ``signoff run signoff/miller_opamp.toml`` inside ``.ci/run`` on a fresh clone of commit a280a75 with an empty HOME, which ended in SIGNOFF PASS. Every row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (213.7 fF and 437 resistors of wiring). The offset row is the standard deviation of 30 mismatch samples at tt. The plain ngspice decks under ``benches/`` made every figure. CACE was not run.
+The figures below come from ``signoff run signoff/miller_opamp.toml`` inside ``.ci/run`` on a fresh clone of commit a280a75 with an empty HOME, which ended in SIGNOFF PASS. The same run of commit 079de49, whose cmrr bench refuses a non-physical state, gave the same figures and took 6 min 19 s on 8 cores. Every row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (213.7 fF and 437 resistors of wiring). The offset row is the standard deviation of 30 mismatch samples at tt. The plain ngspice decks under ``benches/`` made every figure. CACE was not run.
 
 Since commit a280a75 the op, offset and psrr benches run at a reltol of 1e-5, as the cmrr and swing benches already did. At ngspice's default of 1e-3 Newton iteration can stop with OUT short of its solution, and a mismatch sample can then read a different offset from one extraction to the next, because each extraction names its nets differently. On the schematic, sample 263 of the tt draw reads 1.449 mV at the default and 0.871 mV at 1e-4 to 1e-7, and the sigma of 300 samples at tt falls from 0.984 to 0.980 mV (``signoff sim signoff/miller_opamp.toml offset --corner tt --schematic --samples 300`` with each tolerance). On the extracted netlist of the sign-off run of commit a280a75 the same 30 sample decks, rerun with ngspice at the default tolerance, give a sigma of 0.88836 mV against 0.88839 mV at 1e-5, and no sample moves by more than 1.3 uV. The sign-off runs of commits 40f8294 and 1a31d0e, at the default tolerance, read 0.88836 mV. ``tests/cases/offset_tolerance.sh`` holds sample 263 to 0.01 mV between the deck's tolerance and one a decade tighter, and shows the default moving it by 0.58 mV.
 
@@ -132,7 +132,7 @@ The first crossing run (commit 472ea60) read an offset sigma of 10.6 V at the th
 Common-mode rejection
 ---------------------
 
-The cmrr bench prints the rejection at 1 kHz and the input range over which the follower's incremental gain stays within 0.1 percent of 1. The stretch rows cmrr_1k, input_range_low and input_range_high use these figures, so sign-off runs the bench at every corner. The range comes from two DC sweeps that start at vcm and walk out towards each rail, the upper one ending 0.3 V short of VDD. Within about 0.2 V of VDD the pair is cut off and OUT jumps to VDD between two 2 mV grid points, and a sweep that ran on to VDD reached the next point only through ngspice's transient fallback (at ss_2v7_m40 and fs_3v3_27 in the sign-off run of commit 1a31d0e). A range that reaches past the sweep's end reads as no range. In the sign-off run of commit 4bb6702 the bench gave no range at fs_3v3_27: on that extraction both sweeps began in a state with OUT at 64 V and 1.1 A flowing into VDD, a solution of plain Newton iteration of the kind the op, offset and psrr benches already refuse. The cmrr bench now starts OUT at vcm as they do, prints nothing for an operating point with OUT outside the rails or no current drawn from VDD, and prints no range unless both sweeps start within 1 mV of the operating point's OUT (the state check is in ``tests/cases/op_state_guard.sh`` and ``tests/cases/cmrr_model.sh``). Since commit a280a75 every cmrr run of the sign-off converges by Newton iteration or gmin stepping, and ``tests/cases/cmrr_converges.sh`` holds the bench to that on the schematic at both corners, where a copy that sweeps on to VDD fails it.
+The cmrr bench prints the rejection at 1 kHz and the input range over which the follower's incremental gain stays within 0.1 percent of 1. The stretch rows cmrr_1k, input_range_low and input_range_high use these figures, so sign-off runs the bench at every corner. The range comes from two DC sweeps that start at vcm and walk out towards each rail, the upper one ending 0.3 V short of VDD. Within about 0.2 V of VDD the pair is cut off and OUT jumps to VDD between two 2 mV grid points, and a sweep that ran on to VDD reached the next point only through ngspice's transient fallback (at ss_2v7_m40 and fs_3v3_27 in the sign-off run of commit 1a31d0e). A range that reaches past the sweep's end reads as no range. In the sign-off run of commit 4bb6702 the bench gave no range at fs_3v3_27: on that extraction both sweeps began in a state with OUT at 64 V and 1.1 A flowing into VDD, a solution of plain Newton iteration of the kind the op, offset and psrr benches already refuse. The cmrr bench now starts OUT at vcm as they do, prints nothing for an operating point with OUT outside the rails or no current drawn from VDD, and prints no range unless both sweeps start within 1 mV of the operating point's OUT (the state check is in ``tests/cases/op_state_guard.sh`` and ``tests/cases/cmrr_model.sh``). In the sign-off runs of commits a280a75, 4bb6702 and 079de49 every cmrr run converged by Newton iteration or gmin stepping, and ``tests/cases/cmrr_converges.sh`` holds the bench to that on the schematic at both corners, where a copy that sweeps on to VDD fails it.
 
 The rejection is set by the pair's output conductances. The NMOS mirror diode XMN3 needs far more gate voltage than the driver XMN5, whose gate is n1, so the two halves of the pair see different drain voltages: XMP4, on the diode side, is left with little source-drain voltage and a large output conductance, and the common mode reaches n1 through the difference gds4 - gds5. The rejection is then about gm1 / |gds4 - gds5|. The operating point at each corner (``doc/operating_point.sh CORNER`` on the schematic at commit a280a75) against the cmrr bench on the schematic (``signoff sim signoff/miller_opamp.toml cmrr --schematic --samples 0`` at the same commit) and in the sign-off run on the extracted netlist:
 
