@@ -12,7 +12,7 @@ cl out 0 {cload}
 * at ngspice's default reltol of 1e-3 newton iteration can stop with OUT short of its solution: the
 * offset bench reads 1.449 mV on mismatch sample 263 at tt on the schematic there, and 0.871 mV at
 * 1e-4 to 1e-7; tests/cases/offset_tolerance.sh holds that sample to 0.01 mV at this tolerance and
-* a decade tighter, and op and psrr keep the same tolerance as offset
+* a decade tighter; the op and psrr benches keep the same tolerance
 .option reltol = 1e-5
 
 .control
