@@ -198,7 +198,7 @@ proc ::dewmoc::circuit::solve_core {state} {
     }
     set high $low
     while 1 {
-        set high [expr {$high * 1.5}]
+        set high [expr {$high * 4.0}]
         if {$high > 1e-2} {
             ::dewmoc::refuse "bias core: no operating point under 10 mA"
         }
@@ -210,17 +210,43 @@ proc ::dewmoc::circuit::solve_core {state} {
         }
         set low $high
     }
+    # false position on the logarithm of the current, with the Illinois halving so that neither end stalls
+    set flow [dict get $first residual]
+    set fhigh [dict get $result residual]
+    if {$low != 1e-7} {
+        set flow [dict get [core_residual $state $low] residual]
+    }
+    set side 0
+    set middle $low
     for {set step 0} {$step < 80} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
+        set x [expr {log($low) + (log($high) - log($low)) * $flow / ($flow - $fhigh)}]
+        set middle [expr {min(max(exp($x), $low), $high)}]
         set result [core_residual $state $middle]
-        if {[dict get $result residual] > 0} {
+        set residual [dict get $result residual]
+        if {abs($residual) < 1e-10 * $middle} {
+            return $result
+        }
+        if {$residual > 0} {
             set low $middle
+            set flow $residual
+            if {$side > 0} {
+                set fhigh [expr {$fhigh / 2}]
+            }
+            set side 1
         } else {
             set high $middle
+            set fhigh $residual
+            if {$side < 0} {
+                set flow [expr {$flow / 2}]
+            }
+            set side -1
         }
         if {$high / $low - 1 < 1e-10} {
             break
         }
+    }
+    if {$high / $low - 1 >= 1e-10} {
+        ::dewmoc::refuse "bias core: the current did not settle in 80 steps"
     }
     core_residual $state [expr {sqrt($low * $high)}]
 }
@@ -254,24 +280,27 @@ proc ::dewmoc::circuit::evaluate {design corner} {
 
     # first stage, the tail and the pair solved together
     set tail [expr {$vcm + 1.0}]
+    set settled 0
     for {set step 0} {$step < 100} {incr step} {
         if {$vdd - $tail < 0.1} {
             ::dewmoc::refuse "corner [dict get $corner name]: the tail is left [format %.3f [expr {$vdd - $tail}]] V, outside the tables"
         }
         set tail_current [current $state XMP3 $vsg_bias [expr {$vdd - $tail}]]
         set half [expr {$tail_current / 2}]
-        set mir [diode_voltage $state XMN3 $half]
         set vsg_pair [gate_voltage $state XMP5 $half [expr {$tail - $n1}]]
         set next [expr {$vcm + $vsg_pair}]
         if {abs($next - $tail) < 1e-7} {
             set tail $next
+            set settled 1
             break
         }
-        set tail [expr {0.5 * ($tail + $next)}]
+        # the tail current and the pair's gate voltage move little with the tail, so the plain step contracts fast
+        set tail $next
     }
-    if {abs($next - $tail) >= 1e-7} {
+    if {!$settled} {
         ::dewmoc::refuse "corner [dict get $corner name]: the tail node did not settle in 100 steps"
     }
+    set mir [diode_voltage $state XMN3 $half]
 
     # start-up leg: XMS3 pulls su against XMS2, which holds it within tens of mV of VSS
     set startup [current $state XMS3 $vdd $vdd]

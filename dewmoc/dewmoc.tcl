@@ -10,7 +10,7 @@ proc ::dewmoc::refuse {message} {
     return -code error -errorcode {DEWMOC REFUSED} $message
 }
 
-foreach part {spec tables passives twonode circuit budget report} {
+foreach part {spec tables passives twonode circuit budget report proof size} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {
         source $path
