@@ -177,7 +177,8 @@ proc ::dewmoc::circuit::diode_voltage {state name id {vsb 0.0}} {
 proc ::dewmoc::circuit::core_residual {state current} {
     set vdd [dict get $state vdd]
     set source [expr {$current * [dict get $state rb]}]
-    set vsg [diode_voltage $state XMP2 $current]
+    set leak [expr {[dict exists $state leak] ? [dict get $state leak] : 0.0}]
+    set vsg [diode_voltage $state XMP2 [expr {$current + $leak}]]
     set pbias [expr {$vdd - $vsg}]
     set vgs2 [gate_voltage $state XMN2 $current [expr {$pbias - $source}] $source]
     set nbias [expr {$source + $vgs2}]
@@ -185,6 +186,71 @@ proc ::dewmoc::circuit::core_residual {state current} {
     set supplied [current $state XMP1 $vsg [expr {$vdd - $nbias}]]
     dict create residual [expr {$supplied - $sunk}] current $current nbias $nbias pbias $pbias \
         src $source vsg $vsg mirror_current $supplied
+}
+
+# start-up leg at the core's state: XMS3 pulls su up against XMS2, and XMS1 leaks from pbias at that su
+proc ::dewmoc::circuit::startup_leg {state nbias pbias} {
+    set vdd [dict get $state vdd]
+    set lowest 0.1
+    set surplus [list apply {{state nbias vdd su} {
+        expr {[::dewmoc::circuit::current $state XMS3 $vdd [expr {$vdd - $su}]]
+              - [::dewmoc::circuit::current $state XMS2 $nbias $su]}
+    }} $state $nbias $vdd]
+
+    # below the tables' lowest drain voltage su is taken there, which overstates the leak
+    if {[{*}$surplus $lowest] <= 0} {
+        set su $lowest
+    } else {
+        set low $lowest
+        set high [expr {$vdd - $lowest}]
+        if {[{*}$surplus $high] > 0} {
+            set su $high
+        } else {
+            while {$high - $low > 1e-5} {
+                set middle [expr {0.5 * ($low + $high)}]
+                if {[{*}$surplus $middle] > 0} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            set su [expr {0.5 * ($low + $high)}]
+        }
+    }
+    dict create su $su pullup [current $state XMS3 $vdd [expr {$vdd - $su}]] leak [current $state XMS1 $su $pbias]
+}
+
+# the core with the start-up leg's leak into pbias, which matters where XMS3 is strong against XMS2; su is a
+# high-gain node, so the leak is found by bisection on its logarithm rather than by plain steps
+proc ::dewmoc::circuit::solve_biased_core {state} {
+    set excess [list apply {{state leak} {
+        dict set state leak $leak
+        set core [::dewmoc::circuit::solve_core $state]
+        set leg [::dewmoc::circuit::startup_leg $state [dict get $core nbias] [dict get $core pbias]]
+        list [expr {[dict get $leg leak] - $leak}] [dict merge $core $leg [dict create leak $leak]]
+    }} $state]
+    lassign [{*}$excess 0.0] surplus core
+    if {$surplus <= 1e-4 * [dict get $core current]} {
+        return [dict replace $core leak $surplus]
+    }
+    set low [expr {1e-6 * [dict get $core current]}]
+    set high [expr {$surplus}]
+    if {[lindex [{*}$excess $low] 0] <= 0} {
+        return [lindex [{*}$excess $low] 1]
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [{*}$excess $middle] surplus core
+        if {$surplus > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+        if {$high / $low - 1 < 1e-4} {
+            return $core
+        }
+    }
+    ::dewmoc::refuse "bias core: the start-up leg's leak did not settle in 60 steps"
 }
 
 proc ::dewmoc::circuit::solve_core {state} {
@@ -267,10 +333,10 @@ proc ::dewmoc::circuit::evaluate {design corner} {
     set rz [::dewmoc::passives::resistance $res $temperature \
         [dict get $design XRZ w] [dict get $design XRZ l] [dict get $design XRZ b]]
     set cc [::dewmoc::passives::capacitance $cap $temperature [dict get $design XCC w] [dict get $design XCC l]]
-    set state [dict create design $design process $process temp $temp vdd $vdd rb $rb]
+    set state [dict create design $design process $process temp $temp vdd $vdd rb $rb celsius $temperature]
 
     # bias
-    set core [solve_core $state]
+    set core [solve_biased_core $state]
     set vsg_bias [dict get $core vsg]
     set pbias [dict get $core pbias]
 
@@ -301,10 +367,11 @@ proc ::dewmoc::circuit::evaluate {design corner} {
         ::dewmoc::refuse "corner [dict get $corner name]: the tail node did not settle in 100 steps"
     }
     set mir [diode_voltage $state XMN3 $half]
+    dict set state mir $mir
 
-    # start-up leg: XMS3 pulls su against XMS2, which holds it within tens of mV of VSS
-    set startup [current $state XMS3 $vdd $vdd]
-    set idd [expr {[dict get $core current] + [dict get $core mirror_current] + $tail_current + $second + $startup}]
+    set startup [dict get $core pullup]
+    set idd [expr {[dict get $core current] + [dict get $core leak] + [dict get $core mirror_current] + $tail_current
+                   + $second + $startup}]
 
     # small signal
     set p4 [point $state XMP4 [expr {$tail - $vcm}] [expr {$tail - $mir}]]
@@ -329,9 +396,12 @@ proc ::dewmoc::circuit::evaluate {design corner} {
 
     set exact [::dewmoc::twonode::exact $params]
     set mirror_pole [expr {-[dict get $n3 gm] / $mirror_capacitance}]
-    dict create corner [dict get $corner name] \
-        voltages [dict create nbias [dict get $core nbias] pbias $pbias src [dict get $core src] tail $tail mir $mir n1 $n1 out $vcm] \
-        currents [dict create branch [dict get $core current] tail $tail_current second $second startup $startup] \
+    set p3 [point $state XMP3 $vsg_bias [expr {$vdd - $tail}]]
+    set first [first_stage $state $vcm $vsg_bias $p3 $p4 $p5 $n3 $n4]
+    dict create corner [dict get $corner name] first_stage $first state $state vsg_bias $vsg_bias \
+        voltages [dict create nbias [dict get $core nbias] pbias $pbias src [dict get $core src] su [dict get $core su] tail $tail mir $mir n1 $n1 out $vcm] \
+        currents [dict create branch [dict get $core current] tail $tail_current second $second startup $startup \
+            leak [dict get $core leak]] \
         idd $idd rb $rb rz $rz cc $cc params $params \
         mirror_pole $mirror_pole \
         margin [::dewmoc::twonode::margin $params $exact] \
@@ -339,6 +409,103 @@ proc ::dewmoc::circuit::evaluate {design corner} {
         exact $exact \
         approximate [::dewmoc::twonode::approximate $params] \
         separation [::dewmoc::twonode::separation $params]
+}
+
+# offset of the follower at input vin without mismatch: the driver sets n1, the tail and the pair settle, and
+# the surplus current into n1 pulls OUT down until INN takes it back
+proc ::dewmoc::circuit::follower_offset {state vin vsg_bias} {
+    set vdd [dict get $state vdd]
+    set second [current $state XMP6 $vsg_bias [expr {$vdd - $vin}]]
+    set n1 [gate_voltage $state XMN5 $second $vin]
+    set tail [expr {$vin + 1.0}]
+    set mir [dict get $state mir]
+    set settled 0
+    for {set step 0} {$step < 100} {incr step} {
+        if {$vdd - $tail < 0.1} {
+            ::dewmoc::refuse "the tail is left [format %.3f [expr {$vdd - $tail}]] V at an input of [format %.3f $vin] V"
+        }
+        set tail_current [current $state XMP3 $vsg_bias [expr {$vdd - $tail}]]
+
+        # XMP4 and XMP5 share the gate voltage and differ in drain voltage, so their sum is solved by newton steps
+        set vsg [gate_voltage $state XMP5 [expr {$tail_current / 2}] [expr {$tail - $n1}]]
+        for {set newton 0} {$newton < 6} {incr newton} {
+            set p4 [point $state XMP4 $vsg [expr {$tail - $mir}]]
+            set p5 [point $state XMP5 $vsg [expr {$tail - $n1}]]
+            set surplus [expr {[dict get $p4 id] + [dict get $p5 id] - $tail_current}]
+            set vsg [expr {$vsg - $surplus / ([dict get $p4 gm] + [dict get $p5 gm])}]
+            if {abs($surplus) < 1e-9 * $tail_current} {
+                break
+            }
+        }
+        set next_mir [diode_voltage $state XMN3 [dict get $p4 id]]
+        set next [expr {$vin + $vsg}]
+        if {abs($next - $tail) < 1e-9 && abs($next_mir - $mir) < 1e-9} {
+            set settled 1
+            break
+        }
+        set tail $next
+        set mir $next_mir
+    }
+    if {!$settled} {
+        ::dewmoc::refuse "the first stage did not settle in 100 steps at an input of [format %.3f $vin] V"
+    }
+    set surplus [expr {[dict get $p5 id] - [current $state XMN4 $mir $n1]}]
+    set gm1 [expr {0.5 * ([dict get $p4 gm] + [dict get $p5 gm])}]
+    dict create offset [expr {-$surplus / $gm1}] tail $tail mir $mir n1 $n1
+}
+
+# the first stage's dc figures at vcm: systematic offset and common-mode rejection
+proc ::dewmoc::circuit::first_stage {state vcm vsg_bias p3 p4 p5 n3 n4} {
+    set offset [dict get [follower_offset $state $vcm $vsg_bias] offset]
+
+    # a common-mode step moves the tail, so both pair drains see it; the tail's own conductance acts through the mirror
+    set gm1 [expr {0.5 * ([dict get $p4 gm] + [dict get $p5 gm])}]
+    set through [expr {abs([dict get $p5 gds] - [dict get $p4 gds]) / $gm1}]
+    set tail_part [expr {[dict get $p3 gds] * ([dict get $p5 gds] + [dict get $n4 gds]) / (2 * $gm1 * [dict get $n3 gm])}]
+    dict create offset $offset rejection [expr {1.0 / ($through + $tail_part)}]
+}
+
+# the follower's input range: the inputs either side of vcm where the gain error, d offset / d input, reaches
+# 0.1 percent; coarse steps outward, then bisection to 1 mV
+proc ::dewmoc::circuit::input_range {design corner} {
+    set evaluation [evaluate $design $corner]
+    set state [dict get $evaluation state]
+    set vcm [expr {double([dict get $corner params vcm])}]
+    set vsg_bias [dict get $evaluation vsg_bias]
+    set half 0.002
+    set error_at [list apply {{state vsg_bias half vin} {
+        set low [dict get [::dewmoc::circuit::follower_offset $state [expr {$vin - $half}] $vsg_bias] offset]
+        set high [dict get [::dewmoc::circuit::follower_offset $state [expr {$vin + $half}] $vsg_bias] offset]
+        expr {abs($high - $low) / (2 * $half)}
+    }} $state $vsg_bias $half]
+    if {[{*}$error_at $vcm] > 1e-3} {
+        return [dict create]
+    }
+    set result [dict create]
+    foreach {name direction limit} [list low -1 0.05 high 1 [expr {[dict get $state vdd] - 0.3}]] {
+        set good $vcm
+        set bad {}
+        for {set vin [expr {$vcm + $direction * 0.05}]} {$direction * ($limit - $vin) >= 0} {set vin [expr {$vin + $direction * 0.05}]} {
+            if {[catch {{*}$error_at $vin} error] || $error > 1e-3} {
+                set bad $vin
+                break
+            }
+            set good $vin
+        }
+        if {$bad eq {}} {
+            ::dewmoc::refuse "corner [dict get $corner name]: the gain error stays under 0.1 percent out to [format %.2f $limit] V"
+        }
+        while {abs($bad - $good) > 0.001} {
+            set middle [expr {0.5 * ($good + $bad)}]
+            if {[catch {{*}$error_at $middle} error] || $error > 1e-3} {
+                set bad $middle
+            } else {
+                set good $middle
+            }
+        }
+        dict set result $name $good
+    }
+    return $result
 }
 
 # the design with a planted fault: Cc at half its area, or the second stage at half its width

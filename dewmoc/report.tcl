@@ -14,6 +14,11 @@ proc ::dewmoc::report::figures {evaluation} {
     if {[dict exists $margin pm_deg]} {
         dict set result loop.pm_deg [dict get $margin pm_deg]
     }
+    if {[dict exists $evaluation first_stage]} {
+        set stage [dict get $evaluation first_stage]
+        dict set result offset.vos_mv [expr {[dict get $stage offset] * 1e3}]
+        dict set result cmrr.cmrr_db [expr {20 * log10([dict get $stage rejection])}]
+    }
     return $result
 }
 

@@ -1,14 +1,16 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# the tool against signoff's op and loop benches on the schematic, at the corners where the bias model matters most
-set corners {ss_3v6_125_rcfast ss_2v7_125 ff_2v7_125}
+# the tool against signoff's op and loop benches on the schematic, for the signed-off netlist and the tool's own,
+# at the corners where the bias model matters most; ff_3v6_m40_rcslow is where the start-up leg can leak
+set corners {ss_3v6_125_rcfast ss_2v7_125 ff_2v7_125 ff_3v6_m40_rcslow}
+set netlists {signed miller_opamp.spice tool miller_opamp_tool.spice}
 
-proc simulated {} {
-    set dir [scratch corners]
+proc simulated {name netlist} {
+    set dir [scratch corners_$name]
     set here [pwd]
     cd $::root
     set status [catch {exec signoff sim signoff/miller_opamp.toml op loop --corner [join $::corners ,] \
-        --schematic --samples 0 -j 3 --out $dir 2>@1} log]
+        --schematic --samples 0 -j 4 --out $dir -D schematic=$netlist 2>@1} log]
     cd $here
     set result [dict create]
     foreach line [split $log \n] {
@@ -30,32 +32,39 @@ proc simulated {} {
 }
 
 set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
-set design [::dewmoc::circuit::read_netlist [file join $::root netlist miller_opamp.spice]]
-set benches [simulated]
+foreach {name file} $netlists {
+    set netlist [file join $::root netlist $file]
+    if {![file readable $netlist]} {
+        test corner_netlist_$name "netlist/$file is there" -body {file readable $netlist} -result 1
+        continue
+    }
+    set design [::dewmoc::circuit::read_netlist $netlist]
+    set benches [simulated $name $netlist]
 
-foreach corner $corners {
-    set tool [::dewmoc::report::figures [::dewmoc::circuit::evaluate $design [::dewmoc::spec::corner $spec $corner]]]
-    set bench [dict get $benches $corner]
+    foreach corner $corners {
+        set tool [::dewmoc::report::figures [::dewmoc::circuit::evaluate $design [::dewmoc::spec::corner $spec $corner]]]
+        set bench [dict get $benches $corner]
 
-    test corner_idd_$corner "supply current at $corner within 10 percent of the op bench" -body {
-        list [expr {[relative [dict get $tool op.idd_ua] [dict get $bench op.idd_ua]] < 0.10}] \
-            [dict get $tool op.idd_ua] [dict get $bench op.idd_ua]
-    } -match glob -result {1 *}
+        test corner_idd_${name}_$corner "supply current at $corner within 10 percent of the op bench, $file" -body {
+            list [expr {[relative [dict get $tool op.idd_ua] [dict get $bench op.idd_ua]] < 0.10}] \
+                [dict get $tool op.idd_ua] [dict get $bench op.idd_ua]
+        } -match glob -result {1 *}
 
-    test corner_gain_$corner "dc gain at $corner within 1 dB of the loop bench" -body {
-        list [expr {abs([dict get $tool loop.gain_db] - [dict get $bench loop.gain_db]) < 1.0}] \
-            [dict get $tool loop.gain_db] [dict get $bench loop.gain_db]
-    } -match glob -result {1 *}
+        test corner_gain_${name}_$corner "dc gain at $corner within 1 dB of the loop bench, $file" -body {
+            list [expr {abs([dict get $tool loop.gain_db] - [dict get $bench loop.gain_db]) < 1.0}] \
+                [dict get $tool loop.gain_db] [dict get $bench loop.gain_db]
+        } -match glob -result {1 *}
 
-    test corner_ugf_$corner "unity-gain frequency at $corner within 10 percent of the loop bench" -body {
-        list [expr {[relative [dict get $tool loop.ugf_mhz] [dict get $bench loop.ugf_mhz]] < 0.10}] \
-            [dict get $tool loop.ugf_mhz] [dict get $bench loop.ugf_mhz]
-    } -match glob -result {1 *}
+        test corner_ugf_${name}_$corner "unity-gain frequency at $corner within 10 percent of the loop bench, $file" -body {
+            list [expr {[relative [dict get $tool loop.ugf_mhz] [dict get $bench loop.ugf_mhz]] < 0.10}] \
+                [dict get $tool loop.ugf_mhz] [dict get $bench loop.ugf_mhz]
+        } -match glob -result {1 *}
 
-    test corner_margin_$corner "phase margin at $corner within 3 degrees of the loop bench" -body {
-        list [expr {abs([dict get $tool loop.pm_deg] - [dict get $bench loop.pm_deg]) < 3.0}] \
-            [dict get $tool loop.pm_deg] [dict get $bench loop.pm_deg]
-    } -match glob -result {1 *}
+        test corner_margin_${name}_$corner "phase margin at $corner within 3 degrees of the loop bench, $file" -body {
+            list [expr {abs([dict get $tool loop.pm_deg] - [dict get $bench loop.pm_deg]) < 3.0}] \
+                [dict get $tool loop.pm_deg] [dict get $bench loop.pm_deg]
+        } -match glob -result {1 *}
+    }
 }
 
 cleanupTests

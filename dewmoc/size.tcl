@@ -1,0 +1,561 @@
+namespace eval ::dewmoc::size {
+    # every entry of a design file, with the number of values it takes
+    variable entries {
+        unit_current 1 finger_width 1 resistor_width 1
+        unit_length 1 core_length 1 pair_length 1 mirror_length 1 driver_length 1
+        core_fingers 1 core_ratio 1
+        pair_gm_id 1 driver_gm_id 1
+        startup_pullup 2 startup_sense 2 startup_switch 2
+        ugf_target 1 pm_target 1 gain_target 1 idd_target 1 offset_sigma_target 1
+        zero_ratio 1 cc_min 1 tail_units_max 1 second_units_max 1
+    }
+    # corners where the search looks first; the others are checked at the end and join them if they bind
+    variable first_corners {ss_2v7_125 ss_3v6_125_rcfast ff_2v7_125}
+    variable pi [expr {acos(-1)}]
+    variable cache
+    array set cache {}
+}
+
+# a design file: one entry a line, name and values, # for comments
+proc ::dewmoc::size::read {path} {
+    variable entries
+    if {![file readable $path]} {
+        ::dewmoc::refuse "design file $path cannot be read"
+    }
+    set handle [open $path]
+    set lines [split [::read $handle] \n]
+    close $handle
+    set choices [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq {}} {
+            continue
+        }
+        set rest [lassign [regexp -all -inline {\S+} $line] name]
+        if {![dict exists $entries $name]} {
+            ::dewmoc::refuse "design file $path line $number: no entry is called $name"
+        }
+        if {[llength $rest] != [dict get $entries $name]} {
+            ::dewmoc::refuse "design file $path line $number: $name takes [dict get $entries $name] value(s), not [llength $rest]"
+        }
+        foreach value $rest {
+            if {![string is double -strict $value] || $value <= 0} {
+                ::dewmoc::refuse "design file $path line $number: $name has '$value', not a positive number"
+            }
+        }
+        if {[dict exists $choices $name]} {
+            ::dewmoc::refuse "design file $path line $number: $name is given twice"
+        }
+        dict set choices $name $rest
+    }
+    foreach name [dict keys $entries] {
+        if {![dict exists $choices $name]} {
+            ::dewmoc::refuse "design file $path has no $name"
+        }
+    }
+    foreach name {core_fingers core_ratio tail_units_max second_units_max} {
+        if {![string is integer -strict [dict get $choices $name]]} {
+            ::dewmoc::refuse "design file $path: $name is '[dict get $choices $name]', not a whole number"
+        }
+    }
+    return $choices
+}
+
+# each target of the design file against its locked row: a target laxer than the limit is refused
+proc ::dewmoc::size::targets {choices spec} {
+    set result [dict create]
+    foreach {entry figure bound scale} {
+        ugf_target loop.ugf_mhz min 1 pm_target loop.pm_deg min 1 gain_target loop.gain_db min 1
+        idd_target op.idd_ua max 1 offset_sigma_target offset.vos_mv max 1
+    } {
+        # the offset figure names two rows; the target is the sigma's
+        set row [expr {$figure eq "offset.vos_mv" ? [sigma_row $spec] : [::dewmoc::spec::row $spec $figure]}]
+        set value [expr {double([dict get $choices $entry])}]
+        set limit [dict get $row $bound]
+        if {($bound eq "min" && $value < $limit) || ($bound eq "max" && $value > $limit)} {
+            ::dewmoc::refuse [format "the design file's %s of %g is laxer than the %s of %g that row %s locks" \
+                $entry $value [expr {$bound eq "min" ? "minimum" : "maximum"}] $limit [dict get $row name]]
+        }
+        dict set result $entry [dict create value $value row [dict get $row name] bound $bound]
+    }
+    return $result
+}
+
+proc ::dewmoc::size::sigma_row {spec} {
+    foreach row [dict get $spec spec] {
+        if {[dict get $row figure] eq "offset.vos_mv" && [dict exists $row statistic] && [dict get $row statistic] eq "sigma"} {
+            return $row
+        }
+    }
+    ::dewmoc::refuse "the specification has no sigma row of offset.vos_mv"
+}
+
+# the kit's mismatch coefficients of one device: vt (V um), factor (um) and the absolute width and length (um)
+proc ::dewmoc::size::mismatch {kind} {
+    variable cache
+    if {[info exists cache(mismatch,$kind)]} {
+        return $cache(mismatch,$kind)
+    }
+    set file sg13g2_moshv_mismatch.lib
+    set body [::dewmoc::passives::text $file]
+    set device [string map {sg13_hv_ sg13g2_hv_} $kind]
+    set result [dict create]
+    foreach {name key scale} {vt delvto 1.0 factor factuo 1.0 width dw 1e6 length dl 1e6} {
+        set value [::dewmoc::passives::number $file $body "\\.param\\s+${device}_${key}_mm\\s*=\\s*(\\S+)" "${device}_${key}_mm"]
+        dict set result $name [expr {$value * $scale}]
+    }
+    set cache(mismatch,$kind) $result
+}
+
+# predicted offset sigma of the follower at one corner's evaluation: threshold, current factor, width and length
+# of the pair and of the mirror, each pair of devices independent
+proc ::dewmoc::size::offset_sigma {design evaluation} {
+    set state [dict get $evaluation state]
+    set params [dict get $evaluation params]
+    set gm1 [dict get $params gm1]
+    set half [expr {[dict get $evaluation currents tail] / 2}]
+    set mir [dict get $evaluation voltages mir]
+    set gm3 [dict get [::dewmoc::circuit::point $state XMN3 $mir $mir] gm]
+    set sum 0.0
+    foreach {name transfer} [list XMP5 1.0 XMN3 [expr {$gm3 / $gm1}]] {
+        set device [dict get $design $name]
+        set coefficients [mismatch [dict get $device kind]]
+        set area [expr {[dict get $device w] * [dict get $device l]}]
+        set vt [expr {$transfer * [dict get $coefficients vt] / sqrt($area)}]
+        set factor [expr {[dict get $coefficients factor] / sqrt($area)}]
+        set size [expr {hypot([dict get $coefficients width] / [dict get $device w], [dict get $coefficients length] / [dict get $device l])}]
+        set current [expr {$half / $gm1 * hypot($factor, $size)}]
+        set sum [expr {$sum + 2 * ($vt * $vt + $current * $current)}]
+    }
+    expr {sqrt($sum)}
+}
+
+proc ::dewmoc::size::corner_list {spec names} {
+    lmap name $names {::dewmoc::spec::corner $spec $name}
+}
+
+# the figures of a design at some corners, with the worst of each target; a corner the tool cannot solve is a miss
+proc ::dewmoc::size::judge {design spec corners targets} {
+    set worst [dict create ugf_target inf pm_target inf gain_target inf idd_target 0.0]
+    set where [dict create]
+    set evaluations [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {[catch {::dewmoc::circuit::evaluate $design $corner} evaluation options]} {
+            ::dewmoc::report::refusal $evaluation $options
+            return [dict create met 0 reason "corner $name: $evaluation" worst $worst where $where evaluations $evaluations]
+        }
+        dict set evaluations $name $evaluation
+        set figures [::dewmoc::report::figures $evaluation]
+        foreach {entry figure} {ugf_target loop.ugf_mhz pm_target loop.pm_deg gain_target loop.gain_db idd_target op.idd_ua} {
+            set value [expr {[dict exists $figures $figure] ? [dict get $figures $figure] : {}}]
+            if {$value eq {}} {
+                return [dict create met 0 reason "corner $name: no single crossover" worst $worst where $where evaluations $evaluations]
+            }
+            set bound [dict get $targets $entry bound]
+            if {($bound eq "min" && $value < [dict get $worst $entry]) || ($bound eq "max" && $value > [dict get $worst $entry])} {
+                dict set worst $entry $value
+                dict set where $entry $name
+            }
+        }
+    }
+    set met 1
+    set misses {}
+    foreach entry {ugf_target pm_target gain_target idd_target} {
+        set target [dict get $targets $entry]
+        set value [dict get $worst $entry]
+        if {([dict get $target bound] eq "min" && $value < [dict get $target value])
+            || ([dict get $target bound] eq "max" && $value > [dict get $target value])} {
+            set met 0
+            lappend misses $entry
+        }
+    }
+    dict create met $met misses $misses worst $worst where $where evaluations $evaluations
+}
+
+# the devices for one choice of tail and second-stage units and one Cc
+proc ::dewmoc::size::build {choices spec tail_units second_units cc mirror} {
+    dict with choices {}
+    set budget [dict create branch_current $unit_current tail_current [expr {$tail_units * $unit_current}] \
+        second_current [expr {$second_units * $unit_current}] \
+        gm1 [expr {$pair_gm_id * $tail_units * $unit_current / 2.0}] \
+        gm2 [expr {$driver_gm_id * $second_units * $unit_current}] \
+        cc $cc zero_ratio $zero_ratio finger_width $finger_width unit_length $unit_length core_length $core_length \
+        core_fingers $core_fingers core_ratio $core_ratio pair_length $pair_length driver_length $driver_length \
+        mirror $mirror resistor_width $resistor_width \
+        startup_pullup $startup_pullup startup_sense $startup_sense startup_switch $startup_switch]
+    snap [::dewmoc::budget::design $budget $spec]
+}
+
+# the mirror whose diode voltage at half the tail current equals the driver's gate voltage at its current, at tt;
+# the shortest table length from mirror_length up whose predicted offset sigma meets the target
+proc ::dewmoc::size::match_mirror {choices spec design targets} {
+    set corner [::dewmoc::spec::corner $spec tt]
+    set vcm [expr {double([dict get $corner params vcm])}]
+    set state [dict create design $design process [dict get $corner process] \
+        temp [::dewmoc::circuit::table_temp [dict get $corner temp]] vdd [dict get $corner vdd]]
+    set unit [dict get $choices unit_current]
+    set half [expr {[dict get $design XMP3 ng] * $unit / 2.0}]
+    set second [expr {[dict get $design XMP6 ng] * $unit}]
+    set gate [::dewmoc::circuit::gate_voltage $state XMN5 $second $vcm]
+    set lengths [lmap l [::dewmoc::tables::lengths sg13_hv_nmos [dict get $state process] [dict get $state temp]] {
+        expr {$l >= [dict get $choices mirror_length] - 1e-9 ? $l : [continue]}
+    }]
+    if {[llength $lengths] == 0} {
+        ::dewmoc::refuse "the device tables hold no nmos length of [dict get $choices mirror_length] um or more for the mirror"
+    }
+    set target [dict get $targets offset_sigma_target value]
+    set best {}
+    foreach l $lengths {
+        set density [dict get [::dewmoc::tables::point sg13_hv_nmos [dict get $state process] [dict get $state temp] \
+            $l $gate $gate 0.0] id_w]
+        set width [expr {$half / $density}]
+        set fingers [expr {max(1, int(ceil($width / [dict get $choices finger_width])))}]
+        set width [expr {$fingers * max(0.15, round($width / $fingers / 0.005) * 0.005)}]
+        set trial $design
+        foreach name {XMN3 XMN4} {
+            dict set trial $name [::dewmoc::budget::mos sg13_hv_nmos $width $l $fingers]
+        }
+        set evaluation [::dewmoc::circuit::evaluate $trial $corner]
+        set sigma [expr {[offset_sigma $trial $evaluation] * 1e3}]
+        set best [list $width $l $fingers $sigma]
+        if {$sigma <= $target} {
+            return $best
+        }
+    }
+    ::dewmoc::refuse [format "offset_sigma: the target of %g mV is out of reach with a matched mirror; the best is %.3f mV with the mirror at l %g um" \
+        $target [lindex $best 3] [lindex $best 1]]
+}
+
+# Cc that puts the worst crossover of the corners on the target, within 1 percent above it, never under cc_min
+proc ::dewmoc::size::place_cc {choices spec corners targets tail_units second_units mirror} {
+    variable pi
+    set target [dict get $targets ugf_target value]
+    set floor [expr {[dict get $choices cc_min] * 1e-12}]
+    set gm1 [expr {[dict get $choices pair_gm_id] * $tail_units * [dict get $choices unit_current] / 2.0}]
+    set cc [expr {max($floor, $gm1 / (2 * $pi * $target * 1e6 * 1.4))}]
+    for {set step 0} {$step < 8} {incr step} {
+        set design [build $choices $spec $tail_units $second_units $cc $mirror]
+        set judged [judge $design $spec $corners $targets]
+        set ugf [dict get $judged worst ugf_target]
+        if {$ugf eq "inf" || ![dict exists $judged where ugf_target]} {
+            break
+        }
+        if {$ugf >= $target && $ugf <= 1.01 * $target} {
+            break
+        }
+        if {$ugf < $target && $cc <= $floor * 1.0000001} {
+            break
+        }
+        # the crossover falls a little slower than 1/Cc, so the step aims half a percent high
+        set cc [expr {max($floor, $cc * $ugf / ($target * 1.005))}]
+    }
+    dict create design $design judged $judged cc $cc
+}
+
+# one candidate: the matched mirror, then Cc placed for the crossover
+proc ::dewmoc::size::candidate {choices spec corners targets tail_units second_units} {
+    set floor [expr {[dict get $choices cc_min] * 1e-12}]
+    set design [build $choices $spec $tail_units $second_units $floor {4 10 1}]
+    lassign [match_mirror $choices $spec $design $targets] width length fingers sigma
+    set placed [place_cc $choices $spec $corners $targets $tail_units $second_units [list $width $length $fingers]]
+    dict set placed tail_units $tail_units
+    dict set placed second_units $second_units
+    dict set placed sigma $sigma
+    return $placed
+}
+
+# met but for the supply current
+proc ::dewmoc::size::loop_met {judged} {
+    expr {![dict exists $judged reason] && [llength [lsearch -all -inline -not [dict get $judged misses] idd_target]] == 0}
+}
+
+# the search: the fewest tail units whose largest second stage meets the loop targets, then by bisection the
+# fewest second-stage units that still meet them; one more tail unit is tried in case it needs fewer
+proc ::dewmoc::size::search {choices spec} {
+    variable first_corners
+    set targets [targets $choices $spec]
+    set known [lmap corner [::dewmoc::spec::corners $spec] {dict get $corner name}]
+    set names [lmap name $first_corners {expr {$name in $known ? $name : [continue]}}]
+    if {[llength $names] == 0} {
+        set names [lrange $known 0 0]
+    }
+    set limit [dict get $targets idd_target value]
+    set most [dict get $choices second_units_max]
+    for {set round 0} {$round < 4} {incr round} {
+        set corners [corner_list $spec $names]
+        set chosen {}
+        set best [dict create ugf_target 0.0 pm_target -inf gain_target -inf idd_target inf]
+        set best_where [dict create]
+        set refusal {}
+        set record [list apply {{limit best where judged} {
+            if {[dict exists $judged reason]} {
+                return [list $best $where]
+            }
+            if {[dict get $judged worst idd_target] <= $limit} {
+                foreach entry {ugf_target pm_target gain_target} {
+                    if {[dict get $judged worst $entry] > [dict get $best $entry]} {
+                        dict set best $entry [dict get $judged worst $entry]
+                        dict set where $entry [dict get $judged where $entry]
+                    }
+                }
+            }
+            if {[dict get $judged worst idd_target] < [dict get $best idd_target]} {
+                dict set best idd_target [dict get $judged worst idd_target]
+                dict set where idd_target [dict get $judged where idd_target]
+            }
+            list $best $where
+        }} $limit]
+        set tried 0
+        for {set tail_units 1} {$tail_units <= [dict get $choices tail_units_max]} {incr tail_units} {
+            if {[catch {candidate $choices $spec $corners $targets $tail_units $most} top options]} {
+                set refusal [::dewmoc::report::refusal $top $options]
+                continue
+            }
+            lassign [{*}$record $best $best_where [dict get $top judged]] best best_where
+            if {![loop_met [dict get $top judged]]} {
+                continue
+            }
+            set low 0
+            set high $most
+            set found $top
+            while {$high - $low > 1} {
+                set middle [expr {($low + $high) / 2}]
+                if {[catch {candidate $choices $spec $corners $targets $tail_units $middle} trial options]} {
+                    set refusal [::dewmoc::report::refusal $trial $options]
+                    set low $middle
+                    continue
+                }
+                lassign [{*}$record $best $best_where [dict get $trial judged]] best best_where
+                if {[loop_met [dict get $trial judged]]} {
+                    set high $middle
+                    set found $trial
+                } else {
+                    set low $middle
+                }
+            }
+            if {[dict get $found judged met]} {
+                set idd [dict get $found judged worst idd_target]
+                if {$chosen eq {} || $idd < [dict get $chosen judged worst idd_target]} {
+                    set chosen $found
+                } else {
+                    break
+                }
+            }
+            incr tried
+            if {$tried == 2} {
+                break
+            }
+        }
+        if {$chosen eq {}} {
+            refuse_best $targets $best $best_where $refusal
+        }
+
+        # every locked corner; one that binds joins the search and the search runs again
+        set all [judge [dict get $chosen design] $spec [::dewmoc::spec::corners $spec] $targets]
+        if {[dict get $all met]} {
+            dict set chosen judged $all
+            dict set chosen targets $targets
+            dict set chosen corners $names
+            return $chosen
+        }
+        set added 0
+        dict for {entry corner} [dict get $all where] {
+            if {$corner ni $names} {
+                lappend names $corner
+                set added 1
+            }
+        }
+        if {!$added} {
+            ::dewmoc::refuse "the search met its targets at [join $names {, }] yet misses [join [dict get $all misses] {, }] at all corners"
+        }
+    }
+    ::dewmoc::refuse "the search did not settle on its corners in 4 rounds"
+}
+
+proc ::dewmoc::size::second_range {choices} {
+    set result {}
+    for {set units 1} {$units <= [dict get $choices second_units_max]} {incr units} {
+        lappend result $units
+    }
+    return $result
+}
+
+# a refusal that names the first target missed, with the best figure the search reached within the current target
+proc ::dewmoc::size::refuse_best {targets best where mirror} {
+    foreach {entry unit} {ugf_target MHz pm_target deg gain_target dB idd_target uA} {
+        set target [dict get $targets $entry]
+        set value [dict get $best $entry]
+        set short [expr {[dict get $target bound] eq "min" ? $value < [dict get $target value] : $value > [dict get $target value]}]
+        if {$short} {
+            if {$value in {inf -inf} || ![dict exists $where $entry]} {
+                set text "no design of the search could be solved"
+                if {$mirror ne {}} {
+                    set text $mirror
+                }
+                ::dewmoc::refuse "[dict get $target row]: [dict get $target value] $unit cannot be met; $text"
+            }
+            ::dewmoc::refuse [format "%s: %g %s asked at the worst corner cannot be met within %s; the best reached is %.4g %s at %s" \
+                [dict get $target row] [dict get $target value] $unit \
+                [expr {$entry eq "idd_target" ? "the search's unit counts" : "the supply current target of [dict get $targets idd_target value] uA"}] \
+                $value $unit [dict get $where $entry]]
+        }
+    }
+    ::dewmoc::refuse "no design of the search meets every target at once"
+}
+
+# a size in um on the 5 nm grid, as spice writes it
+proc ::dewmoc::size::microns {value} {
+    set text [format %.3f [expr {round($value / 0.005) * 0.005}]]
+    set text [string trimright [string trimright $text 0] .]
+    return ${text}u
+}
+
+# every width and length on the 5 nm grid
+proc ::dewmoc::size::snap {design} {
+    dict for {name device} $design {
+        foreach key {w l} {
+            dict set design $name $key [expr {round([dict get $device $key] / 0.005) * 0.005}]
+        }
+    }
+    return $design
+}
+
+proc ::dewmoc::size::netlist_text {design command} {
+    set lines [list "** written by $command; regenerate it, do not edit" \
+        ".subckt miller_opamp [join $::dewmoc::circuit::ports]" "*.PININFO INP:I INN:I OUT:O VDD:B VSS:B"]
+    dict for {name entry} $::dewmoc::circuit::topology {
+        lassign $entry nodes kind
+        set device [dict get $design $name]
+        set line "$name [join $nodes] $kind w=[microns [dict get $device w]] l=[microns [dict get $device l]]"
+        switch -- $kind {
+            sg13_hv_nmos - sg13_hv_pmos {
+                append line " ng=[dict get $device ng] m=1"
+            }
+            rppd {
+                append line " m=1 b=[dict get $device b]"
+            }
+            default {
+                append line " m=1"
+            }
+        }
+        lappend lines $line
+    }
+    lappend lines .ends
+    join $lines \n
+}
+
+# the predictions at every locked corner, input range included, and the figure of merit
+# a start-up leg that leaks into pbias moves the core, most at the fast cold corners where XMS3 is strongest
+proc ::dewmoc::size::startup_check {evaluation} {
+    set leak [dict get $evaluation currents leak]
+    set branch [dict get $evaluation currents branch]
+    if {!($leak <= 0.01 * $branch)} {
+        ::dewmoc::refuse [format "corner %s: the start-up leg leaks %.3g uA into pbias, %.1f percent of the core's\
+            %.3g uA, because XMS2 cannot hold su against XMS3; widen startup_sense" \
+            [dict get $evaluation corner] [expr {$leak * 1e6}] [expr {100 * $leak / $branch}] [expr {$branch * 1e6}]]
+    }
+}
+
+proc ::dewmoc::size::predictions {design spec} {
+    set result [dict create]
+    foreach corner [::dewmoc::spec::corners $spec] {
+        set name [dict get $corner name]
+        set evaluation [::dewmoc::circuit::evaluate $design $corner]
+        startup_check $evaluation
+        set figures [::dewmoc::report::figures $evaluation]
+        dict set figures su_v [dict get $evaluation voltages su]
+        dict set figures mir_v [dict get $evaluation voltages mir]
+        dict set figures n1_v [dict get $evaluation voltages n1]
+        set range [::dewmoc::circuit::input_range $design $corner]
+        foreach side {low high} {
+            if {[dict exists $range $side]} {
+                dict set figures cmrr.range_${side}_v [dict get $range $side]
+            }
+        }
+        if {$name eq "tt"} {
+            dict set figures offset.sigma_mv [expr {[offset_sigma $design $evaluation] * 1e3}]
+        }
+        dict set result $name $figures
+    }
+    return $result
+}
+
+# unity-gain frequency times the load over the supply current, each at its worst corner, in MHz pF/mA
+proc ::dewmoc::size::merit {predictions spec} {
+    set ugf inf
+    set idd 0.0
+    dict for {name figures} $predictions {
+        set ugf [expr {min($ugf, [dict get $figures loop.ugf_mhz])}]
+        set idd [expr {max($idd, [dict get $figures op.idd_ua])}]
+    }
+    set load [expr {[dict get [::dewmoc::spec::corner $spec tt] params cload] * 1e12}]
+    dict create ugf_mhz $ugf idd_ua $idd merit [expr {$ugf * $load / ($idd * 1e-3)}]
+}
+
+# the targets with the least room at the chosen design, which stop the search from going lower in current
+proc ::dewmoc::size::binding {chosen} {
+    set names {}
+    dict for {entry target} [dict get $chosen targets] {
+        if {$entry eq "offset_sigma_target"} {
+            set value [dict get $chosen sigma]
+            set corner tt
+        } else {
+            set value [dict get $chosen judged worst $entry]
+            set corner [dict get $chosen judged where $entry]
+        }
+        set room [expr {abs($value - [dict get $target value]) / abs([dict get $target value])}]
+        lappend names [list $room $entry $value [dict get $target value] $corner]
+    }
+    lsort -real -index 0 $names
+}
+
+proc ::dewmoc::size::sizes_text {chosen predictions spec command} {
+    set design [dict get $chosen design]
+    set lines [list "# written by $command; regenerate it, do not edit" "" \
+        "# devices: name, kind, width and length (um), fingers; Cc and the resistors have no fingers"]
+    dict for {name entry} $::dewmoc::circuit::topology {
+        set device [dict get $design $name]
+        set line [format "device %-5s %-13s %10s %10s" $name [dict get $device kind] \
+            [string trimright [microns [dict get $device w]] u] [string trimright [microns [dict get $device l]] u]]
+        if {[dict exists $device ng]} {
+            append line [format " %3d" [dict get $device ng]]
+        }
+        lappend lines [string trimright $line]
+    }
+    lappend lines "" "# units of the pmos sources, and the compensation capacitance the search placed" \
+        "units tail [dict get $chosen tail_units] second [dict get $chosen second_units]" \
+        [format "cc_pf %.4f" [expr {[dict get $chosen cc] * 1e12}]]
+
+    lappend lines "" "# predictions at each locked corner: supply current (uA), gain (dB), crossover (MHz), margin (deg)," \
+        "# systematic offset (mV), common-mode rejection (dB), input range (V, - where the gain error at vcm is past" \
+        "# 0.1 percent), the mirror and n1 voltages (V), which the matching holds together, and the start-up leg's su (V)"
+    lappend lines [format "%-18s %8s %7s %7s %6s %7s %6s %6s %6s %6s %6s %6s" corner idd_ua gain_db ugf_mhz pm_deg vos_mv cmrr_db low_v high_v mir_v n1_v su_v]
+    dict for {name figures} $predictions {
+        set cells [list $name]
+        foreach {figure format} {op.idd_ua %.2f loop.gain_db %.2f loop.ugf_mhz %.3f loop.pm_deg %.2f offset.vos_mv %.3f
+            cmrr.cmrr_db %.1f cmrr.range_low_v %.3f cmrr.range_high_v %.3f mir_v %.3f n1_v %.3f su_v %.3f} {
+            # formatted outside expr, which would turn 0.260 back into the number 0.26
+            if {[dict exists $figures $figure]} {
+                lappend cells [format $format [dict get $figures $figure]]
+            } else {
+                lappend cells -
+            }
+        }
+        lappend lines [format "%-18s %8s %7s %7s %6s %7s %6s %6s %6s %6s %6s %6s" {*}$cells]
+    }
+    set sigma [dict get $predictions tt offset.sigma_mv]
+    set merit [merit $predictions $spec]
+    lappend lines "" "# offset sigma at tt from the kit's mismatch coefficients (mV), and the figure of merit: the worst" \
+        "# crossover times the load over the worst supply current (MHz pF/mA)" \
+        [format "offset_sigma_mv %.3f" $sigma] \
+        [format "merit %.1f (crossover %.3f MHz, supply current %.2f uA)" [dict get $merit merit] [dict get $merit ugf_mhz] [dict get $merit idd_ua]]
+    lappend lines "" "# targets by the room left at their worst corner; the first binds"
+    foreach entry [binding $chosen] {
+        lassign $entry room name value target corner
+        lappend lines [format "target %-20s %10.4g against %-8g at %-18s room %.1f %%" $name $value $target $corner [expr {$room * 100}]]
+    }
+    join $lines \n
+}
