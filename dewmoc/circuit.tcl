@@ -465,6 +465,16 @@ proc ::dewmoc::circuit::first_stage {state vcm vsg_bias p3 p4 p5 n3 n4} {
     dict create offset $offset rejection [expr {1.0 / ($through + $tail_part)}]
 }
 
+# why an input is outside the range: gain, where the error passes 0.1 percent, or tables, where the first stage
+# leaves the device tables (the tail's drain under 0.1 V), so that the edge found is only a bound
+proc ::dewmoc::circuit::range_cause {error_at vin} {
+    if {[catch {{*}$error_at $vin} error options]} {
+        ::dewmoc::report::refusal $error $options
+        return tables
+    }
+    expr {$error > 1e-3 ? "gain" : ""}
+}
+
 # the follower's input range: the inputs either side of vcm where the gain error, d offset / d input, reaches
 # 0.1 percent; coarse steps outward, then bisection to 1 mV
 proc ::dewmoc::circuit::input_range {design corner} {
@@ -486,7 +496,8 @@ proc ::dewmoc::circuit::input_range {design corner} {
         set good $vcm
         set bad {}
         for {set vin [expr {$vcm + $direction * 0.05}]} {$direction * ($limit - $vin) >= 0} {set vin [expr {$vin + $direction * 0.05}]} {
-            if {[catch {{*}$error_at $vin} error] || $error > 1e-3} {
+            set cause [range_cause $error_at $vin]
+            if {$cause ne {}} {
                 set bad $vin
                 break
             }
@@ -497,13 +508,16 @@ proc ::dewmoc::circuit::input_range {design corner} {
         }
         while {abs($bad - $good) > 0.001} {
             set middle [expr {0.5 * ($good + $bad)}]
-            if {[catch {{*}$error_at $middle} error] || $error > 1e-3} {
+            set found [range_cause $error_at $middle]
+            if {$found ne {}} {
                 set bad $middle
+                set cause $found
             } else {
                 set good $middle
             }
         }
         dict set result $name $good
+        dict set result ${name}_cause $cause
     }
     return $result
 }

@@ -395,11 +395,11 @@ proc ::dewmoc::size::refuse_best {targets best where mirror} {
                 if {$mirror ne {}} {
                     set text $mirror
                 }
-                ::dewmoc::refuse "[dict get $target row]: [dict get $target value] $unit cannot be met; $text"
+                ::dewmoc::refuse [format "%s: %g %s cannot be met; %s" [dict get $target row] [dict get $target value] $unit $text]
             }
             ::dewmoc::refuse [format "%s: %g %s asked at the worst corner cannot be met within %s; the best reached is %.4g %s at %s" \
                 [dict get $target row] [dict get $target value] $unit \
-                [expr {$entry eq "idd_target" ? "the search's unit counts" : "the supply current target of [dict get $targets idd_target value] uA"}] \
+                [expr {$entry eq "idd_target" ? "the search's unit counts" : [format "the supply current target of %g uA" [dict get $targets idd_target value]]}] \
                 $value $unit [dict get $where $entry]]
         }
     }
@@ -473,6 +473,7 @@ proc ::dewmoc::size::predictions {design spec} {
         foreach side {low high} {
             if {[dict exists $range $side]} {
                 dict set figures cmrr.range_${side}_v [dict get $range $side]
+                dict set figures cmrr.range_${side}_cause [dict get $range ${side}_cause]
             }
         }
         if {$name eq "tt"} {
@@ -531,7 +532,9 @@ proc ::dewmoc::size::sizes_text {chosen predictions spec command} {
 
     lappend lines "" "# predictions at each locked corner: supply current (uA), gain (dB), crossover (MHz), margin (deg)," \
         "# systematic offset (mV), common-mode rejection (dB), input range (V, - where the gain error at vcm is past" \
-        "# 0.1 percent), the mirror and n1 voltages (V), which the matching holds together, and the start-up leg's su (V)"
+        "# 0.1 percent, and < or > where the tail leaves the device tables first, so that the edge is only a bound)," \
+        "# the mirror and n1 voltages (V), which the matching holds together, and the start-up leg's su (V, 0.100 where" \
+        "# it lies under the tables' lowest drain voltage)"
     lappend lines [format "%-18s %8s %7s %7s %6s %7s %6s %6s %6s %6s %6s %6s" corner idd_ua gain_db ugf_mhz pm_deg vos_mv cmrr_db low_v high_v mir_v n1_v su_v]
     dict for {name figures} $predictions {
         set cells [list $name]
@@ -539,7 +542,12 @@ proc ::dewmoc::size::sizes_text {chosen predictions spec command} {
             cmrr.cmrr_db %.1f cmrr.range_low_v %.3f cmrr.range_high_v %.3f mir_v %.3f n1_v %.3f su_v %.3f} {
             # formatted outside expr, which would turn 0.260 back into the number 0.26
             if {[dict exists $figures $figure]} {
-                lappend cells [format $format [dict get $figures $figure]]
+                set cell [format $format [dict get $figures $figure]]
+                if {[regexp {^cmrr\.range_(low|high)_v$} $figure -> side]
+                    && [dict get $figures cmrr.range_${side}_cause] eq "tables"} {
+                    set cell [expr {$side eq "low" ? "<" : ">"}]$cell
+                }
+                lappend cells $cell
             } else {
                 lappend cells -
             }

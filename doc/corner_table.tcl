@@ -189,6 +189,9 @@ proc tool_figures {netlist spec} {
         foreach side {low high} {
             if {[dict exists $range $side]} {
                 dict set figures cmrr.range_${side}_v [dict get $range $side]
+                if {[dict get $range ${side}_cause] eq "tables"} {
+                    dict set figures cmrr.range_${side}_v [expr {$side eq "low" ? "<" : ">"}][format %.3f [dict get $range $side]]
+                }
             } elseif {$range eq {}} {
                 dict set figures cmrr.range_${side}_v none
             }
@@ -305,7 +308,7 @@ proc netlist_text {netlist spec tool refusals bench sigma sigma_row sigma_corner
                     lappend row $shown
                 }
                 paired {
-                    if {$predicted ni {n/a none}} {
+                    if {[string is double -strict $predicted]} {
                         set predicted [format $format $predicted]
                     }
                     lappend row $predicted $shown
@@ -417,6 +420,7 @@ set intro "Made by ``tclsh [info script] [join $argv]`` at commit [commit]. The 
     at $sigma_corner with [dict get $sigma_row samples] mismatch samples. A difference is the tool's figure less the bench's,\
     relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent\
     for idd and ugf, 1 dB for gain and 3 degrees for margin. ``!`` marks a bench figure that misses its binding limit,\
-    ``~`` one that misses only a stretch limit. n/a stands where the tool gives no figure."
+    ``~`` one that misses only a stretch limit. n/a stands where the tool gives no figure, and a tool range edge\
+    with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent."
 write_file $output [join [linsert $sections 0 $intro] "\n\n"]\n
 puts "wrote $output"

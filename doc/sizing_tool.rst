@@ -1,7 +1,7 @@
 Sizing tool
 ===========
 
-``bin/dewmoc`` is the Tcl command of the ``dewmoc`` package under ``dewmoc/``. It reads the locked specification ``signoff/miller_opamp.limits.toml``, the device tables under ``tables/``, and either a netlist of ``miller_opamp`` or a budget file, and predicts at every locked corner the operating point, the two-node model, its poles and zero, the crossover and the phase margin. It reads the sizes of the netlist that xschem writes, or turns a budget at tt into devices. It does not size the amplifier for the specification yet.
+``bin/dewmoc`` is the Tcl command of the ``dewmoc`` package under ``dewmoc/``. It reads the locked specification ``signoff/miller_opamp.limits.toml``, the device tables under ``tables/``, and either a netlist of ``miller_opamp`` or a budget file, and predicts at every locked corner the operating point, the two-node model, its poles and zero, the crossover and the phase margin. It reads the sizes of the netlist that xschem writes, or turns a budget at tt into devices, and ``bin/dewmoc size`` sizes the whole amplifier for the specification from a short design file of choices.
 
 Command
 -------
@@ -20,6 +20,18 @@ option         meaning
 ``--margin``   phase margin for which p2 is placed, default the phase_margin row's limit
 ``--values``   one line a corner and figure (``tt loop.pm_deg = 70.29``) in place of the report
 ``--out``      file to write, only once every corner has been evaluated
+=============  =================================================================================
+
+::
+
+    bin/dewmoc size [--design FILE] [--spec FILE] [--tables DIR] [--sizes FILE] [--netlist FILE]
+
+=============  =================================================================================
+option         meaning
+=============  =================================================================================
+``--design``   design file, default ``designs/miller_opamp.design``
+``--sizes``    sizes file to write, default ``designs/miller_opamp.sizes``
+``--netlist``  netlist to write, default ``netlist/miller_opamp_tool.spice``
 =============  =================================================================================
 
 The report lists the devices and then holds, for each corner, the bias currents and node voltages, the model (gm1, go1, gm2, go2, C1, CL, Cc, Rz), the exact and approximate roots, the separation test, the crossover and margin of the two-node model and of the model with the mirror's doublet. It then gives the worst corner of each binding row the tool predicts, the p2 and Rz that the placement rules ask for at each corner beside the design's own, and the fault margins. ``make report`` writes it for the schematic's netlist to ``build/dewmoc/report.txt`` and for the plan's starting budget to ``build/dewmoc/budget.txt``, and sign-off compares them with the committed ``doc/tool_report.txt`` and ``doc/tool_budget_report.txt``. A refusal (a missing or garbled input, a target the rules cannot meet) prints one line starting with ``dewmoc:``, exits with status 1 and writes no file.
@@ -101,6 +113,55 @@ so x = w0/w1 and y = w0/w2 are the roots of t^2 - A0 sin(phi) t + 1 + A0 cos(phi
 
 The nulling resistor is chosen as Rz = 1/gm2 + 1 / (k w0 Cc), which puts the zero in the left half plane at k times the crossover (k = 1 unless asked otherwise). The choice is refused when p2 and the third pole become a complex pair, or when the third pole lies under the zero and so costs more phase than the zero returns. The report gives, at each corner, the p2 that the phase-margin limit needs and the Rz that puts the zero at the crossover, beside the design's values.
 
+Sizing
+------
+
+``bin/dewmoc size`` reads the design file, the locked limits and the device tables, and writes the sizes file and a netlist of ``.subckt miller_opamp`` with the ports, topology and instance names of ``xschem/miller_opamp.sch``. Both files say which command wrote them and are committed. Any refusal writes neither file. The design file holds one entry a line, with ``#`` for comments, and every entry must be there exactly once with positive values.
+
+=====================  =============================================================================
+entry                  meaning
+=====================  =============================================================================
+unit_current           current of one PMOS unit; the core branch is one unit, the tail and the second
+                       stage whole numbers of units (A)
+finger_width           widest finger of every MOS (um)
+resistor_width         rppd width of Rb and Rz (um)
+unit_length            length of the PMOS unit (um)
+core_length            length of XMN1 and XMN2 (um)
+pair_length            length of the input pair (um)
+mirror_length          shortest length the mirror may take (um)
+driver_length          length of XMN5 (um)
+core_fingers           fingers of XMN1
+core_ratio             width of XMN2 over XMN1
+pair_gm_id             gm/ID of the pair at tt (1/V)
+driver_gm_id           gm/ID of XMN5 at tt (1/V)
+startup_pullup         width and length of XMS3 (um)
+startup_sense          width and length of XMS2 (um)
+startup_switch         width and length of XMS1 (um)
+ugf_target             least crossover at the worst locked corner (MHz)
+pm_target              least phase margin at the worst locked corner (deg)
+gain_target            least dc gain at the worst locked corner (dB)
+idd_target             greatest supply current at the worst locked corner (uA)
+offset_sigma_target    greatest predicted offset sigma at tt (mV)
+zero_ratio             the left-half-plane zero at this multiple of gm1/Cc
+cc_min                 smallest Cc (pF)
+tail_units_max         most tail units the search tries
+second_units_max       most second-stage units the search tries
+=====================  =============================================================================
+
+A target laxer than its locked row (a crossover under 3 MHz, for example) is refused. The search takes tail units in increasing order. For each, it builds the devices as the budget does, sizes the mirror and places Cc, and first tries the largest second stage. If that meets the crossover, margin and gain targets, the fewest second-stage units that still meet them are found by bisection. The tail count that gives the least supply current is kept, trying one more tail unit after the first that works. The search looks at ss_2v7_125, ss_3v6_125_rcfast and ff_2v7_125 first, then checks all nine corners, and a corner where a target binds joins the list and the search runs again. A target that no design of the search meets is refused with its row, the target and the best figure reached within the supply current target, for example::
+
+    dewmoc: unity_gain_frequency: 30 MHz asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is 8.95 MHz at ss_2v7_125
+
+That figure is from ``tests/tool/size.test``, which runs the search at tt and ss_2v7_125 only.
+
+Cc is placed so that the worst crossover of the corners lies between the target and 1 percent above it, never under cc_min, and Rz puts the zero at zero_ratio gm1/Cc. The mirror XMN3 and XMN4 is sized so that its diode voltage at half the tail current equals the driver's gate voltage at the second stage's current at tt, with OUT at vcm. Then the pair's drains sit at equal voltages, which removes the systematic offset and the mirror's share of the common-mode error. Its width comes from the table's current density at that gate voltage, and its length is the shortest table length from mirror_length up whose predicted offset sigma meets the target. A longer mirror matches better but lowers the mirror pole about as the square of its length. At 8 um it sat at 6.9 MHz against a crossover of 4.6 MHz and cost 14 degrees.
+
+The offset sigma is predicted from the kit's mismatch coefficients in sg13g2_moshv_mismatch.lib: the threshold term delvto over the square root of the area, the current factor factuo, and the width and length offsets dw and dl. The pair's share enters directly and the mirror's share through gm3/gm1. The two devices of each pair vary independently.
+
+The start-up leg must be fully off once the core runs, or XMS1 leaks from pbias and the core settles at a higher current. The tool solves su where XMS3's pull-up current equals what XMS2 sinks at nbias, and the leak of XMS1 at that su, and solves the core with that leak added to XMP2. A design whose leak passes 1 percent of the core's branch current at any corner is refused, naming startup_sense. The signed-off design's XMS2 (2 um by 1 um) leaks 0.3 uA at ff_3v6_m40_rcslow, where su rises to 0.64 V, and the op bench reads 112.5 uA of supply current there, where the tool without the leak predicted 97.0 uA.
+
+The sizes file lists the devices, the unit counts and Cc, the predictions at every locked corner (supply current, gain, crossover, margin, systematic offset, common-mode rejection, input range, and the mir, n1 and su voltages), the predicted offset sigma, the figure of merit, and each target with the room left at its worst corner.
+
 Corners
 -------
 
@@ -108,7 +169,12 @@ Every corner of the locked list is evaluated on the transistor sizes of the netl
 
 The bias core is solved from the tables at the corner's process and temperature. For a trial current I in XMN2, the source of XMN2 sits at I Rb, XMP2 takes the gate voltage of a diode at I, XMN2 the gate voltage for I at its own drain and source voltages (with its body effect), and nbias follows. The current XMP1 supplies at that pbias is compared with the current XMN1 sinks at nbias, and I is bisected until they agree, starting above the leakage of a hot, fast diode. This is the constant-gm law (current as 1/(beta R^2), gm as 1/R) as the devices give it, in moderate inversion as well. Over the nine corners gm of XMN1 times Rb stays within a 25 percent band around 1.
 
-Each PMOS copy is evaluated at its own source-drain voltage: the tail at VDD minus the tail node, the second-stage load at VDD minus vcm. OUT is held at vcm, as the follower holds it, n1 is the driver's gate voltage at the load's current, mir is the diode voltage of XMN3 at half the tail current, and the tail node is solved with the pair at half the tail current each. The start-up pull-up XMS3 is taken at VSG = VSD = VDD, because XMS2 holds su within tens of mV of VSS, below the table's lowest drain voltage. The supply current is the sum of both core branches, the tail, the second stage and the start-up leg.
+Each PMOS copy is evaluated at its own source-drain voltage: the tail at VDD minus the tail node, the second-stage load at VDD minus vcm. OUT is held at vcm, as the follower holds it, n1 is the driver's gate voltage at the load's current, mir is the diode voltage of XMN3 at half the tail current, and the tail node is solved with the pair at half the tail current each. The start-up leg is solved as described under Sizing. Where XMS2 holds su under 0.1 V, the tables' lowest drain voltage, su is taken at 0.1 V, which overstates the leak, and the leak is then far under 1e-4 of the branch current. The supply current is the sum of both core branches, the leak, the tail, the second stage and the start-up pull-up.
+
+First stage at dc
+-----------------
+
+The systematic offset is found on the follower with no mismatch. The driver sets n1 at the load's current with OUT at the input, the tail and the pair are solved together with the pair at one gate voltage and their own drain voltages (mir and n1), and the mirror's diode voltage follows XMP4's current. The surplus of XMP5's current over what XMN4 sinks at n1 must be taken back by the input, so the offset is minus the surplus over gm1. The common-mode rejection at vcm is 1 / (\|gds5 - gds4\| / gm1 + gds3 (gds5 + gds_n4) / (2 gm1 gm3)), the pair's drain mismatch and the tail's own conductance acting through the mirror. The input range is where the gain error, d offset / d input by a 2 mV central difference, reaches 0.1 percent on either side of vcm, in 50 mV steps and then by bisection to 1 mV. No range is given where the error at vcm is already past 0.1 percent, as the cmrr bench does. Where the tail source's drain voltage falls under 0.1 V before the error reaches its bound, the tables end, and the edge is reported as a bound (``>2.198`` for the upper edge at 3.3 V). The bench's upper edge lies 0.2 to 0.3 V higher at every corner.
 
 ===========  =========================================================================================
 quantity     from

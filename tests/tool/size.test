@@ -70,6 +70,8 @@ proc size_run {dir design {spec {}}} {
     }
     set ::env(PDK) ihp-sg13g2
     set status [catch {exec {*}$command 2>@1} message]
+    regsub {\nchild process exited abnormally$} $message {} message
+    regsub {^dewmoc: } $message {} message
     list $status $message [lsort [glob -nocomplain -tails -directory $dir out.*]]
 }
 
@@ -78,7 +80,7 @@ proc size_run {dir design {spec {}}} {
 test design_reads {the committed design file reads, with every entry} -body {
     set choices [::dewmoc::size::read $design_file]
     list [dict size $choices] [dict get $choices startup_sense] [dict get $choices pm_target]
-} -result {25 {8 1} 62.5}
+} -result {24 {8 1} 62.5}
 
 test design_missing_entry {a design file without pair_gm_id fails and writes nothing} -body {
     set dir [scratch size_missing]
@@ -139,17 +141,22 @@ foreach {entry past at row} {
     } -result $row
 }
 
-# targets out of reach, at one corner so that the search stays short
+# targets out of reach, at tt, which the mirror and the offset use, and one hot corner, so that the search stays short
 
 test refused_ugf {30 MHz within the supply current target is refused with the best crossover, and nothing written} -body {
     set dir [scratch size_ugf]
-    size_run $dir [edited_design $dir ugf_target {ugf_target 30}] [limits_at $dir ss_2v7_125]
-} -match regexp -result {^1 {unity_gain_frequency: 30 MHz asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is [0-9.]+ MHz at ss_2v7_125} {}$}
+    size_run $dir [edited_design $dir ugf_target {ugf_target 30}] [limits_at $dir {tt ss_2v7_125}]
+} -match regexp -result {^1 {unity_gain_frequency: 30 MHz asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is [0-9.]+ MHz at (tt|ss_2v7_125)} {}$}
 
 test refused_pm {89 degrees is refused with the best margin, and nothing written} -body {
     set dir [scratch size_pm]
-    size_run $dir [edited_design $dir pm_target {pm_target 89}] [limits_at $dir ss_2v7_125]
-} -match regexp -result {^1 {phase_margin: 89 deg asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is [0-9.]+ deg at ss_2v7_125} {}$}
+    size_run $dir [edited_design $dir pm_target {pm_target 89}] [limits_at $dir {tt ss_2v7_125}]
+} -match regexp -result {^1 {phase_margin: 89 deg asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is [0-9.]+ deg at (tt|ss_2v7_125)} {}$}
+
+test refused_pm_far {120 degrees is refused with the best margin, and nothing written} -body {
+    set dir [scratch size_pm_far]
+    size_run $dir [edited_design $dir pm_target {pm_target 120}] [limits_at $dir {tt ss_2v7_125}]
+} -match regexp -result {^1 {phase_margin: 120 deg asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is [0-9.]+ deg at (tt|ss_2v7_125)} {}$}
 
 # start-up leg
 

@@ -1,0 +1,59 @@
+Proof on the transistor netlist
+===============================
+
+The amplifier is the two-stage Miller design of ``xschem/miller_opamp.sch``, with Rz in series with Cc. The tool predicts its dominant pole p1, its second pole p2, the zero of Rz and Cc, the unity-gain frequency and the phase margin from its device tables, without a simulator. This page sets those figures against ngspice with the kit's models on the transistor netlist, for the signed-off design (``netlist/miller_opamp.spice``) and for the tool's own (``netlist/miller_opamp_tool.spice``), at tt, ss_2v7_125 and ss_3v6_125_rcfast.
+
+Made by ``tclsh doc/transistor_proof.tcl`` at commit 86c377b+changes, with the runs in ``build/proof``.
+
+Runs
+----
+
+At each corner an op run of the unity-gain follower at vcm prints gm, gds and the capacitances of every device. These feed the two-node model by the formulas of ``::dewmoc::circuit::evaluate``, which gives the column op. The column tool is the tool's own evaluation from its tables. Two .pz runs take OUT over INP with INN held at the follower's OUT, one with INP on its source and one through 1 Ohm. The loop bench is ``signoff sim signoff/miller_opamp.toml loop --corner NAME --schematic -D schematic=NETLIST``, run as it stands.
+
+The poles and the zero are compared with .pz, the unity-gain frequency and the margin with the loop bench. A disagreement is the worse of the tool's and the op column's, as the distance from the reference root over the reference's size, relative for the frequency and in degrees for the margin. The tolerances are 15 percent and 3 degrees.
+
+Picking the roots
+-----------------
+
+The .pz search of ngspice gets lost on this netlist. It returns more zeros than poles, and roots that move from one run to the other or sit on the points where its search starts. A root counts only when both runs return it to within 1e-8 of its size and it is no such start point.
+
+Among the roots that count, a pole and a zero less than 2 percent of the pole apart cancel and both go. p1 is the least real pole left, p2 the next pole by size, a complex pair counting once, and the zero is the least zero left with its sign. The rule sorts the roots first, so the order in which ngspice prints them does not matter, and it refuses a pole in the right half plane.
+
+Worst disagreement
+------------------
+
+==========  =================  ========  ========  ==========  =======  ======
+..                             p1 rad/s  p2 rad/s  zero rad/s  ugf MHz  pm deg
+-----------------------------  --------  --------  ----------  -------  ------
+design      corner             %         %         %           %        deg
+==========  =================  ========  ========  ==========  =======  ======
+signed-off  tt                 1.4       2.7       0.0         0.4      1.69
+signed-off  ss_2v7_125         1.6       2.8       0.1         0.9      1.37
+signed-off  ss_3v6_125_rcfast  1.3       2.6       0.4         1.1      1.60
+tool        tt                 2.8       5.0       0.2         0.2      2.36
+tool        ss_2v7_125         2.6       4.7       0.2         0.3      1.94
+tool        ss_3v6_125_rcfast  2.8       4.7       0.1         0.1      2.47
+==========  =================  ========  ========  ==========  =======  ======
+
+Every figure lies within its tolerance at the three corners for both designs.
+
+Figures
+-------
+
+==========  =================  ======  ======  ======  ==========  ==========  ==========  ==========  ==========  ==========  =====  =====  =====  ====  ====  =====
+..                             p1 rad/s                p2 rad/s                            zero rad/s                          ugf MHz              pm deg
+-----------------------------  ----------------------  ----------------------------------  ----------------------------------  -------------------  -----------------
+design      corner             tool    op      .pz     tool        op          .pz         tool        op          .pz         tool   op     bench  tool  op    bench
+==========  =================  ======  ======  ======  ==========  ==========  ==========  ==========  ==========  ==========  =====  =====  =====  ====  ====  =====
+signed-off  tt                 -545.6  -538.4  -538    -5.939e+07  -5.934e+07  -6.1e+07    -1.164e+08  -1.165e+08  -1.165e+08  4.554  4.565  4.545  70.3  70.3  68.6
+signed-off  ss_2v7_125         -967.6  -953.5  -952.5  -4.913e+07  -4.92e+07   -5.056e+07  -9.833e+07  -9.825e+07  -9.823e+07  3.471  3.477  3.446  71.4  71.4  70.0
+signed-off  ss_3v6_125_rcfast  -2375   -2347   -2344   -5.889e+07  -5.904e+07  -6.047e+07  -1.473e+08  -1.471e+08  -1.467e+08  4.909  4.923  4.867  65.6  65.7  64.1
+tool        tt                 -874.3  -900    -899.9  -3.381e+07  -3.393e+07  -3.557e+07  -6.554e+07  -6.543e+07  -6.555e+07  4.334  4.331  4.324  67.6  67.8  65.4
+tool        ss_2v7_125         -731.8  -751.8  -751.7  -2.831e+07  -2.835e+07  -2.971e+07  -5.508e+07  -5.504e+07  -5.516e+07  3.308  3.312  3.303  69.1  69.2  67.2
+tool        ss_3v6_125_rcfast  -1152   -1186   -1186   -3.411e+07  -3.418e+07  -3.577e+07  -8.237e+07  -8.228e+07  -8.234e+07  4.634  4.642  4.636  62.8  62.9  60.4
+==========  =================  ======  ======  ======  ==========  ==========  ==========  ==========  ==========  ==========  =====  =====  =====  ====  ====  =====
+
+Not run
+-------
+
+The other six locked corners, mismatch samples and the extracted layout were not run. The .pz roots belong to OUT over INP, not to the loop gain, so the crossover and the margin are compared with the bench alone. The zeros that the mirror and the tail node add differ between the two transfers, while the poles and the zero of Rz and Cc are common to both.

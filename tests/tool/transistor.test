@@ -1,0 +1,150 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
+
+# the verdict and each figure's worst disagreement, so that a miss shows its figures
+proc proof_at {netlist corner name} {
+    set result [::dewmoc::proof::compare $netlist [::dewmoc::spec::corner $::spec $corner] [scratch $name]]
+    set figures {}
+    foreach figure {p1 p2 zero ugf pm} {
+        lappend figures $figure [format %.4g [dict get $result $figure disagreement]]
+    }
+    list [dict get $result pass] $figures
+}
+
+# an op printout for every device of a netlist, with cgg the sum of its parts
+proc op_log {design} {
+    set lines [list "v(out) = 1.199402953094e+00"]
+    set values {ids 1e-05 gm 1e-04 gds 1e-07 cgg 3e-14 cgs 2e-14 cgd 5e-15 cgb 5e-15 cgsol 1e-15 cgdol 1e-15
+        lp_cgbov 1e-16 cjd 1e-15}
+    foreach name [::dewmoc::proof::mos_instances $design] {
+        dict for {quantity value} $values {
+            lappend lines "[::dewmoc::proof::device_path $design $name]\[$quantity\] = $value"
+        }
+    }
+    join $lines \n
+}
+
+set design [::dewmoc::circuit::read_netlist [file join $::root netlist miller_opamp.spice]]
+
+test transistor_signed_off_tt {the signed-off netlist at tt: tool and op-fed model within 15 percent of .pz and the loop bench, 3 degrees of margin} -body {
+    proof_at [file join $::root netlist miller_opamp.spice] tt transistor_signed_off_tt
+} -match glob -result {1 *}
+
+test transistor_tool_tt {the tool's own netlist at tt, which must be there, within the same tolerances} -body {
+    proof_at [file join $::root netlist miller_opamp_tool.spice] tt transistor_tool_tt
+} -match glob -result {1 *}
+
+test pick_unequal_poles_both_orders {poles and zeros given in either order give the same p1, p2 and zero} -body {
+    set poles {{-2e9 0.0} {-1e3 0.0} {-5e7 0.0}}
+    set zeros {{-1.2e8 0.0} {4e9 0.0}}
+    set forward [::dewmoc::proof::pick $poles $zeros]
+    set backward [::dewmoc::proof::pick [lreverse $poles] [lreverse $zeros]]
+    list [expr {$forward eq $backward}] [dict get $forward p1] [dict get $forward p2] [dict get $forward zero]
+} -result {1 {-1e3 0.0} {-5e7 0.0} {-1.2e8 0.0}}
+
+test pick_doublet_dropped {a zero 1.9 percent from a pole cancels it, so p2 and the zero come from the roots beyond} -body {
+    set picked [::dewmoc::proof::pick {{-1e3 0.0} {-1e7 0.0} {-6e7 0.0}} {{-1.019e7 0.0} {-1.2e8 0.0}}]
+    list [dict get $picked p2] [dict get $picked zero] [llength [dict get $picked doublets]]
+} -result {{-6e7 0.0} {-1.2e8 0.0} 1}
+
+test pick_doublet_just_past {a zero 2.1 percent from a pole is no doublet and both stay} -body {
+    set picked [::dewmoc::proof::pick {{-1e3 0.0} {-1e7 0.0} {-6e7 0.0}} {{-1.021e7 0.0} {-1.2e8 0.0}}]
+    list [dict get $picked p2] [dict get $picked zero] [llength [dict get $picked doublets]]
+} -result {{-1e7 0.0} {-1.021e7 0.0} 0}
+
+test pick_nearer_pole_takes_the_zero {a zero between two poles cancels the nearer one, in either order} -body {
+    set poles {{-1e3 0.0} {-1e7 0.0} {-1.015e7 0.0} {-6e7 0.0}}
+    set zeros {{-1.01e7 0.0}}
+    set forward [::dewmoc::proof::pick $poles $zeros]
+    set backward [::dewmoc::proof::pick [lreverse $poles] $zeros]
+    list [dict get $forward doublets] [expr {$forward eq $backward}]
+} -result {{{{-1.015e7 0.0} {-1.01e7 0.0}}} 1}
+
+test pick_complex_pair {a complex pair counts once by its size, and p1 stays the least real pole} -body {
+    set picked [::dewmoc::proof::pick {{-1e3 0.0} {-3e7 -4e7} {-3e7 4e7} {-1e8 0.0}} {}]
+    list [dict get $picked p1] [dict get $picked p2] [dict get $picked zero]
+} -result {{-1e3 0.0} {-3e7 40000000.0} {}}
+
+test pick_right_half_zero_kept {a right-half-plane zero keeps its sign} -body {
+    dict get [::dewmoc::proof::pick {{-1e3 0.0} {-5e7 0.0}} {{2.5e8 0.0}}] zero
+} -result {2.5e8 0.0}
+
+test pick_right_half_pole {a pole in the right half plane is refused as unstable} -body {
+    refusal {::dewmoc::proof::pick {{-1e3 0.0} {5e7 0.0}} {}}
+} -match glob -result {*does not lie in the left half plane*}
+
+test pick_no_pole {an empty list of poles is refused} -body {
+    refusal {::dewmoc::proof::pick {} {{-1e8 0.0}}}
+} -match glob -result {*no pole}
+
+test pick_one_pole {a single pole gives no p2 and is refused} -body {
+    refusal {::dewmoc::proof::pick {{-1e3 0.0}} {}}
+} -match glob -result {*no second pole*}
+
+test pick_garbled_root {a root that is not two numbers is refused} -body {
+    refusal {::dewmoc::proof::pick {{-1e3 0.0} {-5e7 x}} {}}
+} -match glob -result {*is not a complex number*}
+
+test parse_pole_zero_lines {pole and zero lines in rad/s, other lines left alone} -body {
+    ::dewmoc::proof::parse_pole_zero "v(out) = 1.2\npole(1) = -5.37978038781e+02,0.000000000000e+00\nzero(1) = 9.02130361891e+08,0.000000000000e+00\n" test
+} -result {poles {{-537.978038781 0.0}} zeros {{902130361.891 0.0}}}
+
+test parse_pole_zero_garbled {a pole line without its imaginary part is refused} -body {
+    refusal {::dewmoc::proof::parse_pole_zero "pole(1) = -5.37978038781e+02,\n" test}
+} -match glob -result {*is not a root}
+
+test parse_pole_zero_no_pole {a log with zeros and no pole is refused} -body {
+    refusal {::dewmoc::proof::parse_pole_zero "zero(1) = -1.16e+08,0.0\n" test}
+} -match glob -result {*gave no pole}
+
+test parse_pole_zero_aborted {an aborted .pz is refused even when it printed roots before} -body {
+    refusal {::dewmoc::proof::parse_pole_zero "pole(1) = -5.4e+02,0.0\npz simulation(s) aborted\n" test}
+} -match glob -result {*aborted}
+
+test confirmed_both_runs {a root counts only when the other run returns it within 1e-8 of its size} -body {
+    ::dewmoc::proof::confirmed {{-5.37978038781e2 0.0} {-1.16501551447e8 0.0} {-2.6472126e7 0.0}} \
+        {{-1.16501551446e8 0.0} {-5.379780387e2 0.0} {-2.599e7 0.0}}
+} -result {{-5.37978038781e2 0.0} {-1.16501551447e8 0.0}}
+
+test confirmed_just_past {a root that moves 1.1e-8 of its size between the runs is dropped, 0.9e-8 is kept} -body {
+    list [::dewmoc::proof::confirmed {{-2e8 0.0}} {{-200000002.2 0.0}}] \
+        [::dewmoc::proof::confirmed {{-2e8 0.0}} {{-200000001.8 0.0}}]
+} -result {{} {{-2e8 0.0}}}
+
+test confirmed_search_points {roots on the start points of the search are dropped though both runs return them} -body {
+    ::dewmoc::proof::confirmed {{9.999999999993 0.0} {-4.3e7 1e8} {-1.2e9 -1e8} {-6.1e7 0.0}} \
+        {{9.999999999993 0.0} {-4.3e7 1e8} {-1.2e9 -1e8} {-6.1e7 0.0}}
+} -result {{-6.1e7 0.0}}
+
+test judge_just_past_limits {15.1 percent and 3.01 degrees miss, 14.9 percent and 2.99 degrees pass} -body {
+    lmap {figure value reference} {p2 {-1.151e8 0.0} {-1e8 0.0} p2 {-1.149e8 0.0} {-1e8 0.0}
+                                   ugf 4.604 4.0 ugf 4.596 4.0 pm 63.01 60.0 pm 62.99 60.0} {
+        dict get [::dewmoc::proof::judge $figure $value $reference $reference] pass
+    }
+} -result {0 1 0 1 0 1}
+
+test judge_worse_of_two {the op-fed model missing fails the figure though the tool meets it} -body {
+    dict get [::dewmoc::proof::judge pm 60.5 64.0 60.0] pass
+} -result 0
+
+test judge_missing_zero {a zero that one side lacks fails} -body {
+    dict get [::dewmoc::proof::judge zero {} {-1e8 0.0} {-1e8 0.0}] pass
+} -result 0
+
+test operating_point_log_reads {a complete op printout gives every device} -body {
+    set point [::dewmoc::proof::parse_operating_point [op_log $design] $design test]
+    list [dict get $point out] [llength [dict keys [dict get $point devices]]]
+} -result {1.199402953094e+00 14}
+
+test operating_point_missing_value {an op printout without the driver's gm is refused} -body {
+    set log [regsub -line {^@n\.xdut\.xmn5\.nsg13_hv_nmos\[gm\] = .*\n} [op_log $design] {}]
+    refusal {::dewmoc::proof::parse_operating_point $log $design test}
+} -match glob -result {*printed no @n.xdut.xmn5.nsg13_hv_nmos\[gm\]}
+
+test operating_point_not_a_number {an op value of nan is refused} -body {
+    set log [regsub -line {^(@n\.xdut\.xmp4\.nsg13_hv_pmos\[cgs\] = ).*$} [op_log $design] {\1nan}]
+    refusal {::dewmoc::proof::parse_operating_point $log $design test}
+} -match glob -result {*is 'nan', not a number}
+
+cleanupTests
