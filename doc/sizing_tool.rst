@@ -215,21 +215,35 @@ The report evaluates two variants of the design at every corner beside the clean
 Results
 -------
 
-The figures below are those of the tool's report on the netlist of commit c6698fa (``doc/tool_report.txt``, which sign-off rebuilds and compares on every run) and of ``signoff sim signoff/miller_opamp.toml op loop --schematic --samples 0`` on the same netlist, which is what ``tests/tool/corners.test`` runs at the three corners it holds the tool to.
+``doc/corner_table.rst`` sets the tool's figures beside ``signoff sim --schematic`` at all nine locked corners, for the signed-off netlist and for the tool's own, and names the commit and runs that made it. ``tests/tool/corners.test`` repeats the op and loop comparison for both netlists at ss_3v6_125_rcfast, ss_2v7_125, ff_2v7_125 and ff_3v6_m40_rcslow in CI. In that table the tool's worst disagreements are:
 
-==================  ======================  ======================  =======================  =======================
-corner              supply current (uA)     dc gain (dB)            crossover (MHz)          phase margin (deg)
-                    tool / bench            tool / bench            tool / bench             tool / bench
-==================  ======================  ======================  =======================  =======================
-tt                  126.28 / 126.78         95.26 / 95.32           4.554 / 4.545            70.29 / 68.60
-ss_3v6_125_rcfast   187.77 / 188.14         83.40 / 83.42           4.909 / 4.867            65.61 / 64.05
-ss_2v7_125          134.05 / 134.15         87.81 / 87.89           3.471 / 3.446            71.37 / 70.02
-ff_2v7_125          175.08 / 175.21         81.08 / 81.22           4.933 / 4.887            65.77 / 64.05
-==================  ======================  ======================  =======================  =======================
+==========================  ==============  ============  ===============  ==================
+netlist                     supply current  dc gain       crossover        phase margin
+==========================  ==============  ============  ===============  ==================
+miller_opamp.spice          +0.9 percent    -0.14 dB      +0.9 percent     +2.1 deg
+miller_opamp_tool.spice     -2.1 percent    +0.41 dB      +1.0 percent     +2.6 deg
+==========================  ==============  ============  ===============  ==================
 
-The supply current agrees within 0.4 percent, the gain within 0.14 dB, the crossover within 0.94 percent and the margin within 1.72 degrees, the tool reading high. The cause of the remaining margin difference was not traced. The model leaves out the tail node and the pair's gate-drain paths. The tool's worst corners match sign-off's: gain at ff_2v7_125, crossover at ss_2v7_125, margin and supply current at ss_3v6_125_rcfast.
+The systematic offset agrees within 0.01 mV, and the offset sigma within 1 percent on the tool's design and 7 percent on the signed-off one. The rejection agrees within 5 dB except at ss_2v7_125, where the tool reads 17 dB low on its own design, and the lower edge of the input range within 25 mV. The tool reads the margin high at every corner, by 1.3 to 2.6 degrees. ``doc/transistor_proof.rst`` traces this to the drain-gate transcapacitance (cdg) of the pair and the mirror, which the tables do not hold. It puts right-half-plane zeros at gm/cdg into the first stage. Adding it to the op-fed model brings the margin at tt within 0.05 degrees of the loop bench for both designs. In that proof p1, p2, the zero, the crossover and the margin agree with ngspice's .pz and the loop bench within 5 percent and 2.5 degrees at tt, ss_2v7_125 and ss_3v6_125_rcfast, and ``tests/tool/transistor.test`` runs it at tt in CI.
 
-Against ngspice on the controlled-source two-node circuit (``tests/tool/proof.test``: the cases with and without Rz, a complex pair, and the models the tool extracts at tt, ss_2v7_125 and ss_3v6_125_rcfast), the exact poles and zeros agree within 4e-12, the crossover within 3.5e-6 and the margin within 6.1e-7, relative. The approximate p1 and p2 of the well-separated case (poles about 5e4 apart) lie within 2 percent of ngspice's poles, and a case with poles 3 apart is flagged. The planted fault miller_factor_dropped, which drops the Miller factor from p1, fails that test.
+The tool's design (``designs/miller_opamp.design``) meets every binding row on the schematic at all nine corners, as do the stretch rows except psrr_vss_10k. Its worst figures are 89.00 dB at ff_2v7_125, 3.303 MHz at ss_2v7_125, 60.3 degrees at ff_2v7_125 and 83.7 uA at ss_3v6_125_rcfast, with an offset sigma of 1.009 mV over 30 samples at tt. The figure of merit, the worst crossover times 10 pF over the worst supply current, is 395 MHz pF/mA on the schematic, against the tool's 397 and 183 for the signed-off design on the same benches. ``signoff sim signoff/miller_opamp.toml noise step swing psrr --schematic --samples 0 -D schematic=netlist/miller_opamp_tool.spice`` at commit b33d41c gave the stretch rows on the tool's design:
+
+=============  ===================================  ======================
+row            worst on the schematic               limit
+=============  ===================================  ======================
+slew_rise      1.535 V/us at ss_2v7_m40             at least 2 V/us
+slew_fall      3.475 V/us at ss_2v7_m40             at least 2 V/us
+input_noise    33.2 nV/rtHz at ss_2v7_125           at most 40 nV/rtHz
+swing_low      0.114 V at ss_3v6_125_rcfast         at most 0.3 V
+swing_high     0.135 V at ss_3v6_125_rcfast         at most 0.3 V
+psrr_vss_10k   51.8 dB at ss_2v7_125                at least 55 dB
+=============  ===================================  ======================
+
+The rising slew misses at the two cold corners where the core runs slowest (1.535 V/us at ss_2v7_m40 and 1.666 V/us at ff_3v6_m40_rcslow), because the tool has no slew target and its second stage carries 14 units. The VSS rejection misses at 6 of 9 corners, as it does for the signed-off design.
+
+The margin binds. The crossover and Cc's 2.5 pF floor need at least five tail units, and six give the least supply current. The second stage then takes the fewest units, 14, that keep the predicted margin at 62.5 degrees, which the tool's 2.5-degree bias turns into 60.3 degrees on the bench. The offset sigma leaves 27 percent of its 1.4 mV aim, and the mirror at 4 um is the shortest that meets it.
+
+``tclsh tests/benchmark/nine_corners.tcl --netlist netlist/miller_opamp_tool.spice`` at commit b33d41c timed one nine-corner evaluation by the tool at 0.838 s against 4.682 s for one ``signoff sim --schematic`` run of the op and loop benches at one job, a ratio of 0.179, with the tool's worst disagreement at 2.57 degrees of margin (ff_3v6_m40). On the signed-off netlist the ratio was 0.355, because its leaking start-up leg turns the core's solution into a nested search at ff_3v6_m40_rcslow.
 
 The fault margins predict both layout faults caught by the phase_margin row: Cc at half area gives 45.73 degrees and the halved second stage 46.49 degrees, both at ss_3v6_125_rcfast, against 65.61 degrees clean. Neither moves the gain.
 
@@ -238,4 +252,4 @@ The plan's starting budget (``doc/tool_budget_report.txt``) gives back 70.2 uS, 
 Not modelled
 ------------
 
-The model has no systematic offset, common-mode rejection or input range yet, and it takes both pair devices at half the tail current. Temperatures other than -40, 27 and 125 C and the skewed processes away from 27 C have no tables and are refused. The start-up leg's node su is not solved.
+The model leaves out the drain-gate transcapacitance, the tail node's capacitance and the pair's gate-drain paths. Its loop figures take both pair devices at half the tail current, while the dc figures of the first stage solve them apart. Temperatures other than -40, 27 and 125 C and the skewed processes away from 27 C have no tables and are refused. The upper edge of the input range is a bound where the tail leaves the tables.
