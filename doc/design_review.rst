@@ -19,7 +19,7 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
      - high
      - A sizing tool that holds the tt currents at every corner misses the constant-gm bias, which draws up to about twice the tt current at ss_3v6_125_rcfast, and the moves of rppd and cap_cmim with their corners.
      - ``bin/dewmoc`` evaluates all nine locked corners. At each it solves the constant-gm core from the device tables of the corner's process and temperature, with rppd from cornerRES and its temperature coefficients and cap_cmim from cornerCAP, both read from the kit's model files. Every current follows from the core, so none is held at its tt value.
-     - ``tests/tool/corners.test``: the tool's supply current, dc gain, unity-gain frequency and phase margin at ss_3v6_125_rcfast, ss_2v7_125 and ff_2v7_125 against ``signoff sim`` of the op and loop benches on the schematic, within 10 percent, 1 dB and 3 degrees. ``passives_decide_the_rows`` in ``tests/tool/circuit.test``: a design with a 44 um Cc meets every row the tool predicts at ss_2v7_125 with typical passives and misses the unity-gain frequency with wcs ones. The figures are in the note on the sizing tool.
+     - ``tests/tool/corners.test``: the tool's supply current, dc gain, unity-gain frequency and phase margin at ss_3v6_125_rcfast, ss_2v7_125, ff_2v7_125 and ff_3v6_m40_rcslow against ``signoff sim`` of the op and loop benches on the schematic, within 10 percent, 1 dB and 3 degrees, for the signed-off netlist and the tool's own. ``doc/corner_table.rst`` holds both at all nine corners. ``passives_decide_the_rows`` in ``tests/tool/circuit.test``: a design with a 44 um Cc meets every row the tool predicts at ss_2v7_125 with typical passives and misses the unity-gain frequency with wcs ones. The figures are in the note on the sizing tool.
    * - R2
      - high
      - The plan's starting budget (gm1 60 uS, Cc 2.5 pF) gave 2.83 MHz at ss_2v7_125 against the 3 MHz limit.

@@ -170,7 +170,9 @@ sf_3v3_27           -0.60               0.934 to 2.298
 fs_3v3_27           -0.58               0.806 to 2.240
 ==================  ==================  ======================
 
-The input range falls short of 0.9 V at its low end at ss_2v7_125 and sf_3v3_27 and of 1.5 V at its high end at ss_2v7_125, where it includes vcm = 1.2 V by only 46 mV. At ff_2v7_125 and ss_3v6_125_rcfast the rejection alone leaves a gain error above 0.1 percent at vcm (1.2e-3 and 2.3e-3 on the extracted netlist), so there is no range at all. A user who needs the follower's gain to 0.1 percent at 125 C must not count on it. The fix belongs to the sizing tool, which is to match the mirror's and the driver's gate-source voltages at every corner; until then the four stretch rows stand on ``signoff/pending``.
+The input range falls short of 0.9 V at its low end at ss_2v7_125 and sf_3v3_27 and of 1.5 V at its high end at ss_2v7_125, where it includes vcm = 1.2 V by only 46 mV. At ff_2v7_125 and ss_3v6_125_rcfast the rejection alone leaves a gain error above 0.1 percent at vcm (1.2e-3 and 2.3e-3 on the extracted netlist), so there is no range at all. A user who needs the follower's gain to 0.1 percent at 125 C must not count on it. The fix is to match the mirror's and the driver's gate-source voltages, which ``bin/dewmoc size`` does. Its design (``netlist/miller_opamp_tool.spice``) holds the systematic offset within 0.03 mV, the rejection at 109.8 dB or more and the range from 0.38 V or lower to 1.77 V or higher at every corner on the schematic (``doc/corner_table.rst``). It is not laid out or signed off yet, so the four stretch rows stand on ``signoff/pending`` for this block.
+
+The start-up leg of this design is not fully off at ff_3v6_m40_rcslow. XMS2 (2 um by 1 um) cannot hold su against XMS3 there, su rises to about 0.6 V, and XMS1 leaks about 0.3 uA from pbias, which moves the core current up by about 9 percent in an op run of the schematic. Every binding row is still met there, and the tool's design widens XMS2 to 8 um.
 
 Sizing record
 -------------

@@ -13,6 +13,20 @@ set errors [file join $root build tests tool errors.txt]
 # tcltest appends to both files
 file delete $record $errors
 
+# read before the tests run, because test bodies run at global level and may reuse any name
+set listed {}
+set pending [file join $root signoff pending]
+if {[file exists $pending]} {
+    set handle [open $pending]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^tests:(\S+)} $line -> name]} {
+            lappend listed $name
+        }
+    }
+    close $handle
+}
+namespace eval ::suite [list variable listed $listed record $record errors $errors]
+
 tcltest::configure -testdir $here -file $patterns -singleproc 1 -verbose {pass skip error start} \
     -outfile $record -errfile $errors
 set ::argv {}
@@ -25,10 +39,11 @@ set passed {}
 set failed {}
 set skipped {}
 set sourcing {}
-set handle [open $record]
+set listed $::suite::listed
+set handle [open $::suite::record]
 set text [read $handle]
 close $handle
-set handle [open $errors]
+set handle [open $::suite::errors]
 append text \n [read $handle]
 close $handle
 set file {}
@@ -46,17 +61,6 @@ foreach line [split $text \n] {
     }
 }
 
-set listed {}
-set pending [file join $root signoff pending]
-if {[file exists $pending]} {
-    set handle [open $pending]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^tests:(\S+)} $line -> name]} {
-            lappend listed $name
-        }
-    }
-    close $handle
-}
 
 set known 0
 set stale 0
@@ -90,7 +94,7 @@ if {[llength $passed] + [llength $failed] == 0} {
     lappend failed none
 }
 if {[llength $failed] - $known > 0} {
-    puts "log of the failures in $record"
+    puts "log of the failures in $::suite::record"
 }
 puts "listed misses: $known, stale rows: $stale"
 puts "[llength $passed] passed, [llength $failed] failed"

@@ -48,13 +48,13 @@ test quadratic_complex {s^2 + 2 s + 10 has the roots -1 +- 3j} -body {
 
 test cubic_real_decades_apart {(s + 1e2)(s + 1e7)(s + 1e9)} -body {
     set roots [::dewmoc::twonode::cubic 1.0 [expr {1e2 + 1e7 + 1e9}] [expr {1e9 + 1e11 + 1e16}] 1e18]
-    lmap root $roots expected {-1e2 -1e7 -1e9} {expr {[relative [lindex $root 0] $expected] < 1e-12 && [lindex $root 1] == 0}}
+    lmap found $roots expected {-1e2 -1e7 -1e9} {expr {[relative [lindex $found 0] $expected] < 1e-12 && [lindex $found 1] == 0}}
 } -result {1 1 1}
 
 test cubic_complex_pair {(s + 5)(s^2 + 2 s + 10) keeps the pair complex} -body {
     set roots [::dewmoc::twonode::cubic 1.0 7.0 20.0 50.0]
-    lmap root $roots expected {{-1 3} {-1 -3} {-5 0}} {
-        expr {abs([lindex $root 0] - [lindex $expected 0]) < 1e-12 && abs([lindex $root 1] - [lindex $expected 1]) < 1e-12}
+    lmap found $roots expected {{-1 3} {-1 -3} {-5 0}} {
+        expr {abs([lindex $found 0] - [lindex $expected 0]) < 1e-12 && abs([lindex $found 1] - [lindex $expected 1]) < 1e-12}
     }
 } -result {1 1 1}
 

@@ -10,7 +10,7 @@ Dewmoc sizes, draws and signs off `miller_opamp`, a two-stage Miller-compensated
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | supply | ground and substrate |
 
-The design, its hand calculation and its sign-off figures are described in the datasheet and design notes under `doc/`. The sizing tool `bin/dewmoc` evaluates the amplifier's two-node model at every locked corner from device tables swept in ngspice, and is described in the note on the sizing tool.
+The design, its hand calculation and its sign-off figures are described in the datasheet and design notes under `doc/`. The sizing tool `bin/dewmoc` evaluates the amplifier's two-node model at every locked corner from device tables swept in ngspice, sizes the amplifier from a design file with `bin/dewmoc size`, and is described in the note on the sizing tool. The block that is laid out and signed off is still the earlier design of `netlist/miller_opamp.spice`, and the tool's design (`netlist/miller_opamp_tool.spice`) has been simulated on its schematic only.
 
 ## Commands
 
@@ -43,11 +43,12 @@ CACE, which the architecture names for the datasheet, is not installed by this p
 | `dewmoc/`, `bin/dewmoc` | the sizing tool (Tcl package and command) |
 | `char/`, `tables/` | device sweeps and the tables they write |
 | `xschem/` | schematic and symbol |
-| `netlist/` | netlist written by xschem (committed copy of `build/netlist/`) |
+| `designs/` | the tool's design file and the sizes file that `bin/dewmoc size` writes from it, and the plan's starting budget |
+| `netlist/` | netlist written by xschem (committed copy of `build/netlist/`), and the tool's netlist written by `bin/dewmoc size` |
 | `benches/` | ngspice decks that sign-off runs |
 | `layout/` | Magic Tcl script of the layout |
 | `signoff/` | configuration, the locked specification and the pending list |
-| `tests/` | `run`, test cases (`cases/`), the tool's tcltest suite (`tool/`, run by `tclsh tests/tool/all.tcl`), planted faults (`faults/`) |
+| `tests/` | `run`, test cases (`cases/`), the tool's tcltest suite (`tool/`, run by `tclsh tests/tool/all.tcl`), planted faults (`faults/`), and the benchmark `benchmark/nine_corners.tcl`, run by hand |
 | `crossings/` | crossing runs outside CI, `crossings/run [JOBS]`, which writes `doc/crossings.rst` |
 | `doc/` | datasheet, design notes, the note on the sizing tool and its report (`doc/tool_report.txt`, written by `make report`) |
 
