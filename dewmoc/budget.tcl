@@ -11,44 +11,7 @@ namespace eval ::dewmoc::budget {
 # a budget file: one entry a line, name and values, # for comments
 proc ::dewmoc::budget::read {path} {
     variable entries
-    if {![file readable $path]} {
-        ::dewmoc::refuse "budget $path cannot be read"
-    }
-    set handle [open $path]
-    set lines [split [::read $handle] \n]
-    close $handle
-    set budget [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {$line eq {}} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set rest [lassign $words name]
-        if {![dict exists $entries $name]} {
-            ::dewmoc::refuse "budget $path line $number: no entry is called $name"
-        }
-        if {[llength $rest] != [dict get $entries $name]} {
-            ::dewmoc::refuse "budget $path line $number: $name takes [dict get $entries $name] value(s), not [llength $rest]"
-        }
-        foreach value $rest {
-            if {![string is double -strict $value] || $value <= 0} {
-                ::dewmoc::refuse "budget $path line $number: $name has '$value', not a positive number"
-            }
-        }
-        if {[dict exists $budget $name]} {
-            ::dewmoc::refuse "budget $path line $number: $name is given twice"
-        }
-        dict set budget $name $rest
-    }
-    foreach name [dict keys $entries] {
-        if {![dict exists $budget $name]} {
-            ::dewmoc::refuse "budget $path has no $name"
-        }
-    }
-    return $budget
+    ::dewmoc::entries $path budget $entries
 }
 
 proc ::dewmoc::budget::mos {kind w l ng} {

@@ -381,21 +381,9 @@ proc ::dewmoc::circuit::evaluate {design corner} {
     set n5 [point $state XMN5 $n1 $vcm]
     set p6 [point $state XMP6 $vsg_bias [expr {$vdd - $vcm}]]
 
-    set gm1 [expr {0.5 * ([dict get $p4 gm] + [dict get $p5 gm])}]
-    set go1 [expr {[dict get $p5 gds] + [dict get $n4 gds]}]
-    set gm2 [dict get $n5 gm]
-    set go2 [expr {[dict get $n5 gds] + [dict get $p6 gds]}]
-    set c1 [expr {[dict get $n5 cgg] - [dict get $n5 cgd] + [dict get $p5 cgd] + [dict get $p5 cjd]
-                  + [dict get $n4 cgd] + [dict get $n4 cjd]}]
-    # INN's gate loads OUT through the probe, with its source half following it
-    set cl [expr {$cload + [dict get $n5 cjd] + [dict get $p6 cjd] + [dict get $p6 cgd]
-                  + [dict get $p4 cgg] - 0.5 * [dict get $p4 cgs]}]
-    set params [dict create gm1 $gm1 gm2 $gm2 go1 $go1 go2 $go2 c1 $c1 cl $cl \
-        cc [expr {$cc + [dict get $n5 cgd]}] rz $rz]
-    set mirror_capacitance [expr {[dict get $n3 cgg] + [dict get $n4 cgg] + [dict get $n3 cjd] + [dict get $p4 cgd] + [dict get $p4 cjd]}]
+    lassign [model [dict create XMP4 $p4 XMP5 $p5 XMN3 $n3 XMN4 $n4 XMN5 $n5 XMP6 $p6] $cc $rz $cload] params mirror_pole
 
     set exact [::dewmoc::twonode::exact $params]
-    set mirror_pole [expr {-[dict get $n3 gm] / $mirror_capacitance}]
     set p3 [point $state XMP3 $vsg_bias [expr {$vdd - $tail}]]
     set first [first_stage $state $vcm $vsg_bias $p3 $p4 $p5 $n3 $n4]
     dict create corner [dict get $corner name] first_stage $first state $state vsg_bias $vsg_bias \
@@ -409,6 +397,27 @@ proc ::dewmoc::circuit::evaluate {design corner} {
         exact $exact \
         approximate [::dewmoc::twonode::approximate $params] \
         separation [::dewmoc::twonode::separation $params]
+}
+
+# the two-node params and the mirror pole from the small-signal points of the stages' devices
+proc ::dewmoc::circuit::model {points cc rz cload} {
+    foreach {variable name} {p4 XMP4 p5 XMP5 n3 XMN3 n4 XMN4 n5 XMN5 p6 XMP6} {
+        set $variable [dict get $points $name]
+    }
+    set gm1 [expr {0.5 * ([dict get $p4 gm] + [dict get $p5 gm])}]
+    set go1 [expr {[dict get $p5 gds] + [dict get $n4 gds]}]
+    set gm2 [dict get $n5 gm]
+    set go2 [expr {[dict get $n5 gds] + [dict get $p6 gds]}]
+    set c1 [expr {[dict get $n5 cgg] - [dict get $n5 cgd] + [dict get $p5 cgd] + [dict get $p5 cjd]
+                  + [dict get $n4 cgd] + [dict get $n4 cjd]}]
+    # INN's gate loads OUT through the probe, with its source half following it
+    set cl [expr {$cload + [dict get $n5 cjd] + [dict get $p6 cjd] + [dict get $p6 cgd]
+                  + [dict get $p4 cgg] - 0.5 * [dict get $p4 cgs]}]
+    set params [dict create gm1 $gm1 gm2 $gm2 go1 $go1 go2 $go2 c1 $c1 cl $cl \
+        cc [expr {$cc + [dict get $n5 cgd]}] rz $rz]
+    set mirror_capacitance [expr {[dict get $n3 cgg] + [dict get $n4 cgg] + [dict get $n3 cjd]
+                                  + [dict get $p4 cgd] + [dict get $p4 cjd]}]
+    list $params [expr {-[dict get $n3 gm] / $mirror_capacitance}]
 }
 
 # offset of the follower at input vin without mismatch: the driver sets n1, the tail and the pair settle, and

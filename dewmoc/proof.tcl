@@ -140,33 +140,17 @@ proc ::dewmoc::proof::parse_operating_point {log design what} {
     dict create out $out devices $devices design $design
 }
 
-# the two-node params and the mirror pole by the formulas of ::dewmoc::circuit::evaluate
+# the two-node params and the mirror pole by the tool's own formulas, fed by ngspice's operating point
 proc ::dewmoc::proof::params {point corner} {
     set design [dict get $point design]
-    foreach {variable name} {p4 XMP4 p5 XMP5 n3 XMN3 n4 XMN4 n5 XMN5 p6 XMP6} {
-        set $variable [dict get $point devices $name]
-    }
-    set res [dict get $corner res]
     set temperature [dict get $corner temp]
-    set rz [::dewmoc::passives::resistance $res $temperature \
+    set rz [::dewmoc::passives::resistance [dict get $corner res] $temperature \
         [dict get $design XRZ w] [dict get $design XRZ l] [dict get $design XRZ b]]
     set cc [::dewmoc::passives::capacitance [dict get $corner cap] $temperature \
         [dict get $design XCC w] [dict get $design XCC l]]
-    set cload [expr {double([dict get $corner params cload])}]
-
-    set gm1 [expr {0.5 * ([dict get $p4 gm] + [dict get $p5 gm])}]
-    set go1 [expr {[dict get $p5 gds] + [dict get $n4 gds]}]
-    set gm2 [dict get $n5 gm]
-    set go2 [expr {[dict get $n5 gds] + [dict get $p6 gds]}]
-    set c1 [expr {[dict get $n5 cgg] - [dict get $n5 cgd] + [dict get $p5 cgd] + [dict get $p5 cjd]
-                  + [dict get $n4 cgd] + [dict get $n4 cjd]}]
-    set cl [expr {$cload + [dict get $n5 cjd] + [dict get $p6 cjd] + [dict get $p6 cgd]
-                  + [dict get $p4 cgg] - 0.5 * [dict get $p4 cgs]}]
-    set params [dict create gm1 $gm1 gm2 $gm2 go1 $go1 go2 $go2 c1 $c1 cl $cl \
-        cc [expr {$cc + [dict get $n5 cgd]}] rz $rz]
-    set mirror_capacitance [expr {[dict get $n3 cgg] + [dict get $n4 cgg] + [dict get $n3 cjd]
-                                  + [dict get $p4 cgd] + [dict get $p4 cjd]}]
-    dict create params $params mirror_pole [expr {-[dict get $n3 gm] / $mirror_capacitance}]
+    lassign [::dewmoc::circuit::model [dict get $point devices] $cc $rz [expr {double([dict get $corner params cload])}]] \
+        params mirror_pole
+    dict create params $params mirror_pole $mirror_pole
 }
 
 # open loop from INP to OUT with INN held at the follower's OUT, so the stages sit where the op run found them;

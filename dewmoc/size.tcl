@@ -19,42 +19,7 @@ namespace eval ::dewmoc::size {
 # a design file: one entry a line, name and values, # for comments
 proc ::dewmoc::size::read {path} {
     variable entries
-    if {![file readable $path]} {
-        ::dewmoc::refuse "design file $path cannot be read"
-    }
-    set handle [open $path]
-    set lines [split [::read $handle] \n]
-    close $handle
-    set choices [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {$line eq {}} {
-            continue
-        }
-        set rest [lassign [regexp -all -inline {\S+} $line] name]
-        if {![dict exists $entries $name]} {
-            ::dewmoc::refuse "design file $path line $number: no entry is called $name"
-        }
-        if {[llength $rest] != [dict get $entries $name]} {
-            ::dewmoc::refuse "design file $path line $number: $name takes [dict get $entries $name] value(s), not [llength $rest]"
-        }
-        foreach value $rest {
-            if {![string is double -strict $value] || $value <= 0} {
-                ::dewmoc::refuse "design file $path line $number: $name has '$value', not a positive number"
-            }
-        }
-        if {[dict exists $choices $name]} {
-            ::dewmoc::refuse "design file $path line $number: $name is given twice"
-        }
-        dict set choices $name $rest
-    }
-    foreach name [dict keys $entries] {
-        if {![dict exists $choices $name]} {
-            ::dewmoc::refuse "design file $path has no $name"
-        }
-    }
+    set choices [::dewmoc::entries $path "design file" $entries]
     foreach name {core_fingers core_ratio tail_units_max second_units_max} {
         if {![string is integer -strict [dict get $choices $name]]} {
             ::dewmoc::refuse "design file $path: $name is '[dict get $choices $name]', not a whole number"
