@@ -1,4 +1,4 @@
-Made by ``tclsh doc/corner_table.tcl netlist/miller_opamp.spice netlist/miller_opamp_tool.spice doc/corner_table.rst`` at commit b33d41c+changes. The tool's figures come from ``::dewmoc::circuit::evaluate`` at each corner of ``signoff/miller_opamp.limits.toml``, the bench figures from ``signoff sim --schematic`` of the op, loop, offset, psrr, startup and cmrr benches without mismatch and of the offset bench at tt with 30 mismatch samples. A difference is the tool's figure less the bench's, relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent for idd and ugf, 1 dB for gain and 3 degrees for margin. ``!`` marks a bench figure that misses its binding limit, ``~`` one that misses only a stretch limit. n/a stands where the tool gives no figure, and a tool range edge with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent.
+Made by ``tclsh doc/corner_table.tcl netlist/miller_opamp.spice netlist/miller_opamp_tool.spice doc/corner_table.rst`` at commit dc6e342. The tool's figures come from ``::dewmoc::circuit::evaluate`` at each corner of ``signoff/miller_opamp.limits.toml``, the bench figures from ``signoff sim --schematic`` of the op, loop, offset, psrr, startup and cmrr benches without mismatch and of the offset bench at tt with 30 mismatch samples. A difference is the tool's figure less the bench's, relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent for idd and ugf, 1 dB for gain and 3 degrees for margin. ``!`` marks a bench figure that misses its binding limit, ``~`` one that misses only a stretch limit. n/a stands where the tool gives no figure, and a tool range edge with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent.
 
 ``netlist/miller_opamp.spice``, with the bench runs in ``build/corner_table/miller_opamp``:
 
