@@ -340,16 +340,9 @@ proc ::dewmoc::size::search {choices spec} {
     ::dewmoc::refuse "the search did not settle on its corners in 4 rounds"
 }
 
-proc ::dewmoc::size::second_range {choices} {
-    set result {}
-    for {set units 1} {$units <= [dict get $choices second_units_max]} {incr units} {
-        lappend result $units
-    }
-    return $result
-}
-
-# a refusal that names the first target missed, with the best figure the search reached within the current target
-proc ::dewmoc::size::refuse_best {targets best where mirror} {
+# a refusal that names the first target missed, with the best figure the search reached within the current target,
+# or with the last refusal of a candidate when none could be solved
+proc ::dewmoc::size::refuse_best {targets best where refusal} {
     foreach {entry unit} {ugf_target MHz pm_target deg gain_target dB idd_target uA} {
         set target [dict get $targets $entry]
         set value [dict get $best $entry]
@@ -357,8 +350,8 @@ proc ::dewmoc::size::refuse_best {targets best where mirror} {
         if {$short} {
             if {$value in {inf -inf} || ![dict exists $where $entry]} {
                 set text "no design of the search could be solved"
-                if {$mirror ne {}} {
-                    set text $mirror
+                if {$refusal ne {}} {
+                    set text $refusal
                 }
                 ::dewmoc::refuse [format "%s: %g %s cannot be met; %s" [dict get $target row] [dict get $target value] $unit $text]
             }
