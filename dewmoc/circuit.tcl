@@ -233,10 +233,11 @@ proc ::dewmoc::circuit::solve_biased_core {state} {
     if {$surplus <= 1e-4 * [dict get $core current]} {
         return [dict replace $core leak $surplus]
     }
+    set high $surplus
     set low [expr {1e-6 * [dict get $core current]}]
-    set high [expr {$surplus}]
-    if {[lindex [{*}$excess $low] 0] <= 0} {
-        return [lindex [{*}$excess $low] 1]
+    lassign [{*}$excess $low] surplus core
+    if {$surplus <= 0} {
+        return $core
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]

@@ -388,19 +388,39 @@ proc ::dewmoc::proof::bench {netlist corner dir} {
     cd $here
     write [file join $dir sim.log] $log
     set what "loop bench on $netlist at $name"
-    if {![regexp -line "^loop [string map {. \\.} $name]: (.*)$" $log -> figures]} {
+    set printed [sim_figures $log loop "$what (see $dir/sim.log)"]
+    if {![dict exists $printed $name]} {
         ::dewmoc::refuse "$what printed no figures (exit [expr {$status ? {non-zero} : 0}]); see $dir/sim.log"
     }
     set result [dict create]
-    foreach pair [split $figures ,] {
-        if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> key value]} {
-            ::dewmoc::refuse "$what: '$pair' is not a figure"
-        }
-        dict set result $key $value
+    dict for {figure value} [dict get $printed $name] {
+        dict set result [lindex [split $figure .] 1] $value
     }
     foreach key {ugf_mhz pm_deg} {
-        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+        if {![dict exists $result $key]} {
             ::dewmoc::refuse "$what gave no $key; see $dir/sim.log"
+        }
+    }
+    return $result
+}
+
+# the figures signoff sim prints in lines such as 'loop tt: gain_db=95.318, ugf_mhz=4.5448', for the named
+# benches, by corner and bench.figure; a line of those benches that does not read so is refused
+proc ::dewmoc::proof::sim_figures {text benches what} {
+    variable number
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[lindex [split $line] 0] ni $benches || [regexp {^\S+ \S+ mismatch: } $line]} {
+            continue
+        }
+        if {![regexp {^(\S+) (\S+): (.+)$} $line -> bench corner pairs]} {
+            ::dewmoc::refuse "$what: unread line of signoff sim: $line"
+        }
+        foreach pair [split $pairs ,] {
+            if {![regexp "^\\s*(\\w+)=($number)\\s*\$" $pair -> name value]} {
+                ::dewmoc::refuse "$what: unread figure '[string trim $pair]' in the line: $line"
+            }
+            dict set result $corner $bench.$name $value
         }
     }
     return $result

@@ -72,22 +72,10 @@ proc simulate {dir netlist corners samples benches} {
     return $text
 }
 
-# the figures of lines such as 'loop tt: gain_db=95.318, ugf_mhz=4.5448', by corner and bench.name
+# the figures signoff sim printed for the benches, by corner and bench.name
 proc printed_figures {text benches} {
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {[lindex [split $line] 0] ni $benches || [regexp {^\S+ \S+ mismatch: } $line]} {
-            continue
-        }
-        if {![regexp {^(\S+) (\S+): (.+)$} $line -> bench corner pairs]} {
-            stop "unread line of signoff sim: $line"
-        }
-        foreach pair [split $pairs ,] {
-            if {![regexp {^\s*(\w+)=(\S+)$} $pair -> name value] || ![finite $value]} {
-                stop "unread figure '[string trim $pair]' in the line: $line"
-            }
-            dict set result $corner $bench.$name $value
-        }
+    if {[catch {::dewmoc::proof::sim_figures $text $benches "signoff sim"} result options]} {
+        stop [::dewmoc::report::refusal $result $options]
     }
     return $result
 }
@@ -179,10 +167,11 @@ proc tool_figures {netlist spec} {
     }
     foreach corner [::dewmoc::spec::corners $spec] {
         set name [dict get $corner name]
-        if {[catch {::dewmoc::report::figures [::dewmoc::circuit::evaluate $design $corner]} figures options]} {
-            lappend refusals "at $name: [::dewmoc::report::refusal $figures $options]"
+        if {[catch {::dewmoc::circuit::evaluate $design $corner} evaluation options]} {
+            lappend refusals "at $name: [::dewmoc::report::refusal $evaluation $options]"
             continue
         }
+        set figures [::dewmoc::report::figures $evaluation]
         if {[catch {::dewmoc::circuit::input_range $design $corner} range options]} {
             lappend refusals "the input range at $name: [::dewmoc::report::refusal $range $options]"
             set range [dict create refused 1]
@@ -198,7 +187,6 @@ proc tool_figures {netlist spec} {
             }
         }
         if {$name eq "tt"} {
-            set evaluation [::dewmoc::circuit::evaluate $design $corner]
             dict set figures offset.sigma_mv [expr {[::dewmoc::size::offset_sigma $design $evaluation] * 1e3}]
         }
         dict set result $name $figures

@@ -33,10 +33,6 @@ set figures {
     loop.pm_deg  {deg 0}
 }
 
-proc finite {value} {
-    expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} below] && $below}
-}
-
 proc evaluate_all {design corners} {
     set result [dict create]
     foreach corner $corners {
@@ -60,18 +56,7 @@ proc simulate {jobs names} {
                     || [lindex [dict get $options -errorcode] 2] != 1)} {
         error "[join $command] failed:\n$text"
     }
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^(op|loop) (\S+): (.*)$} $line -> bench corner pairs]} {
-            continue
-        }
-        foreach pair [split $pairs ,] {
-            if {![regexp {^\s*(\w+)=(\S+)$} $pair -> name value] || ![finite $value]} {
-                error "unread figure '[string trim $pair]' in the line: $line"
-            }
-            dict set result $corner $bench.$name $value
-        }
-    }
+    set result [::dewmoc::proof::sim_figures $text {op loop} "signoff sim -j $jobs"]
     foreach corner $names {
         foreach figure [dict keys $::figures] {
             if {![dict exists $result $corner $figure]} {

@@ -12,15 +12,7 @@ proc simulated {name netlist} {
     set status [catch {exec signoff sim signoff/miller_opamp.toml op loop --corner [join $::corners ,] \
         --schematic --samples 0 -j 4 --out $dir -D schematic=$netlist 2>@1} log]
     cd $here
-    set result [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^(op|loop) (\S+): (.*)$} $line -> bench corner figures]} {
-            foreach pair [split $figures ,] {
-                lassign [split [string trim $pair] =] name value
-                dict set result $corner $bench.$name $value
-            }
-        }
-    }
+    set result [::dewmoc::proof::sim_figures $log {op loop} "signoff sim on $netlist"]
     foreach corner $::corners {
         foreach figure {op.idd_ua loop.gain_db loop.ugf_mhz loop.pm_deg} {
             if {![dict exists $result $corner $figure]} {

@@ -147,4 +147,18 @@ test operating_point_not_a_number {an op value of nan is refused} -body {
     refusal {::dewmoc::proof::parse_operating_point $log $design test}
 } -match glob -result {*is 'nan', not a number}
 
+# signoff sim's printout
+
+test sim_figures_read {figures of the named benches by corner, other lines and mismatch lines passed over} -body {
+    ::dewmoc::proof::sim_figures "row dc_gain, met: 81.2 dB\nloop tt: gain_db=95.318, ugf_mhz=4.5448\nop tt: idd_ua=126.78\nloop tt mismatch: 3 samples\npsrr tt: psrr_10k_db=90.9" {op loop} test
+} -result {tt {loop.gain_db 95.318 loop.ugf_mhz 4.5448 op.idd_ua 126.78}}
+
+test sim_figures_garbled {a figure that is not a number is refused} -body {
+    refusal {::dewmoc::proof::sim_figures "loop tt: gain_db=95.318, ugf_mhz=nan" {loop} test}
+} -match glob -result {test: unread figure 'ugf_mhz=nan' in the line: loop tt: gain_db=95.318, ugf_mhz=nan}
+
+test sim_figures_unread_line {a line of a named bench that is not figures is refused} -body {
+    refusal {::dewmoc::proof::sim_figures "loop tt failed" {loop} test}
+} -result {test: unread line of signoff sim: loop tt failed}
+
 cleanupTests
