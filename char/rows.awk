@@ -9,7 +9,7 @@ BEGIN {
   nb = split(bodies, body_of, " ")
   nd = split(drains, drain_of, " ")
   steps = int(stop / step + 0.5) + 1
-  fields = 3 + 12 * nl
+  fields = 3 + 13 * nl
   number = "^[-+]?([0-9]+\\.?[0-9]*|\\.[0-9]+)([eE][-+]?[0-9]+)?$"
 }
 
@@ -34,16 +34,16 @@ BEGIN {
     bad("vb " $3 " is not " -sign * body_of[b])
 
   for (l = 1; l <= nl; l++) {
-    base = 3 + 12 * (l - 1)
+    base = 3 + 13 * (l - 1)
     ids = $(base + 1); gm = $(base + 2); gds = $(base + 3)
     cgg = $(base + 4); cgs = $(base + 5); cgd = $(base + 6)
     cgsol = $(base + 7); cgdol = $(base + 8); cjd = $(base + 9); cgbov = $(base + 10)
-    fringe[l] = $(base + 11); drain_fringe[l] = $(base + 12)
+    fringe[l] = $(base + 11); drain_fringe[l] = $(base + 12); cdg = $(base + 13)
     if (ids <= 0)
       bad("drain current " ids " of l " length_of[l] " is not positive")
-    row[l, NR] = sprintf("%s %s %s %g %.5g %.5g %.5g %.5g %.5g %.5g %.5g", \
+    row[l, NR] = sprintf("%s %s %s %g %.5g %.5g %.5g %.5g %.5g %.5g %.5g %.5g", \
       length_of[l], body_of[b], drain_of[d], j * step, ids / width, gm / ids, gds / ids, \
-      (cgg + cgsol + cgdol + cgbov) / width, (cgs + cgsol) / width, (cgd + cgdol) / width, cjd / width)
+      (cgg + cgsol + cgdol + cgbov) / width, (cgs + cgsol) / width, (cgd + cgdol) / width, cdg / width, cjd / width)
     overlap[l] = cgbov
   }
 }

@@ -3,18 +3,18 @@ namespace eval ::dewmoc::tables {
     variable devices {sg13_hv_nmos sg13_hv_pmos}
     variable processes {tt ss ff sf fs}
     variable temperatures {-40 27 125}
-    variable columns {l_um vsb vds vgs id_w gm_id gds_id cgg_w cgs_w cgd_w cjd_w}
-    variable quantities {id_w gm_id gds_id cgg_w cgs_w cgd_w cjd_w}
+    variable columns {l_um vsb vds vgs id_w gm_id gds_id cgg_w cgs_w cgd_w cdg_w cjd_w}
+    variable quantities {id_w gm_id gds_id cgg_w cgs_w cgd_w cdg_w cjd_w}
     variable per_finger {cgbov_f cfr_f cfrd_f}
     variable loaded {}
     variable kits {}
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable row "\[ \t\]*${number}(?:\[ \t\]+${number}){10}\[ \t\]*"
+    variable row "\[ \t\]*${number}(?:\[ \t\]+${number}){11}\[ \t\]*"
 
     # interpolation of each quantity along each axis, ln(id_w) standing for id_w
-    variable gate_modes {{slope 1} pchip pchip pchip pchip pchip pchip}
-    variable drain_modes {{slope 2} pchip log pchip pchip log pchip}
-    variable body_modes {pchip pchip pchip pchip pchip pchip pchip}
+    variable gate_modes {{slope 1} pchip pchip pchip pchip pchip pchip pchip}
+    variable drain_modes {{slope 2} pchip log pchip pchip log pchip pchip}
+    variable body_modes {pchip pchip pchip pchip pchip pchip pchip pchip}
 }
 
 proc ::dewmoc::tables::forget {} {
@@ -139,7 +139,8 @@ proc ::dewmoc::tables::read_table {path} {
         }
     }
     set values $body
-    set count [expr {[llength $values] / 11}]
+    set stride [llength $columns]
+    set count [expr {[llength $values] / $stride}]
     if {$count == 0} {
         ::dewmoc::refuse "table $path: no rows after the header"
     }
@@ -148,7 +149,7 @@ proc ::dewmoc::tables::read_table {path} {
     set gates {}
     lassign $values l b d
     for {set r 0} {$r < $count} {incr r} {
-        set at [expr {$r * 11}]
+        set at [expr {$r * $stride}]
         lassign [lrange $values $at $at+3] lr br dr gr
         if {$lr != $l || $br != $b || $dr != $d} {
             break
@@ -158,7 +159,7 @@ proc ::dewmoc::tables::read_table {path} {
     set ng [llength $gates]
     set drains {}
     for {set r 0} {$r < $count} {incr r $ng} {
-        set at [expr {$r * 11}]
+        set at [expr {$r * $stride}]
         lassign [lrange $values $at $at+3] lr br dr
         if {$lr != $l || $br != $b} {
             break
@@ -168,7 +169,7 @@ proc ::dewmoc::tables::read_table {path} {
     set nd [llength $drains]
     set bodies {}
     for {set r 0} {$r < $count} {incr r [expr {$ng * $nd}]} {
-        set at [expr {$r * 11}]
+        set at [expr {$r * $stride}]
         lassign [lrange $values $at $at+3] lr br
         if {$lr != $l} {
             break
@@ -178,7 +179,7 @@ proc ::dewmoc::tables::read_table {path} {
     set nb [llength $bodies]
     set lengths {}
     for {set r 0} {$r < $count} {incr r [expr {$ng * $nd * $nb}]} {
-        lappend lengths [lindex $values [expr {$r * 11}]]
+        lappend lengths [lindex $values [expr {$r * $stride}]]
     }
     foreach grid {lengths bodies drains gates} name {l_um vsb vds vgs} {
         set previous {}
@@ -209,7 +210,7 @@ proc ::dewmoc::tables::read_table {path} {
                         ::dewmoc::refuse "table $path line [expr {$first + $r + 1}]: id_w $id is not positive"
                     }
                     incr r
-                    incr at 11
+                    incr at $stride
                 }
             }
         }
@@ -242,8 +243,8 @@ proc ::dewmoc::tables::read_table {path} {
 proc ::dewmoc::tables::garbled {line} {
     variable columns
     set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] != 11} {
-        return "[llength $fields] fields, not 11"
+    if {[llength $fields] != [llength $columns]} {
+        return "[llength $fields] fields, not [llength $columns]"
     }
     foreach field $fields name $columns {
         if {![is_number $field]} {
@@ -394,6 +395,9 @@ proc ::dewmoc::tables::span {index t count} {
 proc ::dewmoc::tables::row_at {data li gi drain body} {
     variable drain_modes
     variable body_modes
+    variable columns
+    variable quantities
+    set stride [llength $columns]
     set values [dict get $data values]
     set ng [llength [dict get $data gates]]
     set drains [dict get $data drains]
@@ -408,8 +412,8 @@ proc ::dewmoc::tables::row_at {data li gi drain body} {
     for {set b $b0} {$b <= $b1} {incr b} {
         set along {}
         for {set d $d0} {$d <= $d1} {incr d} {
-            set low [expr {((($li * $nb + $b) * $nd + $d) * $ng + $gi) * 11 + 4}]
-            set row [lrange $values $low $low+6]
+            set low [expr {((($li * $nb + $b) * $nd + $d) * $ng + $gi) * $stride + 4}]
+            set row [lrange $values $low [expr {$low + [llength $quantities] - 1}]]
             lset row 0 [expr {log([lindex $row 0])}]
             dict set along $d $row
         }
@@ -649,5 +653,5 @@ proc ::dewmoc::tables::device {device process temp w l ng vgs vds vsb} {
     set cgg [expr {[dict get $point cgg_w] * $w + $cgbov_f * ($ng - $copies) + $copies * ($cfr_f + $cfrd_f) * $change}]
     set area [expr {$width * [drain_area $device $w $ng] / [drain_area $device $width $fingers]}]
     dict create id $id gm [expr {[dict get $point gm_id] * $id}] gds [expr {[dict get $point gds_id] * $id}] \
-        cgg $cgg cgs $cgs cgd $cgd cjd [expr {[dict get $point cjd_w] * $area}]
+        cgg $cgg cgs $cgs cgd $cgd cdg [expr {[dict get $point cdg_w] * $w}] cjd [expr {[dict get $point cjd_w] * $area}]
 }

@@ -75,8 +75,9 @@ proc ::tables_test::ngspice {dir deck} {
     return $values
 }
 
-# op variables and ac gate currents of devices given as name device w l ng vgs vds vsb (magnitudes),
-# each placed twice so that one copy has its ac source on the gate and the other on the drain
+# op variables and ac currents of devices given as name device w l ng vgs vds vsb (magnitudes), each placed
+# twice so that one copy has its ac source on the gate and the other on the drain; the drain current of the
+# first copy less the gate current of the second leaves the drain-gate transcapacitance beyond cgd
 proc ::tables_test::direct {dir process temp devices} {
     set deck "direct op of table devices\n.lib cornerMOShv.lib mos_$process\n.temp $temp\n"
     foreach {name device w l ng vgs vds vsb} $devices {
@@ -100,12 +101,13 @@ proc ::tables_test::direct {dir process temp devices} {
     foreach {name device w l ng vgs vds vsb} $devices {
         append deck "let ${name}_cgg = -imag(i(vgg$name)) / (2 * pi * 1e6)\nprint ${name}_cgg\n"
         append deck "let ${name}_cgd = imag(i(vgd$name)) / (2 * pi * 1e6)\nprint ${name}_cgd\n"
+        append deck "let ${name}_cdg = imag(i(vdg$name)) / (2 * pi * 1e6) - ${name}_cgd\nprint ${name}_cdg\n"
     }
     append deck ".endc\n.end"
     set printed [ngspice $dir $deck]
     set result {}
     foreach {name device w l ng vgs vds vsb} $devices {
-        foreach quantity {ids gm gds cjd cgg cgd} key {id gm gds cjd cgg cgd} {
+        foreach quantity {ids gm gds cjd cgg cgd cdg} key {id gm gds cjd cgg cgd cdg} {
             if {![dict exists $printed ${name}_$quantity]} {
                 error "ngspice printed no ${name}_$quantity"
             }
@@ -208,7 +210,7 @@ test tables_slice_matches_committed {char/sweep rebuilds one length and vsb of n
                 lappend misses "$device row $key is not in the table"
                 continue
             }
-            foreach value $values reference [dict get $full $key] name {id_w gm_id gds_id cgg_w cgs_w cgd_w cjd_w} {
+            foreach value $values reference [dict get $full $key] name {id_w gm_id gds_id cgg_w cgs_w cgd_w cdg_w cjd_w} {
                 if {abs($value - $reference) > 1.5e-4 * max(abs($value), abs($reference))} {
                     lappend misses "$device $key $name $value against $reference"
                 }
@@ -224,13 +226,13 @@ test tables_on_grid_matches_op {on a grid point the table gives the op of the re
     ::tables_test::misses [scratch tables_on_grid] tt 27 {
         n sg13_hv_nmos 4 2 1 1.0 1.2 0
         p sg13_hv_pmos 4 2.5 1 1.0 1.2 0
-    } {id 2e-4 gm 2e-4 gds 2e-4 cgg 1e-3 cgd 1e-3 cjd 2e-4}
+    } {id 2e-4 gm 2e-4 gds 2e-4 cgg 1e-3 cgd 1e-3 cdg 1e-2 cjd 2e-4}
 } -setup {
     ::tables_test::use $::tables_test::committed
 } -result {}
 
-# At these points the tables were measured within 1.5 percent in id and gm, 2.7 percent in gds and
-# 0.2 percent in cgg and cgd. The drain junction is 5 to 7 percent high, because it scales by drain area
+# At these points the tables were measured within 1.5 percent in id and gm, 2.7 percent in gds,
+# 0.2 percent in cgg and cgd and 2.8 percent in cdg (the pair at ss 125 C). The drain junction is 5 to 7 percent high, because it scales by drain area
 # alone. Over 600 random points in saturation the 95th percentile error was 1.5 percent in gm,
 # 6 percent in gds and 0.8 percent in cgg.
 test tables_off_grid_matches_op {at operating points of the design the table devices give the op} -body {
@@ -239,7 +241,7 @@ test tables_off_grid_matches_op {at operating points of the design the table dev
         second sg13_hv_nmos 20 1 4 0.92 1.2 0
         mirror sg13_hv_nmos 4 10 1 1.32 1.32 0
         bias sg13_hv_nmos 32 2 8 0.75 1.8 0.088
-    } {id 0.05 gm 0.05 gds 0.1 cgg 0.03 cgd 0.03 cjd 0.1}
+    } {id 0.05 gm 0.05 gds 0.1 cgg 0.03 cgd 0.03 cdg 0.03 cjd 0.1}
 } -setup {
     ::tables_test::use $::tables_test::committed
 } -result {}
@@ -248,7 +250,7 @@ test tables_off_grid_hot_corner {the ss 125 table gives the op of the design's i
     ::tables_test::misses [scratch tables_off_grid_hot] ss 125 {
         input sg13_hv_pmos 30 2.5 8 1.0 1.1 0
         second sg13_hv_nmos 20 1 4 0.92 1.2 0
-    } {id 0.05 gm 0.05 gds 0.1 cgg 0.03 cgd 0.03 cjd 0.1}
+    } {id 0.05 gm 0.05 gds 0.1 cgg 0.03 cgd 0.03 cdg 0.03 cjd 0.1}
 } -setup {
     ::tables_test::use $::tables_test::committed
 } -result {}
@@ -391,13 +393,13 @@ test tables_garbled_files {a garbled table is refused with its path and line} -b
     ::dewmoc::tables::forget
     lappend results truncated [lindex [::tables_test::refusal {::dewmoc::tables::lengths sg13_hv_pmos tt 27}] 1]
     set expected [list \
-        short_row "table $path line $row: 10 fields, not 11" \
-        long_row "table $path line $row: 12 fields, not 11" \
+        short_row "table $path line $row: 11 fields, not 12" \
+        long_row "table $path line $row: 13 fields, not 12" \
         word "table $path line $row: gm_id 'abc' is not a number" \
         nan "table $path line $row: gds_id 'nan' is not a number" \
         current "table $path line $row: id_w -1e-6 is not positive" \
-        blank "table $path line $row: 0 fields, not 11" \
-        columns "table $path line 3: columns are 'l_um vsb vds vgs id_w gm_id gds_id cgg_w cgs_w cgd_w', not 'l_um vsb vds vgs id_w gm_id gds_id cgg_w cgs_w cgd_w cjd_w'" \
+        blank "table $path line $row: 0 fields, not 12" \
+        columns "table $path line 3: columns are 'l_um vsb vds vgs id_w gm_id gds_id cgg_w cgs_w cgd_w cdg_w', not 'l_um vsb vds vgs id_w gm_id gds_id cgg_w cgs_w cgd_w cdg_w cjd_w'" \
         no_header "table $path line 1: no header" \
         no_title "table $path line 1: does not begin with '# written by char/sweep'" \
         no_overlap "table $path: header has no '# cgbov_f' line" \
