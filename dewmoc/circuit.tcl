@@ -382,7 +382,7 @@ proc ::dewmoc::circuit::evaluate {design corner} {
     set n5 [point $state XMN5 $n1 $vcm]
     set p6 [point $state XMP6 $vsg_bias [expr {$vdd - $vcm}]]
 
-    lassign [model [dict create XMP4 $p4 XMP5 $p5 XMN3 $n3 XMN4 $n4 XMN5 $n5 XMP6 $p6] $cc $rz $cload] params mirror_pole
+    lassign [model [dict create XMP4 $p4 XMP5 $p5 XMN3 $n3 XMN4 $n4 XMN5 $n5 XMP6 $p6] $cc $rz $cload] params stage
 
     set exact [::dewmoc::twonode::exact $params]
     set p3 [point $state XMP3 $vsg_bias [expr {$vdd - $tail}]]
@@ -392,15 +392,15 @@ proc ::dewmoc::circuit::evaluate {design corner} {
         currents [dict create branch [dict get $core current] tail $tail_current second $second startup $startup \
             leak [dict get $core leak]] \
         idd $idd rb $rb rz $rz cc $cc params $params \
-        mirror_pole $mirror_pole \
+        first_stage_transfer $stage \
         margin [::dewmoc::twonode::margin $params $exact] \
-        loop [::dewmoc::twonode::margin $params [::dewmoc::twonode::with_mirror $exact $mirror_pole]] \
+        loop [::dewmoc::twonode::margin $params [::dewmoc::twonode::with_mirror $exact $stage]] \
         exact $exact \
         approximate [::dewmoc::twonode::approximate $params] \
         separation [::dewmoc::twonode::separation $params]
 }
 
-# the two-node params and the mirror pole from the small-signal points of the stages' devices
+# the two-node params and the first stage's transfer from the small-signal points of the stages' devices
 proc ::dewmoc::circuit::model {points cc rz cload} {
     foreach {variable name} {p4 XMP4 p5 XMP5 n3 XMN3 n4 XMN4 n5 XMN5 p6 XMP6} {
         set $variable [dict get $points $name]
@@ -411,14 +411,23 @@ proc ::dewmoc::circuit::model {points cc rz cload} {
     set go2 [expr {[dict get $n5 gds] + [dict get $p6 gds]}]
     set c1 [expr {[dict get $n5 cgg] - [dict get $n5 cgd] + [dict get $p5 cgd] + [dict get $p5 cjd]
                   + [dict get $n4 cgd] + [dict get $n4 cjd]}]
-    # INN's gate loads OUT through the probe, with its source half following it
+    # INN's gate loads OUT through the probe, with its source and body half following it
     set cl [expr {$cload + [dict get $n5 cjd] + [dict get $p6 cjd] + [dict get $p6 cgd]
-                  + [dict get $p4 cgg] - 0.5 * [dict get $p4 cgs]}]
+                  + 0.5 * ([dict get $p4 cgg] + [dict get $p4 cgd])}]
     set params [dict create gm1 $gm1 gm2 $gm2 go1 $go1 go2 $go2 c1 $c1 cl $cl \
         cc [expr {$cc + [dict get $n5 cgd]}] rz $rz]
-    set mirror_capacitance [expr {[dict get $n3 cgg] + [dict get $n4 cgg] + [dict get $n3 cjd]
-                                  + [dict get $p4 cgd] + [dict get $p4 cjd]}]
-    list $params [expr {-[dict get $n3 gm] / $mirror_capacitance}]
+
+    # XMN3's gate and drain are one node, so its gate-drain overlap and transcapacitance add no charge there
+    set mirror [expr {[dict get $n3 cgg] - [dict get $n3 cgd] - [dict get $n3 cdg] + [dict get $n3 cjd]
+                      + [dict get $n4 cgg] + [dict get $p4 cgd] + [dict get $p4 cjd]}]
+
+    # the pair's gate-source voltages are half the input; XMP4's overlap sees all of INN, XMP5's gate is held
+    set stage [::dewmoc::twonode::first_stage \
+        [dict get $p4 gm] [expr {[dict get $p4 cdg] + 2 * [dict get $p4 cgd]}] \
+        [dict get $p5 gm] [dict get $p5 cdg] \
+        [dict get $n3 gm] $mirror \
+        [dict get $n4 gm] [expr {[dict get $n4 cdg] + [dict get $n4 cgd]}]]
+    list $params $stage
 }
 
 # offset of the follower at input vin without mismatch: the driver sets n1, the tail and the pair settle, and

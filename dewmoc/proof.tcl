@@ -1,6 +1,6 @@
 namespace eval ::dewmoc::proof {
     # op variables of the kit's PSP model, in the order they are printed
-    variable quantities {ids gm gds cgg cgs cgd cgb cgsol cgdol lp_cgbov cjd}
+    variable quantities {ids gm gds cgg cgs cgd cgb cgsol cgdol lp_cgbov cjd cdg}
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     # relative for the roots and the crossover, degrees for the margin
     variable tolerances {p1 0.15 p2 0.15 zero 0.15 ugf 0.15 pm 3.0}
@@ -135,12 +135,12 @@ proc ::dewmoc::proof::parse_operating_point {log design what} {
         set ng [dict get $design $name ng]
         dict set devices $name [dict create id $ids gm $gm gds $gds \
             cgg [expr {$cgg + $cgsol + $cgdol + $ng * $lp_cgbov}] cgs [expr {$cgs + $cgsol}] \
-            cgd [expr {$cgd + $cgdol}] cjd $cjd]
+            cgd [expr {$cgd + $cgdol}] cdg $cdg cjd $cjd]
     }
     dict create out $out devices $devices design $design
 }
 
-# the two-node params and the mirror pole by the tool's own formulas, fed by ngspice's operating point
+# the two-node params and the first stage by the tool's own formulas, fed by ngspice's operating point
 proc ::dewmoc::proof::params {point corner} {
     set design [dict get $point design]
     set temperature [dict get $corner temp]
@@ -149,8 +149,8 @@ proc ::dewmoc::proof::params {point corner} {
     set cc [::dewmoc::passives::capacitance [dict get $corner cap] $temperature \
         [dict get $design XCC w] [dict get $design XCC l]]
     lassign [::dewmoc::circuit::model [dict get $point devices] $cc $rz [expr {double([dict get $corner params cload])}]] \
-        params mirror_pole
-    dict create params $params mirror_pole $mirror_pole
+        params stage
+    dict create params $params first_stage_transfer $stage
 }
 
 # open loop from INP to OUT with INN held at the follower's OUT, so the stages sit where the op run found them;
@@ -426,10 +426,10 @@ proc ::dewmoc::proof::sim_figures {text benches what} {
     return $result
 }
 
-# p1, p2 and the zero of the two-node model, and the crossover and margin with the mirror pole added
-proc ::dewmoc::proof::model_figures {params mirror_pole what} {
+# p1, p2 and the zero of the two-node model, and the crossover and margin with the first stage's roots added
+proc ::dewmoc::proof::model_figures {params stage what} {
     set exact [::dewmoc::twonode::exact $params]
-    set loop [::dewmoc::twonode::margin $params [::dewmoc::twonode::with_mirror $exact $mirror_pole]]
+    set loop [::dewmoc::twonode::margin $params [::dewmoc::twonode::with_mirror $exact $stage]]
     foreach key {ugf_hz pm_deg} {
         if {![dict exists $loop $key]} {
             ::dewmoc::refuse "$what: [dict get $loop reason]"
@@ -466,11 +466,11 @@ proc ::dewmoc::proof::compare {netlist corner dir} {
 
     # tool and op-fed model
     set evaluation [::dewmoc::circuit::evaluate $design $corner]
-    set tool [model_figures [dict get $evaluation params] [dict get $evaluation mirror_pole] "the tool at $name"]
+    set tool [model_figures [dict get $evaluation params] [dict get $evaluation first_stage_transfer] "the tool at $name"]
 
     set point [operating_point $netlist $corner [file join $dir op]]
     set linked [params $point $corner]
-    set model [model_figures [dict get $linked params] [dict get $linked mirror_pole] "the op-fed model at $name"]
+    set model [model_figures [dict get $linked params] [dict get $linked first_stage_transfer] "the op-fed model at $name"]
 
     # .pz and the loop bench
     set roots [pole_zero $netlist $corner [dict get $point out] [file join $dir pz]]

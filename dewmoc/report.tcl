@@ -4,7 +4,7 @@ namespace eval ::dewmoc::report {
     variable predicted {loop.gain_db loop.ugf_mhz loop.pm_deg op.idd_ua}
 }
 
-# the figures of one corner's evaluation, the mirror's doublet included; a margin with no single crossover is left out
+# the figures of one corner's evaluation, the first stage's roots included; a margin with no single crossover is left out
 proc ::dewmoc::report::figures {evaluation} {
     set margin [dict get $evaluation loop]
     set result [dict create loop.gain_db [dict get $margin gain_db] op.idd_ua [expr {[dict get $evaluation idd] * 1e6}]]
@@ -185,7 +185,11 @@ proc ::dewmoc::report::corner_text {corner evaluation} {
     }
     lappend lines $loop
     set with [dict get $evaluation loop]
-    set mirror [format "  mirror    pole %.4g Hz and zero at twice it; with them" [hz [dict get $evaluation mirror_pole]]]
+    set stage [::dewmoc::twonode::with_mirror {poles {} zeros {} numerator {1.0} denominator {1.0}} [dict get $evaluation first_stage_transfer]]
+    set mirror [format "  stage 1   mirror pole %s, zeros %s; with them" [root_text [lindex [dict get $stage poles] 0]] \
+        [join [lmap zero [lsort -command ::dewmoc::twonode::by_size [dict get $stage zeros]] {
+            format "%s (%s)" [root_text $zero] [expr {[lindex $zero 0] < 0 ? "left" : "right"}]
+        }] " and "]]
     if {[dict exists $with pm_deg]} {
         append mirror [format " crossover %.4f MHz, phase margin %.2f deg" [expr {[dict get $with ugf_hz] / 1e6}] [dict get $with pm_deg]]
     } else {

@@ -340,12 +340,38 @@ proc ::dewmoc::twonode::pmul {left right} {
     return $product
 }
 
-# the first stage's mirror adds a pole at pm and a zero at 2 pm, since half the signal current takes the mirror
-proc ::dewmoc::twonode::with_mirror {exact pole} {
-    dict lappend exact poles [list $pole 0.0]
-    dict lappend exact zeros [list [expr {2.0 * $pole}] 0.0]
-    dict set exact numerator [pmul [dict get $exact numerator] [list 1.0 [expr {-0.5 / $pole}]]]
-    dict set exact denominator [pmul [dict get $exact denominator] [list 1.0 [expr {-1.0 / $pole}]]]
+# the first stage from its input to the current into n1, as polynomials in s: half the signal current takes the
+# mirror (pole gm3 / cm), and each path loses what its drain transcapacitance feeds forward (c5 at XMP5, c4 at XMP4,
+# c_mirror at XMN4)
+proc ::dewmoc::twonode::first_stage {gm4 c4 gm5 c5 gm3 cm gm_mirror c_mirror} {
+    foreach name {gm4 gm5 gm3 cm gm_mirror c4 c5 c_mirror} {
+        set value [set $name]
+        if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
+            ::dewmoc::refuse "the first stage has $name = '$value', not a number"
+        }
+        if {$name in {gm4 gm5 gm3 cm gm_mirror} && $value <= 0} {
+            ::dewmoc::refuse "the first stage needs a positive $name, not '$value'"
+        }
+    }
+    dict create \
+        numerator [list [expr {0.5 * ($gm5 * $gm3 + $gm_mirror * $gm4)}] \
+            [expr {0.5 * ($gm5 * $cm - $c5 * $gm3 - $c_mirror * $gm4 - $gm_mirror * $c4)}] \
+            [expr {0.5 * ($c_mirror * $c4 - $c5 * $cm)}]] \
+        denominator [list $gm3 $cm]
+}
+
+# the loop with the first stage's roots, its gain at dc kept, so that gm1 alone sets the dc gain
+proc ::dewmoc::twonode::with_mirror {exact stage} {
+    lassign [dict get $stage numerator] n0 n1 n2
+    lassign [dict get $stage denominator] d0 d1
+    dict lappend exact poles [list [expr {-double($d0) / $d1}] 0.0]
+    if {$n1 != 0 || $n2 != 0} {
+        foreach zero [quadratic $n2 $n1 $n0] {
+            dict lappend exact zeros $zero
+        }
+    }
+    dict set exact numerator [pmul [dict get $exact numerator] [list 1.0 [expr {double($n1) / $n0}] [expr {double($n2) / $n0}]]]
+    dict set exact denominator [pmul [dict get $exact denominator] [list 1.0 [expr {double($d1) / $d0}]]]
     return $exact
 }
 

@@ -16,6 +16,6 @@ XMN3 mir mir VSS VSS sg13_hv_nmos w=16.05u l=4u ng=5 m=1
 XMN4 n1 mir VSS VSS sg13_hv_nmos w=16.05u l=4u ng=5 m=1
 XMP6 OUT pbias VDD VDD sg13_hv_pmos w=56u l=2u ng=14 m=1
 XMN5 OUT n1 VSS VSS sg13_hv_nmos w=22.11u l=1u ng=6 m=1
-XCC cz n1 cap_cmim w=42.61u l=42.61u m=1
+XCC cz n1 cap_cmim w=42.725u l=42.725u m=1
 XRZ cz OUT VSS rppd w=1u l=32.47u m=1 b=0
 .ends

@@ -1,9 +1,10 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# the tool against signoff's op and loop benches on the schematic, for the signed-off netlist and the tool's own,
-# at the corners where the bias model matters most; ff_3v6_m40_rcslow is where the start-up leg can leak
-set corners {ss_3v6_125_rcfast ss_2v7_125 ff_2v7_125 ff_3v6_m40_rcslow}
-set netlists {signed miller_opamp.spice tool miller_opamp_tool.spice}
+# the tool against signoff's op and loop benches on the schematic at every locked corner, for the signed-off
+# netlist, the tool's own and the tool's design at twice the crossover, where the margin error grows
+set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
+set corners [lmap corner [::dewmoc::spec::corners $spec] {dict get $corner name}]
+set netlists {signed netlist/miller_opamp.spice tool netlist/miller_opamp_tool.spice fast tests/cases/fast_crossover.spice}
 
 proc simulated {name netlist} {
     set dir [scratch corners_$name]
@@ -23,11 +24,10 @@ proc simulated {name netlist} {
     return $result
 }
 
-set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
 foreach {name file} $netlists {
-    set netlist [file join $::root netlist $file]
+    set netlist [file join $::root $file]
     if {![file readable $netlist]} {
-        test corner_netlist_$name "netlist/$file is there" -body {file readable $netlist} -result 1
+        test corner_netlist_$name "$file is there" -body {file readable $netlist} -result 1
         continue
     }
     set design [::dewmoc::circuit::read_netlist $netlist]
@@ -52,8 +52,8 @@ foreach {name file} $netlists {
                 [dict get $tool loop.ugf_mhz] [dict get $bench loop.ugf_mhz]
         } -match glob -result {1 *}
 
-        test corner_margin_${name}_$corner "phase margin at $corner within 3 degrees of the loop bench, $file" -body {
-            list [expr {abs([dict get $tool loop.pm_deg] - [dict get $bench loop.pm_deg]) < 3.0}] \
+        test corner_margin_${name}_$corner "phase margin at $corner within 1 degree of the loop bench, $file" -body {
+            list [expr {abs([dict get $tool loop.pm_deg] - [dict get $bench loop.pm_deg]) < 1.0}] \
                 [dict get $tool loop.pm_deg] [dict get $bench loop.pm_deg]
         } -match glob -result {1 *}
     }

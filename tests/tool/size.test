@@ -80,7 +80,7 @@ proc size_run {dir design {spec {}}} {
 test design_reads {the committed design file reads, with every entry} -body {
     set choices [::dewmoc::size::read $design_file]
     list [dict size $choices] [dict get $choices startup_sense] [dict get $choices pm_target]
-} -result {24 {8 1} 62.5}
+} -result {24 {8 1} 58}
 
 test design_missing_entry {a design file without pair_gm_id fails and writes nothing} -body {
     set dir [scratch size_missing]

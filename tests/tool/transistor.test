@@ -16,7 +16,7 @@ proc proof_at {netlist corner name} {
 proc op_log {design} {
     set lines [list "v(out) = 1.199402953094e+00"]
     set values {ids 1e-05 gm 1e-04 gds 1e-07 cgg 3e-14 cgs 2e-14 cgd 5e-15 cgb 5e-15 cgsol 1e-15 cgdol 1e-15
-        lp_cgbov 1e-16 cjd 1e-15}
+        lp_cgbov 1e-16 cjd 1e-15 cdg 4e-15}
     foreach name [::dewmoc::proof::mos_instances $design] {
         dict for {quantity value} $values {
             lappend lines "[::dewmoc::proof::device_path $design $name]\[$quantity\] = $value"

@@ -112,12 +112,36 @@ test margin_two_poles_by_hand {crossover and margin against the closed form} -bo
 
 test mirror_doublet_by_hand {at w = |pm| the doublet adds atan(1/2) - 45 deg and a gain of sqrt(1.25 / 2)} -body {
     set exact {poles {{-1.0 0.0}} zeros {} a0 1000.0 numerator {1000.0} denominator {1.0 1.0}}
-    set with [::dewmoc::twonode::with_mirror $exact -1e6]
+    set stage [::dewmoc::twonode::first_stage 1e-4 0.0 1e-4 0.0 1e-4 1e-10 1e-4 0.0]
+    set with [::dewmoc::twonode::with_mirror $exact $stage]
     lassign [::dewmoc::twonode::response $exact 1e6] gain phase
     lassign [::dewmoc::twonode::response $with 1e6] gain_with phase_with
-    list [expr {abs($phase_with - $phase - (atan(0.5) * 180 / acos(-1) - 45)) < 1e-9}] \
+    list [dict get $with poles] [expr {round([lindex [dict get $with zeros] 0 0])}] \
+        [expr {abs($phase_with - $phase - (atan(0.5) * 180 / acos(-1) - 45)) < 1e-9}] \
         [expr {abs($gain_with / $gain - sqrt(1.25 / 2)) < 1e-9}]
-} -result {1 1}
+} -result {{{-1.0 0.0} {-1000000.0 0.0}} -2000000 1 1}
+
+# with equal halves, N(s) = (gm - s c)(2 gm3 + s cm) / 2: a right-half-plane zero at gm / c and the mirror's at 2 gm3 / cm
+test first_stage_transcapacitance_by_hand {equal pair transcapacitances put a zero at gm / c in the right half plane} -body {
+    set stage [::dewmoc::twonode::first_stage 5e-5 2e-13 5e-5 2e-13 1e-4 1e-13 1e-4 0.0]
+    set zeros [dict get [::dewmoc::twonode::with_mirror {poles {} zeros {} numerator {1.0} denominator {1.0}} $stage] zeros]
+    lmap zero [lsort -real -index 0 $zeros] {expr {round([lindex $zero 0] / 1e6)}}
+} -result {-2000 250}
+
+# n0 = (gm5 gm3 + gmm gm4) / 2, n1 = (gm5 cm - c5 gm3 - cmm gm4 - gmm c4) / 2, n2 = (cmm c4 - c5 cm) / 2, with
+# unequal halves so that a swapped device shows
+test first_stage_numerator_by_hand {unequal halves give the hand-worked coefficients} -body {
+    set stage [::dewmoc::twonode::first_stage 4e-5 3e-13 6e-5 1e-13 1e-4 2e-13 9e-5 2e-14]
+    lassign [dict get $stage numerator] n0 n1 n2
+    list [expr {[relative $n0 4.8e-9] < 1e-12}] [expr {[relative $n1 -1.29e-17] < 1e-12}] \
+        [expr {[relative $n2 -7e-27] < 1e-12}] [dict get $stage denominator]
+} -result {1 1 1 {1e-4 2e-13}}
+
+test first_stage_refuses_garbled {a mirror without gm or a transcapacitance that is no number is refused} -body {
+    list [refusal {::dewmoc::twonode::first_stage 5e-5 0 5e-5 0 0 1e-13 1e-4 0}] \
+        [refusal {::dewmoc::twonode::first_stage 5e-5 abc 5e-5 0 1e-4 1e-13 1e-4 0}] \
+        [refusal {::dewmoc::twonode::first_stage 5e-5 0 5e-5 nan 1e-4 1e-13 1e-4 0}]
+} -result {{the first stage needs a positive gm3, not '0'} {the first stage has c4 = 'abc', not a number} {the first stage has c5 = 'nan', not a number}}
 
 test place_p2_round_trip {p2 placed for 60 degrees gives 60 degrees and unit gain at w0} -body {
     set placed [::dewmoc::twonode::place_p2 1000.0 1.0 60]
