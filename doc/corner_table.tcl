@@ -14,7 +14,7 @@ set columns {
     op.idd_ua          {idd uA}        %.1f  {compared relative 0.10 %+.1f}
     loop.gain_db       {gain dB}       %.2f  {compared absolute 1.0 %+.2f}
     loop.ugf_mhz       {ugf MHz}       %.3f  {compared relative 0.10 %+.1f}
-    loop.pm_deg        {pm deg}        %.1f  {compared absolute 3.0 %+.1f}
+    loop.pm_deg        {pm deg}        %.2f  {compared absolute 1.0 %+.2f}
     psrr.psrr_10k_db   {psrr 10k dB}   %.1f  bench
     startup.started    start_up        %g    bench
     offset.vos_mv      {vos mV}        %.3f  paired
@@ -359,7 +359,7 @@ set intro "Made by ``tclsh [info script] [join $argv]`` at commit [commit]. The 
     of the [join [lrange $benches 0 end-1] ", "] and [lindex $benches end] benches without mismatch and of the offset bench\
     at $sigma_corner with [dict get $sigma_row samples] mismatch samples. A difference is the tool's figure less the bench's,\
     relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent\
-    for idd and ugf, 1 dB for gain and 3 degrees for margin. ``!`` marks a bench figure that misses its binding limit,\
+    for idd and ugf, 1 dB for gain and 1 degree for margin. ``!`` marks a bench figure that misses its binding limit,\
     ``~`` one that misses only a stretch limit. n/a stands where the tool gives no figure, and a tool range edge\
     with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent."
 write_file $output [join [linsert $sections 0 $intro] "\n\n"]\n
