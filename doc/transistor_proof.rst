@@ -3,7 +3,7 @@ Proof on the transistor netlist
 
 The amplifier is the two-stage Miller design of ``xschem/miller_opamp.sch``, with Rz in series with Cc. The tool predicts its dominant pole p1, its second pole p2, the zero of Rz and Cc, the unity-gain frequency and the phase margin from its device tables, without a simulator. This page sets those figures against ngspice with the kit's models on the transistor netlist, for the signed-off design (``netlist/miller_opamp.spice``) and for the tool's own (``netlist/miller_opamp_tool.spice``), at tt, ss_2v7_125 and ss_3v6_125_rcfast.
 
-Made by ``tclsh doc/transistor_proof.tcl`` at commit b33d41c, with the runs in ``build/proof``.
+Made by ``tclsh doc/transistor_proof.tcl`` at commit 229a533, with the runs in ``build/proof``.
 
 Runs
 ----
@@ -27,12 +27,12 @@ Worst disagreement
 -----------------------------  --------  --------  ----------  -------  ------
 design      corner             %         %         %           %        deg
 ==========  =================  ========  ========  ==========  =======  ======
-signed-off  tt                 1.4       2.7       0.0         0.4      1.69
-signed-off  ss_2v7_125         1.6       2.8       0.1         0.9      1.37
-signed-off  ss_3v6_125_rcfast  1.3       2.6       0.4         1.1      1.60
-tool        tt                 2.8       5.0       0.2         0.2      2.36
-tool        ss_2v7_125         2.6       4.7       0.2         0.3      1.94
-tool        ss_3v6_125_rcfast  2.8       4.7       0.1         0.1      2.47
+signed-off  tt                 1.4       2.5       0.0         0.9      0.10
+signed-off  ss_2v7_125         1.6       2.6       0.1         1.3      0.17
+signed-off  ss_3v6_125_rcfast  1.3       2.4       0.4         1.7      0.40
+tool        tt                 2.8       4.3       0.2         0.7      0.24
+tool        ss_2v7_125         2.6       4.0       0.2         0.7      0.15
+tool        ss_3v6_125_rcfast  2.8       4.0       0.1         0.6      0.19
 ==========  =================  ========  ========  ==========  =======  ======
 
 Every figure lies within its tolerance at the three corners for both designs.
@@ -45,12 +45,12 @@ Figures
 -----------------------------  ----------------------  ----------------------------------  ----------------------------------  -------------------  -----------------
 design      corner             tool    op      .pz     tool        op          .pz         tool        op          .pz         tool   op     bench  tool  op    bench
 ==========  =================  ======  ======  ======  ==========  ==========  ==========  ==========  ==========  ==========  =====  =====  =====  ====  ====  =====
-signed-off  tt                 -545.6  -538.4  -538    -5.939e+07  -5.934e+07  -6.1e+07    -1.164e+08  -1.165e+08  -1.165e+08  4.554  4.565  4.545  70.3  70.3  68.6
-signed-off  ss_2v7_125         -967.6  -953.5  -952.5  -4.913e+07  -4.92e+07   -5.056e+07  -9.833e+07  -9.825e+07  -9.823e+07  3.471  3.477  3.446  71.4  71.4  70.0
-signed-off  ss_3v6_125_rcfast  -2375   -2347   -2344   -5.889e+07  -5.904e+07  -6.047e+07  -1.473e+08  -1.471e+08  -1.467e+08  4.909  4.923  4.867  65.6  65.7  64.1
-tool        tt                 -874.3  -900    -899.9  -3.381e+07  -3.393e+07  -3.557e+07  -6.554e+07  -6.543e+07  -6.555e+07  4.334  4.331  4.324  67.6  67.8  65.4
-tool        ss_2v7_125         -731.8  -751.8  -751.7  -2.831e+07  -2.835e+07  -2.971e+07  -5.508e+07  -5.504e+07  -5.516e+07  3.308  3.312  3.303  69.1  69.2  67.2
-tool        ss_3v6_125_rcfast  -1152   -1186   -1186   -3.411e+07  -3.418e+07  -3.577e+07  -8.237e+07  -8.228e+07  -8.234e+07  4.634  4.642  4.636  62.8  62.9  60.4
+signed-off  tt                 -545.6  -538.4  -538    -5.954e+07  -5.949e+07  -6.1e+07    -1.164e+08  -1.165e+08  -1.165e+08  4.576  4.587  4.545  68.5  68.5  68.6
+signed-off  ss_2v7_125         -967.6  -953.5  -952.5  -4.926e+07  -4.933e+07  -5.056e+07  -9.833e+07  -9.825e+07  -9.823e+07  3.486  3.492  3.446  69.9  69.9  70.0
+signed-off  ss_3v6_125_rcfast  -2375   -2347   -2344   -5.903e+07  -5.918e+07  -6.047e+07  -1.473e+08  -1.471e+08  -1.467e+08  4.937  4.950  4.867  63.6  63.7  64.1
+tool        tt                 -869.7  -895.2  -895.1  -3.406e+07  -3.418e+07  -3.558e+07  -6.519e+07  -6.508e+07  -6.52e+07   4.339  4.336  4.309  65.3  65.5  65.6
+tool        ss_2v7_125         -727.9  -747.8  -747.6  -2.853e+07  -2.857e+07  -2.972e+07  -5.478e+07  -5.475e+07  -5.486e+07  3.309  3.312  3.290  67.2  67.3  67.4
+tool        ss_3v6_125_rcfast  -1146   -1180   -1180   -3.436e+07  -3.444e+07  -3.578e+07  -8.193e+07  -8.184e+07  -8.19e+07   4.639  4.647  4.620  60.4  60.5  60.6
 ==========  =================  ======  ======  ======  ==========  ==========  ==========  ==========  ==========  ==========  =====  =====  =====  ====  ====  =====
 
 Not run
