@@ -19,7 +19,7 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
      - high
      - A sizing tool that holds the tt currents at every corner misses the constant-gm bias, which draws up to about twice the tt current at ss_3v6_125_rcfast, and the moves of rppd and cap_cmim with their corners.
      - ``bin/dewmoc`` evaluates all nine locked corners. At each it solves the constant-gm core from the device tables of the corner's process and temperature, with rppd from cornerRES and its temperature coefficients and cap_cmim from cornerCAP, both read from the kit's model files. Every current follows from the core, so none is held at its tt value.
-     - ``tests/tool/corners.test``: the tool's supply current, dc gain, unity-gain frequency and phase margin at ss_3v6_125_rcfast, ss_2v7_125, ff_2v7_125 and ff_3v6_m40_rcslow against ``signoff sim`` of the op and loop benches on the schematic, within 10 percent, 1 dB and 3 degrees, for the signed-off netlist and the tool's own. ``doc/corner_table.rst`` holds both at all nine corners. ``passives_decide_the_rows`` in ``tests/tool/circuit.test``: a design with a 44 um Cc meets every row the tool predicts at ss_2v7_125 with typical passives and misses the unity-gain frequency with wcs ones. The figures are in the note on the sizing tool.
+     - ``tests/tool/corners.test``: the tool's supply current, dc gain, unity-gain frequency and phase margin at all nine corners against ``signoff sim`` of the op and loop benches on the schematic, within 10 percent, 1 dB, 10 percent and 1 degree, for the signed-off netlist, the tool's own and the tool's design at twice the crossover. ``doc/corner_table.rst`` holds both at all nine corners. ``passives_decide_the_rows`` in ``tests/tool/circuit.test``: a design with a 44 um Cc meets every row the tool predicts at ss_2v7_125 with typical passives and misses the unity-gain frequency with wcs ones. The figures are in the note on the sizing tool.
    * - R2
      - high
      - The plan's starting budget (gm1 60 uS, Cc 2.5 pF) gave 2.83 MHz at ss_2v7_125 against the 3 MHz limit.
@@ -29,7 +29,7 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
      - high
      - Halving the driver alone moves the phase margin only 4 to 5 degrees, so a sound design does not catch that fault.
      - The fault is to halve the whole second stage in both views. The patch is not written yet.
-     - The tool's fault margins, in its report, predict 46.5 degrees at ss_3v6_125_rcfast with the whole stage halved, under the 55 degree limit. The planted fault is pending (``dewmoc:fault:second_stage_halved``).
+     - The tool's fault margins, in its report, predict 44.88 degrees at ss_3v6_125_rcfast with the whole stage halved, under the 55 degree limit. The planted fault is pending (``dewmoc:fault:second_stage_halved``).
    * - R4
      - high
      - A finger moved out of the common centroid shifts the offset by microvolts, far under what fails the offset row, and an extracted netlist carries no positions to hang a gradient on.
@@ -116,3 +116,21 @@ A second measurement of the signed-off amplifier, recorded in the Design review 
      - The op, offset and psrr benches ran at ngspice's default reltol of 1e-3, at which Newton iteration can stop with OUT short of its solution. On the schematic, mismatch sample 263 of the tt draw reads 1.449 mV there and 0.871 mV at 1e-4 to 1e-7. Each extraction names its nets differently, so which samples move changes from run to run, and the sigma of one design could differ between runs.
      - The three benches run at reltol 1e-5, as the cmrr and swing benches already did.
      - ``tests/cases/offset_tolerance.sh``: sample 263 at the deck's tolerance and a decade tighter agrees to 0.01 mV, and a copy of the deck without its tolerance line moves it by 0.58 mV, which the test requires. The sign-off run of commit a280a75 reads a sigma of 0.88839 mV; its 30 sample decks rerun at the default tolerance read 0.88836 mV.
+
+Review of the tool's work orders
+--------------------------------
+
+A reading of the work orders for the tool against its code, with three checks in a copy, is recorded in the Design review of the plan, section Review of the tool's work orders (T1 to T5). Each row below gives the project's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 32 32
+
+   * - finding
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - T1
+     - The order for the margin repair named a gate-drain path between n1 and the inverting input, which the circuit does not have: XMP4, whose gate is on INN, drains into mir, and XMP5, which drains into n1, has its gate on INP, held by the bench. A capacitance added along that path could have been tuned until the margin agreed. Scaling gm2 by the tables' 2.7 percent error moves the tool's margin of its own design by 0.86 degrees at tt and 0.84 degrees at ff_2v7_125, so a bound of 0.5 degrees was tighter than the tables support.
+     - The tables hold PSP's intrinsic drain-gate transcapacitance cdg, and the first stage's transfer carries it only along the paths the circuit has: XMP4 on half of INN into mir, with its gate-drain overlap on all of INN, XMN4 from mir into n1, and XMP5 through its source, which follows half of the input, into n1. XMN3's own gate-drain charges leave the mirror node, which its diode connection shorts, and INN's gate loads OUT by half its gate and half its gate-drain capacitance. No other capacitance is added. The margin is held within 1 degree, with 0.5 as the aim.
+     - ``tests/tool/corners.test`` at all nine corners for ``netlist/miller_opamp.spice``, ``netlist/miller_opamp_tool.spice`` and ``tests/cases/fast_crossover.spice`` (twice the crossover, 8.68 MHz at tt), margin within 1 degree of the loop bench. In the corner table of commit 229a533 the worst disagreements are +0.45, -0.40 and -0.52 degrees. ``tables_on_grid_matches_op`` and ``tables_off_grid_matches_op`` in ``tests/tool/tables.test`` hold the tables' cdg to an AC run of the drain current within 1 and 3 percent, and the ``first_stage`` cases in ``tests/tool/twonode.test`` hold the transfer to hand-worked zeros and coefficients.

@@ -34,7 +34,7 @@ option         meaning
 ``--netlist``  netlist to write, default ``netlist/miller_opamp_tool.spice``
 =============  =================================================================================
 
-The report lists the devices and then holds, for each corner, the bias currents and node voltages, the model (gm1, go1, gm2, go2, C1, CL, Cc, Rz), the exact and approximate roots, the separation test, the crossover and margin of the two-node model and of the model with the mirror's doublet. It then gives the worst corner of each binding row the tool predicts, the p2 and Rz that the placement rules ask for at each corner beside the design's own, and the fault margins. ``make report`` writes it for the schematic's netlist to ``build/dewmoc/report.txt`` and for the plan's starting budget to ``build/dewmoc/budget.txt``, and sign-off compares them with the committed ``doc/tool_report.txt`` and ``doc/tool_budget_report.txt``. A refusal (a missing or garbled input, a target the rules cannot meet) prints one line starting with ``dewmoc:``, exits with status 1 and writes no file.
+The report lists the devices and then holds, for each corner, the bias currents and node voltages, the model (gm1, go1, gm2, go2, C1, CL, Cc, Rz), the exact and approximate roots, the separation test, the crossover and margin of the two-node model and of the model with the first stage's transfer. It then gives the worst corner of each binding row the tool predicts, the p2 and Rz that the placement rules ask for at each corner beside the design's own, and the fault margins. ``make report`` writes it for the schematic's netlist to ``build/dewmoc/report.txt`` and for the plan's starting budget to ``build/dewmoc/budget.txt``, and sign-off compares them with the committed ``doc/tool_report.txt`` and ``doc/tool_budget_report.txt``. A refusal (a missing or garbled input, a target the rules cannot meet) prints one line starting with ``dewmoc:``, exits with status 1 and writes no file.
 
 The specification is turned into JSON by Python's tomllib and read with tcllib's json package. A corner must give its process (tt, ss, ff, sf, fs), supply, temperature, resistor and capacitor corner (typ, bcs, wcs), vcm and cload.
 
@@ -98,7 +98,13 @@ Cc M is the Miller capacitance at node 1. The separation test compares p1 and p2
 
 The phase of the loop is unwrapped from the roots. Each root r contributes the angle of (1 - j w / r), which stays continuous for w > 0, so no phase is ever wrapped. The crossover is searched on 50 points a decade from a thousandth of the smallest root to a thousand times the largest and refined by bisection. As in the loop bench, a loop with no crossover or more than one, or a margin outside 0 to 180 degrees, gives no figure.
 
-The first stage's current mirror adds a pole at gm3 / Cmir and a zero at twice that frequency, because half of the signal current passes the mirror. Cmir holds the gates of XMN3 and XMN4 and the drains at the mirror node. The figures the tool predicts include this doublet, which costs 6 to 8 degrees at the locked corners. The two-node model alone is what the proof against ngspice checks.
+The loop figures add the first stage's transfer from the input to the current into n1. Half of the signal current passes the mirror, whose pole lies at gm3 / Cmir, and each path loses the current that a drain transcapacitance feeds forward:
+
+::
+
+    G(s) / gm1 = ((gm5 - s c5)(gm3 + s Cmir) + (gm4n - s cm4)(gm4 - s c4)) / (2 gm1 (gm3 + s Cmir))
+
+c5 is the intrinsic drain-gate transcapacitance cdg (-dQd/dVg) of XMP5, whose gate is held while its source follows half of the input. c4 is cdg + 2 cgd of XMP4, because its gate-source voltage is half of INN while its gate-drain overlap sees all of it. cm4 is cdg + cgd of XMN4, from mir into n1, and gm4n its gm. Cmir holds the gates of XMN3 and XMN4, the drains at the mirror node, and the diode XMN3 less its gate-drain capacitance and transcapacitance, which its diode connection shorts. In saturation cdg far exceeds cgd, so these terms put a right-half-plane zero near gm/cdg into the first stage. Without them the tool read the margin 1.3 to 2.6 degrees high at a crossover near 4.5 MHz and 3.8 to 5.8 degrees high at twice that crossover. The dc value of G is kept at gm1, so the gain is unchanged. With no transcapacitance and equal halves G(s) is the mirror's doublet, a pole at gm3 / Cmir and a zero at twice it. The first stage costs 8 to 10 degrees of margin at the locked corners. The two-node model alone is what the proof against ngspice's .pz checks.
 
 Placement and nulling resistor
 ------------------------------
@@ -184,8 +190,8 @@ go1          gds of XMP5 and XMN4
 gm2, go2     XMN5, and gds of XMN5 and XMP6
 C1           gate of XMN5 less its gate-drain part, gate-drain and drain junction of XMP5 and XMN4
 Cc           cap_cmim plate, plus the gate-drain capacitance of XMN5
-CL           cload, drain junctions of XMN5 and XMP6, gate-drain of XMP6, gate of XMP4 (INN) with half
-             its gate-source part, since the tail follows INN
+CL           cload, drain junctions of XMN5 and XMP6, gate-drain of XMP6, and half the gate and half the
+             gate-drain capacitance of XMP4 (INN), since its source and body, the tail, follow half of INN
 Rz, Rb       rppd
 ===========  =========================================================================================
 
@@ -201,9 +207,9 @@ rppd and cap_cmim are computed from the kit's own files: the sheet resistance of
 Device tables
 -------------
 
-The device tables under ``tables/`` hold DC characterisations of sg13_hv_nmos and sg13_hv_pmos made with ngspice 45. They cover the mos_tt, mos_ss and mos_ff corners of cornerMOShv.lib at -40, 27 and 125 C, and mos_sf and mos_fs at 27 C only, where the locked corners use them. The skewed corners are not the ss and ff devices mixed, so they have tables of their own. Each table is a gzip file of whitespace-separated rows over a grid of L (0.5, 1, 2, 2.5, 4, 8, 10 and 30 um), VSB (NMOS 0, 0.1, 0.2, 0.4, 0.7 and 1.2 V, PMOS 0), VDS (0.1 to 3.6 V in 14 steps, closest around the saturation knee) and VGS (0 to 3.6 V in steps of 0.1 V). For the PMOS the voltages are magnitudes and the current is positive. The reference device is w = 4 um with ng = 1. The columns are the drain current per um of width, gm/ID, gds/ID, the total gate, gate-source and gate-drain capacitances (overlaps included) and the drain junction capacitance, all per um of width. The stored gate capacitance adds PSP's intrinsic cgg, both overlaps and the gate-bulk overlap, and matches an AC measurement of the gate current within 0.01 percent. Header lines give the generating command, the reference geometry, and the gate-bulk overlap and outer fringe of one finger, which ``dewmoc/tables.tcl`` uses to scale to other finger counts. The kit's model is specified only up to L = 10 um, so the 30 um rows serve the start-up pull-up alone. The tables are regenerated with ``char/all [JOBS]`` (54 s on one core), or one at a time with ``char/sweep DEVICE PROCESS TEMP``, and are never edited.
+The device tables under ``tables/`` hold DC characterisations of sg13_hv_nmos and sg13_hv_pmos made with ngspice 45. They cover the mos_tt, mos_ss and mos_ff corners of cornerMOShv.lib at -40, 27 and 125 C, and mos_sf and mos_fs at 27 C only, where the locked corners use them. The skewed corners are not the ss and ff devices mixed, so they have tables of their own. Each table is a gzip file of whitespace-separated rows over a grid of L (0.5, 1, 2, 2.5, 4, 8, 10 and 30 um), VSB (NMOS 0, 0.1, 0.2, 0.4, 0.7 and 1.2 V, PMOS 0), VDS (0.1 to 3.6 V in 14 steps, closest around the saturation knee) and VGS (0 to 3.6 V in steps of 0.1 V). For the PMOS the voltages are magnitudes and the current is positive. The reference device is w = 4 um with ng = 1. The columns are the drain current per um of width, gm/ID, gds/ID, the total gate, gate-source and gate-drain capacitances (overlaps included), PSP's intrinsic drain-gate transcapacitance cdg (-dQd/dVg, no overlap) and the drain junction capacitance, all per um of width. The stored gate capacitance adds PSP's intrinsic cgg, both overlaps and the gate-bulk overlap, and matches an AC measurement of the gate current within 0.01 percent. Header lines give the generating command, the reference geometry, and the gate-bulk overlap and outer fringe of one finger, which ``dewmoc/tables.tcl`` uses to scale to other finger counts. The kit's model is specified only up to L = 10 um, so the 30 um rows serve the start-up pull-up alone. The tables are regenerated with ``char/all [JOBS]`` (9 s with four jobs at commit 83357c0), or one at a time with ``char/sweep DEVICE PROCESS TEMP``, and are never edited.
 
-Along VGS, ln(ID/W) is interpolated as a cubic whose end slopes are the stored gm/ID, limited so that it never overshoots. Along VDS the same is done with gds/ID as the slope, and gds and the gate-drain capacitance are interpolated on their logarithms, because gds falls by a decade across the saturation knee. VSB and the other quantities take a monotone cubic through the neighbouring points. A length must be one of the table's, and a voltage outside the grid is refused. At the design's operating points (the pair, the driver and the mirror) the tables give gm, gds and the gate capacitance within 2.7 percent of a direct ngspice operating point. The drain junction scales with the drain area of the finger count alone and reads 5 to 7 percent high for multi-finger devices. Narrow fingers are outside a 4 um table: the 0.5 um start-up pull-up reads about 13 percent low in current, about 0.2 uA of the supply current.
+Along VGS, ln(ID/W) is interpolated as a cubic whose end slopes are the stored gm/ID, limited so that it never overshoots. Along VDS the same is done with gds/ID as the slope, and gds and the gate-drain capacitance are interpolated on their logarithms, because gds falls by a decade across the saturation knee. VSB and the other quantities take a monotone cubic through the neighbouring points. A length must be one of the table's, and a voltage outside the grid is refused. At the design's operating points (the pair, the driver and the mirror) the tables give gm, gds and the gate capacitance within 2.7 percent of a direct ngspice operating point, and cdg within 2.8 percent of an AC run in which the drain current from a gate source, less the gate current from a drain source, leaves the transcapacitance. The drain junction scales with the drain area of the finger count alone and reads 5 to 7 percent high for multi-finger devices. Narrow fingers are outside a 4 um table: the 0.5 um start-up pull-up reads about 13 percent low in current, about 0.2 uA of the supply current.
 
 ``tests/tool/tables.test`` rebuilds one NMOS and one PMOS slice in CI and holds every value to the committed table within 1.5e-4, and holds table points at the design's operating points to direct ngspice runs.
 
@@ -215,41 +221,44 @@ The report evaluates two variants of the design at every corner beside the clean
 Results
 -------
 
-``doc/corner_table.rst`` sets the tool's figures beside ``signoff sim --schematic`` at all nine locked corners, for the signed-off netlist and for the tool's own, and names the commit and runs that made it. ``tests/tool/corners.test`` repeats the op and loop comparison for both netlists at ss_3v6_125_rcfast, ss_2v7_125, ff_2v7_125 and ff_3v6_m40_rcslow in CI. In that table the tool's worst disagreements are:
+``doc/corner_table.rst`` sets the tool's figures beside ``signoff sim --schematic`` at all nine locked corners, for the signed-off netlist, for the tool's own and for ``tests/cases/fast_crossover.spice``, which the tool sized from the same design file with a crossover target of 6.6 MHz (8.68 MHz at tt, twice the tool's own design), and names the commit and runs that made it. ``tests/tool/corners.test`` repeats the op and loop comparison for the three netlists at the nine corners in CI and holds the margin within 1 degree. In the table of commit 229a533 the tool's worst disagreements are:
 
 ==========================  ==============  ============  ===============  ==================
 netlist                     supply current  dc gain       crossover        phase margin
 ==========================  ==============  ============  ===============  ==================
-miller_opamp.spice          +0.9 percent    -0.14 dB      +0.9 percent     +2.1 deg
-miller_opamp_tool.spice     -2.1 percent    +0.41 dB      +1.0 percent     +2.6 deg
+miller_opamp.spice          +0.9 percent    -0.14 dB      +1.5 percent     -0.41 to +0.45 deg
+miller_opamp_tool.spice     -2.1 percent    +0.41 dB      +1.4 percent     -0.40 to -0.15 deg
+fast_crossover.spice        -1.7 percent    +0.29 dB      +1.7 percent     -0.52 to -0.28 deg
 ==========================  ==============  ============  ===============  ==================
 
-The systematic offset agrees within 0.01 mV, and the offset sigma within 1 percent on the tool's design and 7 percent on the signed-off one. The rejection agrees within 5 dB except at ss_2v7_125, where the tool reads 17 dB low on its own design, and the lower edge of the input range within 25 mV. The tool reads the margin high at every corner, by 1.3 to 2.6 degrees. ``doc/transistor_proof.rst`` traces this to the drain-gate transcapacitance (cdg) of the pair and the mirror, which the tables do not hold. It puts right-half-plane zeros at gm/cdg into the first stage. Adding it to the op-fed model brings the margin at tt within 0.05 degrees of the loop bench for both designs. In that proof p1, p2, the zero, the crossover and the margin agree with ngspice's .pz and the loop bench within 5 percent and 2.5 degrees at tt, ss_2v7_125 and ss_3v6_125_rcfast, and ``tests/tool/transistor.test`` runs it at tt in CI.
+The systematic offset agrees within 0.01 mV, and the offset sigma within 1 percent on the tool's design and 7 percent on the signed-off one. The rejection agrees within 5 dB except at ss_2v7_125, where the tool reads 17 dB low on its own design, and the lower edge of the input range within 25 mV. Before the transcapacitances were modelled (table of commit dc6e342) the tool read the margin 1.3 to 2.6 degrees high at every corner. ``doc/transistor_proof.rst`` gives p1, p2, the zero, the crossover and the margin against ngspice's .pz and the loop bench at tt, ss_2v7_125 and ss_3v6_125_rcfast, all within 4.3 percent and 0.40 degrees, and ``tests/tool/transistor.test`` runs it at tt in CI.
 
-The tool's design (``designs/miller_opamp.design``) meets every binding row on the schematic at all nine corners, as do the stretch rows except psrr_vss_10k. Its worst figures are 89.00 dB at ff_2v7_125, 3.303 MHz at ss_2v7_125, 60.3 degrees at ff_2v7_125 and 83.7 uA at ss_3v6_125_rcfast, with an offset sigma of 1.009 mV over 30 samples at tt. The figure of merit, the worst crossover times 10 pF over the worst supply current, is 395 MHz pF/mA on the schematic, against the tool's 397 and 183 for the signed-off design on the same benches. ``signoff sim signoff/miller_opamp.toml noise step swing psrr --schematic --samples 0 -D schematic=netlist/miller_opamp_tool.spice`` at commit b33d41c gave the stretch rows on the tool's design:
+The tool's design (``designs/miller_opamp.design``) meets every binding row on the schematic at all nine corners, as do the stretch rows except slew_rise and psrr_vss_10k. Its worst figures in the corner table of commit 229a533 are 89.00 dB at ff_2v7_125, 3.290 MHz at ss_2v7_125, 60.52 degrees at ff_2v7_125 and 83.7 uA at ss_3v6_125_rcfast, with an offset sigma of 1.009 mV over 30 samples at tt. The figure of merit, the worst crossover times 10 pF over the worst supply current, is 393 MHz pF/mA on the schematic, against the tool's 397 and 183 for the signed-off design on the same benches. ``signoff sim signoff/miller_opamp.toml noise step swing psrr --schematic --samples 0 -D schematic=netlist/miller_opamp_tool.spice`` at commit b8acbdb gave the stretch rows on the tool's design:
 
 =============  ===================================  ======================
 row            worst on the schematic               limit
 =============  ===================================  ======================
-slew_rise      1.535 V/us at ss_2v7_m40             at least 2 V/us
-slew_fall      3.475 V/us at ss_2v7_m40             at least 2 V/us
+slew_rise      1.531 V/us at ss_2v7_m40             at least 2 V/us
+slew_fall      3.457 V/us at ss_2v7_m40             at least 2 V/us
 input_noise    33.2 nV/rtHz at ss_2v7_125           at most 40 nV/rtHz
 swing_low      0.114 V at ss_3v6_125_rcfast         at most 0.3 V
 swing_high     0.135 V at ss_3v6_125_rcfast         at most 0.3 V
 psrr_vss_10k   51.8 dB at ss_2v7_125                at least 55 dB
 =============  ===================================  ======================
 
-The rising slew misses at the two cold corners where the core runs slowest (1.535 V/us at ss_2v7_m40 and 1.666 V/us at ff_3v6_m40_rcslow), because the tool has no slew target and its second stage carries 14 units. The VSS rejection misses at 6 of 9 corners, as it does for the signed-off design.
+The rising slew misses at the two cold corners where the core runs slowest (1.531 V/us at ss_2v7_m40 and 1.662 V/us at ff_3v6_m40_rcslow), because the tool has no slew target and its second stage carries 14 units. The VSS rejection misses at 6 of 9 corners, as it does for the signed-off design.
 
-The margin binds. The crossover and Cc's 2.5 pF floor need at least five tail units, and six give the least supply current. The second stage then takes the fewest units, 14, that keep the predicted margin at 62.5 degrees, which the tool's 2.5-degree bias turns into 60.3 degrees on the bench. The offset sigma leaves 27 percent of its 1.4 mV aim, and the mirror at 4 um is the shortest that meets it.
+The margin binds. The crossover and Cc's 2.5 pF floor need at least five tail units, and six give the least supply current. The second stage then takes the fewest units, 14, that keep the predicted margin at the design file's 58 degrees: 14 units give 60.36 degrees at ff_2v7_125 (60.52 on the loop bench) and 13 would give 57.76. The offset sigma leaves 27 percent of its 1.4 mV aim, and the mirror at 4 um is the shortest that meets it.
 
-``tclsh tests/benchmark/nine_corners.tcl --netlist netlist/miller_opamp_tool.spice`` at commit b33d41c timed one nine-corner evaluation by the tool at 0.838 s against 4.682 s for one ``signoff sim --schematic`` run of the op and loop benches at one job, a ratio of 0.179, with the tool's worst disagreement at 2.57 degrees of margin (ff_3v6_m40). On the signed-off netlist the ratio was 0.355, because its leaking start-up leg turns the core's solution into a nested search at ff_3v6_m40_rcslow.
+The margin aim of 58 degrees keeps 3 degrees over the limit until the tool's design is laid out and its extracted margins are known. Half a degree covers the model's disagreement with the loop bench. 1.5 degrees allow for the layout's wiring: the extraction of the signed-off layout in the sign-off run of ``.ci/run`` at commit a362c6a puts about 23 fF on n1, 14 fF on mir and 12 fF on OUT, and the same capacitances added to the tool's model lower the margin of the tool's design by 0.65 to 0.83 degrees and of the signed-off design by 0.93 to 1.10 degrees. That extraction lowered the signed-off design's worst margin on the bench by 0.49 degrees (64.05 to 63.56 at ss_3v6_125_rcfast). One degree covers the corners between the locked ones, where the crossing run of commit a280a75 found the signed-off design's worst margin 0.55 degrees under its worst locked corner.
 
-The fault margins predict both layout faults caught by the phase_margin row: Cc at half area gives 45.73 degrees and the halved second stage 46.49 degrees, both at ss_3v6_125_rcfast, against 65.61 degrees clean. Neither moves the gain.
+``tclsh tests/benchmark/nine_corners.tcl --netlist netlist/miller_opamp_tool.spice`` at commit b8acbdb timed one nine-corner evaluation by the tool at 1.374 s against 5.588 s for one ``signoff sim --schematic`` run of the op and loop benches at one job, a ratio of 0.246, with the tool's worst disagreement at -0.396 degrees of margin (ff_3v6_m40_rcslow). At commit b33d41c the ratio was 0.179, with 0.838 s for the tool. On the signed-off netlist the ratio was 0.355 at that commit, because its leaking start-up leg turns the core's solution into a nested search at ff_3v6_m40_rcslow.
 
-The plan's starting budget (``doc/tool_budget_report.txt``) gives back 70.2 uS, 0.805 mS and 5.03 uA at tt. It meets every binding row the tool predicts: 73.08 dB at ff_2v7_125, 3.186 MHz at ss_2v7_125, 73.25 degrees at ff_2v7_125 and 182.1 uA at ss_3v6_125_rcfast. Its crossover clears the limit by 6 percent where the signed-off design clears it by 16 percent. The budget's larger gm2 puts p2 far out, so with the second stage halved its worst margin is still 56.85 degrees and that fault would escape the phase_margin row. Cc at half area still fails it, at 53.84 degrees.
+The fault margins of the signed-off design (``doc/tool_report.txt``) predict both layout faults caught by the phase_margin row: Cc at half area gives 41.96 degrees at ff_2v7_125 and the halved second stage 44.88 degrees at ss_3v6_125_rcfast, against 63.64 degrees clean. Neither moves the gain.
+
+The plan's starting budget (``doc/tool_budget_report.txt``) gives back 70.2 uS, 0.805 mS and 5.03 uA at tt. It meets every binding row the tool predicts: 73.08 dB at ff_2v7_125, 3.198 MHz at ss_2v7_125, 71.21 degrees at ff_2v7_125 and 182.1 uA at ss_3v6_125_rcfast. Its crossover clears the limit by 7 percent where the signed-off design clears it by 16 percent. The budget's larger gm2 puts p2 far out, so with the second stage halved its worst margin is still 55.12 degrees and that fault would escape the phase_margin row. Cc at half area still fails it, at 49.94 degrees.
 
 Not modelled
 ------------
 
-The model leaves out the drain-gate transcapacitance, the tail node's capacitance and the pair's gate-drain paths. Its loop figures take both pair devices at half the tail current, while the dc figures of the first stage solve them apart. Temperatures other than -40, 27 and 125 C and the skewed processes away from 27 C have no tables and are refused. The upper edge of the input range is a bound where the tail leaves the tables.
+The model holds pbias and nbias at ac ground and leaves out the tail node's capacitance and the drain junctions that the pair's n-well on the tail couples to its drains. It reads the margin up to 0.52 degrees under the loop bench on the tool's designs and within 0.45 degrees either way on the signed-off one. Its loop figures take both pair devices at half the tail current, while the dc figures of the first stage solve them apart. Temperatures other than -40, 27 and 125 C and the skewed processes away from 27 C have no tables and are refused. The upper edge of the input range is a bound where the tail leaves the tables.
