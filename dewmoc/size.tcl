@@ -11,6 +11,7 @@ namespace eval ::dewmoc::size {
     }
     # corners where the search looks first; the others are checked at the end and join them if they bind
     variable first_corners {ss_2v7_125 ss_3v6_125_rcfast ff_2v7_125}
+    variable units {ugf_target MHz pm_target deg gain_target dB idd_target uA}
     variable pi [expr {acos(-1)}]
     variable cache
     array set cache {}
@@ -247,39 +248,19 @@ proc ::dewmoc::size::search {choices spec} {
     if {[llength $names] == 0} {
         set names [lrange $known 0 0]
     }
-    set limit [dict get $targets idd_target value]
     set most [dict get $choices second_units_max]
     for {set round 0} {$round < 4} {incr round} {
         set corners [corner_list $spec $names]
         set chosen {}
-        set best [dict create ugf_target 0.0 pm_target -inf gain_target -inf idd_target inf]
-        set best_where [dict create]
-        set refusal {}
-        set record [list apply {{limit best where judged} {
-            if {[dict exists $judged reason]} {
-                return [list $best $where]
-            }
-            if {[dict get $judged worst idd_target] <= $limit} {
-                foreach entry {ugf_target pm_target gain_target} {
-                    if {[dict get $judged worst $entry] > [dict get $best $entry]} {
-                        dict set best $entry [dict get $judged worst $entry]
-                        dict set where $entry [dict get $judged where $entry]
-                    }
-                }
-            }
-            if {[dict get $judged worst idd_target] < [dict get $best idd_target]} {
-                dict set best idd_target [dict get $judged worst idd_target]
-                dict set where idd_target [dict get $judged where idd_target]
-            }
-            list $best $where
-        }} $limit]
+        set records {}
         set tried 0
         for {set tail_units 1} {$tail_units <= [dict get $choices tail_units_max]} {incr tail_units} {
             if {[catch {candidate $choices $spec $corners $targets $tail_units $most} top options]} {
-                set refusal [::dewmoc::report::refusal $top $options]
+                lappend records [dict create tail_units $tail_units second_units $most \
+                    reason [::dewmoc::report::refusal $top $options]]
                 continue
             }
-            lassign [{*}$record $best $best_where [dict get $top judged]] best best_where
+            lappend records [outcome $top]
             if {![loop_met [dict get $top judged]]} {
                 continue
             }
@@ -289,11 +270,12 @@ proc ::dewmoc::size::search {choices spec} {
             while {$high - $low > 1} {
                 set middle [expr {($low + $high) / 2}]
                 if {[catch {candidate $choices $spec $corners $targets $tail_units $middle} trial options]} {
-                    set refusal [::dewmoc::report::refusal $trial $options]
+                    lappend records [dict create tail_units $tail_units second_units $middle \
+                        reason [::dewmoc::report::refusal $trial $options]]
                     set low $middle
                     continue
                 }
-                lassign [{*}$record $best $best_where [dict get $trial judged]] best best_where
+                lappend records [outcome $trial]
                 if {[loop_met [dict get $trial judged]]} {
                     set high $middle
                     set found $trial
@@ -315,7 +297,7 @@ proc ::dewmoc::size::search {choices spec} {
             }
         }
         if {$chosen eq {}} {
-            refuse_best $targets $best $best_where $refusal
+            refuse_best $targets $records
         }
 
         # every locked corner; one that binds joins the search and the search runs again
@@ -340,28 +322,156 @@ proc ::dewmoc::size::search {choices spec} {
     ::dewmoc::refuse "the search did not settle on its corners in 4 rounds"
 }
 
-# a refusal that names the first target missed, with the best figure the search reached within the current target,
-# or with the last refusal of a candidate when none could be solved
-proc ::dewmoc::size::refuse_best {targets best where refusal} {
-    foreach {entry unit} {ugf_target MHz pm_target deg gain_target dB idd_target uA} {
-        set target [dict get $targets $entry]
-        set value [dict get $best $entry]
-        set short [expr {[dict get $target bound] eq "min" ? $value < [dict get $target value] : $value > [dict get $target value]}]
-        if {$short} {
-            if {$value in {inf -inf} || ![dict exists $where $entry]} {
-                set text "no design of the search could be solved"
-                if {$refusal ne {}} {
-                    set text $refusal
-                }
-                ::dewmoc::refuse [format "%s: %g %s cannot be met; %s" [dict get $target row] [dict get $target value] $unit $text]
-            }
-            ::dewmoc::refuse [format "%s: %g %s asked at the worst corner cannot be met within %s; the best reached is %.4g %s at %s" \
-                [dict get $target row] [dict get $target value] $unit \
-                [expr {$entry eq "idd_target" ? "the search's unit counts" : [format "the supply current target of %g uA" [dict get $targets idd_target value]]}] \
-                $value $unit [dict get $where $entry]]
+# what one candidate reached: its unit counts, and its worst figures and their corners or why it was not solved
+proc ::dewmoc::size::outcome {placed} {
+    set judged [dict get $placed judged]
+    set result [dict create tail_units [dict get $placed tail_units] second_units [dict get $placed second_units]]
+    if {[dict exists $judged reason]} {
+        dict set result reason [dict get $judged reason]
+    } else {
+        dict set result worst [dict get $judged worst]
+        dict set result where [dict get $judged where]
+    }
+    return $result
+}
+
+proc ::dewmoc::size::meets {target value} {
+    if {[dict get $target bound] eq "min"} {
+        return [expr {$value >= [dict get $target value]}]
+    }
+    expr {$value <= [dict get $target value]}
+}
+
+# the targets an outcome misses, in the order given
+proc ::dewmoc::size::missed {targets entries outcome} {
+    lmap entry $entries {
+        expr {[meets [dict get $targets $entry] [dict get $outcome worst $entry]] ? [continue] : $entry}
+    }
+}
+
+# the outcome with the best worst figure of one target; the first of equals
+proc ::dewmoc::size::best_of {targets entry outcomes} {
+    set bound [dict get $targets $entry bound]
+    set chosen {}
+    foreach outcome $outcomes {
+        set value [dict get $outcome worst $entry]
+        if {$chosen eq {}} {
+            set chosen $outcome
+            continue
+        }
+        set held [dict get $chosen worst $entry]
+        if {($bound eq "min" && $value > $held) || ($bound eq "max" && $value < $held)} {
+            set chosen $outcome
         }
     }
-    ::dewmoc::refuse "no design of the search meets every target at once"
+    return $chosen
+}
+
+proc ::dewmoc::size::reached {entry outcome} {
+    variable units
+    format "%.4g %s at %s, with %d tail and %d second-stage units" [dict get $outcome worst $entry] [dict get $units $entry] \
+        [dict get $outcome where $entry] [dict get $outcome tail_units] [dict get $outcome second_units]
+}
+
+proc ::dewmoc::size::asked {targets entry} {
+    variable units
+    format "%s (%g %s)" [dict get $targets $entry row] [dict get $targets $entry value] [dict get $units $entry]
+}
+
+proc ::dewmoc::size::words {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+# the refusal of a search that chose nothing: the row that stopped it, the best figure reached for that row and
+# the design and corner that reached it
+proc ::dewmoc::size::refuse_best {targets outcomes} {
+    set solved [lmap outcome $outcomes {expr {[dict exists $outcome reason] ? [continue] : $outcome}}]
+    if {[llength $solved] == 0} {
+        set text "no design of the search could be sized"
+        if {[llength $outcomes]} {
+            set last [lindex $outcomes end]
+            append text [format "; the last, with %d tail and %d second-stage units, was refused: %s" \
+                [dict get $last tail_units] [dict get $last second_units] [dict get $last reason]]
+        }
+        ::dewmoc::refuse $text
+    }
+
+    # the search holds the loop rows and only then gives up current, so the current is named only once some design
+    # met the loop rows; Cc is placed for the crossover on every candidate, so a conflict among the loop rows is
+    # named on the gain or the margin first
+    set loop {ugf_target pm_target gain_target}
+    set rows [list {*}$loop idd_target]
+    if {[llength [meeting_all $targets $loop $solved]] == 0} {
+        set text [stopped $targets $solved {gain_target pm_target ugf_target} $loop]
+        if {[llength [meeting_all $targets idd_target $solved]] == 0} {
+            append text [format "; no design met %s either, the best being %s" [asked $targets idd_target] \
+                [reached idd_target [best_of $targets idd_target $solved]]]
+        }
+    } else {
+        set text [stopped $targets $solved idd_target $rows]
+    }
+    ::dewmoc::refuse $text
+}
+
+# the outcomes that met every one of some targets
+proc ::dewmoc::size::meeting_all {targets entries outcomes} {
+    lmap outcome $outcomes {expr {[llength [missed $targets $entries $outcome]] ? [continue] : $outcome}}
+}
+
+proc ::dewmoc::size::fewest {misses} {
+    tcl::mathfunc::min inf {*}[lmap missed $misses {expr {[llength $missed] ? [llength $missed] : [continue]}}]
+}
+
+# the text of a refusal for the first of order that no design met, or else for the first that the designs with
+# the fewest misses within scope miss, with the rows it conflicts with
+proc ::dewmoc::size::stopped {targets solved order scope} {
+    variable units
+    set unmet [lmap entry $order {expr {[llength [meeting_all $targets $entry $solved]] ? [continue] : $entry}}]
+    if {[llength $unmet]} {
+        set entry [lindex $unmet 0]
+        set text [format "%s: %g %s cannot be met by any design the search tried; the best reached is %s" \
+            [dict get $targets $entry row] [dict get $targets $entry value] [dict get $units $entry] \
+            [reached $entry [best_of $targets $entry $solved]]]
+        foreach other [lrange $unmet 1 end] {
+            append text [format "; no design met %s either, the best being %s" [asked $targets $other] \
+                [reached $other [best_of $targets $other $solved]]]
+        }
+        return $text
+    }
+
+    # a design that missed nothing within scope was chosen or passed over for less current, so it is left out
+    set misses [lmap outcome $solved {missed $targets $scope $outcome}]
+    set fewest [fewest $misses]
+    foreach entry $order {
+        set pool {}
+        foreach outcome $solved missed $misses {
+            if {[llength $missed] == $fewest && $entry in $missed} {
+                lappend pool $outcome
+            }
+        }
+        if {[llength $pool]} {
+            break
+        }
+    }
+
+    # the rows it conflicts with: what the designs that met it miss, at their fewest misses
+    set meeting [lmap missed $misses {expr {$entry in $missed ? [continue] : $missed}}]
+    set least [fewest $meeting]
+    set conflicts [concat {*}[lmap missed $meeting {expr {[llength $missed] == $least ? $missed : [continue]}}]]
+    set names [lmap other $scope {expr {$other in $conflicts ? [dict get $targets $other row] : [continue]}}]
+
+    # the rows that every design of the pool met
+    set held [lmap other $scope {
+        expr {$other ne $entry && [llength [meeting_all $targets $other $pool]] == [llength $pool] ? [dict get $targets $other row] : [continue]}
+    }]
+    set among [expr {[llength $held] ? "met [words $held]" : "missed $fewest targets each"}]
+    format "%s: %g %s cannot be met together with %s: designs the search tried met each, none met %s; among the\
+        designs that %s the best reached is %s" \
+        [dict get $targets $entry row] [dict get $targets $entry value] [dict get $units $entry] [words $names] \
+        [expr {[llength $names] == 1 ? "both" : "all of them"}] $among [reached $entry [best_of $targets $entry $pool]]
 }
 
 # a size in um on the 5 nm grid, as spice writes it

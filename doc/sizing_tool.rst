@@ -148,11 +148,16 @@ tail_units_max         most tail units the search tries
 second_units_max       most second-stage units the search tries
 =====================  =============================================================================
 
-A target laxer than its locked row (a crossover under 3 MHz, for example) is refused. The search takes tail units in increasing order. For each, it builds the devices as the budget does, sizes the mirror and places Cc, and first tries the largest second stage. If that meets the crossover, margin and gain targets, the fewest second-stage units that still meet them are found by bisection. The tail count that gives the least supply current is kept, trying one more tail unit after the first that works. The search looks at ss_2v7_125, ss_3v6_125_rcfast and ff_2v7_125 first, then checks all nine corners, and a corner where a target binds joins the list and the search runs again. A target that no design of the search meets is refused with its row, the target and the best figure reached within the supply current target, for example::
+A target laxer than its locked row (a crossover under 3 MHz, for example) is refused. The search takes tail units in increasing order. For each, it builds the devices as the budget does, sizes the mirror and places Cc, and first tries the largest second stage. If that meets the crossover, margin and gain targets, the fewest second-stage units that still meet them are found by bisection. The tail count that gives the least supply current is kept, trying one more tail unit after the first that works. The search looks at ss_2v7_125, ss_3v6_125_rcfast and ff_2v7_125 first, then checks all nine corners, and a corner where a target binds joins the list and the search runs again. When the search chooses no design, the refusal names the row that stopped it, with the best figure any design reached for that row and the design and corner that reached it. The loop rows are looked at first, because smaller second stages, and so lower currents, are only tried once the crossover, margin and gain are met; the supply current is named only when some design met those. A row that no design met is refused as out of reach, and a supply current that no design met either follows it::
 
-    dewmoc: unity_gain_frequency: 30 MHz asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is 8.95 MHz at ss_2v7_125
+    dewmoc: dc_gain: 105 dB cannot be met by any design the search tried; the best reached is 101.1 dB at ss_2v7_125, with 1 tail and 40 second-stage units; no design met supply_current (50 uA) either, the best being 117.5 uA at ss_2v7_125, with 1 tail and 40 second-stage units
 
-That figure is from ``tests/tool/size.test``, which runs the search at tt and ss_2v7_125 only.
+Where every row was met by some design but never all at once, the refusal names the rows that conflict and gives the best figure of the stopping row among the designs that met the others. Cc is placed for the crossover on every candidate, so a conflict among the loop rows is put on the gain or the margin first::
+
+    dewmoc: dc_gain: 95 dB cannot be met together with unity_gain_frequency: designs the search tried met each, none met both; among the designs that met unity_gain_frequency and phase_margin the best reached is 90.44 dB at ss_2v7_125, with 16 tail and 40 second-stage units
+    dewmoc: supply_current: 40 uA cannot be met together with phase_margin: designs the search tried met each, none met both; among the designs that met unity_gain_frequency, phase_margin and dc_gain the best reached is 41.79 uA at tt, with 5 tail and 9 second-stage units
+
+These are from ``tests/tool/size.test``, which runs the search at tt and ss_2v7_125, or at tt alone for the last.
 
 Cc is placed so that the worst crossover of the corners lies between the target and 1 percent above it, never under cc_min, and Rz puts the zero at zero_ratio gm1/Cc. The mirror XMN3 and XMN4 is sized so that its diode voltage at half the tail current equals the driver's gate voltage at the second stage's current at tt, with OUT at vcm. Then the pair's drains sit at equal voltages, which removes the systematic offset and the mirror's share of the common-mode error. Its width comes from the table's current density at that gate voltage, and its length is the shortest table length from mirror_length up whose predicted offset sigma meets the target. A longer mirror matches better but lowers the mirror pole about as the square of its length. At 8 um it sat at 6.9 MHz against a crossover of 4.6 MHz and cost 14 degrees.
 

@@ -141,22 +141,115 @@ foreach {entry past at row} {
     } -result $row
 }
 
-# targets out of reach, at tt, which the mirror and the offset use, and one hot corner, so that the search stays short
+# the refusal of a search that chose nothing, on outcomes made up for it
 
-test refused_ugf {30 MHz within the supply current target is refused with the best crossover, and nothing written} -body {
+proc outcome {tail second ugf pm gain idd {corner tt}} {
+    set worst [dict create ugf_target $ugf pm_target $pm gain_target $gain idd_target $idd]
+    set where [dict create ugf_target $corner pm_target $corner gain_target $corner idd_target $corner]
+    dict create tail_units $tail second_units $second worst $worst where $where
+}
+
+set targets [::dewmoc::size::targets $choices $spec]
+
+test refuse_gain_both_orders {a gain that no design meets is named with the higher of two gains, in both orders} -body {
+    set low [outcome 2 40 3.4 70 74.0 150]
+    set high [outcome 3 40 3.4 70 74.5 150 ss_2v7_125]
+    list [refusal {::dewmoc::size::refuse_best $targets [list $low $high]}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list $high $low]}]
+} -result [lrepeat 2 {dc_gain: 75 dB cannot be met by any design the search tried; the best reached is 74.5 dB at ss_2v7_125, with 3 tail and 40 second-stage units}]
+
+test refuse_at_limits {figures at their targets are met, and a crossover just under its target is named} -body {
+    refusal {::dewmoc::size::refuse_best $targets [list [outcome 4 40 3.299 62.5 75 200]]}
+} -result {unity_gain_frequency: 3.3 MHz cannot be met by any design the search tried; the best reached is 3.299 MHz at tt, with 4 tail and 40 second-stage units}
+
+test refuse_current_both_orders {a current that no design meets is named with the lower of two currents, in both orders} -body {
+    set hungry [outcome 5 20 3.4 63 80 210]
+    set lean [outcome 5 15 3.4 63 80 200.5 ff_2v7_125]
+    list [refusal {::dewmoc::size::refuse_best $targets [list $hungry $lean]}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list $lean $hungry]}]
+} -result [lrepeat 2 {supply_current: 200 uA cannot be met by any design the search tried; the best reached is 200.5 uA at ff_2v7_125, with 5 tail and 15 second-stage units}]
+
+test refuse_loop_before_current {a gain no design meets is named before a current no design meets, which follows} -body {
+    refusal {::dewmoc::size::refuse_best $targets [list [outcome 1 40 3.4 70 72 230] [outcome 2 40 3.4 70 71 220]]}
+} -result {dc_gain: 75 dB cannot be met by any design the search tried; the best reached is 72 dB at tt, with 1 tail and 40 second-stage units; no design met supply_current (200 uA) either, the best being 220 uA at tt, with 2 tail and 40 second-stage units}
+
+test refuse_loop_conflict {a gain met only where the crossover is missed is named with the crossover it conflicts with} -body {
+    set slow [outcome 1 40 0.6 88 80 120]
+    set fast [outcome 5 40 3.4 96 72 130 ss_2v7_125]
+    set flat [outcome 6 40 3.4 96 71 131]
+    list [refusal {::dewmoc::size::refuse_best $targets [list $slow $fast $flat]}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list $flat $fast $slow]}]
+} -result [lrepeat 2 {dc_gain: 75 dB cannot be met together with unity_gain_frequency: designs the search tried met each, none met both; among the designs that met unity_gain_frequency and phase_margin the best reached is 72 dB at ss_2v7_125, with 5 tail and 40 second-stage units}]
+
+test refuse_three_way {with every design missing two loop rows, the pool is the designs that miss two} -body {
+    set a [outcome 1 40 3.0 63 72 120]
+    set b [outcome 2 40 3.5 60 73 121 ff_2v7_125]
+    set c [outcome 3 40 3.0 60 80 122]
+    list [refusal {::dewmoc::size::refuse_best $targets [list $a $b $c]}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list $c $b $a]}]
+} -result [lrepeat 2 {dc_gain: 75 dB cannot be met together with unity_gain_frequency and phase_margin: designs the search tried met each, none met all of them; among the designs that missed 2 targets each the best reached is 73 dB at ff_2v7_125, with 2 tail and 40 second-stage units}]
+
+test refuse_current_conflict {a current met only where the margin is missed is named, with the least current of the designs that met the loop rows, in both orders} -body {
+    set met [outcome 5 9 3.4 63 90 210]
+    set wider [outcome 5 10 3.4 66 90 215]
+    set leaner [outcome 5 8 3.4 58 90 190]
+    list [refusal {::dewmoc::size::refuse_best $targets [list $wider $met $leaner]}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list $leaner $met $wider]}]
+} -result [lrepeat 2 {supply_current: 200 uA cannot be met together with phase_margin: designs the search tried met each, none met both; among the designs that met unity_gain_frequency, phase_margin and dc_gain the best reached is 210 uA at tt, with 5 tail and 9 second-stage units}]
+
+test refuse_unsolved {with no design solved the last candidate's reason is given} -body {
+    list [refusal {::dewmoc::size::refuse_best $targets {}}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list [dict create tail_units 1 second_units 40 reason {corner tt: no single crossover}] \
+            [dict create tail_units 2 second_units 40 reason {corner ss_2v7_125: no single crossover}]]}]
+} -result {{no design of the search could be sized} {no design of the search could be sized; the last, with 2 tail and 40 second-stage units, was refused: corner ss_2v7_125: no single crossover}}
+
+# searches that refuse, at tt, which the mirror and the offset use, and one hot corner, so that they stay short
+
+test refused_ugf {30 MHz is refused with the best crossover, and nothing written} -body {
+    # Cc stops at cc_min, 2.5 pF, and gm1 at 16 tail units, which puts the crossover near 9 MHz at ss_2v7_125
     set dir [scratch size_ugf]
     size_run $dir [edited_design $dir ugf_target {ugf_target 30}] [limits_at $dir {tt ss_2v7_125}]
-} -match regexp -result {^1 {unity_gain_frequency: 30 MHz asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is [0-9.]+ MHz at (tt|ss_2v7_125)} {}$}
+} -match regexp -result {^1 {unity_gain_frequency: 30 MHz cannot be met by any design the search tried; the best reached is [0-9.]+ MHz at (tt|ss_2v7_125), with 16 tail and 40 second-stage units} {}$}
 
 test refused_pm {89 degrees is refused with the best margin, and nothing written} -body {
+    # designs of 2 to 4 tail units pass 89 deg but, with Cc at cc_min, miss the crossover; the model reads the
+    # margin of the others 1.4 to 2.6 deg high (see signoff/pending)
     set dir [scratch size_pm]
     size_run $dir [edited_design $dir pm_target {pm_target 89}] [limits_at $dir {tt ss_2v7_125}]
-} -match regexp -result {^1 {phase_margin: 89 deg asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is [0-9.]+ deg at (tt|ss_2v7_125)} {}$}
+} -match regexp -result {^1 {phase_margin: 89 deg cannot be met together with unity_gain_frequency: designs the search tried met each, none met both; among the designs that met unity_gain_frequency and dc_gain the best reached is [0-9.]+ deg at (tt|ss_2v7_125), with [0-9]+ tail and [0-9]+ second-stage units} {}$}
 
 test refused_pm_far {120 degrees is refused with the best margin, and nothing written} -body {
+    # the zero at zero_ratio 2 times gm1/Cc leads by at most atan(1/2), 26.6 deg, over the dominant pole's 90
     set dir [scratch size_pm_far]
     size_run $dir [edited_design $dir pm_target {pm_target 120}] [limits_at $dir {tt ss_2v7_125}]
-} -match regexp -result {^1 {phase_margin: 120 deg asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is [0-9.]+ deg at (tt|ss_2v7_125)} {}$}
+} -match regexp -result {^1 {phase_margin: 120 deg cannot be met by any design the search tried; the best reached is [0-9.]+ deg at (tt|ss_2v7_125), with [0-9]+ tail and 40 second-stage units} {}$}
+
+test refused_gain {105 dB at 50 uA is refused on the gain, and then the current, though the crossover is met} -body {
+    # the mirror is the only length the search changes; at one tail unit the offset target takes it to 30 um,
+    # the tables' longest, and the gain peaks near 101 dB; the largest second stage alone draws over 100 uA
+    set dir [scratch size_gain]
+    set design [edited_design $dir gain_target {gain_target 105}]
+    spill $design [string map {"idd_target            200" "idd_target            50"} [slurp $design]]
+    size_run $dir $design [limits_at $dir {tt ss_2v7_125}]
+} -match regexp -result {^1 {dc_gain: 105 dB cannot be met by any design the search tried; the best reached is [0-9.]+ dB at (tt|ss_2v7_125), with 1 tail and 40 second-stage units; no design met supply_current \(50 uA\) either, the best being [0-9.]+ uA at (tt|ss_2v7_125), with 1 tail and 40 second-stage units} {}$}
+
+test refused_gain_crossover {95 dB is refused as a conflict with the crossover} -body {
+    # only one tail unit, with its 30 um mirror, passes 95 dB, and one unit cannot reach 3.3 MHz with Cc at cc_min
+    set dir [scratch size_gain_crossover]
+    size_run $dir [edited_design $dir gain_target {gain_target 95}] [limits_at $dir {tt ss_2v7_125}]
+} -match regexp -result {^1 {dc_gain: 95 dB cannot be met together with unity_gain_frequency: designs the search tried met each, none met both; among the designs that met unity_gain_frequency and phase_margin the best reached is [0-9.]+ dB at (tt|ss_2v7_125), with [0-9]+ tail and 40 second-stage units} {}$}
+
+test refused_offset {0.3 mV of offset sigma is refused by every candidate, and the last one's refusal is given} -body {
+    # at 16 tail units the mirror reaches 30 um, the tables' longest, and the pair and the mirror still give 0.331 mV
+    set dir [scratch size_offset]
+    size_run $dir [edited_design $dir offset_sigma_target {offset_sigma_target 0.3}] [limits_at $dir {tt}]
+} -match regexp -result {^1 {no design of the search could be sized; the last, with 16 tail and 40 second-stage units, was refused: offset_sigma: the target of 0.3 mV is out of reach with a matched mirror; the best is [0-9.]+ mV with the mirror at l 30 um} {}$}
+
+test refused_current {40 uA at tt is refused as a conflict with the margin} -body {
+    # with 5 tail units the margin needs 9 second-stage units, 41.8 uA; 8 units draw 39.3 uA at 58.4 deg
+    set dir [scratch size_idd]
+    size_run $dir [edited_design $dir idd_target {idd_target 40}] [limits_at $dir {tt}]
+} -match regexp -result {^1 {supply_current: 40 uA cannot be met together with phase_margin: designs the search tried met each, none met both; among the designs that met unity_gain_frequency, phase_margin and dc_gain the best reached is [0-9.]+ uA at tt, with [0-9]+ tail and [0-9]+ second-stage units} {}$}
 
 # start-up leg
 
