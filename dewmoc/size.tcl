@@ -635,3 +635,121 @@ proc ::dewmoc::size::sizes_text {chosen predictions spec command} {
     }
     join $lines \n
 }
+
+# every table the locked corners use, read before the search, so that a missing one is not taken for a target
+# out of reach
+proc ::dewmoc::size::check_tables {spec} {
+    set folder $::dewmoc::tables::folder
+    if {![file isdirectory $folder]} {
+        ::dewmoc::refuse "the device tables folder $folder is not there"
+    }
+    foreach corner [::dewmoc::spec::corners $spec] {
+        if {[catch {
+            set temp [::dewmoc::circuit::table_temp [dict get $corner temp]]
+            foreach device $::dewmoc::tables::devices {
+                ::dewmoc::tables::table $device [dict get $corner process] $temp
+            }
+        } message options]} {
+            ::dewmoc::report::refusal $message $options
+            ::dewmoc::refuse "corner [dict get $corner name]: $message"
+        }
+    }
+}
+
+proc ::dewmoc::size::temporary {path} {
+    return $path.[pid].part
+}
+
+proc ::dewmoc::size::reason {message options} {
+    set code [dict get $options -errorcode]
+    expr {[lindex $code 0] eq "POSIX" ? [lindex $code 2] : $message}
+}
+
+# paths the tool may replace: no folder, each in a folder that takes a new file, and no path given twice
+proc ::dewmoc::size::check_outputs {outputs} {
+    set seen {}
+    foreach {path what} $outputs {
+        set name [file normalize $path]
+        if {[dict exists $seen $name]} {
+            ::dewmoc::refuse "the [dict get $seen $name] and the $what are both $path"
+        }
+        dict set seen $name $what
+        if {[file isdirectory $path]} {
+            ::dewmoc::refuse "$what $path is a folder"
+        }
+        set folder [file dirname $name]
+        if {![file isdirectory $folder]} {
+            ::dewmoc::refuse "$what $path cannot be written: there is no folder $folder"
+        }
+        # a file made there and removed, because file writable holds for root in any folder
+        set probe [temporary $path]
+        if {[catch {close [open $probe {WRONLY CREAT EXCL}]} message options]} {
+            ::dewmoc::refuse "$what $path cannot be written: folder $folder takes no new file ([reason $message $options])"
+        }
+        file delete $probe
+    }
+}
+
+# each text to a temporary beside its file, then the temporaries renamed; on a failure no file changes and no
+# temporary is left
+proc ::dewmoc::size::write_files {files} {
+    set staged {}
+    foreach {path text} $files {
+        set temporary [temporary $path]
+        if {[catch {open $temporary {WRONLY CREAT EXCL}} handle options]} {
+            discard $staged
+            ::dewmoc::refuse "$path cannot be written: [reason $handle $options]"
+        }
+        lappend staged $temporary $path
+        if {[catch {
+            puts $handle $text
+            close $handle
+        } message options]} {
+            catch {close $handle}
+            discard $staged
+            ::dewmoc::refuse "$path cannot be written: [reason $message $options]"
+        }
+    }
+    commit $staged
+}
+
+proc ::dewmoc::size::discard {staged} {
+    foreach {temporary path} $staged {
+        file delete $temporary
+    }
+}
+
+# the temporaries renamed onto their files; a copy of each old file puts it back if a later rename fails
+proc ::dewmoc::size::commit {staged} {
+    set kept {}
+    foreach {temporary path} $staged {
+        if {![file exists $path]} {
+            continue
+        }
+        if {[catch {file copy -force $path $path.[pid].old} message options]} {
+            set why [reason $message $options]
+            file delete {*}[dict values $kept]
+            discard $staged
+            ::dewmoc::refuse "$path cannot be kept aside: $why"
+        }
+        dict set kept $path $path.[pid].old
+    }
+    set done {}
+    foreach {temporary path} $staged {
+        if {[catch {file rename -force $temporary $path} message options]} {
+            set why [reason $message $options]
+            foreach replaced $done {
+                if {[dict exists $kept $replaced]} {
+                    file rename -force [dict get $kept $replaced] $replaced
+                } else {
+                    file delete $replaced
+                }
+            }
+            file delete {*}[dict values $kept]
+            discard $staged
+            ::dewmoc::refuse "$path cannot be replaced: $why"
+        }
+        lappend done $path
+    }
+    file delete {*}[dict values $kept]
+}

@@ -116,7 +116,7 @@ The nulling resistor is chosen as Rz = 1/gm2 + 1 / (k w0 Cc), which puts the zer
 Sizing
 ------
 
-``bin/dewmoc size`` reads the design file, the locked limits and the device tables, and writes the sizes file and a netlist of ``.subckt miller_opamp`` with the ports, topology and instance names of ``xschem/miller_opamp.sch``. Both files say which command wrote them and are committed. Any refusal writes neither file. The design file holds one entry a line, with ``#`` for comments, and every entry must be there exactly once with positive values.
+``bin/dewmoc size`` reads the design file, the locked limits and the device tables, and writes the sizes file and a netlist of ``.subckt miller_opamp`` with the ports, topology and instance names of ``xschem/miller_opamp.sch``. Both files say which command wrote them and are committed. Before it searches, the command reads the specification, the design file and every table the locked corners use, and checks that neither output path is a folder and that each lies in a folder that takes a new file. It writes both files under temporary names beside their targets and renames them only once both are complete, so any refusal leaves both targets as they were and no temporary behind. A missing tables folder is refused by name, before any target is looked at. The design file holds one entry a line, with ``#`` for comments, and every entry must be there exactly once with positive values.
 
 =====================  =============================================================================
 entry                  meaning

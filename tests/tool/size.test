@@ -61,13 +61,15 @@ proc limits_at {dir names} {
     return $path
 }
 
-# bin/dewmoc size into a scratch folder: exit status, its message and the files it left
-proc size_run {dir design {spec {}}} {
+# bin/dewmoc size into a scratch folder: exit status, its message and the files it left; later options take
+# the place of earlier ones
+proc size_run {dir design {spec {}} args} {
     set command [list [info nameofexecutable] [file join $::root bin dewmoc] size --design $design \
         --sizes [file join $dir out.sizes] --netlist [file join $dir out.spice]]
     if {$spec ne {}} {
         lappend command --spec $spec
     }
+    lappend command {*}$args
     set ::env(PDK) ihp-sg13g2
     set status [catch {exec {*}$command 2>@1} message]
     regsub {\nchild process exited abnormally$} $message {} message
@@ -275,6 +277,100 @@ test startup_narrow_sense {XMS2 at 2 um cannot hold su in the tool's design at t
     set evaluation [::dewmoc::circuit::evaluate $design [::dewmoc::spec::corner $spec ff_3v6_m40_rcslow]]
     refusal {::dewmoc::size::startup_check $evaluation}
 } -match glob -result {*leaks * uA into pbias*widen startup_sense}
+
+# inputs and outputs checked before the search, and both outputs replaced together
+
+proc old_outputs {dir} {
+    spill [file join $dir out.sizes] "old sizes\n"
+    spill [file join $dir out.spice] "old netlist\n"
+}
+
+proc contents {dir} {
+    lmap name [lsort [glob -nocomplain -tails -directory $dir *]] {
+        list $name [expr {[file isfile [file join $dir $name]] ? [slurp [file join $dir $name]] : "folder"}]
+    }
+}
+
+foreach {side option what} {sizes --sizes {sizes file} spice --netlist netlist} {
+    test output_no_folder_$side "a $what in a missing folder is refused before the search, and the other file is kept" -body {
+        set dir [scratch size_no_folder_$side]
+        old_outputs $dir
+        lassign [size_run $dir $design_file {} $option [file join $dir none out.$side]] status message
+        list $status $message [contents $dir]
+    } -match glob -result [list 1 "$what */size_no_folder_$side/none/out.$side cannot be written: there is no folder */size_no_folder_$side/none" \
+        {{out.sizes {old sizes
+}} {out.spice {old netlist
+}}}]
+}
+
+test output_is_folder {a sizes path that is a folder is refused, and the old netlist is kept} -body {
+    set dir [scratch size_output_folder]
+    old_outputs $dir
+    file delete [file join $dir out.sizes]
+    file mkdir [file join $dir out.sizes]
+    lassign [size_run $dir $design_file] status message
+    list $status $message [contents $dir]
+} -match glob -result {1 {sizes file */size_output_folder/out.sizes is a folder} {{out.sizes folder} {out.spice {old netlist
+}}}}
+
+test output_folder_refuses {a folder that takes no new file, /proc for root as well, is refused} -body {
+    set dir [scratch size_output_proc]
+    lassign [size_run $dir $design_file {} --netlist /proc/out.spice] status message
+    list $status $message [contents $dir]
+} -match glob -result {1 {netlist /proc/out.spice cannot be written: folder /proc takes no new file (*)} {}}
+
+test output_same_path {the sizes file and the netlist on one path are refused} -body {
+    set dir [scratch size_output_same]
+    lassign [size_run $dir $design_file {} --netlist [file join $dir out.sizes]] status message
+    list $status $message [contents $dir]
+} -match glob -result {1 {the sizes file and the netlist are both */size_output_same/out.sizes} {}}
+
+test write_files_unopened {a second file that cannot be opened leaves the first unchanged and no temporary} -body {
+    set dir [scratch size_write_unopened]
+    old_outputs $dir
+    set message [refusal {::dewmoc::size::write_files [list [file join $dir out.sizes] new [file join $dir none out.spice] new]}]
+    list $message [contents $dir]
+} -match glob -result {{*/size_write_unopened/none/out.spice cannot be written: no such file or directory} {{out.sizes {old sizes
+}} {out.spice {old netlist
+}}}}
+
+test commit_puts_back {a rename that fails puts back the file already replaced and removes every temporary} -body {
+    set dir [scratch size_commit]
+    old_outputs $dir
+    spill [file join $dir out.sizes.part] "new sizes\n"
+    set staged [list [file join $dir out.sizes.part] [file join $dir out.sizes] [file join $dir none.part] [file join $dir out.spice]]
+    set message [refusal {::dewmoc::size::commit $staged}]
+    list $message [contents $dir]
+} -match glob -result {{*/size_commit/out.spice cannot be replaced: no such file or directory} {{out.sizes {old sizes
+}} {out.spice {old netlist
+}}}}
+
+test commit_replaces {both temporaries take the place of the old files, and nothing else is left} -body {
+    set dir [scratch size_commit_done]
+    old_outputs $dir
+    ::dewmoc::size::write_files [list [file join $dir out.sizes] "new sizes" [file join $dir out.spice] "new netlist"]
+    contents $dir
+} -result {{out.sizes {new sizes
+}} {out.spice {new netlist
+}}}
+
+test tables_folder_missing {a missing tables folder is named before the search, with no target or row} -body {
+    set dir [scratch size_tables_missing]
+    size_run $dir $design_file {} --tables [file join $dir tables]
+} -match glob -result {1 {the device tables folder */size_tables_missing/tables is not there} {}}
+
+test tables_file_missing {a tables folder without one table a corner needs is refused with the corner and the file} -body {
+    set dir [scratch size_tables_partial]
+    foreach device {sg13_hv_nmos sg13_hv_pmos} {
+        file mkdir [file join $dir tables $device]
+        foreach path [glob [file join $::root tables $device *.tsv.gz]] {
+            if {$device ne "sg13_hv_pmos" || [file tail $path] ne "ss_125.tsv.gz"} {
+                file link -symbolic [file join $dir tables $device [file tail $path]] $path
+            }
+        }
+    }
+    size_run $dir $design_file [limits_at $dir {tt ss_2v7_125}] --tables [file join $dir tables]
+} -match glob -result {1 {corner ss_2v7_125: no table */size_tables_partial/tables/sg13_hv_pmos/ss_125.tsv.gz (*)} {}}
 
 # merit and the binding target, each picking a worst in both orders
 
