@@ -518,12 +518,25 @@ proc ::dewmoc::size::netlist_text {design command} {
 # the predictions at every locked corner, input range included, and the figure of merit
 # a start-up leg that leaks into pbias moves the core, most at the fast cold corners where XMS3 is strongest
 proc ::dewmoc::size::startup_check {evaluation} {
+    set corner [dict get $evaluation corner]
+    foreach {key what} {leak "the start-up leg's leak" branch "the core's branch current"} {
+        if {![dict exists $evaluation currents $key]} {
+            ::dewmoc::refuse "corner $corner: the evaluation gives no $key current, so the start-up leg cannot be checked"
+        }
+        set value [dict get $evaluation currents $key]
+        if {![::dewmoc::tables::is_number $value]} {
+            ::dewmoc::refuse "corner $corner: $what is '$value', not a number"
+        }
+    }
     set leak [dict get $evaluation currents leak]
     set branch [dict get $evaluation currents branch]
-    if {!($leak <= 0.01 * $branch)} {
+    if {$branch <= 0} {
+        ::dewmoc::refuse "corner $corner: the core's branch current is $branch A, so the leak has nothing to be weighed against"
+    }
+    if {$leak > 0.01 * $branch} {
         ::dewmoc::refuse [format "corner %s: the start-up leg leaks %.3g uA into pbias, %.1f percent of the core's\
             %.3g uA, because XMS2 cannot hold su against XMS3; widen startup_sense" \
-            [dict get $evaluation corner] [expr {$leak * 1e6}] [expr {100 * $leak / $branch}] [expr {$branch * 1e6}]]
+            $corner [expr {$leak * 1e6}] [expr {100 * $leak / $branch}] [expr {$branch * 1e6}]]
     }
 }
 

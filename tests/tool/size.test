@@ -87,42 +87,42 @@ test design_reads {the committed design file reads, with every entry} -body {
 test design_missing_entry {a design file without pair_gm_id fails and writes nothing} -body {
     set dir [scratch size_missing]
     size_run $dir [edited_design $dir pair_gm_id {}]
-} -match glob -result {1 {*has no pair_gm_id*} {}}
+} -match glob -result {1 {design file */size_missing/edited.design has no pair_gm_id} {}}
 
 test design_garbled_value {a word where a number belongs fails and writes nothing} -body {
     set dir [scratch size_garbled]
     size_run $dir [edited_design $dir pair_gm_id {pair_gm_id twelve}]
-} -match glob -result {1 {*pair_gm_id has 'twelve', not a positive number*} {}}
+} -match glob -result {1 {design file */size_garbled/edited.design line 24: pair_gm_id has 'twelve', not a positive number} {}}
 
 test design_unknown_entry {an entry the tool does not know is refused} -body {
     set dir [scratch size_unknown]
     refusal {::dewmoc::size::read [edited_design $dir pair_gm_id {pair_gmid 12}]}
-} -match glob -result {*no entry is called pair_gmid*}
+} -match glob -result {design file */size_unknown/edited.design line 24: no entry is called pair_gmid}
 
 test design_value_count {an entry with one value too many is refused} -body {
     set dir [scratch size_count]
     refusal {::dewmoc::size::read [edited_design $dir startup_sense {startup_sense 8 1 1}]}
-} -match glob -result {*startup_sense takes 2 value(s), not 3*}
+} -match glob -result {design file */size_count/edited.design line 30: startup_sense takes 2 value(s), not 3}
 
 test design_twice {an entry given twice is refused} -body {
     set dir [scratch size_twice]
     refusal {::dewmoc::size::read [edited_design $dir pm_target "pm_target 60\npm_target 62"]}
-} -match glob -result {*pm_target is given twice*}
+} -match glob -result {design file */size_twice/edited.design line 38: pm_target is given twice}
 
 test design_not_whole {a fractional count of fingers is refused} -body {
     set dir [scratch size_fraction]
     refusal {::dewmoc::size::read [edited_design $dir core_fingers {core_fingers 2.5}]}
-} -match glob -result {*core_fingers is '2.5', not a whole number*}
+} -match glob -result {design file */size_fraction/edited.design: core_fingers is '2.5', not a whole number}
 
 test design_negative {a negative length is refused} -body {
     set dir [scratch size_negative]
     refusal {::dewmoc::size::read [edited_design $dir pair_length {pair_length -2.5}]}
-} -match glob -result {*pair_length has '-2.5', not a positive number*}
+} -match glob -result {design file */size_negative/edited.design line 15: pair_length has '-2.5', not a positive number}
 
 test design_file_missing {a design file that is not there fails and writes nothing} -body {
     set dir [scratch size_nofile]
     size_run $dir [file join $dir none.design]
-} -match glob -result {1 {*cannot be read*} {}}
+} -match glob -result {1 {design file */size_nofile/none.design cannot be read} {}}
 
 # targets against the locked rows, each just past its limit and at it
 
@@ -267,9 +267,21 @@ test startup_leak_under {a leak of 0.99 percent passes} -body {
     refusal {::dewmoc::size::startup_check [leg 1.98e-8 2e-6]}
 } -result {no refusal}
 
-test startup_leak_garbled {a leak that is not a number does not pass} -body {
-    catch {::dewmoc::size::startup_check [leg nan 2e-6]}
-} -result 1
+test startup_leak_garbled {a leak that is not a number is refused as such} -body {
+    refusal {::dewmoc::size::startup_check [leg nan 2e-6]}
+} -result {corner ff_3v6_m40_rcslow: the start-up leg's leak is 'nan', not a number}
+
+test startup_branch_garbled {a branch current that is not a number is refused as such} -body {
+    refusal {::dewmoc::size::startup_check [leg 1e-9 twelve]}
+} -result {corner ff_3v6_m40_rcslow: the core's branch current is 'twelve', not a number}
+
+test startup_branch_zero {a branch current of zero is refused} -body {
+    refusal {::dewmoc::size::startup_check [leg 0.0 0.0]}
+} -result {corner ff_3v6_m40_rcslow: the core's branch current is 0.0 A, so the leak has nothing to be weighed against}
+
+test startup_leak_missing {an evaluation without the leak is refused} -body {
+    refusal {::dewmoc::size::startup_check [dict create corner tt currents {branch 2e-6}]}
+} -result {corner tt: the evaluation gives no leak current, so the start-up leg cannot be checked}
 
 test startup_narrow_sense {XMS2 at 2 um cannot hold su in the tool's design at the fast cold corner} -body {
     set design [::dewmoc::circuit::read_netlist [file join $::root netlist miller_opamp_tool.spice]]
