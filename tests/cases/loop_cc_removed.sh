@@ -8,11 +8,16 @@ simulate "$dir" loop tt
 
 # the deck must still run and read the gain, so a void run is no pass
 number "$dir" loop tt gain_db > /dev/null || exit 1
-margin=$(log "$dir" loop tt | awk '/^loop: margin/ { print $3 }')
-pm=$(figure "$dir" loop tt pm_deg)
-if [ -z "$pm" ]; then
-  echo "with Cc removed the loop bench prints no pm_deg (margin ${margin:-unread} deg) against the limit 55 deg"
-  exit 0
+
+# the bench logs the margin before it decides whether to print pm_deg, which it leaves out past 0 to 180 deg
+margin=$(log "$dir" loop tt | awk '/^loop: margin / { print $3 }')
+[[ $margin =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "with Cc removed the loop bench logs no margin ('${margin}')"
+holds "$margin < 55" || fail "with Cc removed the logged margin is $margin deg, not below 55"
+
+if printed "$dir" loop tt pm_deg; then
+  pm=$(number "$dir" loop tt pm_deg) || exit 1
+  near "$pm" "$margin" 1e-3 || fail "pm_deg reads $pm, not the logged margin $margin"
+  echo "with Cc removed the loop bench logs a margin of $margin deg and prints pm_deg $pm, against the limit 55 deg"
+else
+  echo "with Cc removed the loop bench logs a margin of $margin deg and prints no pm_deg, against the limit 55 deg"
 fi
-holds "$pm < 55" || fail "with Cc removed pm_deg reads $pm, not below 55"
-echo "with Cc removed pm_deg reads $pm deg against the limit 55 deg"
