@@ -17,16 +17,24 @@ proc spill {path text} {
     close $handle
 }
 
-# the committed design file with one entry's line replaced, or dropped where the line is empty
-proc edited_design {dir entry line} {
+# the committed design file with entries' lines replaced, or dropped where the line is empty
+proc edited_design {dir args} {
     set lines {}
+    set found {}
     foreach old [split [slurp $::design_file] \n] {
-        if {[lindex [regexp -inline {^\S+} $old] 0] eq $entry} {
-            if {$line ne {}} {
-                lappend lines $line
+        set entry [lindex [regexp -inline {^\S+} $old] 0]
+        if {[dict exists $args $entry]} {
+            lappend found $entry
+            if {[dict get $args $entry] ne {}} {
+                lappend lines [dict get $args $entry]
             }
         } else {
             lappend lines $old
+        }
+    }
+    foreach entry [dict keys $args] {
+        if {$entry ni $found} {
+            error "the committed design file has no $entry to edit"
         }
     }
     set path [file join $dir edited.design]
@@ -214,25 +222,24 @@ test refused_ugf {30 MHz is refused with the best crossover, and nothing written
 } -match regexp -result {^1 {unity_gain_frequency: 30 MHz cannot be met by any design the search tried; the best reached is [0-9.]+ MHz at (tt|ss_2v7_125), with 16 tail and 40 second-stage units} {}$}
 
 test refused_pm {89 degrees is refused with the best margin, and nothing written} -body {
-    # designs of 2 to 4 tail units pass 89 deg but, with Cc at cc_min, miss the crossover; the model reads the
-    # margin of the others 1.4 to 2.6 deg high (see signoff/pending)
+    # a listed miss: the model takes 89 deg, reading the margin 1.4 to 2.6 deg above the loop bench
+    # (signoff/pending); designs of 2 to 4 tail units pass 89 deg only with Cc at cc_min, short of the crossover
     set dir [scratch size_pm]
     size_run $dir [edited_design $dir pm_target {pm_target 89}] [limits_at $dir {tt ss_2v7_125}]
 } -match regexp -result {^1 {phase_margin: 89 deg cannot be met together with unity_gain_frequency: designs the search tried met each, none met both; among the designs that met unity_gain_frequency and dc_gain the best reached is [0-9.]+ deg at (tt|ss_2v7_125), with [0-9]+ tail and [0-9]+ second-stage units} {}$}
 
 test refused_pm_far {120 degrees is refused with the best margin, and nothing written} -body {
-    # the zero at zero_ratio 2 times gm1/Cc leads by at most atan(1/2), 26.6 deg, over the dominant pole's 90
+    # with the zero at zero_ratio 2 times gm1/Cc its lead at the crossover is about atan(1/2), 26.6 deg, over the
+    # dominant pole's 90, and the best design reaches 102 deg
     set dir [scratch size_pm_far]
     size_run $dir [edited_design $dir pm_target {pm_target 120}] [limits_at $dir {tt ss_2v7_125}]
 } -match regexp -result {^1 {phase_margin: 120 deg cannot be met by any design the search tried; the best reached is [0-9.]+ deg at (tt|ss_2v7_125), with [0-9]+ tail and 40 second-stage units} {}$}
 
 test refused_gain {105 dB at 50 uA is refused on the gain, and then the current, though the crossover is met} -body {
     # the mirror is the only length the search changes; at one tail unit the offset target takes it to 30 um,
-    # the tables' longest, and the gain peaks near 101 dB; the largest second stage alone draws over 100 uA
+    # the tables' longest, and the gain peaks near 101 dB; the largest second stage alone draws 100 uA
     set dir [scratch size_gain]
-    set design [edited_design $dir gain_target {gain_target 105}]
-    spill $design [string map {"idd_target            200" "idd_target            50"} [slurp $design]]
-    size_run $dir $design [limits_at $dir {tt ss_2v7_125}]
+    size_run $dir [edited_design $dir gain_target {gain_target 105} idd_target {idd_target 50}] [limits_at $dir {tt ss_2v7_125}]
 } -match regexp -result {^1 {dc_gain: 105 dB cannot be met by any design the search tried; the best reached is [0-9.]+ dB at (tt|ss_2v7_125), with 1 tail and 40 second-stage units; no design met supply_current \(50 uA\) either, the best being [0-9.]+ uA at (tt|ss_2v7_125), with 1 tail and 40 second-stage units} {}$}
 
 test refused_gain_crossover {95 dB is refused as a conflict with the crossover} -body {
@@ -248,7 +255,7 @@ test refused_offset {0.3 mV of offset sigma is refused by every candidate, and t
 } -match regexp -result {^1 {no design of the search could be sized; the last, with 16 tail and 40 second-stage units, was refused: offset_sigma: the target of 0.3 mV is out of reach with a matched mirror; the best is [0-9.]+ mV with the mirror at l 30 um} {}$}
 
 test refused_current {40 uA at tt is refused as a conflict with the margin} -body {
-    # with 5 tail units the margin needs 9 second-stage units, 41.8 uA; 8 units draw 39.3 uA at 58.4 deg
+    # with 5 tail units the margin needs 9 second-stage units, 41.8 uA in all; 8 units draw 39.3 uA at 58.4 deg
     set dir [scratch size_idd]
     size_run $dir [edited_design $dir idd_target {idd_target 40}] [limits_at $dir {tt}]
 } -match regexp -result {^1 {supply_current: 40 uA cannot be met together with phase_margin: designs the search tried met each, none met both; among the designs that met unity_gain_frequency, phase_margin and dc_gain the best reached is [0-9.]+ uA at tt, with [0-9]+ tail and [0-9]+ second-stage units} {}$}
