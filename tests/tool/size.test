@@ -17,16 +17,24 @@ proc spill {path text} {
     close $handle
 }
 
-# the committed design file with one entry's line replaced, or dropped where the line is empty
-proc edited_design {dir entry line} {
+# the committed design file with entries' lines replaced, or dropped where the line is empty
+proc edited_design {dir args} {
     set lines {}
+    set found {}
     foreach old [split [slurp $::design_file] \n] {
-        if {[lindex [regexp -inline {^\S+} $old] 0] eq $entry} {
-            if {$line ne {}} {
-                lappend lines $line
+        set entry [lindex [regexp -inline {^\S+} $old] 0]
+        if {[dict exists $args $entry]} {
+            lappend found $entry
+            if {[dict get $args $entry] ne {}} {
+                lappend lines [dict get $args $entry]
             }
         } else {
             lappend lines $old
+        }
+    }
+    foreach entry [dict keys $args] {
+        if {$entry ni $found} {
+            error "the committed design file has no $entry to edit"
         }
     }
     set path [file join $dir edited.design]
@@ -61,13 +69,15 @@ proc limits_at {dir names} {
     return $path
 }
 
-# bin/dewmoc size into a scratch folder: exit status, its message and the files it left
-proc size_run {dir design {spec {}}} {
+# bin/dewmoc size into a scratch folder: exit status, its message and the files it left; later options take
+# the place of earlier ones
+proc size_run {dir design {spec {}} args} {
     set command [list [info nameofexecutable] [file join $::root bin dewmoc] size --design $design \
         --sizes [file join $dir out.sizes] --netlist [file join $dir out.spice]]
     if {$spec ne {}} {
         lappend command --spec $spec
     }
+    lappend command {*}$args
     set ::env(PDK) ihp-sg13g2
     set status [catch {exec {*}$command 2>@1} message]
     regsub {\nchild process exited abnormally$} $message {} message
@@ -85,42 +95,42 @@ test design_reads {the committed design file reads, with every entry} -body {
 test design_missing_entry {a design file without pair_gm_id fails and writes nothing} -body {
     set dir [scratch size_missing]
     size_run $dir [edited_design $dir pair_gm_id {}]
-} -match glob -result {1 {*has no pair_gm_id*} {}}
+} -match glob -result {1 {design file */size_missing/edited.design has no pair_gm_id} {}}
 
 test design_garbled_value {a word where a number belongs fails and writes nothing} -body {
     set dir [scratch size_garbled]
     size_run $dir [edited_design $dir pair_gm_id {pair_gm_id twelve}]
-} -match glob -result {1 {*pair_gm_id has 'twelve', not a positive number*} {}}
+} -match glob -result {1 {design file */size_garbled/edited.design line 24: pair_gm_id has 'twelve', not a positive number} {}}
 
 test design_unknown_entry {an entry the tool does not know is refused} -body {
     set dir [scratch size_unknown]
     refusal {::dewmoc::size::read [edited_design $dir pair_gm_id {pair_gmid 12}]}
-} -match glob -result {*no entry is called pair_gmid*}
+} -match glob -result {design file */size_unknown/edited.design line 24: no entry is called pair_gmid}
 
 test design_value_count {an entry with one value too many is refused} -body {
     set dir [scratch size_count]
     refusal {::dewmoc::size::read [edited_design $dir startup_sense {startup_sense 8 1 1}]}
-} -match glob -result {*startup_sense takes 2 value(s), not 3*}
+} -match glob -result {design file */size_count/edited.design line 30: startup_sense takes 2 value(s), not 3}
 
 test design_twice {an entry given twice is refused} -body {
     set dir [scratch size_twice]
     refusal {::dewmoc::size::read [edited_design $dir pm_target "pm_target 60\npm_target 62"]}
-} -match glob -result {*pm_target is given twice*}
+} -match glob -result {design file */size_twice/edited.design line 38: pm_target is given twice}
 
 test design_not_whole {a fractional count of fingers is refused} -body {
     set dir [scratch size_fraction]
     refusal {::dewmoc::size::read [edited_design $dir core_fingers {core_fingers 2.5}]}
-} -match glob -result {*core_fingers is '2.5', not a whole number*}
+} -match glob -result {design file */size_fraction/edited.design: core_fingers is '2.5', not a whole number}
 
 test design_negative {a negative length is refused} -body {
     set dir [scratch size_negative]
     refusal {::dewmoc::size::read [edited_design $dir pair_length {pair_length -2.5}]}
-} -match glob -result {*pair_length has '-2.5', not a positive number*}
+} -match glob -result {design file */size_negative/edited.design line 15: pair_length has '-2.5', not a positive number}
 
 test design_file_missing {a design file that is not there fails and writes nothing} -body {
     set dir [scratch size_nofile]
     size_run $dir [file join $dir none.design]
-} -match glob -result {1 {*cannot be read*} {}}
+} -match glob -result {1 {design file */size_nofile/none.design cannot be read} {}}
 
 # targets against the locked rows, each just past its limit and at it
 
@@ -141,22 +151,114 @@ foreach {entry past at row} {
     } -result $row
 }
 
-# targets out of reach, at tt, which the mirror and the offset use, and one hot corner, so that the search stays short
+# the refusal of a search that chose nothing, on outcomes made up for it
 
-test refused_ugf {30 MHz within the supply current target is refused with the best crossover, and nothing written} -body {
+proc outcome {tail second ugf pm gain idd {corner tt}} {
+    set worst [dict create ugf_target $ugf pm_target $pm gain_target $gain idd_target $idd]
+    set where [dict create ugf_target $corner pm_target $corner gain_target $corner idd_target $corner]
+    dict create tail_units $tail second_units $second worst $worst where $where
+}
+
+set targets [::dewmoc::size::targets $choices $spec]
+
+test refuse_gain_both_orders {a gain that no design meets is named with the higher of two gains, in both orders} -body {
+    set low [outcome 2 40 3.4 70 74.0 150]
+    set high [outcome 3 40 3.4 70 74.5 150 ss_2v7_125]
+    list [refusal {::dewmoc::size::refuse_best $targets [list $low $high]}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list $high $low]}]
+} -result [lrepeat 2 {dc_gain: 75 dB cannot be met by any design the search tried; the best reached is 74.5 dB at ss_2v7_125, with 3 tail and 40 second-stage units}]
+
+test refuse_at_limits {figures at their targets are met, and a crossover just under its target is named} -body {
+    refusal {::dewmoc::size::refuse_best $targets [list [outcome 4 40 3.299 62.5 75 200]]}
+} -result {unity_gain_frequency: 3.3 MHz cannot be met by any design the search tried; the best reached is 3.299 MHz at tt, with 4 tail and 40 second-stage units}
+
+test refuse_current_both_orders {a current that no design meets is named with the lower of two currents, in both orders} -body {
+    set hungry [outcome 5 20 3.4 63 80 210]
+    set lean [outcome 5 15 3.4 63 80 200.5 ff_2v7_125]
+    list [refusal {::dewmoc::size::refuse_best $targets [list $hungry $lean]}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list $lean $hungry]}]
+} -result [lrepeat 2 {supply_current: 200 uA cannot be met by any design the search tried; the best reached is 200.5 uA at ff_2v7_125, with 5 tail and 15 second-stage units}]
+
+test refuse_loop_before_current {a gain no design meets is named before a current no design meets, which follows} -body {
+    refusal {::dewmoc::size::refuse_best $targets [list [outcome 1 40 3.4 70 72 230] [outcome 2 40 3.4 70 71 220]]}
+} -result {dc_gain: 75 dB cannot be met by any design the search tried; the best reached is 72 dB at tt, with 1 tail and 40 second-stage units; no design met supply_current (200 uA) either, the best being 220 uA at tt, with 2 tail and 40 second-stage units}
+
+test refuse_loop_conflict {a gain met only where the crossover is missed is named with the crossover it conflicts with} -body {
+    set slow [outcome 1 40 0.6 88 80 120]
+    set fast [outcome 5 40 3.4 96 72 130 ss_2v7_125]
+    set flat [outcome 6 40 3.4 96 71 131]
+    list [refusal {::dewmoc::size::refuse_best $targets [list $slow $fast $flat]}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list $flat $fast $slow]}]
+} -result [lrepeat 2 {dc_gain: 75 dB cannot be met together with unity_gain_frequency: designs the search tried met each, none met both; among the designs that met unity_gain_frequency and phase_margin the best reached is 72 dB at ss_2v7_125, with 5 tail and 40 second-stage units}]
+
+test refuse_three_way {with every design missing two loop rows, the pool is the designs that miss two} -body {
+    set a [outcome 1 40 3.0 63 72 120]
+    set b [outcome 2 40 3.5 60 73 121 ff_2v7_125]
+    set c [outcome 3 40 3.0 60 80 122]
+    list [refusal {::dewmoc::size::refuse_best $targets [list $a $b $c]}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list $c $b $a]}]
+} -result [lrepeat 2 {dc_gain: 75 dB cannot be met together with unity_gain_frequency and phase_margin: designs the search tried met each, none met all of them; among the designs that missed 2 targets each the best reached is 73 dB at ff_2v7_125, with 2 tail and 40 second-stage units}]
+
+test refuse_current_conflict {a current met only where the margin is missed is named, with the least current of the designs that met the loop rows, in both orders} -body {
+    set met [outcome 5 9 3.4 63 90 210]
+    set wider [outcome 5 10 3.4 66 90 215]
+    set leaner [outcome 5 8 3.4 58 90 190]
+    list [refusal {::dewmoc::size::refuse_best $targets [list $wider $met $leaner]}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list $leaner $met $wider]}]
+} -result [lrepeat 2 {supply_current: 200 uA cannot be met together with phase_margin: designs the search tried met each, none met both; among the designs that met unity_gain_frequency, phase_margin and dc_gain the best reached is 210 uA at tt, with 5 tail and 9 second-stage units}]
+
+test refuse_unsolved {with no design solved the last candidate's reason is given} -body {
+    list [refusal {::dewmoc::size::refuse_best $targets {}}] \
+        [refusal {::dewmoc::size::refuse_best $targets [list [dict create tail_units 1 second_units 40 reason {corner tt: no single crossover}] \
+            [dict create tail_units 2 second_units 40 reason {corner ss_2v7_125: no single crossover}]]}]
+} -result {{no design of the search could be sized} {no design of the search could be sized; the last, with 2 tail and 40 second-stage units, was refused: corner ss_2v7_125: no single crossover}}
+
+# searches that refuse, at tt, which the mirror and the offset use, and one hot corner, so that they stay short
+
+test refused_ugf {30 MHz is refused with the best crossover, and nothing written} -body {
+    # Cc stops at cc_min, 2.5 pF, and gm1 at 16 tail units, which puts the crossover near 9 MHz at ss_2v7_125
     set dir [scratch size_ugf]
     size_run $dir [edited_design $dir ugf_target {ugf_target 30}] [limits_at $dir {tt ss_2v7_125}]
-} -match regexp -result {^1 {unity_gain_frequency: 30 MHz asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is [0-9.]+ MHz at (tt|ss_2v7_125)} {}$}
+} -match regexp -result {^1 {unity_gain_frequency: 30 MHz cannot be met by any design the search tried; the best reached is [0-9.]+ MHz at (tt|ss_2v7_125), with 16 tail and 40 second-stage units} {}$}
 
 test refused_pm {89 degrees is refused with the best margin, and nothing written} -body {
+    # a listed miss: the model takes 89 deg, reading the margin 1.4 to 2.6 deg above the loop bench
+    # (signoff/pending); designs of 2 to 4 tail units pass 89 deg only with Cc at cc_min, short of the crossover
     set dir [scratch size_pm]
     size_run $dir [edited_design $dir pm_target {pm_target 89}] [limits_at $dir {tt ss_2v7_125}]
-} -match regexp -result {^1 {phase_margin: 89 deg asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is [0-9.]+ deg at (tt|ss_2v7_125)} {}$}
+} -match regexp -result {^1 {phase_margin: 89 deg cannot be met together with unity_gain_frequency: designs the search tried met each, none met both; among the designs that met unity_gain_frequency and dc_gain the best reached is [0-9.]+ deg at (tt|ss_2v7_125), with [0-9]+ tail and [0-9]+ second-stage units} {}$}
 
 test refused_pm_far {120 degrees is refused with the best margin, and nothing written} -body {
+    # with the zero at zero_ratio 2 times gm1/Cc its lead at the crossover is about atan(1/2), 26.6 deg, over the
+    # dominant pole's 90, and the best design reaches 102 deg
     set dir [scratch size_pm_far]
     size_run $dir [edited_design $dir pm_target {pm_target 120}] [limits_at $dir {tt ss_2v7_125}]
-} -match regexp -result {^1 {phase_margin: 120 deg asked at the worst corner cannot be met within the supply current target of 200 uA; the best reached is [0-9.]+ deg at (tt|ss_2v7_125)} {}$}
+} -match regexp -result {^1 {phase_margin: 120 deg cannot be met by any design the search tried; the best reached is [0-9.]+ deg at (tt|ss_2v7_125), with [0-9]+ tail and 40 second-stage units} {}$}
+
+test refused_gain {105 dB at 50 uA is refused on the gain, and then the current, though the crossover is met} -body {
+    # the mirror is the only length the search changes; at one tail unit the offset target takes it to 30 um,
+    # the tables' longest, and the gain peaks near 101 dB; the largest second stage alone draws 100 uA
+    set dir [scratch size_gain]
+    size_run $dir [edited_design $dir gain_target {gain_target 105} idd_target {idd_target 50}] [limits_at $dir {tt ss_2v7_125}]
+} -match regexp -result {^1 {dc_gain: 105 dB cannot be met by any design the search tried; the best reached is [0-9.]+ dB at (tt|ss_2v7_125), with 1 tail and 40 second-stage units; no design met supply_current \(50 uA\) either, the best being [0-9.]+ uA at (tt|ss_2v7_125), with 1 tail and 40 second-stage units} {}$}
+
+test refused_gain_crossover {95 dB is refused as a conflict with the crossover} -body {
+    # only one tail unit, with its 30 um mirror, passes 95 dB, and one unit cannot reach 3.3 MHz with Cc at cc_min
+    set dir [scratch size_gain_crossover]
+    size_run $dir [edited_design $dir gain_target {gain_target 95}] [limits_at $dir {tt ss_2v7_125}]
+} -match regexp -result {^1 {dc_gain: 95 dB cannot be met together with unity_gain_frequency: designs the search tried met each, none met both; among the designs that met unity_gain_frequency and phase_margin the best reached is [0-9.]+ dB at (tt|ss_2v7_125), with [0-9]+ tail and 40 second-stage units} {}$}
+
+test refused_offset {0.3 mV of offset sigma is refused by every candidate, and the last one's refusal is given} -body {
+    # at 16 tail units the mirror reaches 30 um, the tables' longest, and the pair and the mirror still give 0.331 mV
+    set dir [scratch size_offset]
+    size_run $dir [edited_design $dir offset_sigma_target {offset_sigma_target 0.3}] [limits_at $dir {tt}]
+} -match regexp -result {^1 {no design of the search could be sized; the last, with 16 tail and 40 second-stage units, was refused: offset_sigma: the target of 0.3 mV is out of reach with a matched mirror; the best is [0-9.]+ mV with the mirror at l 30 um} {}$}
+
+test refused_current {40 uA at tt is refused as a conflict with the margin} -body {
+    # with 5 tail units the margin needs 9 second-stage units, 41.8 uA in all; 8 units draw 39.3 uA at 58.4 deg
+    set dir [scratch size_idd]
+    size_run $dir [edited_design $dir idd_target {idd_target 40}] [limits_at $dir {tt}]
+} -match regexp -result {^1 {supply_current: 40 uA cannot be met together with phase_margin: designs the search tried met each, none met both; among the designs that met unity_gain_frequency, phase_margin and dc_gain the best reached is [0-9.]+ uA at tt, with [0-9]+ tail and [0-9]+ second-stage units} {}$}
 
 # start-up leg
 
@@ -172,9 +274,21 @@ test startup_leak_under {a leak of 0.99 percent passes} -body {
     refusal {::dewmoc::size::startup_check [leg 1.98e-8 2e-6]}
 } -result {no refusal}
 
-test startup_leak_garbled {a leak that is not a number does not pass} -body {
-    catch {::dewmoc::size::startup_check [leg nan 2e-6]}
-} -result 1
+test startup_leak_garbled {a leak that is not a number is refused as such} -body {
+    refusal {::dewmoc::size::startup_check [leg nan 2e-6]}
+} -result {corner ff_3v6_m40_rcslow: the start-up leg's leak is 'nan', not a number}
+
+test startup_branch_garbled {a branch current that is not a number is refused as such} -body {
+    refusal {::dewmoc::size::startup_check [leg 1e-9 twelve]}
+} -result {corner ff_3v6_m40_rcslow: the core's branch current is 'twelve', not a number}
+
+test startup_branch_zero {a branch current of zero is refused} -body {
+    refusal {::dewmoc::size::startup_check [leg 0.0 0.0]}
+} -result {corner ff_3v6_m40_rcslow: the core's branch current is 0.0 A, so the leak has nothing to be weighed against}
+
+test startup_leak_missing {an evaluation without the leak is refused} -body {
+    refusal {::dewmoc::size::startup_check [dict create corner tt currents {branch 2e-6}]}
+} -result {corner tt: the evaluation gives no leak current, so the start-up leg cannot be checked}
 
 test startup_narrow_sense {XMS2 at 2 um cannot hold su in the tool's design at the fast cold corner} -body {
     set design [::dewmoc::circuit::read_netlist [file join $::root netlist miller_opamp_tool.spice]]
@@ -182,6 +296,100 @@ test startup_narrow_sense {XMS2 at 2 um cannot hold su in the tool's design at t
     set evaluation [::dewmoc::circuit::evaluate $design [::dewmoc::spec::corner $spec ff_3v6_m40_rcslow]]
     refusal {::dewmoc::size::startup_check $evaluation}
 } -match glob -result {*leaks * uA into pbias*widen startup_sense}
+
+# inputs and outputs checked before the search, and both outputs replaced together
+
+proc old_outputs {dir} {
+    spill [file join $dir out.sizes] "old sizes\n"
+    spill [file join $dir out.spice] "old netlist\n"
+}
+
+proc contents {dir} {
+    lmap name [lsort [glob -nocomplain -tails -directory $dir *]] {
+        list $name [expr {[file isfile [file join $dir $name]] ? [slurp [file join $dir $name]] : "folder"}]
+    }
+}
+
+foreach {side option what} {sizes --sizes {sizes file} spice --netlist netlist} {
+    test output_no_folder_$side "a $what in a missing folder is refused before the search, and the other file is kept" -body {
+        set dir [scratch size_no_folder_$side]
+        old_outputs $dir
+        lassign [size_run $dir $design_file {} $option [file join $dir none out.$side]] status message
+        list $status $message [contents $dir]
+    } -match glob -result [list 1 "$what */size_no_folder_$side/none/out.$side cannot be written: there is no folder */size_no_folder_$side/none" \
+        {{out.sizes {old sizes
+}} {out.spice {old netlist
+}}}]
+}
+
+test output_is_folder {a sizes path that is a folder is refused, and the old netlist is kept} -body {
+    set dir [scratch size_output_folder]
+    old_outputs $dir
+    file delete [file join $dir out.sizes]
+    file mkdir [file join $dir out.sizes]
+    lassign [size_run $dir $design_file] status message
+    list $status $message [contents $dir]
+} -match glob -result {1 {sizes file */size_output_folder/out.sizes is a folder} {{out.sizes folder} {out.spice {old netlist
+}}}}
+
+test output_folder_refuses {a folder that takes no new file, /proc for root as well, is refused} -body {
+    set dir [scratch size_output_proc]
+    lassign [size_run $dir $design_file {} --netlist /proc/out.spice] status message
+    list $status $message [contents $dir]
+} -match glob -result {1 {netlist /proc/out.spice cannot be written: folder /proc takes no new file (*)} {}}
+
+test output_same_path {the sizes file and the netlist on one path are refused} -body {
+    set dir [scratch size_output_same]
+    lassign [size_run $dir $design_file {} --netlist [file join $dir out.sizes]] status message
+    list $status $message [contents $dir]
+} -match glob -result {1 {the sizes file and the netlist are both */size_output_same/out.sizes} {}}
+
+test write_files_unopened {a second file that cannot be opened leaves the first unchanged and no temporary} -body {
+    set dir [scratch size_write_unopened]
+    old_outputs $dir
+    set message [refusal {::dewmoc::size::write_files [list [file join $dir out.sizes] new [file join $dir none out.spice] new]}]
+    list $message [contents $dir]
+} -match glob -result {{*/size_write_unopened/none/out.spice cannot be written: no such file or directory} {{out.sizes {old sizes
+}} {out.spice {old netlist
+}}}}
+
+test commit_puts_back {a rename that fails puts back the file already replaced and removes every temporary} -body {
+    set dir [scratch size_commit]
+    old_outputs $dir
+    spill [file join $dir out.sizes.part] "new sizes\n"
+    set staged [list [file join $dir out.sizes.part] [file join $dir out.sizes] [file join $dir none.part] [file join $dir out.spice]]
+    set message [refusal {::dewmoc::size::commit $staged}]
+    list $message [contents $dir]
+} -match glob -result {{*/size_commit/out.spice cannot be replaced: no such file or directory} {{out.sizes {old sizes
+}} {out.spice {old netlist
+}}}}
+
+test commit_replaces {both temporaries take the place of the old files, and nothing else is left} -body {
+    set dir [scratch size_commit_done]
+    old_outputs $dir
+    ::dewmoc::size::write_files [list [file join $dir out.sizes] "new sizes" [file join $dir out.spice] "new netlist"]
+    contents $dir
+} -result {{out.sizes {new sizes
+}} {out.spice {new netlist
+}}}
+
+test tables_folder_missing {a missing tables folder is named before the search, with no target or row} -body {
+    set dir [scratch size_tables_missing]
+    size_run $dir $design_file {} --tables [file join $dir tables]
+} -match glob -result {1 {the device tables folder */size_tables_missing/tables is not there} {}}
+
+test tables_file_missing {a tables folder without one table a corner needs is refused with the corner and the file} -body {
+    set dir [scratch size_tables_partial]
+    foreach device {sg13_hv_nmos sg13_hv_pmos} {
+        file mkdir [file join $dir tables $device]
+        foreach path [glob [file join $::root tables $device *.tsv.gz]] {
+            if {$device ne "sg13_hv_pmos" || [file tail $path] ne "ss_125.tsv.gz"} {
+                file link -symbolic [file join $dir tables $device [file tail $path]] $path
+            }
+        }
+    }
+    size_run $dir $design_file [limits_at $dir {tt ss_2v7_125}] --tables [file join $dir tables]
+} -match glob -result {1 {corner ss_2v7_125: no table */size_tables_partial/tables/sg13_hv_pmos/ss_125.tsv.gz (*)} {}}
 
 # merit and the binding target, each picking a worst in both orders
 
