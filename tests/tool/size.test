@@ -159,7 +159,8 @@ proc outcome {tail second ugf pm gain idd {corner tt}} {
     dict create tail_units $tail second_units $second worst $worst where $where
 }
 
-set targets [::dewmoc::size::targets $choices $spec]
+# targets of their own, so that a new aim in the committed design file leaves these outcomes as they were made
+set targets [::dewmoc::size::targets [dict replace $choices ugf_target 3.3 pm_target 62.5 gain_target 75 idd_target 200] $spec]
 
 test refuse_gain_both_orders {a gain that no design meets is named with the higher of two gains, in both orders} -body {
     set low [outcome 2 40 3.4 70 74.0 150]
