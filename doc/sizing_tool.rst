@@ -163,7 +163,7 @@ Where every row was met by some design but never all at once, the refusal names 
     dewmoc: dc_gain: 95 dB cannot be met together with unity_gain_frequency: designs the search tried met each, none met both; among the designs that met unity_gain_frequency and phase_margin the best reached is 90.44 dB at ss_2v7_125, with 16 tail and 40 second-stage units
     dewmoc: supply_current: 40 uA cannot be met together with phase_margin: designs the search tried met each, none met both; among the designs that met unity_gain_frequency, phase_margin and dc_gain the best reached is 41.79 uA at tt, with 5 tail and 9 second-stage units
 
-These are from ``tests/tool/size.test``, which runs the search at tt and ss_2v7_125, or at tt alone for the last.
+These are from the searches of ``tests/tool/size.test`` at commit 4ad7b4d, at tt and ss_2v7_125, or at tt alone for the last.
 
 Cc is placed so that the worst crossover of the corners lies between the target and 1 percent above it, never under cc_min, and Rz puts the zero at zero_ratio gm1/Cc. The mirror XMN3 and XMN4 is sized so that its diode voltage at half the tail current equals the driver's gate voltage at the second stage's current at tt, with OUT at vcm. Then the pair's drains sit at equal voltages, which removes the systematic offset and the mirror's share of the common-mode error. Its width comes from the table's current density at that gate voltage, and its length is the shortest table length from mirror_length up whose predicted offset sigma meets the target. A longer mirror matches better but lowers the mirror pole about as the square of its length. At 8 um it sat at 6.9 MHz against a crossover of 4.6 MHz and cost 14 degrees.
 

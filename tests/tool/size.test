@@ -256,7 +256,7 @@ test refused_offset {0.3 mV of offset sigma is refused by every candidate, and t
 } -match regexp -result {^1 {no design of the search could be sized; the last, with 16 tail and 40 second-stage units, was refused: offset_sigma: the target of 0.3 mV is out of reach with a matched mirror; the best is [0-9.]+ mV with the mirror at l 30 um} {}$}
 
 test refused_current {40 uA at tt is refused as a conflict with the margin} -body {
-    # with 5 tail units the margin needs 9 second-stage units, 41.8 uA in all; 8 units draw 39.3 uA at 58.4 deg
+    # with 5 tail units the margin needs 9 second-stage units, 41.8 uA in all; 8 units draw 39.3 uA at 56.5 deg
     set dir [scratch size_idd]
     size_run $dir [edited_design $dir idd_target {idd_target 40}] [limits_at $dir {tt}]
 } -match regexp -result {^1 {supply_current: 40 uA cannot be met together with phase_margin: designs the search tried met each, none met both; among the designs that met unity_gain_frequency, phase_margin and dc_gain the best reached is [0-9.]+ uA at tt, with [0-9]+ tail and [0-9]+ second-stage units} {}$}
