@@ -422,7 +422,8 @@ proc ::dewmoc::circuit::model {points cc rz cload} {
 }
 
 # offset of the follower at input vin without mismatch: the driver sets n1, the tail and the pair settle, and
-# the surplus current into n1 pulls OUT down until INN takes it back
+# the surplus current into n1 pulls OUT down until INN takes it back; residual is the pair's current less the
+# tail's at the last newton step, whose currents the offset uses
 proc ::dewmoc::circuit::follower_offset {state vin vsg_bias} {
     set vdd [dict get $state vdd]
     set second [current $state XMP6 $vsg_bias [expr {$vdd - $vin}]]
@@ -459,9 +460,10 @@ proc ::dewmoc::circuit::follower_offset {state vin vsg_bias} {
     if {!$settled} {
         ::dewmoc::refuse "the first stage did not settle in 100 steps at an input of [format %.3f $vin] V"
     }
+    set residual $surplus
     set surplus [expr {[dict get $p5 id] - [current $state XMN4 $mir $n1]}]
     set gm1 [expr {0.5 * ([dict get $p4 gm] + [dict get $p5 gm])}]
-    dict create offset [expr {-$surplus / $gm1}] tail $tail mir $mir n1 $n1
+    dict create offset [expr {-$surplus / $gm1}] tail $tail mir $mir n1 $n1 residual $residual
 }
 
 # the first stage's dc figures at vcm: systematic offset and common-mode rejection

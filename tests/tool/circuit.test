@@ -96,4 +96,12 @@ test constant_gm_tracks_resistor {the core's XMN1 transconductance stays near 1/
     list [expr {$low > 0.6 && $high < 1.4}] [expr {$high / $low < 1.25}]
 } -result {1 1}
 
+test follower_newton_residual {at tt the pair's last newton surplus is under 1e-9 of the tail current} -body {
+    set corner [::dewmoc::spec::corner $spec tt]
+    set evaluation [::dewmoc::circuit::evaluate [::dewmoc::circuit::read_netlist $netlist] $corner]
+    set follower [::dewmoc::circuit::follower_offset [dict get $evaluation state] [dict get $corner params vcm] \
+        [dict get $evaluation vsg_bias]]
+    expr {abs([dict get $follower residual]) < 1e-9 * [dict get $evaluation currents tail]}
+} -result 1
+
 cleanupTests
