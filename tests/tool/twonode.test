@@ -141,6 +141,13 @@ test place_p2_low_gain_refused {a gain of 1.5 cannot give 60 degrees} -body {
     refusal {::dewmoc::twonode::place_p2 1.5 1.0 60}
 } -match glob -result {a dc gain of 1.5 cannot reach*}
 
+# A0 = -1 / cos(60 deg) makes 1 + A0 cos(phi) exactly 0 in doubles
+test place_p2_zero_product_refused {1 + A0 cos(phi) of exactly 0 is refused} -body {
+    set angle [expr {60 * acos(-1) / 180}]
+    set a0 [expr {-1.0 / cos($angle)}]
+    list [expr {1 + $a0 * cos($angle)}] [refusal {::dewmoc::twonode::place_p2 $a0 1.0 60}]
+} -match glob -result {0.0 {a dc gain of -2 cannot reach a phase margin of 60 degrees*}}
+
 test place_checks_exact_margin {gm2 placed for 60 degrees, then the exact model with its right-half-plane zero reads less} -body {
     set placed [::dewmoc::twonode::place $twonode_case(well_separated) 60]
     set check [dict get $placed check]
