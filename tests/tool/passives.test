@@ -40,6 +40,34 @@ test passives_round_trip {length_for and side_for give back the value they were 
     list $length $side
 } -result {20.0 40.0}
 
+# the kit's temperature coefficients act on the distance from 27 C, so at 27 C only rsh, the ends and the
+# plate densities remain
+test passives_resistance_temperature {rppd by hand from the kit's model at 27 C and at 125 C} -body {
+    set model [::dewmoc::passives::rppd typ]
+    set body [expr {[dict get $model rsh] * 20e-6 / (1e-6 + [dict get $model weff] + [dict get $model xw])}]
+    set ends [expr {2 * [dict get $model rzspec] / 1e-6}]
+    set hot [expr {$body * (1 + [dict get $model tc1] * 98 + [dict get $model tc2] * 98 * 98)
+                   + $ends * (1 + [dict get $model tc1rc] * 98)}]
+    list [expr {[relative [::dewmoc::passives::resistance typ 27 1 20] [expr {$body + $ends}]] < 1e-12}] \
+        [expr {[relative [::dewmoc::passives::resistance typ 125 1 20] $hot] < 1e-12}]
+} -result {1 1}
+
+test passives_capacitance_temperature {cap_cmim by hand from the kit's model at 27 C and at 125 C} -body {
+    set model [::dewmoc::passives::cmim typ]
+    set plain [expr {[dict get $model area] * 40 * 20 + [dict get $model perimeter] * 2 * 60}]
+    set factor [expr {1 + [dict get $model tc1] * 98 + [dict get $model tc2] * 98 * 98}]
+    list [expr {[relative [::dewmoc::passives::capacitance typ 27 40 20] $plain] < 1e-12}] \
+        [expr {[relative [::dewmoc::passives::capacitance typ 125 40 20] [expr {$plain * $factor}]] < 1e-12}]
+} -result {1 1}
+
+# a 100 um side, because 27 K more or less of TC1 moves a side by about 5 nm per 100 um
+test passives_side_for_temperature {the hand-worked capacitance of a 100 um plate at 27 C and at 125 C gives back 100 um} -body {
+    set model [::dewmoc::passives::cmim typ]
+    set plain [expr {[dict get $model area] * 100 * 100 + [dict get $model perimeter] * 400}]
+    set factor [expr {1 + [dict get $model tc1] * 98 + [dict get $model tc2] * 98 * 98}]
+    list [::dewmoc::passives::side_for typ 27 $plain] [::dewmoc::passives::side_for typ 125 [expr {$plain * $factor}]]
+} -result {100.0 100.0}
+
 test passives_low_resistance_refused {an rppd cannot be lower than its two ends} -body {
     refusal {::dewmoc::passives::length_for typ 27 1 50}
 } -match glob -result {an rppd of width 1 um cannot be as low as 50 Ohm}
