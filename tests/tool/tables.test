@@ -146,6 +146,24 @@ proc ::tables_test::use {folder} {
     ::dewmoc::tables::forget
 }
 
+# an nmos table of one length, vsb and vds over vgs 0 1 2 3, with the given id_w and every other quantity 1 2 4 8;
+# the numbers are written with a decimal point, because expr divides integers as integers
+proc ::tables_test::small_table {name {currents {1e-6 2e-6 4e-6 8e-6}}} {
+    set dir [scratch $name]
+    file mkdir [file join $dir sg13_hv_nmos]
+    set lines [list "# written by char/sweep sg13_hv_nmos tt 27 for a test" "# reference w_um 1 ng 1" \
+        "# columns $::dewmoc::tables::columns"]
+    foreach constant $::dewmoc::tables::per_finger {
+        lappend lines "# $constant 1 0"
+    }
+    set others [expr {[llength $::dewmoc::tables::quantities] - 1}]
+    foreach vgs {0.0 1.0 2.0 3.0} id $currents value {1.0 2.0 4.0 8.0} {
+        lappend lines [concat 1.0 0.0 1.0 $vgs $id [lrepeat $others $value]]
+    }
+    write_gz [file join $dir sg13_hv_nmos tt_27.tsv.gz] $lines
+    return $dir
+}
+
 test tables_all_committed {every table of char/all is committed and reads, with the size kept small} -body {
     set problems {}
     set size 0
@@ -479,6 +497,37 @@ test tables_sweep_bad_input {char/sweep refuses a bad argument with a message an
     {1 {usage: char/sweep [--length L_UM] [--vsb VSB] [--out FILE] DEVICE PROCESS TEMP}} \
     [list 1 "char/sweep: no [file join $::root build tests tool tables_sweep_bad ihp-sg13g2 libs.tech ngspice .spiceinit]"] \
     0 1] \n]
+
+test tables_zero_current {a row with id_w 0 is refused, and one with 1e-30 taken} -body {
+    set dir [::tables_test::small_table tables_zero_current {1e-6 2e-6 0 8e-6}]
+    ::tables_test::use $dir
+    set zero [lindex [::tables_test::refusal {::dewmoc::tables::lengths sg13_hv_nmos tt 27}] 1]
+    set dir [::tables_test::small_table tables_tiny_current {1e-6 2e-6 1e-30 8e-6}]
+    ::tables_test::use $dir
+    list $zero [::dewmoc::tables::lengths sg13_hv_nmos tt 27]
+} -cleanup {
+    ::tables_test::use $::tables_test::committed
+} -result [list "table [file join $::root build tests tool tables_zero_current sg13_hv_nmos tt_27.tsv.gz] line 9: id_w 0 is not positive" 1.0]
+
+# pchip on rows 1 2 4 8 a volt apart: the Fritsch-Butland slope is 4/3 at vgs 1 and 8/3 at vgs 2, and the
+# secant at the ends, so the middle of the steps reads 35/24, 17/6 and 35/6
+test tables_point_by_hand {a quantity between the rows of a small table against the hand-worked cubic} -body {
+    ::tables_test::use [::tables_test::small_table tables_by_hand]
+    lmap vgs {0.5 1.5 2.5 2} expected [list [expr {35 / 24.0}] [expr {17 / 6.0}] [expr {35 / 6.0}] 4.0] {
+        expr {[relative [dict get [::dewmoc::tables::point sg13_hv_nmos tt 27 1 $vgs 1 0] cgg_w] $expected] < 1e-12}
+    }
+} -cleanup {
+    ::tables_test::use $::tables_test::committed
+} -result {1 1 1 1}
+
+test tables_point_slack {vgs within 1e-9 V past either end reads the end row, and 2e-9 V past is refused} -body {
+    ::tables_test::use [::tables_test::small_table tables_slack]
+    list [dict get [::dewmoc::tables::point sg13_hv_nmos tt 27 1 3.0000000005 1 0] cgg_w] \
+        [dict get [::dewmoc::tables::point sg13_hv_nmos tt 27 1 -0.0000000005 1 0] cgg_w] \
+        [lindex [::tables_test::refusal {::dewmoc::tables::point sg13_hv_nmos tt 27 1 3.000000002 1 0}] 1]
+} -cleanup {
+    ::tables_test::use $::tables_test::committed
+} -result {8.0 1.0 {vgs 3.000000002 V is outside the table of sg13_hv_nmos tt 27 (0.0 to 3.0)}}
 
 ::tables_test::use $::tables_test::committed
 cleanupTests
