@@ -529,5 +529,46 @@ test tables_point_slack {vgs within 1e-9 V past either end reads the end row, an
     ::tables_test::use $::tables_test::committed
 } -result {8.0 1.0 {vgs 3.000000002 V is outside the table of sg13_hv_nmos tt 27 (0.0 to 3.0)}}
 
+# end slopes 2 (1.8, 2.4) have alpha and beta on the circle of radius 3
+test tables_slope_limit_just_past {end slopes 0.1 percent past the circle of radius 3 are scaled back onto it} -body {
+    lmap slope [::dewmoc::tables::limit [expr {2 * 1.8 * 1.001}] [expr {2 * 2.4 * 1.001}] 2.0] expected {3.6 4.8} {
+        expr {[relative $slope $expected] < 1e-12}
+    }
+} -result {1 1}
+
+test tables_slope_limit_just_inside {end slopes 0.1 percent inside the circle of radius 3 are kept} -body {
+    set m0 [expr {2 * 1.8 * 0.999}]
+    set m1 [expr {2 * 2.4 * 0.999}]
+    lmap slope [::dewmoc::tables::limit $m0 $m1 2.0] expected [list $m0 $m1] {
+        expr {[relative $slope $expected] < 1e-12}
+    }
+} -result {1 1}
+
+test tables_drain_area_kit {drain_area gives the ad of the kit's subckt for odd and even finger counts and fingers under wmin} -body {
+    set devices {
+        n1 sg13_hv_nmos 4 1 n3 sg13_hv_nmos 12 3 n5 sg13_hv_nmos 20 5 n2 sg13_hv_nmos 8 2 n4 sg13_hv_nmos 16 4
+        narrow sg13_hv_nmos 0.2 2 p3 sg13_hv_pmos 12 3 p4 sg13_hv_pmos 16 4
+    }
+    set deck "drain areas of the kit's subckts\n.lib cornerMOShv.lib mos_tt\nvg g 0 1\n"
+    foreach {name device w ng} $devices {
+        append deck "x$name d$name g 0 0 $device w=${w}u l=1u ng=$ng\nv$name d$name 0 1\n"
+    }
+    append deck ".control\nop\n"
+    foreach {name device w ng} $devices {
+        append deck "let ${name}_ad = @n.x$name.n$device\[ad\]\nprint ${name}_ad\n"
+    }
+    append deck ".endc\n.end"
+    set printed [::tables_test::ngspice [scratch tables_drain_area] $deck]
+    set misses {}
+    foreach {name device w ng} $devices {
+        set area [expr {[::dewmoc::tables::drain_area $device $w $ng] * 1e-12}]
+        set kit [dict get $printed ${name}_ad]
+        if {[relative $area $kit] > 1e-6} {
+            lappend misses "$name $area against $kit"
+        }
+    }
+    set misses
+} -result {}
+
 ::tables_test::use $::tables_test::committed
 cleanupTests
