@@ -60,4 +60,37 @@ test budget_cli_garbled {a garbled budget on the command line writes nothing} -b
     list $status [file exists $out] $message
 } -match glob -result {1 0 {dewmoc: budget * cc has 'two', not a positive number*}}
 
+test budget_rz_from_gm {Rz is 1/gm2 + 1/(zero_ratio gm1) of the budget, within half a 5 nm step of rppd} -body {
+    set budget [::dewmoc::budget::read $budget_file]
+    set design [::dewmoc::budget::design $budget $spec]
+    set corner [::dewmoc::spec::corner $spec tt]
+    set rz [expr {1.0 / [dict get $budget gm2] + 1.0 / ([dict get $budget zero_ratio] * [dict get $budget gm1])}]
+    set w [dict get $design XRZ w]
+    set l [dict get $design XRZ l]
+    set r [::dewmoc::passives::resistance [dict get $corner res] [dict get $corner temp] $w $l]
+    set step [expr {[::dewmoc::passives::resistance [dict get $corner res] [dict get $corner temp] $w [expr {$l + 0.005}]] - $r}]
+    expr {abs($r - $rz) <= 0.5 * $step * (1 + 1e-9)}
+} -result 1
+
+# the pair's 10 uA at a gm/ID of 7 in a 2.5 um pmos at tt, and the width the tables give it at that gm/ID
+set pair_state {process tt temp 27 vdd 3.3}
+set pair_vgs [::dewmoc::budget::vgs_for_ratio $pair_state sg13_hv_pmos 2.5 7.0 1.1 gm1]
+set pair_width [expr {10e-6 / [dict get [::dewmoc::tables::point sg13_hv_pmos tt 27 2.5 $pair_vgs 1.1 0.0] id_w]}]
+
+proc pair_fingers {finger} {
+    ::dewmoc::budget::width_for $::pair_state sg13_hv_pmos 2.5 10e-6 7.0 1.1 $finger gm1
+}
+
+test budget_fingers_even {fingers just over a quarter of the width give 4, just under give 6, and wider than it 2} -body {
+    lmap scale {0.25025 0.24975 2.0} {lindex [pair_fingers [expr {$pair_width * $scale}]] 1}
+} -result {4 6 2}
+
+test budget_fingers_on_grid {each finger on the 5 nm grid, and the width within 2.5 nm a finger of the tables' width} -body {
+    lmap scale {0.25025 0.24975 2.0} {
+        lassign [pair_fingers [expr {$pair_width * $scale}]] width fingers
+        set steps [expr {$width / $fingers / 0.005}]
+        expr {abs($steps - round($steps)) < 1e-6 && abs($width - $pair_width) <= $fingers * 0.0025 + 1e-9}
+    }
+} -result {1 1 1}
+
 cleanupTests
