@@ -300,7 +300,7 @@ proc ::dewmoc::tables::bracket {grid name x where} {
         incr index
     }
     set start [lindex $grid $index]
-    set step [expr {[lindex $grid $index+1] - $start}]
+    set step [expr {double([lindex $grid $index+1]) - $start}]
     list $index [expr {min(1.0, max(0.0, ($x - $start) / $step))}]
 }
 
@@ -336,13 +336,14 @@ proc ::dewmoc::tables::inner_slope {before after left right} {
 proc ::dewmoc::tables::curve {grid index t rows modes} {
     set x0 [lindex $grid $index]
     set x1 [lindex $grid $index+1]
-    set h [expr {$x1 - $x0}]
+    # doubles, because expr divides a grid and rows written as integers as integers
+    set h [expr {double($x1) - $x0}]
     set a [dict get $rows $index]
     set b [dict get $rows [expr {$index + 1}]]
     set previous [expr {$index - 1}]
     set next [expr {$index + 2}]
-    set hp [expr {[dict exists $rows $previous] ? $x0 - [lindex $grid $previous] : 0}]
-    set hn [expr {[dict exists $rows $next] ? [lindex $grid $next] - $x1 : 0}]
+    set hp [expr {[dict exists $rows $previous] ? double($x0) - [lindex $grid $previous] : 0}]
+    set hn [expr {[dict exists $rows $next] ? double([lindex $grid $next]) - $x1 : 0}]
     set p [expr {$hp ? [dict get $rows $previous] : {}}]
     set n [expr {$hn ? [dict get $rows $next] : {}}]
     set t2 [expr {$t * $t}]

@@ -407,11 +407,14 @@ proc ::dewmoc::twonode::place_p2 {a0 w1 phi} {
     if {!($phi > 0 && $phi < 90)} {
         ::dewmoc::refuse "a phase margin of $phi degrees cannot be placed with two poles, which give between 0 and 90"
     }
+    if {!($a0 > 0 && $w1 > 0)} {
+        ::dewmoc::refuse [format "a dc gain of %.4g and a first pole of %.4g rad/s cannot be placed; both must be positive" $a0 $w1]
+    }
     set angle [expr {$phi * $pi / 180}]
     # x = w0 / w1 and y = w0 / w2 are the roots of t^2 - A0 sin(phi) t + 1 + A0 cos(phi)
     set sum [expr {$a0 * sin($angle)}]
     set product [expr {1 + $a0 * cos($angle)}]
-    if {$product <= 0 || $sum * $sum < 4 * $product} {
+    if {$sum * $sum < 4 * $product} {
         ::dewmoc::refuse "a dc gain of [format %.4g $a0] cannot reach a phase margin of $phi degrees with two poles"
     }
     lassign [quadratic 1.0 [expr {-$sum}] $product] larger smaller

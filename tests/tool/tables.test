@@ -148,8 +148,7 @@ proc ::tables_test::use {folder} {
     ::dewmoc::tables::forget
 }
 
-# an nmos table of one length, vsb and vds over vgs 0 1 2 3, with the given id_w and every other quantity 1 2 4 8;
-# the numbers are written with a decimal point, because expr divides integers as integers
+# an nmos table of one length, vsb and vds over vgs 0 1 2 3, with the given id_w and every other quantity 1 2 4 8
 proc ::tables_test::small_table {name {currents {1e-6 2e-6 4e-6 8e-6}}} {
     set dir [scratch $name]
     file mkdir [file join $dir sg13_hv_nmos]
@@ -521,6 +520,21 @@ test tables_point_by_hand {a quantity between the rows of a small table against 
 } -cleanup {
     ::tables_test::use $::tables_test::committed
 } -result {1 1 1 1}
+
+test tables_point_integers {a small table written without decimal points reads as the one written with them} -body {
+    set dir [::tables_test::small_table tables_integers]
+    set path [file join $dir sg13_hv_nmos tt_27.tsv.gz]
+    ::tables_test::write_gz $path [lmap line [::tables_test::gz_lines $path] {
+        expr {[string index $line 0] eq "#" ? $line : [regsub -all {\.0\M} $line {}]}
+    }]
+    ::tables_test::use $dir
+    list [lindex [::tables_test::gz_lines $path] end] \
+        [lmap vgs {0.5 1.5 2.5 2} expected [list [expr {35 / 24.0}] [expr {17 / 6.0}] [expr {35 / 6.0}] 4.0] {
+            expr {[relative [dict get [::dewmoc::tables::point sg13_hv_nmos tt 27 1 $vgs 1 0] cgg_w] $expected] < 1e-12}
+        }] [expr {[relative [dict get [::dewmoc::tables::point sg13_hv_nmos tt 27 1 1 1 0] id_w] 2e-6] < 1e-12}]
+} -cleanup {
+    ::tables_test::use $::tables_test::committed
+} -result {{1 0 1 3 8e-6 8 8 8 8 8 8 8} {1 1 1 1} 1}
 
 test tables_point_slack {vgs within 1e-9 V past either end reads the end row, and 2e-9 V past is refused} -body {
     ::tables_test::use [::tables_test::small_table tables_slack]

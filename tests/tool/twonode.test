@@ -166,11 +166,14 @@ test place_p2_low_gain_refused {a gain of 1.5 cannot give 60 degrees} -body {
 } -match glob -result {a dc gain of 1.5 cannot reach*}
 
 # A0 = -1 / cos(60 deg) makes 1 + A0 cos(phi) exactly 0 in doubles
-test place_p2_zero_product_refused {1 + A0 cos(phi) of exactly 0 is refused} -body {
+# a negative gain could make 1 + A0 cos(phi) zero or put w0 below zero, so it is refused before the placement
+test place_p2_gain_not_positive {a dc gain of 0, -1 or -2 (1 + A0 cos(phi) of 0) and a first pole of 0 are refused} -body {
     set angle [expr {60 * acos(-1) / 180}]
     set a0 [expr {-1.0 / cos($angle)}]
-    list [expr {1 + $a0 * cos($angle)}] [refusal {::dewmoc::twonode::place_p2 $a0 1.0 60}]
-} -match glob -result {0.0 {a dc gain of -2 cannot reach a phase margin of 60 degrees*}}
+    list [expr {1 + $a0 * cos($angle)}] [refusal {::dewmoc::twonode::place_p2 $a0 1.0 60}] \
+        [refusal {::dewmoc::twonode::place_p2 -1.0 1.0 60}] [refusal {::dewmoc::twonode::place_p2 0.0 1.0 60}] \
+        [refusal {::dewmoc::twonode::place_p2 1000.0 0.0 60}] [refusal {::dewmoc::twonode::place_p2 1e-9 1.0 60}]
+} -result {0.0 {a dc gain of -2 and a first pole of 1 rad/s cannot be placed; both must be positive} {a dc gain of -1 and a first pole of 1 rad/s cannot be placed; both must be positive} {a dc gain of 0 and a first pole of 1 rad/s cannot be placed; both must be positive} {a dc gain of 1000 and a first pole of 0 rad/s cannot be placed; both must be positive} {a dc gain of 1e-09 cannot reach a phase margin of 60 degrees with two poles}}
 
 test place_checks_exact_margin {gm2 placed for 60 degrees, then the exact model with its right-half-plane zero reads less} -body {
     set placed [::dewmoc::twonode::place $twonode_case(well_separated) 60]
