@@ -134,3 +134,7 @@ A reading of the work orders for the tool against its code, with three checks in
      - The order for the margin repair named a gate-drain path between n1 and the inverting input, which the circuit does not have: XMP4, whose gate is on INN, drains into mir, and XMP5, which drains into n1, has its gate on INP, held by the bench. A capacitance added along that path could have been tuned until the margin agreed. Scaling gm2 by the tables' 2.7 percent error moves the tool's margin of its own design by 0.86 degrees at tt and 0.84 degrees at ff_2v7_125, so a bound of 0.5 degrees was tighter than the tables support.
      - The tables hold PSP's intrinsic drain-gate transcapacitance cdg, and the first stage's transfer carries it only along the paths the circuit has: XMP4 on half of INN into mir, with its gate-drain overlap on all of INN, XMN4 from mir into n1, and XMP5 through its source, which follows half of the input, into n1. XMN3's own gate-drain charges leave the mirror node, which its diode connection shorts, and INN's gate loads OUT by half its gate and half its gate-drain capacitance. No other capacitance is added. The margin is held within 1 degree, with 0.5 as the aim.
      - ``tests/tool/corners.test`` at all nine corners for ``netlist/miller_opamp.spice``, ``netlist/miller_opamp_tool.spice`` and ``tests/cases/fast_crossover.spice`` (twice the crossover, 8.68 MHz at tt), margin within 1 degree of the loop bench. In the corner table of commit 229a533 the worst disagreements are +0.45, -0.40 and -0.52 degrees. ``tables_on_grid_matches_op`` and ``tables_off_grid_matches_op`` in ``tests/tool/tables.test`` hold the tables' cdg to an AC run of the drain current within 1 and 3 percent, and the ``first_stage`` cases in ``tests/tool/twonode.test`` hold the transfer to hand-worked zeros and coefficients.
+   * - T4
+     - Flipping the convergence test of the pair's Newton steps in ``follower_offset`` left every result of the tool within numerical noise, so a case that failed on it would have pinned noise.
+     - ``follower_offset`` returns the pair's surplus current at its last Newton step, the step whose currents the offset uses, and a case bounds it. The flipped test moves the systematic offset of the signed-off netlist at tt by 0.83 uV (-0.5952 to -0.5944 mV) and the tool's own by about 0.06 nV.
+     - ``follower_newton_residual`` in ``tests/tool/circuit.test``: at tt the residual of the signed-off netlist is 6.3e-10 of the tail current, under the bound of 1e-9, and 1.05e-3 with the test flipped.
