@@ -185,7 +185,7 @@ proc ::dewmoc::report::corner_text {corner evaluation} {
     }
     lappend lines $loop
     set with [dict get $evaluation loop]
-    set stage [::dewmoc::twonode::with_mirror {poles {} zeros {} numerator {1.0} denominator {1.0}} [dict get $evaluation first_stage_transfer]]
+    set stage [::dewmoc::twonode::first_stage_roots [dict get $evaluation first_stage_transfer]]
     set mirror [format "  stage 1   mirror pole %s, zeros %s; with them" [root_text [lindex [dict get $stage poles] 0]] \
         [join [lmap zero [lsort -command ::dewmoc::twonode::by_size [dict get $stage zeros]] {
             format "%s (%s)" [root_text $zero] [expr {[lindex $zero 0] < 0 ? "left" : "right"}]

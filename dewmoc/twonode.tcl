@@ -360,16 +360,21 @@ proc ::dewmoc::twonode::first_stage {gm4 c4 gm5 c5 gm3 cm gm_mirror c_mirror} {
         denominator [list $gm3 $cm]
 }
 
+# the first stage's mirror pole and its zeros
+proc ::dewmoc::twonode::first_stage_roots {stage} {
+    lassign [dict get $stage numerator] n0 n1 n2
+    lassign [dict get $stage denominator] d0 d1
+    set zeros [expr {$n1 != 0 || $n2 != 0 ? [quadratic $n2 $n1 $n0] : {}}]
+    dict create poles [list [list [expr {-double($d0) / $d1}] 0.0]] zeros $zeros
+}
+
 # the loop with the first stage's roots, its gain at dc kept, so that gm1 alone sets the dc gain
 proc ::dewmoc::twonode::with_mirror {exact stage} {
     lassign [dict get $stage numerator] n0 n1 n2
     lassign [dict get $stage denominator] d0 d1
-    dict lappend exact poles [list [expr {-double($d0) / $d1}] 0.0]
-    if {$n1 != 0 || $n2 != 0} {
-        foreach zero [quadratic $n2 $n1 $n0] {
-            dict lappend exact zeros $zero
-        }
-    }
+    set roots [first_stage_roots $stage]
+    dict lappend exact poles {*}[dict get $roots poles]
+    dict lappend exact zeros {*}[dict get $roots zeros]
     dict set exact numerator [pmul [dict get $exact numerator] [list 1.0 [expr {double($n1) / $n0}] [expr {double($n2) / $n0}]]]
     dict set exact denominator [pmul [dict get $exact denominator] [list 1.0 [expr {double($d1) / $d0}]]]
     return $exact
