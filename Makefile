@@ -10,7 +10,7 @@ GDS := build/layout/miller_opamp.gds
 REPORT := build/dewmoc/report.txt
 BUDGET := build/dewmoc/budget.txt
 
-.PHONY: all netlist layout report signoff test cases tool lock clean
+.PHONY: all netlist layout report signoff test cases tool lock clean tables size proof corners crossings
 
 all: signoff
 
@@ -59,6 +59,25 @@ tool: $(NETLIST)
 	tclsh tests/tool/all.tcl
 
 test: cases tool signoff
+
+# steps outside CI, each of which rewrites committed files
+JOBS ?= 4
+CORNER_NETLISTS := netlist/miller_opamp.spice netlist/miller_opamp_tool.spice tests/cases/fast_crossover.spice
+
+tables:
+	char/all $(JOBS)
+
+size:
+	bin/dewmoc size
+
+proof: $(NETLIST)
+	bin/dewmoc proof
+
+corners: $(NETLIST)
+	bin/dewmoc corners $(addprefix --netlist ,$(CORNER_NETLISTS)) --jobs $(JOBS)
+
+crossings:
+	crossings/run $(JOBS)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

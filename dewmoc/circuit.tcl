@@ -130,7 +130,7 @@ proc ::dewmoc::circuit::read_netlist {path} {
     return $design
 }
 
-# table process for a corner's process at its temperature
+# the tables' temperature for a corner's, which must be one of the three swept
 proc ::dewmoc::circuit::table_temp {temp} {
     foreach known {-40 27 125} {
         if {abs($temp - $known) < 1e-6} {
@@ -543,7 +543,8 @@ proc ::dewmoc::circuit::input_range {design corner} {
     return $result
 }
 
-# the design with a planted fault: Cc at half its area, or the second stage at half its width
+# the design as a fault would leave it, for the tool's what-if prediction: Cc at half its area, or the second
+# stage at half its width
 proc ::dewmoc::circuit::variant {design fault} {
     switch -- $fault {
         cc_area_halved {
@@ -556,7 +557,7 @@ proc ::dewmoc::circuit::variant {design fault} {
             }
         }
         default {
-            ::dewmoc::refuse "no fault $fault; the tool plants cc_area_halved and second_stage_halved"
+            ::dewmoc::refuse "no fault $fault; the tool predicts cc_area_halved and second_stage_halved"
         }
     }
     return $design

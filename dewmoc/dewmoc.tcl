@@ -51,7 +51,7 @@ proc ::dewmoc::entries {path what entries} {
     return $result
 }
 
-foreach part {spec tables passives twonode circuit budget report proof size} {
+foreach part {spec tables passives twonode circuit budget report proof size pages} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset part

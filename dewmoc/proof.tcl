@@ -93,7 +93,7 @@ proc ::dewmoc::proof::printed {log name what} {
     return $value
 }
 
-# the follower at vcm, as doc/operating_point.sh and benches/op.sp set it up
+# the follower at vcm, as benches/operating_point.sh and benches/op.sp set it up
 proc ::dewmoc::proof::operating_point_deck {design netlist corner} {
     variable quantities
     set lines [list "miller_opamp operating point at [dict get $corner name]" [header $corner] \

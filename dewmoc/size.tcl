@@ -515,7 +515,6 @@ proc ::dewmoc::size::netlist_text {design command} {
     join $lines \n
 }
 
-# the predictions at every locked corner, input range included, and the figure of merit
 # a start-up leg that leaks into pbias moves the core, most at the fast cold corners where XMS3 is strongest
 proc ::dewmoc::size::startup_check {evaluation} {
     set corner [dict get $evaluation corner]
@@ -540,6 +539,7 @@ proc ::dewmoc::size::startup_check {evaluation} {
     }
 }
 
+# the predictions at every locked corner, input range and start-up leg included
 proc ::dewmoc::size::predictions {design spec} {
     set result [dict create]
     foreach corner [::dewmoc::spec::corners $spec] {

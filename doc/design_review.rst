@@ -108,7 +108,7 @@ A second measurement of the signed-off amplifier, recorded in the Design review 
      - test or run
    * - A1
      - medium
-     - The NMOS mirror (4 um by 10 um) needs far more gate voltage than the driver XMN5 (20 um by 1 um) at their currents. At ss_3v6_125_rcfast mir sits at 1.648 V and n1 at 1.025 V, so XMP4 keeps 0.486 V from source to drain and its gds is 0.253 uS against 0.069 uS for XMP5 (``doc/operating_point.sh ss_3v6_125_rcfast`` at commit a280a75). The common-mode rejection follows gm1 / abs(gds4 - gds5) within 0.45 dB at all nine corners and is 52.53 dB at worst. The same cause gives a systematic offset of -0.59 mV at tt and -1.88 mV at ss_3v6_125_rcfast, and leaves no 0.1 percent input range at ff_2v7_125 and ss_3v6_125_rcfast. No binding row fails.
+     - The NMOS mirror (4 um by 10 um) needs far more gate voltage than the driver XMN5 (20 um by 1 um) at their currents. At ss_3v6_125_rcfast mir sits at 1.648 V and n1 at 1.025 V, so XMP4 keeps 0.486 V from source to drain and its gds is 0.253 uS against 0.069 uS for XMP5 (``benches/operating_point.sh ss_3v6_125_rcfast`` (then ``doc/operating_point.sh``) at commit a280a75). The common-mode rejection follows gm1 / abs(gds4 - gds5) within 0.45 dB at all nine corners and is 52.53 dB at worst. The same cause gives a systematic offset of -0.59 mV at tt and -1.88 mV at ss_3v6_125_rcfast, and leaves no 0.1 percent input range at ff_2v7_125 and ss_3v6_125_rcfast. No binding row fails.
      - None in this step: the mirror is resized by the sizing tool, which is to match the mirror's and the driver's gate-source voltages at every corner. The notes on the amplifier now give this cause in place of the tail's output resistance, with the figures of each corner.
      - The stretch rows systematic_offset, cmrr_1k, input_range_low and input_range_high at all nine corners in every sign-off run; at commit a280a75 they miss at 6, 4, 4 and 3 corners, and ``signoff/pending`` lists each with its worst figure. ``tests/cases/cmrr_hand.sh`` holds the cmrr bench to gm1 / abs(gds4 - gds5) within 1 dB at ss_3v6_125_rcfast (52.46 against 52.53 dB).
    * - A2

@@ -16,7 +16,7 @@ Every other current is a copy of I_B through PMOS devices of the same finger (4 
 
     I_tail = 4 I_B = 20.9 uA,    I_2 = 18 I_B = 94.1 uA,    I_VDD = (2 + 4 + 18) I_B + I_start = 125.5 uA + I_start
 
-where I_start is the start-up pull-up XMS3 (w = 0.5 um, l = 30 um), about 1 uA. The operating point gives 20.8 uA, 94.0 uA and 126.8 uA in all.
+where I_start is the start-up pull-up XMS3 (w = 0.5 um, l = 30 um), 1.53 uA at tt (``benches/operating_point.sh tt`` at commit 6ced4e4), so 127.0 uA in all. The operating point gives 20.8 uA, 94.0 uA and 126.8 uA in all.
 
 Small-signal model
 ------------------
@@ -38,7 +38,7 @@ The phase margin is 180 degrees plus the phase at the frequency f0 where the pro
 Figures
 -------
 
-Operating-point values (from ``doc/operating_point.sh CORNER`` at commit c6698fa, which runs ngspice on ``netlist/miller_opamp.spice``):
+Operating-point values, from ngspice on ``netlist/miller_opamp.spice`` by ``benches/operating_point.sh CORNER`` at commit c6698fa, where the script was ``doc/operating_point.sh``:
 
 ==================  ========  ===========  =================
 quantity            tt        ss_2v7_125   ss_3v6_125_rcfast
@@ -90,7 +90,7 @@ Slew
 
 The step bench drives a unity-gain inverting stage (100 kOhm in and in feedback, so the loop runs at a feedback factor of 1/2) with a 1 V step each way and reads the 20 to 80 percent slope of OUT. While the amplifier slews, the pair is switched to one side and n1 hardly moves, so Cc carries the first stage's net current and OUT follows it.
 
-On a falling edge the tail current flows through XMP5 into n1 and Cc, and the driver XMN5 can sink any current that CL needs, so the slope is I_tail / Cc. On a rising edge the mirror sinks the tail current from n1, and the load XMP6 must charge both CL and Cc, so the slope is the lesser of I_tail / Cc and I_2 / (CL + Cc). The rising edge is therefore the slower one. With the currents of the operating point (``doc/operating_point.sh CORNER`` at commit 472ea60):
+On a falling edge the tail current flows through XMP5 into n1 and Cc, and the driver XMN5 can sink any current that CL needs, so the slope is I_tail / Cc. On a rising edge the mirror sinks the tail current from n1, and the load XMP6 must charge both CL and Cc, so the slope is the lesser of I_tail / Cc and I_2 / (CL + Cc). The rising edge is therefore the slower one. With the currents of the operating point (``benches/operating_point.sh CORNER`` (then ``doc/operating_point.sh``) at commit 472ea60):
 
 ==================  ========  ===========  =================
 figure              tt        ss_2v7_m40   ss_3v6_125_rcfast

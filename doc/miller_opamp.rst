@@ -23,7 +23,7 @@ A constant-gm bias core (XMN1, XMN2 with four times the width, XRB in XMN2's sou
 
 The first stage is a PMOS pair (XMP4, XMP5) in an n-well of its own, tied to the tail, with an NMOS mirror load (XMN3, XMN4). Its output is node n1. The second stage is the NMOS driver XMN5 with the PMOS current-source load XMP6, so VDD ripple reaches OUT only through the high output impedance of XMP6. Cc (XCC, cap_cmim) and the nulling resistor Rz (XRZ, rppd) run in series from n1 to OUT, with Cc's bottom plate on n1. Rz is made of the same rppd as the bias resistor, so it tracks 1/gm2 over process and temperature and holds the zero in the left half plane.
 
-The start-up leg keeps the bias out of its zero-current state. The long PMOS XMS3 pulls node su high while the core is off, and XMS1 then pulls pbias down until the core conducts. Once nbias rises, XMS2 pulls su to VSS and XMS1 turns off. XMS3 draws about 1 uA while the amplifier runs.
+The start-up leg keeps the bias out of its zero-current state. The long PMOS XMS3 pulls node su high while the core is off, and XMS1 then pulls pbias down until the core conducts. Once nbias rises, XMS2 pulls su to VSS and XMS1 turns off. While the amplifier runs, XMS3 draws 1.53 uA at tt, 0.68 uA at ss_2v7_125 and 2.42 uA at ff_3v6_m40 (op runs of the schematic netlist ``netlist/miller_opamp.spice`` by ``benches/operating_point.sh CORNER`` at commit 6ced4e4).
 
 ======  ============  ==========  ======  =======  ==============================
 device  type          w (um)      l (um)  fingers  role
@@ -89,7 +89,7 @@ Every binding row is met at every corner. Five stretch rows are missed: the VSS 
 
 The VSS rejection at 10 kHz is a stretch row and is missed at eight of the nine corners. VSS ripple reaches the gate of XMN5 through Cc, so the first stage must supply s Cc v_ss and the rejection is about gm1 / (2 pi f Cc). At 10 kHz that estimate gives 54.2 dB at tt, where the bench reads 54.0 dB. At ss_3v6_125_rcfast it gives 55.1 dB against 51.0 dB simulated, so a second path, not identified yet, adds to the ripple there. Meeting 55 dB at every corner needs a change of topology. The VDD rejection, which the converter's ripple sets, is 75.5 dB at its worst.
 
-Per corner:
+Per corner, on the extracted netlist of the sign-off run of commit a280a75:
 
 ==================  =====  =====  =====  =====  =====  ========  =====  =====  =====  =====  =====
 corner              gain   ugf    pm     idd    psrr   psrr_vss  rise   fall   noise  low    high

@@ -7,7 +7,7 @@ source "$(dirname "$0")/common.bash"
 corner=ss_3v6_125_rcfast
 bound_db=1
 
-doc/operating_point.sh "$corner" > "$work/op.out" 2>&1 || fail "doc/operating_point.sh $corner failed: $(tail -n 1 "$work/op.out")"
+benches/operating_point.sh "$corner" > "$work/op.out" 2>&1 || fail "benches/operating_point.sh $corner failed: $(tail -n 1 "$work/op.out")"
 hand=$(awk '
   $1 == "xmp4[gm]" { g4 = $3; n++ } $1 == "xmp5[gm]" { g5 = $3; n++ }
   $1 == "xmp4[gds]" { d4 = $3; n++ } $1 == "xmp5[gds]" { d5 = $3; n++ }

@@ -2,9 +2,9 @@
 source "$(dirname "$0")/common.bash"
 
 # the hand calculation's operating point against the op bench, and a corner that the specification lacks
-doc/operating_point.sh nokit_corner > "$work/bad.out" 2>&1 && fail "doc/operating_point.sh accepted a corner that is not in the specification"
+benches/operating_point.sh nokit_corner > "$work/bad.out" 2>&1 && fail "benches/operating_point.sh accepted a corner that is not in the specification"
 
-doc/operating_point.sh ss_2v7_125 > "$work/ss_2v7_125.out" 2>&1 || fail "doc/operating_point.sh ss_2v7_125 failed: $(tail -n 1 "$work/ss_2v7_125.out")"
+benches/operating_point.sh ss_2v7_125 > "$work/ss_2v7_125.out" 2>&1 || fail "benches/operating_point.sh ss_2v7_125 failed: $(tail -n 1 "$work/ss_2v7_125.out")"
 idd=$(awk '$1 == "-i(vdd)" { printf "%.4f", $3*1e6 }' "$work/ss_2v7_125.out")
 gm=$(awk '$1 == "xmn5[gm]" { print $3 }' "$work/ss_2v7_125.out")
 [ -n "$idd" ] && [ -n "$gm" ] || fail "no supply current or gm2 in the script's output"

@@ -2,7 +2,7 @@
 # prints the small-signal values that the hand calculation uses, at one locked corner
 set -eu -o pipefail
 cd "$(dirname "$0")/.."
-corner=${1:?usage: doc/operating_point.sh CORNER}
+corner=${1:?usage: benches/operating_point.sh CORNER}
 netlist=netlist/miller_opamp.spice
 [ -s "$netlist" ] || { echo "missing $netlist (make netlist)"; exit 1; }
 
@@ -25,7 +25,7 @@ mkdir -p "$run"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
 cp "$netlist" "$run/miller_opamp.spice"
 
-devices="n.xdut.xmn1.nsg13_hv_nmos n.xdut.xmp4.nsg13_hv_pmos n.xdut.xmp5.nsg13_hv_pmos n.xdut.xmn3.nsg13_hv_nmos n.xdut.xmn4.nsg13_hv_nmos n.xdut.xmn5.nsg13_hv_nmos n.xdut.xmp6.nsg13_hv_pmos n.xdut.xmp3.nsg13_hv_pmos"
+devices="n.xdut.xmn1.nsg13_hv_nmos n.xdut.xmp4.nsg13_hv_pmos n.xdut.xmp5.nsg13_hv_pmos n.xdut.xmn3.nsg13_hv_nmos n.xdut.xmn4.nsg13_hv_nmos n.xdut.xmn5.nsg13_hv_nmos n.xdut.xmp6.nsg13_hv_pmos n.xdut.xmp3.nsg13_hv_pmos n.xdut.xms3.nsg13_hv_pmos n.xdut.xms2.nsg13_hv_nmos n.xdut.xms1.nsg13_hv_nmos"
 {
   echo "miller_opamp operating point at $corner"
   echo ".lib cornerMOShv.lib mos_$process"

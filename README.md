@@ -21,6 +21,16 @@ On a fresh machine of the project's kind, from the repository root:
 
 `.ci/run` installs the Debian packages it calls, checks for the EDA tools of the machine's image and runs `make test`. Both commands need `PDK_ROOT` to hold `ihp-sg13g2`.
 
+The steps that CI does not run rewrite committed files and are run by hand, each with a make target (`JOBS=N` sets the parallel runs, 4 by default):
+
+| target | command | writes |
+|---|---|---|
+| `make tables` | `char/all` | the device tables under `tables/` |
+| `make size` | `bin/dewmoc size` | `designs/miller_opamp.sizes` and `netlist/miller_opamp_tool.spice` |
+| `make proof` | `bin/dewmoc proof` | `doc/transistor_proof.rst` |
+| `make corners` | `bin/dewmoc corners` | `doc/corner_table.rst` |
+| `make crossings` | `crossings/run` | `doc/crossings.rst` |
+
 ## Tools
 
 | tool | used for |
@@ -45,11 +55,11 @@ CACE, which the architecture names for the datasheet, is not installed by this p
 | `xschem/` | schematic and symbol |
 | `designs/` | the tool's design file and the sizes file that `bin/dewmoc size` writes from it, and the plan's starting budget |
 | `netlist/` | netlist written by xschem (committed copy of `build/netlist/`), and the tool's netlist written by `bin/dewmoc size` |
-| `benches/` | ngspice decks that sign-off runs |
+| `benches/` | ngspice decks that sign-off runs, and `operating_point.sh`, which prints the operating point that the hand calculation uses |
 | `layout/` | Magic Tcl script of the layout |
 | `signoff/` | configuration, the locked specification and the pending list |
 | `tests/` | `run`, test cases (`cases/`), the tool's tcltest suite (`tool/`, run by `tclsh tests/tool/all.tcl`), planted faults (`faults/`), and the benchmark `benchmark/nine_corners.tcl`, run by hand |
-| `crossings/` | crossing runs outside CI, `crossings/run [JOBS]`, which writes `doc/crossings.rst` |
-| `doc/` | datasheet, design notes, the note on the sizing tool and its report (`doc/tool_report.txt`, written by `make report`) |
+| `crossings/` | crossing runs outside CI, `crossings/run [JOBS]`, which writes `doc/crossings.rst` from the tables of `signoff sim` |
+| `doc/` | documents only: datasheet, design notes, the note on the sizing tool and the pages the tool writes (reports, transistor proof, corner table) |
 
 `signoff/miller_opamp.limits.toml` is a copy of the locked specification, made by `make lock`, and is never edited.
