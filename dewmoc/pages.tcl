@@ -175,10 +175,15 @@ proc ::dewmoc::pages::signoff_table {path spec} {
 # signoff's own rows as an rst table: worst, where and status as it wrote them
 proc ::dewmoc::pages::signoff_rows {rows} {
     set groups [list {} {row limit worst where status}]
-    set cells [lmap row $rows {
-        list [dict get $row name] [string trim "[dict get $row limit] [dict get $row unit]"] \
-            [string trim "[dict get $row worst] [dict get $row unit]"] [dict get $row where] [dict get $row status]
-    }]
+    set cells {}
+    foreach row $rows {
+        set worst [dict get $row worst]
+        if {$worst ne {}} {
+            set worst [string trim "$worst [dict get $row unit]"]
+        }
+        lappend cells [list [dict get $row name] [string trim "[dict get $row limit] [dict get $row unit]"] \
+            $worst [dict get $row where] [dict get $row status]]
+    }
     table $groups $cells
 }
 

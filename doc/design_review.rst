@@ -138,3 +138,7 @@ A reading of the work orders for the tool against its code, with three checks in
      - Flipping the convergence test of the pair's Newton steps in ``follower_offset`` left every result of the tool within numerical noise, so a case that failed on it would have pinned noise.
      - ``follower_offset`` returns the pair's surplus current at its last Newton step, the step whose currents the offset uses, and a case bounds it. The flipped test moves the systematic offset of the signed-off netlist at tt by 0.83 uV (-0.5952 to -0.5944 mV) and the tool's own by about 0.06 nV.
      - ``follower_newton_residual`` in ``tests/tool/circuit.test``: at tt the residual of the signed-off netlist is 6.3e-10 of the tail current, under the bound of 1e-9, and 1.05e-3 with the test flipped.
+   * - T5
+     - The repair order called the 112.5 uA at ff_3v6_m40_rcslow in the note on the sizing tool unsourced. It is the op bench on the schematic netlist in the corner table of commit dc6e342, while the datasheet's 112.0 uA for the same corner is the extracted netlist's in the sign-off run of commit a280a75, and neither text named its netlist, so the two read as one figure in two values. The same order placed a comment over the proc above ``startup_check`` in ``dewmoc/size.tcl``, but its first line describes ``predictions``, the proc below.
+     - Both figures name their netlist and run, and the comment line moved to ``predictions``. The same pass corrected the comments over ``table_temp`` and ``variant`` in ``dewmoc/circuit.tcl`` and the start-up current of XMS3 in the datasheet, which read about 1 uA and is 1.53 uA at tt and 0.68 to 2.42 uA over the nine corners.
+     - None beyond the reading. ``benches/operating_point.sh`` at commit 6ced4e4 on the schematic netlist reads 112.55 uA at ff_3v6_m40_rcslow and the XMS3 currents above.

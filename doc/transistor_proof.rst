@@ -3,7 +3,7 @@ Proof on the transistor netlist
 
 The amplifier is the two-stage Miller design of ``xschem/miller_opamp.sch``, with Rz in series with Cc. The tool predicts its dominant pole p1, its second pole p2, the zero of Rz and Cc, the unity-gain frequency and the phase margin from its device tables, without a simulator. This page sets those figures against ngspice with the kit's models on the transistor netlist, for the signed-off design (``netlist/miller_opamp.spice``) and for the tool's own (``netlist/miller_opamp_tool.spice``), at tt, ss_2v7_125 and ss_3v6_125_rcfast.
 
-Made by ``tclsh doc/transistor_proof.tcl`` at commit 229a533, with the runs in ``build/proof``.
+Made by ``bin/dewmoc proof --out doc/transistor_proof.rst`` at commit f58502f, with the runs in ``build/proof``.
 
 Runs
 ----

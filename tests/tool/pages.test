@@ -40,6 +40,12 @@ test pages_table_rst "the rst table shows the status text unchanged, a missed ro
         [regexp {phase_margin +at least 55 deg +54.2 deg +ss_3v6_125_rcfast +missed on the layout} $text]
 } -result {1 1}
 
+test pages_table_not_measured "a row signoff did not measure keeps its empty worst and its status" -body {
+    set text [::dewmoc::pages::signoff_rows [::dewmoc::pages::signoff_table \
+        [signoff_table_file unmeasured [list $heading "| $gain_about | at least 70 |  | dB |  |  |  | not measured |"]] $spec]]
+    regexp -line {^dc_gain +at least 70 dB +not measured$} $text
+} -result 1
+
 test pages_table_missing "a table that is not there is refused" -body {
     refusal [file join [scratch pages_missing] table.md]
 } -match glob -result {1 {DEWMOC REFUSED} {*cannot be read}}
