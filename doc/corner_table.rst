@@ -1,24 +1,43 @@
-Made by ``tclsh doc/corner_table.tcl netlist/miller_opamp.spice netlist/miller_opamp_tool.spice tests/cases/fast_crossover.spice doc/corner_table.rst`` at commit 4b536c5. The tool's figures come from ``::dewmoc::circuit::evaluate`` at each corner of ``signoff/miller_opamp.limits.toml``, the bench figures from ``signoff sim --schematic`` of the op, loop, offset, psrr, startup and cmrr benches without mismatch and of the offset bench at tt with 30 mismatch samples. A difference is the tool's figure less the bench's, relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent for idd and ugf, 1 dB for gain and 1 degree for margin. ``!`` marks a bench figure that misses its binding limit, ``~`` one that misses only a stretch limit. n/a stands where the tool gives no figure, and a tool range edge with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent.
+Made by ``bin/dewmoc corners --netlist netlist/miller_opamp.spice --netlist netlist/miller_opamp_tool.spice --netlist tests/cases/fast_crossover.spice --out doc/corner_table.rst`` at commit 15b9999. The tool's figures come from ``::dewmoc::circuit::evaluate`` at each corner of ``signoff/miller_opamp.limits.toml``, the bench figures from ``signoff sim --schematic`` of the op, loop, offset, psrr, startup and cmrr benches without mismatch and of the offset bench at tt with 30 mismatch samples. A difference is the tool's figure less the bench's, relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent for idd and ugf, 1 dB for gain and 1 degree for margin. The rows' worst figures and their status are signoff sim's own, copied from the ``spec/table.md`` of its runs. n/a stands where the tool gives no figure, and a tool range edge with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent.
 
 ``netlist/miller_opamp.spice``, with the bench runs in ``build/corner_table/miller_opamp``:
 
-=================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ========  ====  ======  =====  =======  ======  =======
-..                 idd uA                gain dB              ugf MHz               pm deg               psrr 10k dB  start_up  vos mV            cmrr 1k dB    range low V     range high V
------------------  --------------------  -------------------  --------------------  -------------------  -----------  --------  ----------------  ------------  --------------  ---------------
-corner             tool   bench  diff %  tool   bench  diff   tool   bench  diff %  tool   bench  diff   bench        bench     tool    bench     tool  bench   tool   bench    tool    bench
-=================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ========  ====  ======  =====  =======  ======  =======
-tt                 126.3  126.8  -0.4    95.26  95.32  -0.06  4.576  4.545  +0.7    68.55  68.60  -0.05  90.9         1         -0.595  -0.597 ~  70.1  70.0    0.877  0.872    >2.198  2.266
-ss_2v7_125         134.1  134.2  -0.1    87.81  87.89  -0.07  3.486  3.446  +1.1    69.86  70.02  -0.17  80.4         1         -1.156  -1.163 ~  61.4  61.2 ~  1.142  1.154 ~  1.482   1.480 ~
-ss_2v7_m40         93.2   93.6   -0.4    98.51  98.44  +0.07  4.056  4.018  +1.0    71.33  71.24  +0.10  92.1         1         -0.372  -0.371    76.1  76.1    0.660  0.664    >1.598  1.658
-ff_3v6_m40         129.7  130.8  -0.8    97.65  97.62  +0.03  6.002  5.971  +0.5    66.00  65.99  +0.01  93.2         1         -0.457  -0.453    73.9  73.9    0.732  0.742    >2.498  2.650
-ff_2v7_125         175.1  175.2  -0.1    81.08  81.22  -0.14  4.962  4.887  +1.5    63.64  64.05  -0.41  75.5         1         -1.762  -1.803 ~  57.9  57.6 ~  none   none ~   none    none ~
-ss_3v6_125_rcfast  187.8  188.1  -0.2    83.40  83.42  -0.02  4.937  4.867  +1.4    63.65  64.05  -0.40  77.2         1         -1.873  -1.898 ~  52.8  52.5 ~  none   none ~   none    none ~
-ff_3v6_m40_rcslow  113.6  112.5  +0.9    97.79  97.81  -0.02  4.811  4.757  +1.1    74.25  73.80  +0.45  75.7         1         -0.418  -0.410    75.3  75.6    0.688  0.690    >2.498  2.676
-sf_3v3_27          127.7  128.1  -0.4    95.44  95.51  -0.07  4.638  4.603  +0.8    68.15  68.22  -0.07  90.5         1         -0.611  -0.611 ~  68.7  68.6 ~  0.927  0.934 ~  >2.198  2.294
-fs_3v3_27          125.1  125.4  -0.3    94.98  95.06  -0.08  4.519  4.484  +0.8    68.96  69.00  -0.04  91.3         1         -0.586  -0.588 ~  71.6  71.4    0.799  0.808    >2.198  2.236
-=================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ========  ====  ======  =====  =======  ======  =======
+=================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  ====  =====  =====  =====  ======  =====
+..                 idd uA                gain dB              ugf MHz               pm deg               psrr 10k dB  start_up  vos mV          cmrr 1k dB   range low V   range high V
+-----------------  --------------------  -------------------  --------------------  -------------------  -----------  --------  --------------  -----------  ------------  -------------
+corner             tool   bench  diff %  tool   bench  diff   tool   bench  diff %  tool   bench  diff   bench        bench     tool    bench   tool  bench  tool   bench  tool    bench
+=================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  ====  =====  =====  =====  ======  =====
+tt                 126.3  126.8  -0.4    95.26  95.32  -0.06  4.576  4.545  +0.7    68.55  68.60  -0.05  90.9         1         -0.595  -0.597  70.1  70.0   0.877  0.872  >2.198  2.266
+ss_2v7_125         134.1  134.2  -0.1    87.81  87.89  -0.07  3.486  3.446  +1.1    69.86  70.02  -0.17  80.4         1         -1.156  -1.163  61.4  61.2   1.142  1.154  1.482   1.480
+ss_2v7_m40         93.2   93.6   -0.4    98.51  98.44  +0.07  4.056  4.018  +1.0    71.33  71.24  +0.10  92.1         1         -0.372  -0.371  76.1  76.1   0.660  0.664  >1.598  1.658
+ff_3v6_m40         129.7  130.8  -0.8    97.65  97.62  +0.03  6.002  5.971  +0.5    66.00  65.99  +0.01  93.2         1         -0.457  -0.453  73.9  73.9   0.732  0.742  >2.498  2.650
+ff_2v7_125         175.1  175.2  -0.1    81.08  81.22  -0.14  4.962  4.887  +1.5    63.64  64.05  -0.41  75.5         1         -1.762  -1.803  57.9  57.6   none   none   none    none
+ss_3v6_125_rcfast  187.8  188.1  -0.2    83.40  83.42  -0.02  4.937  4.867  +1.4    63.65  64.05  -0.40  77.2         1         -1.873  -1.898  52.8  52.5   none   none   none    none
+ff_3v6_m40_rcslow  113.6  112.5  +0.9    97.79  97.81  -0.02  4.811  4.757  +1.1    74.25  73.80  +0.45  75.7         1         -0.418  -0.410  75.3  75.6   0.688  0.690  >2.498  2.676
+sf_3v3_27          127.7  128.1  -0.4    95.44  95.51  -0.07  4.638  4.603  +0.8    68.15  68.22  -0.07  90.5         1         -0.611  -0.611  68.7  68.6   0.927  0.934  >2.198  2.294
+fs_3v3_27          125.1  125.4  -0.3    94.98  95.06  -0.08  4.519  4.484  +0.8    68.96  69.00  -0.04  91.3         1         -0.586  -0.588  71.6  71.4   0.799  0.808  >2.198  2.236
+=================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  ====  =====  =====  =====  ======  =====
 
-Offset sigma at tt over 30 mismatch samples: tool 1.005 mV, bench 0.939 mV against at most 2 mV (signoff sim printed 0.9390516 mV for the row offset_sigma).
+Offset sigma at tt over 30 mismatch samples: tool 1.005 mV, signoff sim 0.93905 mV.
+
+Each row's worst figure, where it fell and its status, as signoff sim wrote them in its table:
+
+====================  =============================  ==========  =======================  =================================
+row                   limit                          worst       where                    status
+====================  =============================  ==========  =======================  =================================
+dc_gain               at least 70 dB                 81.217 dB   ff_2v7_125               met on the schematic
+unity_gain_frequency  at least 3 MHz                 3.4463 MHz  ss_2v7_125               met on the schematic
+phase_margin          at least 55 deg                64.051 deg  ss_3v6_125_rcfast        met on the schematic
+supply_current        at most 250 uA                 188.14 uA   ss_3v6_125_rcfast        met on the schematic
+psrr_10k              at least 55 dB                 75.493 dB   ff_2v7_125               met on the schematic
+start_up              at least 1                     1           tt                       met on the schematic
+psrr_vss_10k          at least 55 dB                 51.003 dB   ss_3v6_125_rcfast        missed on the schematic (stretch)
+systematic_offset     at least -0.5, at most 0.5 mV  -1.8979 mV  ss_3v6_125_rcfast        missed on the schematic (stretch)
+cmrr_1k               at least 70 dB                 52.461 dB   ss_3v6_125_rcfast        missed on the schematic (stretch)
+input_range_low       at most 0.9 V                                                       not measured (stretch)
+input_range_high      at least 1.5 V                                                      not measured (stretch)
+offset_sigma          at most 2 mV                   0.93905 mV  tt, sigma of 30 samples  met on the schematic
+====================  =============================  ==========  =======================  =================================
 
 The input range is shown as none for the cmrr at ff_2v7_125: cmrr: the gain error does not leave 0.1 percent on both sides of vcm within the sweeps, so no input range (see build/corner_table/miller_opamp/corners/spec/cmrr/ff_2v7_125/run.log).
 
@@ -42,7 +61,26 @@ sf_3v3_27          57.4  57.9   -0.9    91.72  91.40  +0.32  4.374  4.349  +0.6 
 fs_3v3_27          56.4  56.9   -0.8    91.10  90.85  +0.25  4.276  4.266  +0.2    65.78  65.94  -0.15  100.3        1         0.001   -0.005  115.9  114.2  0.219  0.206  >2.198  2.410
 =================  ====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  =====  =====  =====  =====  ======  =====
 
-Offset sigma at tt over 30 mismatch samples: tool 1.019 mV, bench 1.009 mV against at most 2 mV (signoff sim printed 1.009003 mV for the row offset_sigma).
+Offset sigma at tt over 30 mismatch samples: tool 1.019 mV, signoff sim 1.009 mV.
+
+Each row's worst figure, where it fell and its status, as signoff sim wrote them in its table:
+
+====================  =============================  ===========  =======================  =================================
+row                   limit                          worst        where                    status
+====================  =============================  ===========  =======================  =================================
+dc_gain               at least 70 dB                 89.001 dB    ff_2v7_125               met on the schematic
+unity_gain_frequency  at least 3 MHz                 3.2902 MHz   ss_2v7_125               met on the schematic
+phase_margin          at least 55 deg                60.517 deg   ff_2v7_125               met on the schematic
+supply_current        at most 250 uA                 83.663 uA    ss_3v6_125_rcfast        met on the schematic
+psrr_10k              at least 55 dB                 97.53 dB     ss_2v7_125               met on the schematic
+start_up              at least 1                     1            tt                       met on the schematic
+psrr_vss_10k          at least 55 dB                 51.768 dB    ss_2v7_125               missed on the schematic (stretch)
+systematic_offset     at least -0.5, at most 0.5 mV  -0.02958 mV  ff_3v6_m40               met on the schematic (stretch)
+cmrr_1k               at least 70 dB                 109.77 dB    ff_3v6_m40               met on the schematic (stretch)
+input_range_low       at most 0.9 V                  0.38 V       ss_3v6_125_rcfast        met on the schematic (stretch)
+input_range_high      at least 1.5 V                 1.774 V      ss_2v7_m40               met on the schematic (stretch)
+offset_sigma          at most 2 mV                   1.009 mV     tt, sigma of 30 samples  met on the schematic
+====================  =============================  ===========  =======================  =================================
 
 ``tests/cases/fast_crossover.spice``, with the bench runs in ``build/corner_table/fast_crossover``:
 
@@ -62,4 +100,23 @@ sf_3v3_27          126.1  127.0  -0.7    91.72  91.50  +0.21  8.763   8.692   +0
 fs_3v3_27          124.1  124.9  -0.6    91.09  90.96  +0.14  8.541   8.502   +0.5    64.22  64.49  -0.28  105.5        1         0.001   -0.004  115.7  114.6  0.219  0.206  >2.198  2.412
 =================  =====  =====  ======  =====  =====  =====  ======  ======  ======  =====  =====  =====  ===========  ========  ======  ======  =====  =====  =====  =====  ======  =====
 
-Offset sigma at tt over 30 mismatch samples: tool 0.761 mV, bench 0.928 mV against at most 2 mV (signoff sim printed 0.9276411 mV for the row offset_sigma).
+Offset sigma at tt over 30 mismatch samples: tool 0.761 mV, signoff sim 0.92764 mV.
+
+Each row's worst figure, where it fell and its status, as signoff sim wrote them in its table:
+
+====================  =============================  ============  =======================  ==============================
+row                   limit                          worst         where                    status
+====================  =============================  ============  =======================  ==============================
+dc_gain               at least 70 dB                 89.102 dB     ff_2v7_125               met on the schematic
+unity_gain_frequency  at least 3 MHz                 6.5535 MHz    ss_2v7_125               met on the schematic
+phase_margin          at least 55 deg                58.508 deg    ff_2v7_125               met on the schematic
+supply_current        at most 250 uA                 184.75 uA     ss_3v6_125_rcfast        met on the schematic
+psrr_10k              at least 55 dB                 102.71 dB     ss_2v7_125               met on the schematic
+start_up              at least 1                     1             tt                       met on the schematic
+psrr_vss_10k          at least 55 dB                 57.271 dB     ss_2v7_125               met on the schematic (stretch)
+systematic_offset     at least -0.5, at most 0.5 mV  -0.028849 mV  ff_3v6_m40               met on the schematic (stretch)
+cmrr_1k               at least 70 dB                 109.88 dB     ff_3v6_m40               met on the schematic (stretch)
+input_range_low       at most 0.9 V                  0.382 V       ss_3v6_125_rcfast        met on the schematic (stretch)
+input_range_high      at least 1.5 V                 1.776 V       ss_2v7_m40               met on the schematic (stretch)
+offset_sigma          at most 2 mV                   0.92764 mV    tt, sigma of 30 samples  met on the schematic
+====================  =============================  ============  =======================  ==============================

@@ -169,7 +169,7 @@ Cc is placed so that the worst crossover of the corners lies between the target 
 
 The offset sigma is predicted from the kit's mismatch coefficients in sg13g2_moshv_mismatch.lib: the threshold term delvto over the square root of the area, the current factor factuo, and the width and length offsets dw and dl. The pair's share enters directly and the mirror's share through gm3/gm1. The two devices of each pair vary independently.
 
-The start-up leg must be fully off once the core runs, or XMS1 leaks from pbias and the core settles at a higher current. The tool solves su where XMS3's pull-up current equals what XMS2 sinks at nbias, and the leak of XMS1 at that su, and solves the core with that leak added to XMP2. A design whose leak passes 1 percent of the core's branch current at any corner is refused, naming startup_sense. The signed-off design's XMS2 (2 um by 1 um) leaks 0.3 uA at ff_3v6_m40_rcslow, where su rises to 0.64 V, and the op bench reads 112.5 uA of supply current there, where the tool without the leak predicted 97.0 uA.
+The start-up leg must be fully off once the core runs, or XMS1 leaks from pbias and the core settles at a higher current. The tool solves su where XMS3's pull-up current equals what XMS2 sinks at nbias, and the leak of XMS1 at that su, and solves the core with that leak added to XMP2. A design whose leak passes 1 percent of the core's branch current at any corner is refused, naming startup_sense. The signed-off design's XMS2 (2 um by 1 um) leaks 0.3 uA at ff_3v6_m40_rcslow, where su rises to 0.64 V, and the op bench reads 112.5 uA of supply current there on the schematic netlist (corner table of commit 15b9999, as in that of commit dc6e342), where the tool without the leak predicted 97.0 uA. The datasheet's 112.0 uA for the same corner is the extracted netlist's, in the sign-off run of commit a280a75.
 
 The sizes file lists the devices, the unit counts and Cc, the predictions at every locked corner (supply current, gain, crossover, margin, systematic offset, common-mode rejection, input range, and the mir, n1 and su voltages), the predicted offset sigma, the figure of merit, and each target with the room left at its worst corner.
 
@@ -226,7 +226,7 @@ The report evaluates two variants of the design at every corner beside the clean
 Results
 -------
 
-``doc/corner_table.rst`` sets the tool's figures beside ``signoff sim --schematic`` at all nine locked corners, for the signed-off netlist, for the tool's own and for ``tests/cases/fast_crossover.spice``, which the tool sized from the same design file with a crossover target of 6.6 MHz (8.68 MHz at tt, twice the tool's own design), and names the commit and runs that made it. ``tests/tool/corners.test`` repeats the op and loop comparison for the three netlists at the nine corners in CI and holds the margin within 1 degree. In the table of commit 229a533 the tool's worst disagreements are:
+``doc/corner_table.rst`` sets the tool's figures beside ``signoff sim --schematic`` at all nine locked corners, for the signed-off netlist, for the tool's own and for ``tests/cases/fast_crossover.spice``, which the tool sized from the same design file with a crossover target of 6.6 MHz (8.68 MHz at tt, twice the tool's own design), and names the commit and runs that made it. ``tests/tool/corners.test`` repeats the op and loop comparison for the three netlists at the nine corners in CI and holds the margin within 1 degree. In the table of commit 15b9999 the tool's worst disagreements are:
 
 ==========================  ==============  ============  ===============  ==================
 netlist                     supply current  dc gain       crossover        phase margin
@@ -238,7 +238,7 @@ fast_crossover.spice        -1.7 percent    +0.29 dB      +1.7 percent     -0.52
 
 The systematic offset agrees within 0.01 mV, and the offset sigma within 1 percent on the tool's design and 7 percent on the signed-off one. The rejection agrees within 5 dB except at ss_2v7_125, where the tool reads 17 dB low on its own design, and the lower edge of the input range within 25 mV. Before the transcapacitances were modelled (table of commit dc6e342) the tool read the margin 1.3 to 2.6 degrees high at every corner. ``doc/transistor_proof.rst`` gives p1, p2, the zero, the crossover and the margin against ngspice's .pz and the loop bench at tt, ss_2v7_125 and ss_3v6_125_rcfast, all within 4.3 percent and 0.40 degrees, and ``tests/tool/transistor.test`` runs it at tt in CI.
 
-The tool's design (``designs/miller_opamp.design``) meets every binding row on the schematic at all nine corners, as do the stretch rows except slew_rise and psrr_vss_10k. Its worst figures in the corner table of commit 229a533 are 89.00 dB at ff_2v7_125, 3.290 MHz at ss_2v7_125, 60.52 degrees at ff_2v7_125 and 83.7 uA at ss_3v6_125_rcfast, with an offset sigma of 1.009 mV over 30 samples at tt. The figure of merit, the worst crossover times 10 pF over the worst supply current, is 393 MHz pF/mA on the schematic, against the tool's 397 and 183 for the signed-off design on the same benches. ``signoff sim signoff/miller_opamp.toml noise step swing psrr --schematic --samples 0 -D schematic=netlist/miller_opamp_tool.spice`` at commit b8acbdb gave the stretch rows on the tool's design:
+The tool's design (``designs/miller_opamp.design``) meets every binding row on the schematic at all nine corners, as do the stretch rows except slew_rise and psrr_vss_10k. Its worst figures in the corner table of commit 15b9999 are 89.00 dB at ff_2v7_125, 3.290 MHz at ss_2v7_125, 60.52 degrees at ff_2v7_125 and 83.7 uA at ss_3v6_125_rcfast, with an offset sigma of 1.009 mV over 30 samples at tt. The figure of merit, the worst crossover times 10 pF over the worst supply current, is 393 MHz pF/mA on the schematic, against the tool's 397 and 183 for the signed-off design on the same benches. ``signoff sim signoff/miller_opamp.toml noise step swing psrr --schematic --samples 0 -D schematic=netlist/miller_opamp_tool.spice`` at commit b8acbdb gave the stretch rows on the tool's design:
 
 =============  ===================================  ======================
 row            worst on the schematic               limit
