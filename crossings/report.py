@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
-"""Worst figure of each row over the crossing runs, as an rst table.
-
-usage: report.py LIMITS_TOML CORNERS_TOML RUN_NAME VALUES_CSV... > doc/crossings.rst
-Exits 1 when a row is missed or a corner gave no value, 2 on input it cannot read.
-"""
-import csv
-import math
+import re
 import sys
 import tomllib
+
+USAGE = "usage: report.py LIMITS_TOML RUN_NAME NETLIST TABLE_MD... > doc/crossings.rst"
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+RULE = re.compile(r"^\|(\s*:?-{3,}:?\s*\|){8}$")
 
 
 def refuse(message):
@@ -15,98 +13,89 @@ def refuse(message):
     sys.exit(2)
 
 
-def load_toml(path):
+def names_by_about(path):
     try:
         with open(path, "rb") as handle:
-            return tomllib.load(handle)
+            limits = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         refuse(f"cannot read {path}: {error}")
 
-
-def load_values(paths, rows, corners):
-    """a sampled row's place reads 'CORNER, sigma of N samples'"""
-    values, netlists = {}, set()
-    for path in paths:
-        try:
-            with open(path, newline="") as handle:
-                reader = csv.DictReader(handle)
-                if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                    refuse(f"{path} has no row, where and value columns")
-                for line, record in enumerate(reader, start=2):
-                    row, where = record["row"], (record["where"] or "").split(", ")[0]
-                    if row not in rows:
-                        continue
-                    netlists.add(record.get("netlist") or "unnamed")
-                    if where not in corners:
-                        refuse(f"{path} line {line}: corner '{where}' is not a crossing corner")
-                    try:
-                        value = float(record["value"])
-                    except (TypeError, ValueError):
-                        refuse(f"{path} line {line}: value '{record['value']}' is not a number")
-                    if not math.isfinite(value):
-                        refuse(f"{path} line {line}: value '{record['value']}' is not finite")
-                    if (row, where) in values:
-                        refuse(f"{path} line {line}: a second value for {row} at {where}")
-                    values[(row, where)] = value
-        except OSError as error:
-            refuse(f"cannot read {path}: {error}")
-    return values, netlists
+    names = {}
+    for spec in limits.get("spec", []):
+        name, about = spec.get("name"), spec.get("about")
+        if not isinstance(name, str) or not isinstance(about, str):
+            refuse(f"{path}: a row without a name or an about text ({name})")
+        if about in names:
+            refuse(f"{path}: rows {names[about]} and {name} share the about text '{about}'")
+        names[about] = name
+    if not names:
+        refuse(f"{path} holds no row")
+    return names
 
 
-def worst(spec, readings):
-    """readings: (corner, value) in corner order; the first of equal values wins"""
-    if "min" in spec:
-        return min(readings, key=lambda item: item[1])
-    return max(readings, key=lambda item: item[1])
+def cells(line):
+    text = line.strip()
+    if len(text) < 2 or not (text.startswith("|") and text.endswith("|")):
+        return None
+    return [cell.strip() for cell in text[1:-1].split("|")]
 
 
-def missed(spec, value):
-    if "min" in spec and value < spec["min"]:
-        return True
-    return "max" in spec and value > spec["max"]
+def read_table(path, names):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        refuse(f"cannot read {path}: {error}")
+
+    # blank lines after the table are the only ones allowed
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or lines[0].strip() != HEADER:
+        refuse(f"{path} does not begin with the header {HEADER}")
+    if len(lines) < 2 or not RULE.match(lines[1].strip()):
+        refuse(f"{path} line 2 is not the header's rule of 8 cells")
+    if len(lines) == 2:
+        refuse(f"{path} holds no row")
+
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        parts = cells(line)
+        if parts is None or len(parts) != 8:
+            count = "no" if parts is None else len(parts)
+            refuse(f"{path} line {number} has {count} table cells, not 8: {line}")
+        about, limit, worst, unit, where, _, _, status = parts
+        if about not in names:
+            refuse(f"{path} line {number}: no row of the limits has the text '{about}'")
+        rows.append((names[about], limit, worst, unit, where, status, f"{path} line {number}"))
+    return rows
+
+
+def with_unit(figure, unit):
+    return f"{figure} {unit}" if figure and unit else figure
 
 
 def main(argv):
     if len(argv) < 5:
-        refuse("usage: report.py LIMITS_TOML CORNERS_TOML RUN_NAME VALUES_CSV...")
-    limits, crossing, run_name, value_paths = load_toml(argv[1]), load_toml(argv[2]), argv[3], argv[4:]
+        refuse(USAGE)
+    names = names_by_about(argv[1])
+    run_name, netlist = argv[2], argv[3]
 
-    corners = [corner["name"] for corner in crossing.get("corner", [])]
-    if not corners:
-        refuse(f"{argv[2]} names no corner")
-    specs = [spec for spec in limits.get("spec", []) if not spec.get("stretch", False)]
-    if not specs:
-        refuse(f"{argv[1]} holds no binding row")
-    for spec in specs:
-        if ("min" in spec) == ("max" in spec):
-            refuse(f"row {spec.get('name')} has neither or both of min and max")
-    values, netlists = load_values(value_paths, {spec["name"] for spec in specs}, set(corners))
-
-    table, problems = [], []
-    for spec in specs:
-        name = spec["name"]
-        readings = [(corner, values[(name, corner)]) for corner in corners if (name, corner) in values]
-        absent = [corner for corner in corners if (name, corner) not in values]
-        if not readings:
-            problems.append(f"{name}: no value at any crossing corner")
-            table.append((name, spec, None, None, 0, 0))
-            continue
-        corner, value = worst(spec, readings)
-        outside = [where for where, reading in readings if missed(spec, reading)]
-        for where in outside:
-            problems.append(f"{name} missed at {where}: {values[(name, where)]:.6g} {spec.get('unit', '')}".rstrip())
-        if absent:
-            problems.append(f"{name}: no value at {len(absent)} corners, first {absent[0]}")
-        table.append((name, spec, corner, value, len(readings), len(outside)))
+    rows, seen = [], {}
+    for path in argv[4:]:
+        for row in read_table(path, names):
+            if row[0] in seen:
+                refuse(f"{row[6]}: row {row[0]} is given a second time, first at {seen[row[0]]}")
+            seen[row[0]] = row[6]
+            rows.append(row)
 
     print("Crossing runs")
     print("=============")
     print()
-    if netlists == {"layout"}:
-        where = "on the RC-extracted netlist"
-    else:
-        where = "on the netlists signoff names " + (", ".join(sorted(netlists)) or "none")
-    print(f"Written by crossings/report.py, which crossings/run calls, from run {run_name}, {where}, {len(corners)} crossing corners.")
+    print(f"The binding rows' benches were run by ``crossings/run`` on {netlist} at the crossing corners of "
+          f"``crossings/corners.toml``, in run {run_name}. "
+          "Each row's limit, worst figure, the corner where it fell and its status are copied from the tables "
+          "that ``signoff sim`` wrote for the run, in the order signoff wrote them. "
+          "Stretch rows measured by the same benches are kept as signoff lists them, with (stretch) after their status.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
@@ -114,27 +103,13 @@ def main(argv):
     print("   * - Row")
     print("     - Limit")
     print("     - Worst")
-    print("     - Corner")
-    print("     - Corners with a value")
-    print("     - Outside the limit")
-    for name, spec, corner, value, count, outside in table:
-        bound = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
-        unit = spec.get("unit", "")
+    print("     - Where")
+    print("     - Status")
+    for name, limit, worst, unit, where, status, _ in rows:
         print(f"   * - {name}")
-        print(f"     - {bound} {unit}".rstrip())
-        print(f"     - {value:.6g} {unit}".rstrip() if value is not None else "     - none")
-        print(f"     - {corner or 'none'}")
-        print(f"     - {count} of {len(corners)}")
-        print(f"     - {outside}")
-    print()
-    if problems:
-        print("Misses:")
-        print()
-        for problem in problems:
-            print(f"- {problem}")
-    else:
-        print("Every binding row is met at every crossing corner that was run.")
-    return 1 if problems else 0
+        for cell in (with_unit(limit, unit), with_unit(worst, unit), where, status):
+            print(f"     - {cell}".rstrip())
+    return 0
 
 
 if __name__ == "__main__":
