@@ -86,7 +86,7 @@ Three cases came from a second reading of the plan and the specification. Each h
    * - 2
      - The crossings that the nine corners leave out were to be closed with the op bench alone, which sees only supply current, and only once, before the amplifier is resized.
      - ``crossings/run`` runs the bench of every binding row (op, loop, offset, psrr and startup) on the RC-extracted netlist at 180 crossings: each of the five processes at both supply ends and both temperature ends, against every pair of resistor and capacitor corners. The runs must be repeated whenever the amplifier or its layout changes, before the corners count as closed again.
-     - The crossing report in ``doc/`` names its run and gives the worst figure of each row. In the run of commit a280a75 every binding row was met at all 180 crossings, the unity-gain frequency at 3.437 MHz at worst (ss, 2.7 V, 125 C, both passives at wcs).
+     - The crossing report in ``doc/`` names its run and copies the worst figure, place and status of each row from the tables of ``signoff sim``. In the run of commit 5156cda every binding row was met at all 180 crossings, the unity-gain frequency at 3.437 MHz at worst (ss, 2.7 V, 125 C, both passives at wcs).
    * - 3
      - The forced zero-current start-up run names bias gates inside the block. An .ic on a missing node only warns, so the run could begin from the normal state and pass with a dead start-up leg.
      - The forced run holds nbias, tail, mir, n1 and OUT at VSS and pbias and su at VDD, reads each of them at t = 0, and prints no figure when a node is missing or lies more than 5 mV from its forced value. The layout labels these nets with their schematic names. The inner nodes are held as well as the bias gates because, with the gates and OUT held alone, the held operating point failed to converge on some extractions, and ngspice's transient fallback then started the run from the normal state (seen in earlier sign-off runs, at ss_2v7_m40 among other corners, where the bench refused a figure each time).

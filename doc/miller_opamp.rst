@@ -111,21 +111,21 @@ The slopes rise and fall are the step bench's 20 to 80 percent slopes of a 1 V s
 Crossings
 ---------
 
-The nine locked corners leave out most combinations of process, supply, temperature and passive corner. ``crossings/run`` runs the bench of every binding row on the extracted netlist at 180 crossings: each of the five processes at 2.7 and 3.6 V and at -40 and 125 C, against every pair of resistor and capacitor corners, with 30 mismatch samples for the offset at each. The crossing report in ``doc/`` gives the worst figure of each row. In the run of commit a280a75 (18 min 49 s on 7 cores of this machine) every binding row was met at all 180 crossings:
+The nine locked corners leave out most combinations of process, supply, temperature and passive corner. ``crossings/run`` runs the bench of every binding row on the extracted netlist at 180 crossings: each of the five processes at 2.7 and 3.6 V and at -40 and 125 C, against every pair of resistor and capacitor corners, with 30 mismatch samples for the offset at each. The crossing report in ``doc/`` copies each row's worst figure, the crossing where it fell and its status from the tables that ``signoff sim`` writes. In the run of commit 5156cda (20 min 11 s with 4 jobs on this machine) every binding row was met at all 180 crossings:
 
-======================  ===============  ===========  ========================
-row                     limit            worst        crossing
-======================  ===============  ===========  ========================
-dc_gain                 at least 70 dB   80.79 dB     x_ff_3v6_125_rbcs_cwcs
-unity_gain_frequency    at least 3 MHz   3.437 MHz    x_ss_2v7_125_rwcs_cwcs
-phase_margin            at least 55 deg  63.01 deg    x_sf_2v7_125_rbcs_cbcs
-supply_current          at most 250 uA   186.9 uA     x_ss_3v6_125_rbcs_ctyp
-offset_sigma            at most 2 mV     0.900 mV     x_fs_3v6_125_rbcs_ctyp
-psrr_10k                at least 55 dB   70.89 dB     x_ss_2v7_125_rbcs_cwcs
-start_up                at least 1       1            all 180
-======================  ===============  ===========  ========================
+======================  ===============  ===========  ========================  ======
+row                     limit            worst        crossing                  status
+======================  ===============  ===========  ========================  ======
+dc_gain                 at least 70 dB   80.79 dB     x_ff_3v6_125_rbcs_cwcs    met
+unity_gain_frequency    at least 3 MHz   3.437 MHz    x_ss_2v7_125_rwcs_cwcs    met
+phase_margin            at least 55 deg  63.01 deg    x_sf_2v7_125_rbcs_cbcs    met
+supply_current          at most 250 uA   186.9 uA     x_ss_3v6_125_rbcs_ctyp    met
+offset_sigma            at most 2 mV     0.900 mV     x_fs_3v6_125_rbcs_ctyp    met
+psrr_10k                at least 55 dB   70.89 dB     x_ss_2v7_125_rbcs_cwcs    met
+start_up                at least 1       1            x_tt_2v7_m40_rtyp_ctyp    met
+======================  ===============  ===========  ========================  ======
 
-The worst unity-gain frequency is the locked ss_2v7_125 corner itself, so the skewed processes at 125 C with both passives at wcs do not fall below it. The run of commit f82652c, with the op, offset and psrr benches at ngspice's default tolerance, gave the same worst figures but 0.901 mV for the offset and 70.89 dB (70.8939 against 70.8892) for the VDD rejection. The VSS rejection, a stretch row, reads 48.61 dB at its worst crossing (x_sf_3v6_125_rbcs_cwcs) and is below 55 dB at 142 of the 180.
+The worst unity-gain frequency is the locked ss_2v7_125 corner itself, so the skewed processes at 125 C with both passives at wcs do not fall below it. The run of commit f82652c, with the op, offset and psrr benches at ngspice's default tolerance, gave the same worst figures but 0.901 mV for the offset and 70.89 dB (70.8939 against 70.8892) for the VDD rejection. The VSS rejection, a stretch row, reads 48.61 dB at its worst crossing (x_sf_3v6_125_rbcs_cwcs) and is below 55 dB at 142 of the 180. The systematic offset, also a stretch row, reads -1.976 mV at its worst crossing (x_sf_3v6_125_rbcs_ctyp) and is outside 0.5 mV either way at 90 of the 180.
 
 The first crossing run (commit 472ea60) read an offset sigma of 10.6 V at the three crossings of fs, 3.6 V, -40 C with typical resistors. One mismatch sample there had converged to a state with OUT at 59 V and 1 A flowing back into VDD, a solution of plain Newton iteration that no real circuit can reach. Started from gmin stepping or with OUT set to vcm, the same sample gave 0.23 mV. The op, offset and psrr benches now start OUT at vcm and print no figure for a state with OUT outside the rails or no current drawn from VDD (``tests/cases/op_state_guard.sh``). The exact state could not be kept as a case, because the node names of an extraction change from one extraction to the next and the state went away with them.
 

@@ -59,7 +59,7 @@ CACE, which the architecture names for the datasheet, is not installed by this p
 | `layout/` | Magic Tcl script of the layout |
 | `signoff/` | configuration, the locked specification and the pending list |
 | `tests/` | `run`, test cases (`cases/`), the tool's tcltest suite (`tool/`, run by `tclsh tests/tool/all.tcl`), planted faults (`faults/`), and the benchmark `benchmark/nine_corners.tcl`, run by hand |
-| `crossings/` | crossing runs outside CI, `crossings/run [JOBS]`, which writes `doc/crossings.rst` from the tables of `signoff sim` |
+| `crossings/` | crossing runs outside CI, `crossings/run [JOBS]`, which writes `doc/crossings.rst` from the tables of `signoff sim` and exits with its status |
 | `doc/` | documents only: datasheet, design notes, the note on the sizing tool and the pages the tool writes (reports, transistor proof, corner table) |
 
 `signoff/miller_opamp.limits.toml` is a copy of the locked specification, made by `make lock`, and is never edited.
