@@ -99,9 +99,7 @@ proc ::dewmoc::pages::commit {} {
 
 proc ::dewmoc::pages::write {path text} {
     file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+    ::dewmoc::proof::write $path $text
 }
 
 # the rows of the spec/table.md that signoff sim writes, each as a dict by the table's own headings, with the
