@@ -7,7 +7,7 @@ namespace eval ::dewmoc::size {
         pair_gm_id 1 driver_gm_id 1
         startup_pullup 2 startup_sense 2 startup_switch 2
         ugf_target 1 pm_target 1 gain_target 1 idd_target 1 offset_sigma_target 1
-        zero_ratio 1 cc_min 1 tail_units_max 1 second_units_max 1
+        zero_ratio 1 cc_min 1 tail_units_max 1 second_units_min 1 second_units_max 1
     }
     # corners where the search looks first; the others are checked at the end and join them if they bind
     variable first_corners {ss_2v7_125 ss_3v6_125_rcfast ff_2v7_125}
@@ -21,10 +21,14 @@ namespace eval ::dewmoc::size {
 proc ::dewmoc::size::read {path} {
     variable entries
     set choices [::dewmoc::entries $path "design file" $entries]
-    foreach name {core_fingers core_ratio tail_units_max second_units_max} {
+    foreach name {core_fingers core_ratio tail_units_max second_units_min second_units_max} {
         if {![string is integer -strict [dict get $choices $name]]} {
             ::dewmoc::refuse "design file $path: $name is '[dict get $choices $name]', not a whole number"
         }
+    }
+    if {[dict get $choices second_units_min] > [dict get $choices second_units_max]} {
+        ::dewmoc::refuse "design file $path: second_units_min of [dict get $choices second_units_min] is over the\
+            second_units_max of [dict get $choices second_units_max]"
     }
     return $choices
 }
@@ -264,7 +268,7 @@ proc ::dewmoc::size::search {choices spec} {
             if {![loop_met [dict get $top judged]]} {
                 continue
             }
-            set low 0
+            set low [expr {[dict get $choices second_units_min] - 1}]
             set high $most
             set found $top
             while {$high - $low > 1} {

@@ -151,6 +151,7 @@ offset_sigma_target    greatest predicted offset sigma at tt (mV)
 zero_ratio             the left-half-plane zero at this multiple of gm1/Cc
 cc_min                 smallest Cc (pF)
 tail_units_max         most tail units the search tries
+second_units_min       fewest second-stage units the search tries
 second_units_max       most second-stage units the search tries
 =====================  =============================================================================
 
