@@ -90,7 +90,7 @@ proc size_run {dir design {spec {}} args} {
 test design_reads {the committed design file reads, with every entry} -body {
     set choices [::dewmoc::size::read $design_file]
     list [dict size $choices] [dict get $choices startup_sense] [dict get $choices pm_target]
-} -result {24 {8 1} 58}
+} -result {25 {8 1} 58}
 
 test design_missing_entry {a design file without pair_gm_id fails and writes nothing} -body {
     set dir [scratch size_missing]
@@ -126,6 +126,21 @@ test design_negative {a negative length is refused} -body {
     set dir [scratch size_negative]
     refusal {::dewmoc::size::read [edited_design $dir pair_length {pair_length -2.5}]}
 } -match glob -result {design file */size_negative/edited.design line 15: pair_length has '-2.5', not a positive number}
+
+test design_units_min_over_max {a least second stage one unit over the largest is refused} -body {
+    set dir [scratch size_units_over]
+    refusal {::dewmoc::size::read [edited_design $dir second_units_min {second_units_min 41}]}
+} -match glob -result {design file */size_units_over/edited.design: second_units_min of 41 is over the second_units_max of 40}
+
+test design_units_min_at_max {a least second stage equal to the largest is taken} -body {
+    set dir [scratch size_units_at]
+    dict get [::dewmoc::size::read [edited_design $dir second_units_min {second_units_min 40}]] second_units_min
+} -result 40
+
+test design_units_min_fraction {a fractional least second stage is refused} -body {
+    set dir [scratch size_units_fraction]
+    refusal {::dewmoc::size::read [edited_design $dir second_units_min {second_units_min 20.5}]}
+} -match glob -result {design file */size_units_fraction/edited.design: second_units_min is '20.5', not a whole number}
 
 test design_file_missing {a design file that is not there fails and writes nothing} -body {
     set dir [scratch size_nofile]
@@ -219,46 +234,46 @@ test refuse_unsolved {with no design solved the last candidate's reason is given
 test refused_ugf {30 MHz is refused with the best crossover, and nothing written} -body {
     # Cc stops at cc_min, 2.5 pF, and gm1 at 16 tail units, which puts the crossover near 9 MHz at ss_2v7_125
     set dir [scratch size_ugf]
-    size_run $dir [edited_design $dir ugf_target {ugf_target 30}] [limits_at $dir {tt ss_2v7_125}]
+    size_run $dir [edited_design $dir second_units_min {second_units_min 1} ugf_target {ugf_target 30}] [limits_at $dir {tt ss_2v7_125}]
 } -match regexp -result {^1 {unity_gain_frequency: 30 MHz cannot be met by any design the search tried; the best reached is [0-9.]+ MHz at (tt|ss_2v7_125), with 16 tail and 40 second-stage units} {}$}
 
 test refused_pm {89 degrees is refused with the best margin, and nothing written} -body {
     # a listed miss: the model takes 89 deg, reading the margin 1.4 to 2.6 deg above the loop bench
     # (signoff/pending); designs of 2 to 4 tail units pass 89 deg only with Cc at cc_min, short of the crossover
     set dir [scratch size_pm]
-    size_run $dir [edited_design $dir pm_target {pm_target 89}] [limits_at $dir {tt ss_2v7_125}]
+    size_run $dir [edited_design $dir second_units_min {second_units_min 1} pm_target {pm_target 89}] [limits_at $dir {tt ss_2v7_125}]
 } -match regexp -result {^1 {phase_margin: 89 deg cannot be met together with unity_gain_frequency: designs the search tried met each, none met both; among the designs that met unity_gain_frequency and dc_gain the best reached is [0-9.]+ deg at (tt|ss_2v7_125), with [0-9]+ tail and [0-9]+ second-stage units} {}$}
 
 test refused_pm_far {120 degrees is refused with the best margin, and nothing written} -body {
     # with the zero at zero_ratio 2 times gm1/Cc its lead at the crossover is about atan(1/2), 26.6 deg, over the
     # dominant pole's 90, and the best design reaches 102 deg
     set dir [scratch size_pm_far]
-    size_run $dir [edited_design $dir pm_target {pm_target 120}] [limits_at $dir {tt ss_2v7_125}]
+    size_run $dir [edited_design $dir second_units_min {second_units_min 1} pm_target {pm_target 120}] [limits_at $dir {tt ss_2v7_125}]
 } -match regexp -result {^1 {phase_margin: 120 deg cannot be met by any design the search tried; the best reached is [0-9.]+ deg at (tt|ss_2v7_125), with [0-9]+ tail and 40 second-stage units} {}$}
 
 test refused_gain {105 dB at 50 uA is refused on the gain, and then the current, though the crossover is met} -body {
     # the mirror is the only length the search changes; at one tail unit the offset target takes it to 30 um,
     # the tables' longest, and the gain peaks near 101 dB; the largest second stage alone draws 100 uA
     set dir [scratch size_gain]
-    size_run $dir [edited_design $dir gain_target {gain_target 105} idd_target {idd_target 50}] [limits_at $dir {tt ss_2v7_125}]
+    size_run $dir [edited_design $dir second_units_min {second_units_min 1} gain_target {gain_target 105} idd_target {idd_target 50}] [limits_at $dir {tt ss_2v7_125}]
 } -match regexp -result {^1 {dc_gain: 105 dB cannot be met by any design the search tried; the best reached is [0-9.]+ dB at (tt|ss_2v7_125), with 1 tail and 40 second-stage units; no design met supply_current \(50 uA\) either, the best being [0-9.]+ uA at (tt|ss_2v7_125), with 1 tail and 40 second-stage units} {}$}
 
 test refused_gain_crossover {95 dB is refused as a conflict with the crossover} -body {
     # only one tail unit, with its 30 um mirror, passes 95 dB, and one unit cannot reach 3.3 MHz with Cc at cc_min
     set dir [scratch size_gain_crossover]
-    size_run $dir [edited_design $dir gain_target {gain_target 95}] [limits_at $dir {tt ss_2v7_125}]
+    size_run $dir [edited_design $dir second_units_min {second_units_min 1} gain_target {gain_target 95}] [limits_at $dir {tt ss_2v7_125}]
 } -match regexp -result {^1 {dc_gain: 95 dB cannot be met together with unity_gain_frequency: designs the search tried met each, none met both; among the designs that met unity_gain_frequency and phase_margin the best reached is [0-9.]+ dB at (tt|ss_2v7_125), with [0-9]+ tail and 40 second-stage units} {}$}
 
 test refused_offset {0.3 mV of offset sigma is refused by every candidate, and the last one's refusal is given} -body {
     # at 16 tail units the mirror reaches 30 um, the tables' longest, and the pair and the mirror still give 0.331 mV
     set dir [scratch size_offset]
-    size_run $dir [edited_design $dir offset_sigma_target {offset_sigma_target 0.3}] [limits_at $dir {tt}]
+    size_run $dir [edited_design $dir second_units_min {second_units_min 1} offset_sigma_target {offset_sigma_target 0.3}] [limits_at $dir {tt}]
 } -match regexp -result {^1 {no design of the search could be sized; the last, with 16 tail and 40 second-stage units, was refused: offset_sigma: the target of 0.3 mV is out of reach with a matched mirror; the best is [0-9.]+ mV with the mirror at l 30 um} {}$}
 
 test refused_current {40 uA at tt is refused as a conflict with the margin} -body {
     # with 5 tail units the margin needs 9 second-stage units, 41.8 uA in all; 8 units draw 39.3 uA at 56.5 deg
     set dir [scratch size_idd]
-    size_run $dir [edited_design $dir idd_target {idd_target 40}] [limits_at $dir {tt}]
+    size_run $dir [edited_design $dir second_units_min {second_units_min 1} idd_target {idd_target 40}] [limits_at $dir {tt}]
 } -match regexp -result {^1 {supply_current: 40 uA cannot be met together with phase_margin: designs the search tried met each, none met both; among the designs that met unity_gain_frequency, phase_margin and dc_gain the best reached is [0-9.]+ uA at tt, with [0-9]+ tail and [0-9]+ second-stage units} {}$}
 
 # start-up leg
