@@ -62,7 +62,7 @@ test: cases tool signoff
 
 # steps outside CI, each of which rewrites committed files
 JOBS ?= 4
-CORNER_NETLISTS := netlist/miller_opamp.spice netlist/miller_opamp_tool.spice tests/cases/fast_crossover.spice
+CORNER_NETLISTS := netlist/miller_opamp.spice tests/cases/hand_design.spice tests/cases/fast_crossover.spice
 
 tables:
 	char/all $(JOBS)

@@ -2,8 +2,8 @@
 # prints the small-signal values that the hand calculation uses, at one locked corner
 set -eu -o pipefail
 cd "$(dirname "$0")/.."
-corner=${1:?usage: benches/operating_point.sh CORNER}
-netlist=netlist/miller_opamp.spice
+corner=${1:?usage: benches/operating_point.sh CORNER [NETLIST]}
+netlist=${2:-netlist/miller_opamp.spice}
 [ -s "$netlist" ] || { echo "missing $netlist (make netlist)"; exit 1; }
 
 read -r process vdd temp res cap vcm cload < <(python3 - "$corner" <<'PY'

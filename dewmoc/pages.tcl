@@ -29,7 +29,7 @@ namespace eval ::dewmoc::pages {
     variable proof_corners {tt ss_2v7_125 ss_3v6_125_rcfast}
     variable proof_designs {
         netlist/miller_opamp.spice       signed-off
-        netlist/miller_opamp_tool.spice  tool
+        tests/cases/hand_design.spice    hand
     }
 }
 
@@ -544,8 +544,8 @@ proc ::dewmoc::pages::proof {output command} {
 "The amplifier is the two-stage Miller design of ``xschem/miller_opamp.sch``, with Rz in series with Cc. The\
 tool predicts its dominant pole p1, its second pole p2, the zero of Rz and Cc, the unity-gain frequency and the\
 phase margin from its device tables, without a simulator. This page sets those figures against ngspice with the\
-kit's models on the transistor netlist, for the signed-off design (``netlist/miller_opamp.spice``) and for the\
-tool's own (``netlist/miller_opamp_tool.spice``), at [join [lrange $proof_corners 0 end-1] {, }] and\
+kit's models on the transistor netlist, for the signed-off design that the tool sized (``netlist/miller_opamp.spice``)\
+and for the earlier hand-sized design (``tests/cases/hand_design.spice``), at [join [lrange $proof_corners 0 end-1] {, }] and\
 [lindex $proof_corners end]." \
 "" \
 "Made by ``$command`` at commit $head, with the runs in ``$folder``." \

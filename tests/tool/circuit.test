@@ -1,13 +1,13 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set netlist [file join $::root netlist miller_opamp.spice]
+set netlist [file join $::root tests cases hand_design.spice]
 set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
 
 proc netlist_variant {name from to} {
     variant_file $::netlist circuit_$name $from $to
 }
 
-test netlist_reads {the committed netlist gives every instance, sizes in um} -body {
+test netlist_reads {the hand-sized netlist gives every instance, sizes in um} -body {
     set design [::dewmoc::circuit::read_netlist $netlist]
     list [dict size $design] [dict get $design XMS3 l] [dict get $design XMP4 w] [dict get $design XMP6 ng] \
         [dict get $design XRB l] [dict get $design XCC w]

@@ -1,10 +1,10 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # the tool against signoff's op and loop benches on the schematic at every locked corner, for the signed-off
-# netlist, the tool's own and the tool's design at twice the crossover, where the margin error grows
+# netlist, the earlier hand-sized one and the tool's design at twice the crossover, where the margin error grows
 set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
 set corners [lmap corner [::dewmoc::spec::corners $spec] {dict get $corner name}]
-set netlists {signed netlist/miller_opamp.spice tool netlist/miller_opamp_tool.spice fast tests/cases/fast_crossover.spice}
+set netlists {signed netlist/miller_opamp.spice hand tests/cases/hand_design.spice fast tests/cases/fast_crossover.spice}
 
 proc simulated {name netlist} {
     set dir [scratch corners_$name]

@@ -101,7 +101,7 @@ test cli_report_every_corner {the report covers every locked corner, the rows, t
 test corner_text_pole_errors {the printed p1 and p2 errors are 100 (approximate / exact - 1) of the same evaluation} -body {
     set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
     set corner [::dewmoc::spec::corner $spec tt]
-    set evaluation [::dewmoc::circuit::evaluate [::dewmoc::circuit::read_netlist [file join $::root netlist miller_opamp.spice]] $corner]
+    set evaluation [::dewmoc::circuit::evaluate [::dewmoc::circuit::read_netlist [file join $::root tests cases hand_design.spice]] $corner]
     regexp {off by (\S+) % \(p1\) and (\S+) % \(p2\)} [::dewmoc::report::corner_text $corner $evaluation] -> p1 p2
     lmap printed [list $p1 $p2] index {0 1} name {p1 p2} {
         set exact [lindex [dict get $evaluation exact poles] $index 0]

@@ -31,8 +31,8 @@ test transistor_signed_off_tt {the signed-off netlist at tt: tool and op-fed mod
     proof_at [file join $::root netlist miller_opamp.spice] tt transistor_signed_off_tt
 } -match glob -result {1 *}
 
-test transistor_tool_tt {the tool's own netlist at tt, which must be there, within the same tolerances} -body {
-    proof_at [file join $::root netlist miller_opamp_tool.spice] tt transistor_tool_tt
+test transistor_hand_tt {the earlier hand-sized netlist at tt, whose mirror is long and narrow, within the same tolerances} -body {
+    proof_at [file join $::root tests cases hand_design.spice] tt transistor_hand_tt
 } -match glob -result {1 *}
 
 test pick_unequal_poles_both_orders {poles and zeros given in either order give the same p1, p2 and zero} -body {
