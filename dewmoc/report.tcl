@@ -89,10 +89,10 @@ proc ::dewmoc::report::limit_text {row} {
     join $parts ", "
 }
 
-# worst margin and gain over the corners with each fault the tool can plant
+# worst margin, crossover and gain over the corners with each fault the tool can plant
 proc ::dewmoc::report::faults {design spec {clean {}}} {
-    set margin_row [::dewmoc::spec::row $spec loop.pm_deg]
-    set gain_row [::dewmoc::spec::row $spec loop.gain_db]
+    set rows [dict create pm [::dewmoc::spec::row $spec loop.pm_deg] ugf [::dewmoc::spec::row $spec loop.ugf_mhz] \
+        gain [::dewmoc::spec::row $spec loop.gain_db]]
     set summary {}
     foreach fault {clean cc_area_halved second_stage_halved} {
         if {$fault eq "clean" && $clean ne {}} {
@@ -101,17 +101,24 @@ proc ::dewmoc::report::faults {design spec {clean {}}} {
             set variant [expr {$fault eq "clean" ? $design : [::dewmoc::circuit::variant $design $fault]}]
             set results [evaluate_all $variant $spec]
         }
-        set margins {}
-        set gains {}
+        set pairs [dict create pm {} ugf {} gain {}]
         dict for {corner evaluation} $results {
             set values [figures $evaluation]
-            lappend margins [list $corner [expr {[dict exists $values loop.pm_deg] ? [dict get $values loop.pm_deg] : {}}]]
-            lappend gains [list $corner [dict get $values loop.gain_db]]
+            foreach {key figure} {pm loop.pm_deg ugf loop.ugf_mhz gain loop.gain_db} {
+                dict lappend pairs $key [list $corner [expr {[dict exists $values $figure] ? [dict get $values $figure] : {}}]]
+            }
         }
-        lassign [worst $margins $margin_row] margin_corner margin margin_met
-        lassign [worst $gains $gain_row] gain_corner gain gain_met
-        lappend summary [dict create fault $fault pm $margin pm_corner $margin_corner pm_met $margin_met \
-            gain $gain gain_corner $gain_corner gain_met $gain_met]
+        set entry [dict create fault $fault failing {}]
+        foreach key {pm ugf gain} {
+            lassign [worst [dict get $pairs $key] [dict get $rows $key]] corner value met
+            dict set entry $key $value
+            dict set entry ${key}_corner $corner
+            dict set entry ${key}_met $met
+            if {!$met} {
+                dict lappend entry failing [dict get $rows $key name]
+            }
+        }
+        lappend summary $entry
     }
     return $summary
 }
@@ -271,14 +278,15 @@ proc ::dewmoc::report::text {design spec source {target {}}} {
     foreach entry [faults $design $spec $results] {
         dict with entry {}
         set shown [expr {$pm eq {} ? "no margin" : [format "%.2f deg" $pm]}]
-        set failing [concat [expr {$pm_met ? {} : {phase_margin}}] [expr {$gain_met ? {} : {dc_gain}}]]
+        set crossing [expr {$ugf eq {} ? "no crossover" : [format "%.3f MHz" $ugf]}]
+        set names [join $failing { and }]
         if {$fault eq "clean"} {
-            set verdict [expr {$failing eq {} ? "both rows met" : "misses [join $failing { and }]"}]
+            set verdict [expr {$failing eq {} ? "all three rows met" : "misses $names"}]
         } else {
-            set verdict [expr {$failing eq {} ? "escapes both rows" : "caught by [join $failing { and }]"}]
+            set verdict [expr {$failing eq {} ? "escapes all three rows" : "caught by $names"}]
         }
-        lappend lines [format "  %-20s phase margin %-10s at %-18s gain %.2f dB at %-18s %s" $fault $shown $pm_corner \
-            $gain $gain_corner $verdict]
+        lappend lines [format "  %-20s phase margin %-10s at %-18s crossover %-12s at %-18s gain %.2f dB at %-18s %s" \
+            $fault $shown $pm_corner $crossing $ugf_corner $gain $gain_corner $verdict]
     }
     join $lines \n
 }

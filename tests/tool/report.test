@@ -97,6 +97,15 @@ test cli_report_every_corner {the report covers every locked corner, the rows, t
     list $status $written $missing
 } -result {0 1 {}}
 
+# the tool's design, where the halved second stage also pulls the crossover under its limit at ss_2v7_125
+test fault_rows_named {each fault names every loop row it misses, and the clean design none} -body {
+    set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
+    set design [::dewmoc::circuit::read_netlist [file join $::root netlist miller_opamp_tool.spice]]
+    lmap entry [::dewmoc::report::faults $design $spec] {
+        list [dict get $entry fault] [dict get $entry failing] [dict get $entry ugf_corner]
+    }
+} -result {{clean {} ss_2v7_125} {cc_area_halved phase_margin ss_2v7_125} {second_stage_halved {phase_margin unity_gain_frequency} ss_2v7_125}}
+
 # the hand-sized netlist at tt, whose Rz moves p2 off its approximation by more than the printed digits
 test corner_text_pole_errors {the printed p1 and p2 errors are 100 (approximate / exact - 1) of the same evaluation} -body {
     set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
