@@ -5,6 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/miller_opamp.toml
 
+SIZES := designs/miller_opamp.sizes
 NETLIST := netlist/miller_opamp.spice
 GDS := build/layout/miller_opamp.gds
 REPORT := build/dewmoc/report.txt
@@ -16,15 +17,17 @@ all: signoff
 
 netlist: $(NETLIST)
 
-# rewritten on every run, because a fresh clone gives the committed copy and the schematic the same time
+# rewritten on every run, because a fresh clone gives the committed copy and the sizes the same time
 # xschem exits 1 without a netlist when its HOME lacks .xschem, so it gets a home of its own
-$(NETLIST): xschem/miller_opamp.sch xschem/miller_opamp.sym FORCE
+# xschem takes the pin order from the symbol beside the schematic, which the subckt line shows
+$(NETLIST): $(SIZES) FORCE
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "PDK_ROOT does not hold $(PDK)"; exit 1; }
-	mkdir -p build/netlist build/xschem_home/.xschem
+	mkdir -p build/netlist build/xschem build/xschem_home/.xschem
+	bin/dewmoc schematic --sizes $(SIZES) --out build/xschem
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o build/netlist -N miller_opamp.raw.spice xschem/miller_opamp.sch
-	sed -e 's|^\*\* sch_path: .*|** written by xschem from xschem/miller_opamp.sch (make netlist)|' \
+	  -o build/netlist -N miller_opamp.raw.spice build/xschem/miller_opamp.sch
+	sed -e 's|^\*\* sch_path: .*|** written by xschem from the schematic that bin/dewmoc writes from $(SIZES) (make netlist)|' \
 	  build/netlist/miller_opamp.raw.spice > $@
 	grep -q '^\.subckt miller_opamp INP INN OUT VDD VSS' $@
 

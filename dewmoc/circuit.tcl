@@ -1,5 +1,5 @@
 namespace eval ::dewmoc::circuit {
-    # instance, nodes and device of the schematic in xschem/miller_opamp.sch
+    # instance, nodes and device, in the order that the netlists and the schematic list them
     variable topology {
         XMP1 {{nbias pbias VDD VDD} sg13_hv_pmos}
         XMP2 {{pbias pbias VDD VDD} sg13_hv_pmos}

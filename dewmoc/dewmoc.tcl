@@ -51,7 +51,7 @@ proc ::dewmoc::entries {path what entries} {
     return $result
 }
 
-foreach part {spec tables passives twonode circuit budget report proof size pages} {
+foreach part {sizes spec tables passives twonode circuit budget report proof size pages xschem} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset part

@@ -30,3 +30,4 @@ T {VDD} 5 -75 0 0 0.2 0.2 {}
 T {VSS} 5 60 0 0 0.2 0.2 {}
 T {@name} 20 -100 0 0 0.25 0.25 {}
 T {@symname} 20 80 0 0 0.25 0.25 {}
+T {written by bin/dewmoc from designs/miller_opamp.sizes; regenerate it, do not edit} -100 120 0 0 0.15 0.15 {hide=instance}

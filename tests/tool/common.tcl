@@ -13,6 +13,19 @@ proc relative {value reference} {
     expr {abs($value - $reference) / abs($reference)}
 }
 
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spill {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 # a fresh folder under build/tests/tool for one test's files
 proc scratch {name} {
     set dir [file join $::root build tests tool $name]

@@ -4,19 +4,6 @@ set design_file [file join $::root designs miller_opamp.design]
 set limits [file join $::root signoff miller_opamp.limits.toml]
 set spec [::dewmoc::spec::load $limits]
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # the committed design file with entries' lines replaced, or dropped where the line is empty
 proc edited_design {dir args} {
     set lines {}
@@ -73,7 +60,7 @@ proc limits_at {dir names} {
 # the place of earlier ones
 proc size_run {dir design {spec {}} args} {
     set command [list [info nameofexecutable] [file join $::root bin dewmoc] size --design $design \
-        --sizes [file join $dir out.sizes] --netlist [file join $dir out.spice]]
+        --sizes [file join $dir out.sizes] --netlist [file join $dir out.spice] --xschem $dir]
     if {$spec ne {}} {
         lappend command --spec $spec
     }
@@ -82,7 +69,7 @@ proc size_run {dir design {spec {}} args} {
     set status [catch {exec {*}$command 2>@1} message]
     regsub {\nchild process exited abnormally$} $message {} message
     regsub {^dewmoc: } $message {} message
-    list $status $message [lsort [glob -nocomplain -tails -directory $dir out.*]]
+    list $status $message [lsort [glob -nocomplain -tails -directory $dir out.* miller_opamp.*]]
 }
 
 # design file
@@ -323,6 +310,15 @@ foreach {side option what} {sizes --sizes {sizes file} spice --netlist netlist} 
 }}}]
 }
 
+test output_no_folder_xschem {a schematic folder that is not there is refused before the search, and the old files are kept} -body {
+    set dir [scratch size_no_folder_xschem]
+    old_outputs $dir
+    lassign [size_run $dir $design_file {} --xschem [file join $dir none]] status message
+    list $status $message [contents $dir]
+} -match glob -result {1 {schematic */size_no_folder_xschem/none/miller_opamp.sch cannot be written: there is no folder */size_no_folder_xschem/none} {{out.sizes {old sizes
+}} {out.spice {old netlist
+}}}}
+
 test output_is_folder {a sizes path that is a folder is refused, and the old netlist is kept} -body {
     set dir [scratch size_output_folder]
     old_outputs $dir
@@ -407,14 +403,25 @@ test binding_both_orders {the target with the least room comes first, whichever 
     list [lindex [::dewmoc::size::binding $forward] 0 1] [lindex [::dewmoc::size::binding $backward] 0 1]
 } -result {pm_target pm_target}
 
-# the committed sizes and netlist are what the generator writes from the committed design file
+# the committed sizes, netlist, schematic and symbol are what the generator writes from the committed design file
 
-test generated_current {bin/dewmoc size rewrites designs/miller_opamp.sizes and netlist/miller_opamp_tool.spice unchanged} -body {
+# a view written beside a scratch sizes file, with the committed sizes file named in its place
+proc as_committed {path} {
+    set text [slurp $path]
+    if {[regsub {from \S+/out\.sizes;} $text {from designs/miller_opamp.sizes;} text] != 1} {
+        error "$path does not name its sizes file once"
+    }
+    return $text
+}
+
+test generated_current {bin/dewmoc size rewrites the committed sizes, netlist, schematic and symbol unchanged} -body {
     set dir [scratch size_current]
     lassign [size_run $dir $design_file] status message written
     list $status $written \
         [expr {[slurp [file join $dir out.sizes]] eq [slurp [file join $::root designs miller_opamp.sizes]]}] \
-        [expr {[slurp [file join $dir out.spice]] eq [slurp [file join $::root netlist miller_opamp_tool.spice]]}]
-} -result {0 {out.sizes out.spice} 1 1}
+        [expr {[slurp [file join $dir out.spice]] eq [slurp [file join $::root netlist miller_opamp_tool.spice]]}] \
+        [expr {[as_committed [file join $dir miller_opamp.sch]] eq [slurp [file join $::root xschem miller_opamp.sch]]}] \
+        [expr {[as_committed [file join $dir miller_opamp.sym]] eq [slurp [file join $::root xschem miller_opamp.sym]]}]
+} -result {0 {miller_opamp.sch miller_opamp.sym out.sizes out.spice} 1 1 1 1}
 
 cleanupTests

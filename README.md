@@ -10,7 +10,7 @@ Dewmoc sizes, draws and signs off `miller_opamp`, a two-stage Miller-compensated
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | supply | ground and substrate |
 
-The design, its hand calculation and its sign-off figures are described in the datasheet and design notes under `doc/`. The sizing tool `bin/dewmoc` evaluates the amplifier's two-node model at every locked corner from device tables swept in ngspice, sizes the amplifier from a design file with `bin/dewmoc size`, and is described in the note on the sizing tool. The block that is laid out and signed off is still the earlier design of `netlist/miller_opamp.spice`, and the tool's design (`netlist/miller_opamp_tool.spice`) has been simulated on its schematic only.
+The design, its hand calculation and its sign-off figures are described in the datasheet and design notes under `doc/`. The sizing tool `bin/dewmoc` evaluates the amplifier's two-node model at every locked corner from device tables swept in ngspice, sizes the amplifier from a design file with `bin/dewmoc size`, and is described in the note on the sizing tool. The schematic under `xschem/` and the netlist that xschem writes from it (`netlist/miller_opamp.spice`) are drawn by `bin/dewmoc schematic` from the tool's sizes, and `bin/dewmoc match` holds that netlist to the tool's own (`netlist/miller_opamp_tool.spice`) device by device. The layout is still drawn for the earlier design.
 
 ## Commands
 
@@ -26,7 +26,7 @@ The steps that CI does not run rewrite committed files and are run by hand, each
 | target | command | writes |
 |---|---|---|
 | `make tables` | `char/all` | the device tables under `tables/` |
-| `make size` | `bin/dewmoc size` | `designs/miller_opamp.sizes` and `netlist/miller_opamp_tool.spice` |
+| `make size` | `bin/dewmoc size` | `designs/miller_opamp.sizes`, `netlist/miller_opamp_tool.spice`, and the schematic and symbol under `xschem/` |
 | `make proof` | `bin/dewmoc proof` | `doc/transistor_proof.rst` |
 | `make corners` | `bin/dewmoc corners` | `doc/corner_table.rst` |
 | `make crossings` | `crossings/run` | `doc/crossings.rst` |
@@ -52,9 +52,9 @@ CACE, which the architecture names for the datasheet, is not installed by this p
 |---|---|
 | `dewmoc/`, `bin/dewmoc` | the sizing tool (Tcl package and command) |
 | `char/`, `tables/` | device sweeps and the tables they write |
-| `xschem/` | schematic and symbol |
+| `xschem/` | schematic and symbol, written by `bin/dewmoc schematic` from `designs/miller_opamp.sizes` |
 | `designs/` | the tool's design file and the sizes file that `bin/dewmoc size` writes from it, and the plan's starting budget |
-| `netlist/` | netlist written by xschem (committed copy of `build/netlist/`), and the tool's netlist written by `bin/dewmoc size` |
+| `netlist/` | netlist written by xschem from the schematic that `make netlist` draws under `build/xschem/` (committed copy of `build/netlist/`), and the tool's netlist written by `bin/dewmoc size` |
 | `benches/` | ngspice decks that sign-off runs, and `operating_point.sh`, which prints the operating point that the hand calculation uses |
 | `layout/` | Magic Tcl script of the layout |
 | `signoff/` | configuration, the locked specification and the pending list |
