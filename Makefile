@@ -34,7 +34,7 @@ $(NETLIST): $(SIZES) FORCE
 layout: $(GDS)
 
 # rebuilt on every run too, so that a patched copy never keeps a GDS drawn before the patch
-$(GDS): layout/miller_opamp.tcl FORCE
+$(GDS): layout/miller_opamp.tcl $(SIZES) dewmoc/sizes.tcl FORCE
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "PDK_ROOT does not hold $(PDK)"; exit 1; }
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/miller_opamp.tcl < /dev/null

@@ -1,22 +1,9 @@
-# device table: name, type, total w (um), l (um), fingers
-set devices {
-    XMN1 sg13_hv_nmos  8    2    2
-    XMN2 sg13_hv_nmos  32   2    8
-    XRB  rppd          1    65   1
-    XMP1 sg13_hv_pmos  4    2    1
-    XMP2 sg13_hv_pmos  4    2    1
-    XMS1 sg13_hv_nmos  1    1    1
-    XMS2 sg13_hv_nmos  2    1    1
-    XMS3 sg13_hv_pmos  0.5  30   1
-    XMP3 sg13_hv_pmos  16   2    4
-    XMP4 sg13_hv_pmos  30   2.5  8
-    XMP5 sg13_hv_pmos  30   2.5  8
-    XMN3 sg13_hv_nmos  4    10   1
-    XMN4 sg13_hv_nmos  4    10   1
-    XMN5 sg13_hv_nmos  20   1    4
-    XMP6 sg13_hv_pmos  72   2    18
-    XCC  cap_cmim      40   40   1
-    XRZ  rppd          1    20   1
+# the tool's sizes; a fault or another design replaces the file, and the schematic is written from the same one
+source dewmoc/sizes.tcl
+set sizes_file designs/miller_opamp.sizes
+if {[catch {::dewmoc::sizes::read $sizes_file} devices]} {
+    puts stderr "miller_opamp: $devices"
+    exit 1
 }
 
 # floorplan margins, um
@@ -27,7 +14,11 @@ set output_gds build/layout/miller_opamp.gds
 
 namespace path {::tcl::mathop ::tcl::mathfunc}
 
-foreach {name type w l ng} $devices {
+foreach {name entry} $devices {
+    lassign $entry type w l ng
+    if {$ng eq {}} {
+        set ng 1
+    }
     dict set table $name [list $type $w $l $ng]
 }
 set cells [dict create]

@@ -3,7 +3,8 @@ source "$(dirname "$0")/common.bash"
 
 # The cmrr bench must reach every DC point by newton iteration or gmin stepping, never through a
 # failed homotopy step or ngspice's transient fallback. At ss_2v7_m40 and fs_3v3_27 on the schematic
-# a sweep up to VDD runs into the jump of OUT near the top rail; the planted copy sweeps there.
+# of the earlier hand-sized design a sweep up to VDD runs into the jump of OUT near the top rail, so the
+# planted copy sweeps there on that design, while the clean copy is the signed-off design.
 corners="ss_2v7_m40 fs_3v3_27"
 
 # lines of a run's log that show a failed step or the fallback
@@ -13,7 +14,7 @@ fallbacks() {
 }
 
 clean=$(copy clean) || exit 1
-planted=$(copy planted) || exit 1
+planted=$(copy_with planted hand_design.spice) || exit 1
 plant "$planted" cmrr_sweep_to_vdd.patch
 
 summary=""

@@ -2,9 +2,10 @@
 source "$(dirname "$0")/common.bash"
 
 # One mismatch sample of the offset bench, run at the deck's own reltol and a decade tighter, must
-# agree within 0.01 mV. Sample 263 of the default draw at tt on the schematic is one whose figure
-# moves at ngspice's default reltol of 1e-3 (1.449 against 0.871 mV), so the same check must fail
-# on a copy of the deck that keeps the default.
+# agree within 0.01 mV. Sample 263 of the default draw at tt on the schematic of the earlier
+# hand-sized design is one whose figure moves at ngspice's default reltol of 1e-3 (1.449 against
+# 0.871 mV), so the same check must fail on a copy of the deck that keeps the default. The signed-off
+# design's sample 263 is held to the bound as well.
 sample=263
 bound_mv=0.01
 
@@ -74,15 +75,19 @@ for bench in op psrr; do
     || fail "benches/$bench.sp sets '$(reltol_line "$bench")' where benches/offset.sp sets '$(reltol_line offset)'"
 done
 
-clean=$(copy clean) || exit 1
-planted=$(copy planted) || exit 1
+signed=$(copy signed) || exit 1
+clean=$(copy_with clean hand_design.spice) || exit 1
+planted=$(copy_with planted hand_design.spice) || exit 1
 plant "$planted" offset_default_tolerance.patch
+read -r signed_move signed_line < <(move "$signed") || exit 1
+[ -n "${signed_move:-}" ] || fail "no reading of sample $sample of the signed-off design"
 read -r clean_move clean_line < <(move "$clean") || exit 1
 [ -n "${clean_move:-}" ] || fail "no reading of sample $sample from the deck as it is"
 read -r planted_move planted_line < <(move "$planted") || exit 1
 [ -n "${planted_move:-}" ] || fail "no reading of sample $sample from the deck at the default tolerance"
 
-summary="sample $sample: deck $clean_line; default tolerance $planted_line"
+summary="sample $sample: signed-off design $signed_line; hand design, deck $clean_line; hand design, default tolerance $planted_line"
+holds "$signed_move <= $bound_mv" || fail "$summary: the signed-off design's figure moves by $signed_move mV, more than $bound_mv"
 holds "$clean_move <= $bound_mv" || fail "$summary: the deck's figure moves by $clean_move mV, more than $bound_mv"
 holds "$planted_move > $bound_mv" || fail "$summary: the default tolerance moves it only $planted_move mV, so the sample no longer shows the fault"
 echo "$summary"
