@@ -1,9 +1,9 @@
 Proof on the transistor netlist
 ===============================
 
-The amplifier is the two-stage Miller design of ``xschem/miller_opamp.sch``, with Rz in series with Cc. The tool predicts its dominant pole p1, its second pole p2, the zero of Rz and Cc, the unity-gain frequency and the phase margin from its device tables, without a simulator. This page sets those figures against ngspice with the kit's models on the transistor netlist, for the signed-off design (``netlist/miller_opamp.spice``) and for the tool's own (``netlist/miller_opamp_tool.spice``), at tt, ss_2v7_125 and ss_3v6_125_rcfast.
+The amplifier is the two-stage Miller design of ``xschem/miller_opamp.sch``, with Rz in series with Cc. The tool predicts its dominant pole p1, its second pole p2, the zero of Rz and Cc, the unity-gain frequency and the phase margin from its device tables, without a simulator. This page sets those figures against ngspice with the kit's models on the transistor netlist, for the signed-off design that the tool sized (``netlist/miller_opamp.spice``) and for the earlier hand-sized design (``tests/cases/hand_design.spice``), at tt, ss_2v7_125 and ss_3v6_125_rcfast.
 
-Made by ``bin/dewmoc proof --out doc/transistor_proof.rst`` at commit f58502f, with the runs in ``build/proof``.
+Made by ``bin/dewmoc proof --out doc/transistor_proof.rst`` at commit d868624, with the runs in ``build/proof``.
 
 Runs
 ----
@@ -27,15 +27,15 @@ Worst disagreement
 -----------------------------  --------  --------  ----------  -------  ------
 design      corner             %         %         %           %        deg
 ==========  =================  ========  ========  ==========  =======  ======
-signed-off  tt                 1.4       2.5       0.0         0.9      0.10
-signed-off  ss_2v7_125         1.6       2.6       0.1         1.3      0.17
-signed-off  ss_3v6_125_rcfast  1.3       2.4       0.4         1.7      0.40
-tool        tt                 2.8       4.3       0.2         0.7      0.24
-tool        ss_2v7_125         2.6       4.0       0.2         0.7      0.15
-tool        ss_3v6_125_rcfast  2.8       4.0       0.1         0.6      0.19
+signed-off  tt                 2.0       4.0       0.3         1.1      0.11
+signed-off  ss_2v7_125         1.8       3.8       109.9 *     1.0      0.07
+signed-off  ss_3v6_125_rcfast  2.0       3.8       112.8 *     0.9      0.15
+hand        tt                 1.4       2.5       0.0         0.9      0.10
+hand        ss_2v7_125         1.6       2.6       0.1         1.3      0.17
+hand        ss_3v6_125_rcfast  1.3       2.4       0.4         1.7      0.40
 ==========  =================  ========  ========  ==========  =======  ======
 
-Every figure lies within its tolerance at the three corners for both designs.
+2 figures lie outside their tolerance, marked with *.
 
 Figures
 -------
@@ -45,12 +45,12 @@ Figures
 -----------------------------  ----------------------  ----------------------------------  ----------------------------------  -------------------  -----------------
 design      corner             tool    op      .pz     tool        op          .pz         tool        op          .pz         tool   op     bench  tool  op    bench
 ==========  =================  ======  ======  ======  ==========  ==========  ==========  ==========  ==========  ==========  =====  =====  =====  ====  ====  =====
-signed-off  tt                 -545.6  -538.4  -538    -5.954e+07  -5.949e+07  -6.1e+07    -1.164e+08  -1.165e+08  -1.165e+08  4.576  4.587  4.545  68.5  68.5  68.6
-signed-off  ss_2v7_125         -967.6  -953.5  -952.5  -4.926e+07  -4.933e+07  -5.056e+07  -9.833e+07  -9.825e+07  -9.823e+07  3.486  3.492  3.446  69.9  69.9  70.0
-signed-off  ss_3v6_125_rcfast  -2375   -2347   -2344   -5.903e+07  -5.918e+07  -6.047e+07  -1.473e+08  -1.471e+08  -1.467e+08  4.937  4.950  4.867  63.6  63.7  64.1
-tool        tt                 -869.7  -895.2  -895.1  -3.406e+07  -3.418e+07  -3.558e+07  -6.519e+07  -6.508e+07  -6.52e+07   4.339  4.336  4.309  65.3  65.5  65.6
-tool        ss_2v7_125         -727.9  -747.8  -747.6  -2.853e+07  -2.857e+07  -2.972e+07  -5.478e+07  -5.475e+07  -5.486e+07  3.309  3.312  3.290  67.2  67.3  67.4
-tool        ss_3v6_125_rcfast  -1146   -1180   -1180   -3.436e+07  -3.444e+07  -3.578e+07  -8.193e+07  -8.184e+07  -8.19e+07   4.639  4.647  4.620  60.4  60.5  60.6
+signed-off  tt                 -770.2  -786    -785.8  -4.924e+07  -4.933e+07  -5.131e+07  -5.775e+07  -5.772e+07  -5.79e+07   4.388  4.379  4.338  77.1  77.2  77.3
+signed-off  ss_2v7_125         -644.7  -656.8  -656.6  -4.122e+07  -4.126e+07  -4.287e+07  -4.782e+07  -4.781e+07  4.838e+08   3.300  3.303  3.271  79.0  79.1  79.1
+signed-off  ss_3v6_125_rcfast  -1015   -1036   -1036   -4.951e+07  -4.962e+07  -5.149e+07  -7.139e+07  -7.135e+07  5.562e+08   4.714  4.721  4.681  72.3  72.4  72.5
+hand        tt                 -545.6  -538.4  -538    -5.954e+07  -5.949e+07  -6.1e+07    -1.164e+08  -1.165e+08  -1.165e+08  4.576  4.587  4.545  68.5  68.5  68.6
+hand        ss_2v7_125         -967.6  -953.5  -952.5  -4.926e+07  -4.933e+07  -5.056e+07  -9.833e+07  -9.825e+07  -9.823e+07  3.486  3.492  3.446  69.9  69.9  70.0
+hand        ss_3v6_125_rcfast  -2375   -2347   -2344   -5.903e+07  -5.918e+07  -6.047e+07  -1.473e+08  -1.471e+08  -1.467e+08  4.937  4.950  4.867  63.6  63.7  64.1
 ==========  =================  ======  ======  ======  ==========  ==========  ==========  ==========  ==========  ==========  =====  =====  =====  ====  ====  =====
 
 Not run

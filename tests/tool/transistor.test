@@ -31,6 +31,12 @@ test transistor_signed_off_tt {the signed-off netlist at tt: tool and op-fed mod
     proof_at [file join $::root netlist miller_opamp.spice] tt transistor_signed_off_tt
 } -match glob -result {1 *}
 
+# a listed miss: at ss_2v7_125 ngspice's .pz returns the zero of Rz and Cc only at one of its search's
+# start points, and the least zero left is a right-half-plane one near 4.8e8 rad/s
+test transistor_signed_off_ss_2v7_125 {the signed-off netlist at ss_2v7_125 within the same tolerances} -body {
+    proof_at [file join $::root netlist miller_opamp.spice] ss_2v7_125 transistor_signed_off_ss_2v7_125
+} -match glob -result {1 *}
+
 test transistor_hand_tt {the earlier hand-sized netlist at tt, whose mirror is long and narrow, within the same tolerances} -body {
     proof_at [file join $::root tests cases hand_design.spice] tt transistor_hand_tt
 } -match glob -result {1 *}

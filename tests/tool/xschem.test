@@ -39,8 +39,11 @@ proc match {first second} {
     dewmoc match --netlist $first --netlist $second
 }
 
-proc tool_variant {name from to} {
-    variant_file $::tool_netlist xschem_match_$name $from $to
+# variants of a fixed netlist, so that a new design leaves the cases as they are
+set fixed_netlist [file join $::root tests cases hand_design.spice]
+
+proc fixed_variant {name from to} {
+    variant_file $::fixed_netlist xschem_match_$name $from $to
 }
 
 # sizes file
@@ -49,7 +52,7 @@ test sizes_reads {the committed sizes file gives every device in the topology's 
     set devices [::dewmoc::sizes::read $sizes_file]
     list [expr {[dict keys $devices] eq [dict keys $::dewmoc::circuit::topology]}] \
         [dict get $devices XMP1] [dict get $devices XMN3] [dict get $devices XCC] [dict get $devices XRZ]
-} -result {1 {sg13_hv_pmos 4 2 1} {sg13_hv_nmos 16.05 4 5} {cap_cmim 42.725 42.725} {rppd 1 32.47}}
+} -result {1 {sg13_hv_pmos 4 2 1} {sg13_hv_nmos 13.38 4 4} {cap_cmim 41.45 41.45} {rppd 1 33.46}}
 
 test sizes_alone {the reader runs in an interpreter that holds nothing else of the package} -body {
     set child [interp create]
@@ -155,37 +158,37 @@ test match_committed {the committed schematic netlist matches the tool's} -body 
 MATCH}}
 
 test match_width_inside_grid {a width 2 nm off lands on the same grid point and matches} -body {
-    lindex [match [tool_variant width_inside {^(XMP4 .*) w=72.6u} {\1 w=72.602u}] $tool_netlist] 0
+    lindex [match [fixed_variant width_inside {^(XMP4 .*) w=30u} {\1 w=30.002u}] $fixed_netlist] 0
 } -result 0
 
 test match_width_both_orders {a width 5 nm wider is a mismatch named with both values, in both orders} -body {
-    set wider [tool_variant width {^(XMP4 .*) w=72.6u} {\1 w=72.605u}]
-    list [match $tool_netlist $wider] [match $wider $tool_netlist]
-} -match glob -result {{1 {XMP4 w 72.6u 72.605u
+    set wider [fixed_variant width {^(XMP4 .*) w=30u} {\1 w=30.005u}]
+    list [match $fixed_netlist $wider] [match $wider $fixed_netlist]
+} -match glob -result {{1 {XMP4 w 30u 30.005u
 1 of 17 devices differ between * and *
-MISMATCH}} {1 {XMP4 w 72.605u 72.6u
+MISMATCH}} {1 {XMP4 w 30.005u 30u
 1 of 17 devices differ between * and *
 MISMATCH}}}
 
 test match_fingers {one more finger on the driver is a mismatch} -body {
-    match $tool_netlist [tool_variant fingers {^(XMN5 .*) ng=6} {\1 ng=7}]
-} -match glob -result {1 {XMN5 ng 6 7
+    match $fixed_netlist [fixed_variant fingers {^(XMN5 .*) ng=4} {\1 ng=5}]
+} -match glob -result {1 {XMN5 ng 4 5
 1 of 17 devices differ between * and *
 MISMATCH}}
 
 test match_length {a mirror length 5 nm longer is a mismatch} -body {
-    match $tool_netlist [tool_variant length {^(XMN3 .*) l=4u} {\1 l=4.005u}]
-} -match glob -result {1 {XMN3 l 4u 4.005u
+    match $fixed_netlist [fixed_variant length {^(XMN3 .*) l=10u} {\1 l=10.005u}]
+} -match glob -result {1 {XMN3 l 10u 10.005u
 1 of 17 devices differ between * and *
 MISMATCH}}
 
 test match_missing_device {a netlist without XCC is refused} -body {
-    match $tool_netlist [tool_variant no_cc {^XCC .*$} {}]
-} -match glob -result {1 {dewmoc: netlist */xschem_match_no_cc/miller_opamp_tool.spice lacks XCC}}
+    match $fixed_netlist [fixed_variant no_cc {^XCC .*$} {}]
+} -match glob -result {1 {dewmoc: netlist */xschem_match_no_cc/hand_design.spice lacks XCC}}
 
 test match_garbled_width {a garbled width is refused} -body {
-    match [tool_variant garbled {^(XMP6 .*) w=56u} {\1 w=56q}] $tool_netlist
-} -match glob -result {1 {dewmoc: netlist */xschem_match_garbled/miller_opamp_tool.spice line 17: w of XMP6 is '56q' is not a spice number}}
+    match [fixed_variant garbled {^(XMP6 .*) w=72u} {\1 w=72q}] $fixed_netlist
+} -match glob -result {1 {dewmoc: netlist */xschem_match_garbled/hand_design.spice line 17: w of XMP6 is '72q' is not a spice number}}
 
 test match_missing_file {a netlist that is not there is refused} -body {
     match $tool_netlist [file join $::root build none.spice]
