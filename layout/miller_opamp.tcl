@@ -429,7 +429,11 @@ proc draw_miller_opamp {} {
     pad via4 $x_cz $rz_y 0.1 0.1
     pad m5 $x_cz $rz_y 0.5 0.5
     pad via5 $x_cz $rz_y 0.31 0.31
-    rect m6 [+ $x_cz 0.82] [- $rz_y 0.82] [+ $cap_x $cap_half_x -4.0] [+ $rz_y 0.82]
+    set x_plate [+ $cap_x $cap_half_x -4.0]
+    rect m6 [+ $x_cz 0.82] [- $rz_y 0.82] $x_plate [+ $rz_y 0.82]
+
+    # down onto the top plate, which a smaller Cc leaves below rz_y
+    rect m6 [- $x_plate 1.64] $cap_y $x_plate [+ $rz_y 0.82]
     label_at cz m6 [+ $cap_x $cap_half_x 1.0] $rz_y
 
     # output
