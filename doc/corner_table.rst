@@ -1,6 +1,45 @@
-Made by ``bin/dewmoc corners --netlist netlist/miller_opamp.spice --netlist netlist/miller_opamp_tool.spice --netlist tests/cases/fast_crossover.spice --out doc/corner_table.rst`` at commit 15b9999. The tool's figures come from ``::dewmoc::circuit::evaluate`` at each corner of ``signoff/miller_opamp.limits.toml``, the bench figures from ``signoff sim --schematic`` of the op, loop, offset, psrr, startup and cmrr benches without mismatch and of the offset bench at tt with 30 mismatch samples. A difference is the tool's figure less the bench's, relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent for idd and ugf, 1 dB for gain and 1 degree for margin. The rows' worst figures and their status are signoff sim's own, copied from the ``spec/table.md`` of its runs. n/a stands where the tool gives no figure, and a tool range edge with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent.
+Made by ``bin/dewmoc corners --netlist netlist/miller_opamp.spice --netlist tests/cases/hand_design.spice --netlist tests/cases/fast_crossover.spice --out doc/corner_table.rst`` at commit 1e79321+changes. The tool's figures come from ``::dewmoc::circuit::evaluate`` at each corner of ``signoff/miller_opamp.limits.toml``, the bench figures from ``signoff sim --schematic`` of the op, loop, offset, psrr, startup and cmrr benches without mismatch and of the offset bench at tt with 30 mismatch samples. A difference is the tool's figure less the bench's, relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent for idd and ugf, 1 dB for gain and 1 degree for margin. The rows' worst figures and their status are signoff sim's own, copied from the ``spec/table.md`` of its runs. n/a stands where the tool gives no figure, and a tool range edge with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent.
 
 ``netlist/miller_opamp.spice``, with the bench runs in ``build/corner_table/miller_opamp``:
+
+=================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  =====  =====  =====  =====  ======  =====
+..                 idd uA                gain dB              ugf MHz               pm deg               psrr 10k dB  start_up  vos mV          cmrr 1k dB    range low V   range high V
+-----------------  --------------------  -------------------  --------------------  -------------------  -----------  --------  --------------  ------------  ------------  -------------
+corner             tool   bench  diff %  tool   bench  diff   tool   bench  diff %  tool   bench  diff   bench        bench     tool    bench   tool   bench  tool   bench  tool    bench
+=================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  =====  =====  =====  =====  ======  =====
+tt                 69.6   70.1   -0.7    91.45  91.20  +0.24  4.388  4.338  +1.1    77.15  77.26  -0.11  99.0         1         0.000   -0.002  116.3  115.4  0.262  0.248  >2.198  2.440
+ss_2v7_125         74.0   74.1   -0.2    90.43  90.22  +0.21  3.300  3.271  +0.9    79.02  79.09  -0.07  96.3         1         0.028   0.025   103.3  123.8  0.352  0.362  >1.598  1.862
+ss_2v7_m40         50.5   51.1   -1.1    92.74  92.40  +0.34  3.892  3.811  +2.1    79.73  79.88  -0.15  97.6         1         -0.007  -0.010  111.6  110.7  0.189  0.168  >1.598  1.776
+ff_3v6_m40         70.9   72.0   -1.5    91.75  91.48  +0.27  5.816  5.749  +1.2    73.73  73.91  -0.18  99.9         1         -0.023  -0.026  111.6  110.5  0.202  0.184  >2.498  2.742
+ff_2v7_125         95.8   95.9   -0.1    89.25  89.07  +0.18  4.733  4.685  +1.0    72.21  72.32  -0.11  99.2         1         0.014   0.011   105.2  111.2  0.362  0.376  >1.598  1.908
+ss_3v6_125_rcfast  101.9  102.4  -0.5    90.02  89.82  +0.20  4.714  4.681  +0.7    72.31  72.46  -0.15  97.8         1         0.008   0.005   110.4  117.8  0.380  0.382  >2.498  2.702
+ff_3v6_m40_rcslow  53.7   54.8   -1.9    92.14  91.80  +0.34  4.262  4.177  +2.0    81.23  81.41  -0.17  97.2         1         -0.011  -0.014  115.8  114.5  0.170  0.172  >2.498  2.772
+sf_3v3_27          70.1   70.7   -0.8    91.72  91.46  +0.25  4.436  4.391  +1.0    76.78  76.97  -0.19  98.9         1         0.000   -0.002  116.7  115.5  0.302  0.292  >2.198  2.470
+fs_3v3_27          69.0   69.5   -0.7    91.09  90.91  +0.18  4.309  4.283  +0.6    77.51  77.56  -0.05  99.0         1         0.001   -0.002  115.8  115.3  0.219  0.208  >2.198  2.412
+=================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  =====  =====  =====  =====  ======  =====
+
+Offset sigma at tt over 30 mismatch samples: tool 1.114 mV, signoff sim 1.3484 mV.
+
+Each row's worst figure, where it fell and its status, as signoff sim wrote them in its table:
+
+====================  =============================  ============  =======================  =================================
+row                   limit                          worst         where                    status
+====================  =============================  ============  =======================  =================================
+dc_gain               at least 70 dB                 89.073 dB     ff_2v7_125               met on the schematic
+unity_gain_frequency  at least 3 MHz                 3.2706 MHz    ss_2v7_125               met on the schematic
+phase_margin          at least 55 deg                72.317 deg    ff_2v7_125               met on the schematic
+supply_current        at most 250 uA                 102.4 uA      ss_3v6_125_rcfast        met on the schematic
+psrr_10k              at least 55 dB                 96.322 dB     ss_2v7_125               met on the schematic
+start_up              at least 1                     1             tt                       met on the schematic
+psrr_vss_10k          at least 55 dB                 50.703 dB     ss_2v7_125               missed on the schematic (stretch)
+systematic_offset     at least -0.5, at most 0.5 mV  -0.026023 mV  ff_3v6_m40               met on the schematic (stretch)
+cmrr_1k               at least 70 dB                 110.47 dB     ff_3v6_m40               met on the schematic (stretch)
+input_range_low       at most 0.9 V                  0.382 V       ss_3v6_125_rcfast        met on the schematic (stretch)
+input_range_high      at least 1.5 V                 1.776 V       ss_2v7_m40               met on the schematic (stretch)
+offset_sigma          at most 2 mV                   1.3484 mV     tt, sigma of 30 samples  met on the schematic
+====================  =============================  ============  =======================  =================================
+
+``tests/cases/hand_design.spice``, with the bench runs in ``build/corner_table/hand_design``:
 
 =================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  ====  =====  =====  =====  ======  =====
 ..                 idd uA                gain dB              ugf MHz               pm deg               psrr 10k dB  start_up  vos mV          cmrr 1k dB   range low V   range high V
@@ -39,48 +78,9 @@ input_range_high      at least 1.5 V                                            
 offset_sigma          at most 2 mV                   0.93905 mV  tt, sigma of 30 samples  met on the schematic
 ====================  =============================  ==========  =======================  =================================
 
-The input range is shown as none for the cmrr at ff_2v7_125: cmrr: the gain error does not leave 0.1 percent on both sides of vcm within the sweeps, so no input range (see build/corner_table/miller_opamp/corners/spec/cmrr/ff_2v7_125/run.log).
+The input range is shown as none for the cmrr at ff_2v7_125: cmrr: the gain error does not leave 0.1 percent on both sides of vcm within the sweeps, so no input range (see build/corner_table/hand_design/corners/spec/cmrr/ff_2v7_125/run.log).
 
-The input range is shown as none for the cmrr at ss_3v6_125_rcfast: cmrr: the gain error does not leave 0.1 percent on both sides of vcm within the sweeps, so no input range (see build/corner_table/miller_opamp/corners/spec/cmrr/ss_3v6_125_rcfast/run.log).
-
-``netlist/miller_opamp_tool.spice``, with the bench runs in ``build/corner_table/miller_opamp_tool``:
-
-=================  ====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  =====  =====  =====  =====  ======  =====
-..                 idd uA               gain dB              ugf MHz               pm deg               psrr 10k dB  start_up  vos mV          cmrr 1k dB    range low V   range high V
------------------  -------------------  -------------------  --------------------  -------------------  -----------  --------  --------------  ------------  ------------  -------------
-corner             tool  bench  diff %  tool   bench  diff   tool   bench  diff %  tool   bench  diff   bench        bench     tool    bench   tool   bench  tool   bench  tool    bench
-=================  ====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  =====  =====  =====  =====  ======  =====
-tt                 57.0  57.4   -0.7    91.45  91.14  +0.31  4.339  4.309  +0.7    65.33  65.57  -0.24  100.2        1         0.000   -0.005  116.5  114.1  0.262  0.246  >2.198  2.440
-ss_2v7_125         60.4  60.5   -0.2    90.44  90.16  +0.27  3.309  3.290  +0.6    67.24  67.39  -0.15  97.5         1         0.027   0.023   103.4  120.4  0.352  0.360  >1.598  1.860
-ss_2v7_m40         41.3  41.8   -1.2    92.74  92.34  +0.40  3.856  3.801  +1.4    67.82  68.20  -0.38  98.8         1         -0.007  -0.013  111.5  110.1  0.189  0.166  >1.598  1.774
-ff_3v6_m40         58.2  59.1   -1.6    91.75  91.42  +0.34  5.656  5.621  +0.6    61.96  62.30  -0.34  101.1        1         -0.023  -0.030  111.5  109.8  0.202  0.180  >2.498  2.742
-ff_2v7_125         78.2  78.3   -0.1    89.25  89.00  +0.25  4.660  4.627  +0.7    60.36  60.52  -0.15  100.3        1         0.013   0.008   105.3  110.2  0.362  0.374  >1.598  1.908
-ss_3v6_125_rcfast  83.3  83.7   -0.5    90.02  89.75  +0.27  4.639  4.620  +0.4    60.41  60.60  -0.19  99.0         1         0.008   0.002   110.7  115.5  0.380  0.380  >2.498  2.702
-ff_3v6_m40_rcslow  44.2  45.1   -2.1    92.14  91.74  +0.41  4.204  4.151  +1.3    69.46  69.86  -0.40  98.5         1         -0.011  -0.017  115.8  113.6  0.170  0.170  >2.498  2.772
-sf_3v3_27          57.4  57.9   -0.9    91.72  91.40  +0.32  4.374  4.349  +0.6    64.90  65.21  -0.31  100.2        1         0.000   -0.005  116.9  114.1  0.302  0.290  >2.198  2.468
-fs_3v3_27          56.4  56.9   -0.8    91.10  90.85  +0.25  4.276  4.266  +0.2    65.78  65.94  -0.15  100.3        1         0.001   -0.005  115.9  114.2  0.219  0.206  >2.198  2.410
-=================  ====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  =====  =====  =====  =====  ======  =====
-
-Offset sigma at tt over 30 mismatch samples: tool 1.019 mV, signoff sim 1.009 mV.
-
-Each row's worst figure, where it fell and its status, as signoff sim wrote them in its table:
-
-====================  =============================  ===========  =======================  =================================
-row                   limit                          worst        where                    status
-====================  =============================  ===========  =======================  =================================
-dc_gain               at least 70 dB                 89.001 dB    ff_2v7_125               met on the schematic
-unity_gain_frequency  at least 3 MHz                 3.2902 MHz   ss_2v7_125               met on the schematic
-phase_margin          at least 55 deg                60.517 deg   ff_2v7_125               met on the schematic
-supply_current        at most 250 uA                 83.663 uA    ss_3v6_125_rcfast        met on the schematic
-psrr_10k              at least 55 dB                 97.53 dB     ss_2v7_125               met on the schematic
-start_up              at least 1                     1            tt                       met on the schematic
-psrr_vss_10k          at least 55 dB                 51.768 dB    ss_2v7_125               missed on the schematic (stretch)
-systematic_offset     at least -0.5, at most 0.5 mV  -0.02958 mV  ff_3v6_m40               met on the schematic (stretch)
-cmrr_1k               at least 70 dB                 109.77 dB    ff_3v6_m40               met on the schematic (stretch)
-input_range_low       at most 0.9 V                  0.38 V       ss_3v6_125_rcfast        met on the schematic (stretch)
-input_range_high      at least 1.5 V                 1.774 V      ss_2v7_m40               met on the schematic (stretch)
-offset_sigma          at most 2 mV                   1.009 mV     tt, sigma of 30 samples  met on the schematic
-====================  =============================  ===========  =======================  =================================
+The input range is shown as none for the cmrr at ss_3v6_125_rcfast: cmrr: the gain error does not leave 0.1 percent on both sides of vcm within the sweeps, so no input range (see build/corner_table/hand_design/corners/spec/cmrr/ss_3v6_125_rcfast/run.log).
 
 ``tests/cases/fast_crossover.spice``, with the bench runs in ``build/corner_table/fast_crossover``:
 

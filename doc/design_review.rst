@@ -28,8 +28,8 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
    * - R3
      - high
      - Halving the driver alone moves the phase margin only 4 to 5 degrees, so a sound design does not catch that fault.
-     - The fault is to halve the whole second stage in both views. The patch is not written yet.
-     - The tool's fault margins, in its report, predict 44.88 degrees at ss_3v6_125_rcfast with the whole stage halved, under the 55 degree limit. The planted fault is pending (``dewmoc:fault:second_stage_halved``).
+     - The fault halves the whole second stage (XMN5 and XMP6 at half their fingers) in the sizes file, from which the schematic and the layout are both built, so its current halves too. The tool predicts that it also pulls the crossover under its limit, so the fault has a second entry for that row.
+     - The tool's fault margins predict 51.78 degrees at ss_3v6_125_rcfast and 2.690 MHz at ss_2v7_125. The sign-off run at commit 2ffb043 caught ``second_stage_halved`` with 51.35 degrees at ss_3v6_125_rcfast and ``second_stage_halved_crossover`` with 2.668 MHz at ss_2v7_125, both on the extracted netlist. ``tests/cases/fault_layouts_lvs.sh`` holds the faulted layout to LVS.
    * - R4
      - high
      - A finger moved out of the common centroid shifts the offset by microvolts, far under what fails the offset row, and an extracted netlist carries no positions to hang a gradient on.

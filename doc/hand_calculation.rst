@@ -1,7 +1,7 @@
 Hand calculation of miller_opamp
 ================================
 
-The amplifier was sized by hand from the starting budget of the architecture (about 120 uA, Cc about 2.5 pF, gm1 about 70 uS, gm2 about 0.8 mS) and then checked with the loop bench. This note gives the hand figures at tt and at the two corners where the budget is weakest, ss_2v7_125 and ss_3v6_125_rcfast, against the loop bench.
+This note is of the earlier hand-sized design, whose netlist is kept as ``tests/cases/hand_design.spice``; the signed-off block is the tool's design, which the note on the sizing tool and its transistor proof cover. The amplifier was sized by hand from the starting budget of the architecture (about 120 uA, Cc about 2.5 pF, gm1 about 70 uS, gm2 about 0.8 mS) and then checked with the loop bench. This note gives the hand figures at tt and at the two corners where the budget is weakest, ss_2v7_125 and ss_3v6_125_rcfast, against the loop bench.
 
 Bias and currents
 -----------------
@@ -38,7 +38,7 @@ The phase margin is 180 degrees plus the phase at the frequency f0 where the pro
 Figures
 -------
 
-Operating-point values, from ngspice on ``netlist/miller_opamp.spice`` by ``benches/operating_point.sh CORNER`` at commit c6698fa, where the script was ``doc/operating_point.sh``:
+Operating-point values, from ngspice on ``netlist/miller_opamp.spice`` by ``benches/operating_point.sh CORNER`` at commit c6698fa, where the script was ``doc/operating_point.sh`` (``benches/operating_point.sh CORNER tests/cases/hand_design.spice`` runs the same design now):
 
 ==================  ========  ===========  =================
 quantity            tt        ss_2v7_125   ss_3v6_125_rcfast

@@ -24,7 +24,7 @@ option         meaning
 
 ::
 
-    bin/dewmoc size [--design FILE] [--spec FILE] [--tables DIR] [--sizes FILE] [--netlist FILE]
+    bin/dewmoc size [--design FILE] [--spec FILE] [--tables DIR] [--sizes FILE] [--netlist FILE] [--xschem DIR]
 
 =============  =================================================================================
 option         meaning
@@ -32,7 +32,15 @@ option         meaning
 ``--design``   design file, default ``designs/miller_opamp.design``
 ``--sizes``    sizes file to write, default ``designs/miller_opamp.sizes``
 ``--netlist``  netlist to write, default ``netlist/miller_opamp_tool.spice``
+``--xschem``   folder for the schematic and symbol, default ``xschem/``
 =============  =================================================================================
+
+::
+
+    bin/dewmoc schematic [--sizes FILE] [--out DIR]
+    bin/dewmoc match --netlist FILE --netlist FILE
+
+``schematic`` writes ``miller_opamp.sch`` and ``miller_opamp.sym`` for xschem 3.4 from the device lines of a sizes file (default ``designs/miller_opamp.sizes``) into a folder (default ``xschem/``), with the kit's device symbols. ``make netlist`` writes them under ``build/xschem/`` and netlists them with xschem, and sign-off holds the committed pair equal to the built one. ``match`` reads two netlists of ``miller_opamp`` and compares every device's kind, width, length, fingers and the rppd's ``b`` on the 5 nm grid. It prints each difference, a count and ``MATCH`` or ``MISMATCH``, and exits 1 on a difference or an unreadable netlist. ``tests/cases/xschem_match.sh`` holds xschem's netlist of the written schematic to the tool's own this way.
 
 The report lists the devices and then holds, for each corner, the bias currents and node voltages, the model (gm1, go1, gm2, go2, C1, CL, Cc, Rz), the exact and approximate roots, the separation test, the crossover and margin of the two-node model and of the model with the first stage's transfer. It then gives the worst corner of each binding row the tool predicts, the p2 and Rz that the placement rules ask for at each corner beside the design's own, and the fault margins. ``make report`` writes it for the schematic's netlist to ``build/dewmoc/report.txt`` and for the plan's starting budget to ``build/dewmoc/budget.txt``, and sign-off compares them with the committed ``doc/tool_report.txt`` and ``doc/tool_budget_report.txt``. A refusal (a missing or garbled input, a target the rules cannot meet) prints one line starting with ``dewmoc:``, exits with status 1 and writes no file.
 
@@ -122,7 +130,7 @@ The nulling resistor is chosen as Rz = 1/gm2 + 1 / (k w0 Cc), which puts the zer
 Sizing
 ------
 
-``bin/dewmoc size`` reads the design file, the locked limits and the device tables, and writes the sizes file and a netlist of ``.subckt miller_opamp`` with the ports, topology and instance names of ``xschem/miller_opamp.sch``. Both files say which command wrote them and are committed. Before it searches, the command reads the specification, the design file and every table the locked corners use, and checks that neither output path is a folder and that each lies in a folder that takes a new file. It writes both files under temporary names beside their targets and renames them only once both are complete, so any refusal leaves both targets as they were and no temporary behind. A missing tables folder is refused by name, before any target is looked at. The design file holds one entry a line, with ``#`` for comments, and every entry must be there exactly once with positive values.
+``bin/dewmoc size`` reads the design file, the locked limits and the device tables, and writes the sizes file, a netlist of ``.subckt miller_opamp`` with the ports, topology and instance names of the schematic, and the schematic and symbol themselves. Every file says which command wrote it, and all are committed. Before it searches, the command reads the specification, the design file and every table the locked corners use, and checks that neither output path is a folder and that each lies in a folder that takes a new file. It writes every file under a temporary name beside its target and renames them only once all are complete, so any refusal leaves the targets as they were and no temporary behind. A missing tables folder is refused by name, before any target is looked at. The design file holds one entry a line, with ``#`` for comments, and every entry must be there exactly once with positive values.
 
 =====================  =============================================================================
 entry                  meaning
@@ -222,47 +230,32 @@ Along VGS, ln(ID/W) is interpolated as a cubic whose end slopes are the stored g
 Fault margins
 -------------
 
-The report evaluates two variants of the design at every corner beside the clean one: Cc at half its area (cc_area_halved) and the driver and its load at half their width and fingers, so that the second stage's current halves too (second_stage_halved). The worst phase margin and gain of each show before layout whether the design would catch the fault.
+The report evaluates two variants of the design at every corner beside the clean one: Cc at half its area (cc_area_halved) and the driver and its load at half their width and fingers, so that the second stage's current halves too (second_stage_halved). The worst phase margin, crossover and gain of each show before layout which rows would catch the fault, and sign-off has one fault entry for each row the tool names.
 
 Results
 -------
 
-``doc/corner_table.rst`` sets the tool's figures beside ``signoff sim --schematic`` at all nine locked corners, for the signed-off netlist, for the tool's own and for ``tests/cases/fast_crossover.spice``, which the tool sized from the same design file with a crossover target of 6.6 MHz (8.68 MHz at tt, twice the tool's own design), and names the commit and runs that made it. ``tests/tool/corners.test`` repeats the op and loop comparison for the three netlists at the nine corners in CI and holds the margin within 1 degree. In the table of commit 15b9999 the tool's worst disagreements are:
+``doc/corner_table.rst`` sets the tool's figures beside ``signoff sim --schematic`` at all nine locked corners, for the signed-off netlist (the tool's design, netlisted by xschem), for the earlier hand-sized design (``tests/cases/hand_design.spice``) and for ``tests/cases/fast_crossover.spice``, which the tool sized from a design file of its own with a crossover target of 6.6 MHz (8.68 MHz at tt), and names the commit and runs that made it. ``tests/tool/corners.test`` repeats the op and loop comparison for the three netlists at the nine corners in CI and holds the margin within 1 degree. In the table of commit 1e79321 the tool's worst disagreements are:
 
 ==========================  ==============  ============  ===============  ==================
 netlist                     supply current  dc gain       crossover        phase margin
 ==========================  ==============  ============  ===============  ==================
-miller_opamp.spice          +0.9 percent    -0.14 dB      +1.5 percent     -0.41 to +0.45 deg
-miller_opamp_tool.spice     -2.1 percent    +0.41 dB      +1.4 percent     -0.40 to -0.15 deg
+miller_opamp.spice          -1.9 percent    +0.34 dB      +2.1 percent     -0.19 to -0.05 deg
+hand_design.spice           +0.9 percent    -0.14 dB      +1.5 percent     -0.41 to +0.45 deg
 fast_crossover.spice        -1.7 percent    +0.29 dB      +1.7 percent     -0.52 to -0.28 deg
 ==========================  ==============  ============  ===============  ==================
 
-The systematic offset agrees within 0.01 mV, and the offset sigma within 1 percent on the tool's design and 7 percent on the signed-off one. The rejection agrees within 5 dB except at ss_2v7_125, where the tool reads 17 dB low on its own design, and the lower edge of the input range within 25 mV. Before the transcapacitances were modelled (table of commit dc6e342) the tool read the margin 1.3 to 2.6 degrees high at every corner. ``doc/transistor_proof.rst`` gives p1, p2, the zero, the crossover and the margin against ngspice's .pz and the loop bench at tt, ss_2v7_125 and ss_3v6_125_rcfast, all within 4.3 percent and 0.40 degrees, and ``tests/tool/transistor.test`` runs it at tt in CI.
+The systematic offset agrees within 0.05 mV and the lower edge of the input range within 25 mV. The rejection agrees within 2.1 dB except at ss_2v7_125, ff_2v7_125 and ss_3v6_125_rcfast, where the tool reads 6.0 to 20.5 dB low on its two designs, whose matched mirrors leave a rejection above 103 dB. The offset sigma at tt reads 1.114 mV in the tool against 1.348 mV over 30 mismatch samples on the schematic of the signed-off design, 1.005 against 0.939 mV on the hand design and 0.761 against 0.928 mV on the fast design. The sigma of 30 samples is itself uncertain by about 13 percent, and the sign-off run on the extracted netlist of the signed-off design read 1.088 mV. Before the transcapacitances were modelled (table of commit dc6e342) the tool read the margin 1.3 to 2.6 degrees high at every corner. ``doc/transistor_proof.rst`` gives p1, p2, the zero, the crossover and the margin against ngspice's .pz and the loop bench at tt, ss_2v7_125 and ss_3v6_125_rcfast, and ``tests/tool/transistor.test`` runs it at tt in CI and on the signed-off design at ss_2v7_125, where ngspice's .pz loses the zero of Rz and Cc (a listed miss, see the design notes).
 
-The tool's design (``designs/miller_opamp.design``) meets every binding row on the schematic at all nine corners, as do the stretch rows except slew_rise and psrr_vss_10k. Its worst figures in the corner table of commit 15b9999 are 89.00 dB at ff_2v7_125, 3.290 MHz at ss_2v7_125, 60.52 degrees at ff_2v7_125 and 83.7 uA at ss_3v6_125_rcfast, with an offset sigma of 1.009 mV over 30 samples at tt. The figure of merit, the worst crossover times 10 pF over the worst supply current, is 393 MHz pF/mA on the schematic, against the tool's 397 and 183 for the signed-off design on the same benches. ``signoff sim signoff/miller_opamp.toml noise step swing psrr --schematic --samples 0 -D schematic=netlist/miller_opamp_tool.spice`` at commit b8acbdb gave the stretch rows on the tool's design:
+The signed-off design comes from ``designs/miller_opamp.design``, which holds the second stage to at least 20 units for the rising slew, because the tool has no slew model yet. The crossover then binds. Cc's floor of 2.5 pF and the crossover target of 3.3 MHz at ss_2v7_125 need five tail units, and the crossover lands on its target (room 0.0 percent) with Cc at 2.58 pF. The margin is far over its aim, 72.21 degrees at ff_2v7_125, and the offset sigma leaves 20 percent of its 1.4 mV aim with the mirror at 4 um. The sign-off run of commit 2ffb043 on the extracted netlist meets every binding row at all nine corners and every stretch row but the VSS rejection, with 89.07 dB at ff_2v7_125, 3.270 MHz at ss_2v7_125, 71.64 degrees at ff_2v7_125 and 101.8 uA at ss_3v6_125_rcfast against the tool's 89.25 dB, 3.300 MHz, 72.21 degrees and 101.9 uA at the same corners. The figure of merit, the worst crossover times 10 pF over the worst supply current, is 321 MHz pF/mA after extraction against the tool's 324, and 184 for the hand design in its last sign-off run.
 
-=============  ===================================  ======================
-row            worst on the schematic               limit
-=============  ===================================  ======================
-slew_rise      1.531 V/us at ss_2v7_m40             at least 2 V/us
-slew_fall      3.457 V/us at ss_2v7_m40             at least 2 V/us
-input_noise    33.2 nV/rtHz at ss_2v7_125           at most 40 nV/rtHz
-swing_low      0.114 V at ss_3v6_125_rcfast         at most 0.3 V
-swing_high     0.135 V at ss_3v6_125_rcfast         at most 0.3 V
-psrr_vss_10k   51.8 dB at ss_2v7_125                at least 55 dB
-=============  ===================================  ======================
+The margin aim of 58 degrees keeps 3 degrees over the limit for what the tool does not see. Half a degree covers the model's disagreement with the loop bench. 1.5 degrees allow for the layout's wiring: the extraction of the hand design's layout in the sign-off run of ``.ci/run`` at commit a362c6a put about 23 fF on n1, 14 fF on mir and 12 fF on OUT, and that extraction lowered its worst margin on the bench by 0.49 degrees. On the signed-off layout the extraction lowers the worst margin by 0.68 degrees against the schematic (72.32 to 71.64 at ff_2v7_125). One degree covers the corners between the locked ones, where the crossing run of commit a280a75 found the hand design's worst margin 0.55 degrees under its worst locked corner.
 
-The rising slew misses at the two cold corners where the core runs slowest (1.531 V/us at ss_2v7_m40 and 1.662 V/us at ff_3v6_m40_rcslow), because the tool has no slew target and its second stage carries 14 units. The VSS rejection misses at 6 of 9 corners, as it does for the signed-off design.
+``tclsh tests/benchmark/nine_corners.tcl --netlist netlist/miller_opamp_tool.spice`` at commit b8acbdb timed one nine-corner evaluation by the tool at 1.374 s against 5.588 s for one ``signoff sim --schematic`` run of the op and loop benches at one job, a ratio of 0.246, with the tool's worst disagreement at -0.396 degrees of margin (ff_3v6_m40_rcslow). At commit b33d41c the ratio was 0.179, with 0.838 s for the tool. On the hand design's netlist the ratio was 0.355 at that commit, because its leaking start-up leg turns the core's solution into a nested search at ff_3v6_m40_rcslow.
 
-The margin binds. The crossover and Cc's 2.5 pF floor need at least five tail units, and six give the least supply current. The second stage then takes the fewest units, 14, that keep the predicted margin at the design file's 58 degrees: 14 units give 60.36 degrees at ff_2v7_125 (60.52 on the loop bench) and 13 would give 57.76. The offset sigma leaves 27 percent of its 1.4 mV aim, and the mirror at 4 um is the shortest that meets it.
+The fault margins of the signed-off design (``doc/tool_report.txt``) predict both layout faults caught: Cc at half area by the margin, 48.71 degrees at ff_2v7_125, and the halved second stage by the margin, 51.78 degrees at ss_3v6_125_rcfast, and by the crossover, 2.690 MHz at ss_2v7_125, against 72.21 degrees and 3.300 MHz clean. Neither moves the gain. The sign-off run of commit 2ffb043 read 47.79 degrees, 51.35 degrees and 2.668 MHz at the same corners on the extracted netlist.
 
-The margin aim of 58 degrees keeps 3 degrees over the limit until the tool's design is laid out and its extracted margins are known. Half a degree covers the model's disagreement with the loop bench. 1.5 degrees allow for the layout's wiring: the extraction of the signed-off layout in the sign-off run of ``.ci/run`` at commit a362c6a puts about 23 fF on n1, 14 fF on mir and 12 fF on OUT, and the same capacitances added to the tool's model lower the margin of the tool's design by 0.65 to 0.83 degrees and of the signed-off design by 0.93 to 1.10 degrees. That extraction lowered the signed-off design's worst margin on the bench by 0.49 degrees (64.05 to 63.56 at ss_3v6_125_rcfast). One degree covers the corners between the locked ones, where the crossing run of commit a280a75 found the signed-off design's worst margin 0.55 degrees under its worst locked corner.
-
-``tclsh tests/benchmark/nine_corners.tcl --netlist netlist/miller_opamp_tool.spice`` at commit b8acbdb timed one nine-corner evaluation by the tool at 1.374 s against 5.588 s for one ``signoff sim --schematic`` run of the op and loop benches at one job, a ratio of 0.246, with the tool's worst disagreement at -0.396 degrees of margin (ff_3v6_m40_rcslow). At commit b33d41c the ratio was 0.179, with 0.838 s for the tool. On the signed-off netlist the ratio was 0.355 at that commit, because its leaking start-up leg turns the core's solution into a nested search at ff_3v6_m40_rcslow.
-
-The fault margins of the signed-off design (``doc/tool_report.txt``) predict both layout faults caught by the phase_margin row: Cc at half area gives 41.96 degrees at ff_2v7_125 and the halved second stage 44.88 degrees at ss_3v6_125_rcfast, against 63.64 degrees clean. Neither moves the gain.
-
-The plan's starting budget (``doc/tool_budget_report.txt``) gives back 70.2 uS, 0.805 mS and 5.03 uA at tt. It meets every binding row the tool predicts: 73.08 dB at ff_2v7_125, 3.198 MHz at ss_2v7_125, 71.21 degrees at ff_2v7_125 and 182.1 uA at ss_3v6_125_rcfast. Its crossover clears the limit by 7 percent where the signed-off design clears it by 16 percent. The budget's larger gm2 puts p2 far out, so with the second stage halved its worst margin is still 55.12 degrees and that fault would escape the phase_margin row. Cc at half area still fails it, at 49.94 degrees.
+The plan's starting budget (``doc/tool_budget_report.txt``) gives back 70.2 uS, 0.805 mS and 5.03 uA at tt. It meets every binding row the tool predicts: 73.08 dB at ff_2v7_125, 3.198 MHz at ss_2v7_125, 71.21 degrees at ff_2v7_125 and 182.1 uA at ss_3v6_125_rcfast. Its crossover clears the limit by 7 percent where the signed-off design clears it by 10 percent in the tool. The budget's larger gm2 puts p2 far out, so with the second stage halved its worst margin is still 55.12 degrees and that fault would escape the phase_margin row, though its crossover of 2.887 MHz at ss_2v7_125 would fail the unity_gain_frequency row. Cc at half area still fails the margin, at 49.94 degrees.
 
 Not modelled
 ------------

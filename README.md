@@ -10,13 +10,13 @@ Dewmoc sizes, draws and signs off `miller_opamp`, a two-stage Miller-compensated
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | supply | ground and substrate |
 
-The design, its hand calculation and its sign-off figures are described in the datasheet and design notes under `doc/`. The sizing tool `bin/dewmoc` evaluates the amplifier's two-node model at every locked corner from device tables swept in ngspice, sizes the amplifier from a design file with `bin/dewmoc size`, and is described in the note on the sizing tool. The schematic under `xschem/` and the netlist that xschem writes from it (`netlist/miller_opamp.spice`) are drawn by `bin/dewmoc schematic` from the tool's sizes, and `bin/dewmoc match` holds that netlist to the tool's own (`netlist/miller_opamp_tool.spice`) device by device. The layout is still drawn for the earlier design.
+The design, its hand calculation and its sign-off figures are described in the datasheet and design notes under `doc/`. The sizing tool `bin/dewmoc` evaluates the amplifier's two-node model at every locked corner from device tables swept in ngspice, sizes the amplifier from a design file with `bin/dewmoc size`, and is described in the note on the sizing tool. The schematic under `xschem/` and the netlist that xschem writes from it (`netlist/miller_opamp.spice`) are drawn by `bin/dewmoc schematic` from the tool's sizes, and `bin/dewmoc match` holds that netlist to the tool's own (`netlist/miller_opamp_tool.spice`) device by device. The layout script reads the same sizes file, so the block that is laid out and signed off is the tool's design. The earlier hand-sized design is kept as `tests/cases/hand_design.spice` for the tool's proof and corner table.
 
 ## Commands
 
 On a fresh machine of the project's kind, from the repository root:
 
-    make          # writes the netlist with xschem, draws the layout with Magic, writes the tool's report, runs sign-off
+    make          # writes the schematic from the sizes, netlists it with xschem, draws the layout with Magic, writes the tool's report, runs sign-off
     make test     # runs the project's own test cases and the tool's tests, then sign-off, as CI does
 
 `.ci/run` installs the Debian packages it calls, checks for the EDA tools of the machine's image and runs `make test`. Both commands need `PDK_ROOT` to hold `ihp-sg13g2`.
@@ -56,10 +56,10 @@ CACE, which the architecture names for the datasheet, is not installed by this p
 | `designs/` | the tool's design file and the sizes file that `bin/dewmoc size` writes from it, and the plan's starting budget |
 | `netlist/` | netlist written by xschem from the schematic that `make netlist` draws under `build/xschem/` (committed copy of `build/netlist/`), and the tool's netlist written by `bin/dewmoc size` |
 | `benches/` | ngspice decks that sign-off runs, and `operating_point.sh`, which prints the operating point that the hand calculation uses |
-| `layout/` | Magic Tcl script of the layout |
+| `layout/` | Magic Tcl script of the layout, which takes its devices from `designs/miller_opamp.sizes` |
 | `signoff/` | configuration, the locked specification and the pending list |
 | `tests/` | `run`, test cases (`cases/`), the tool's tcltest suite (`tool/`, run by `tclsh tests/tool/all.tcl`), planted faults (`faults/`), and the benchmark `benchmark/nine_corners.tcl`, run by hand |
 | `crossings/` | crossing runs outside CI, `crossings/run [JOBS]`, which writes `doc/crossings.rst` from the tables of `signoff sim` and exits with its status |
-| `doc/` | documents only: datasheet, design notes, the note on the sizing tool and the pages the tool writes (reports, transistor proof, corner table) |
+| `doc/` | documents only: datasheet, design notes, the note on the sizing tool, the hand calculation, the design review and the pages the tool writes (reports, transistor proof, corner table, crossings) |
 
 `signoff/miller_opamp.limits.toml` is a copy of the locked specification, made by `make lock`, and is never edited.
