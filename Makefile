@@ -13,7 +13,10 @@ BUDGET := build/dewmoc/budget.txt
 
 .PHONY: all netlist layout report signoff test cases tool lock clean tables size proof corners crossings
 
-all: signoff
+# the tool sizes first, so that the schematic and the layout are drawn from the sizes it has just written
+all:
+	$(MAKE) size
+	$(MAKE) signoff
 
 netlist: $(NETLIST)
 

@@ -16,12 +16,12 @@ The design, its hand calculation and its sign-off figures are described in the d
 
 On a fresh machine of the project's kind, from the repository root:
 
-    make          # writes the schematic from the sizes, netlists it with xschem, draws the layout with Magic, writes the tool's report, runs sign-off
+    make          # sizes the amplifier with the tool, writes the schematic from the sizes, netlists it with xschem, draws the layout with Magic, runs sign-off
     make test     # runs the project's own test cases and the tool's tests, then sign-off, as CI does
 
 `.ci/run` installs the Debian packages it calls, checks for the EDA tools of the machine's image and runs `make test`. Both commands need `PDK_ROOT` to hold `ihp-sg13g2`.
 
-The steps that CI does not run rewrite committed files and are run by hand, each with a make target (`JOBS=N` sets the parallel runs, 4 by default):
+The steps that CI does not run rewrite committed files and are run by hand, each with a make target (`JOBS=N` sets the parallel runs, 4 by default). `make` runs `make size` before sign-off:
 
 | target | command | writes |
 |---|---|---|
