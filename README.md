@@ -21,7 +21,7 @@ On a fresh machine of the project's kind, from the repository root:
 
 `.ci/run` installs the Debian packages it calls, checks for the EDA tools of the machine's image and runs `make test`. Both commands need `PDK_ROOT` to hold `ihp-sg13g2`.
 
-The steps that CI does not run rewrite committed files and are run by hand, each with a make target (`JOBS=N` sets the parallel runs, 4 by default). `make` runs `make size` before sign-off:
+The steps that CI does not run rewrite committed files and are run by hand, each with the make target below (`JOBS=N` sets the parallel runs, 4 by default). `make` runs `make size` before sign-off, and CI runs none of them.
 
 | target | command | writes |
 |---|---|---|
