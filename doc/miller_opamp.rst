@@ -1,7 +1,7 @@
 miller_opamp
 ============
 
-``miller_opamp`` is a two-stage Miller-compensated amplifier on the IHP SG13G2 3.3 V devices. It is the error amplifier of the on-chip 2:1 switched-capacitor converter and runs from 2.7 to 3.6 V over -40 to 125 C with a 10 pF load. It carries its own bias and start-up, so it needs only a supply.
+``miller_opamp`` is a two-stage Miller-compensated amplifier on the IHP SG13G2 3.3 V devices. It is the error amplifier of the on-chip 2:1 switched-capacitor converter and runs from 2.7 to 3.6 V over -40 to 125 C with a 10 pF load. It carries its own constant-gm bias and start-up, so it needs only a supply. Its devices are sized by ``bin/dewmoc size`` from ``designs/miller_opamp.design``, and the schematic and the layout are both built from the sizes file that the tool writes.
 
 Ports
 -----
@@ -9,177 +9,193 @@ Ports
 =====  =========  ========================================
 port   direction  meaning
 =====  =========  ========================================
-INP    input      non-inverting input, common mode 1.2 V
+INP    input      non-inverting input
 INN    input      inverting input
 OUT    output     amplifier output, 10 pF load
 VDD    supply     2.7 to 3.6 V
 VSS    supply     ground and substrate
 =====  =========  ========================================
 
-Circuit
--------
+Operating conditions
+--------------------
 
-A constant-gm bias core (XMN1, XMN2 with four times the width, XRB in XMN2's source, PMOS mirror XMP1 and XMP2) sets a branch current I_B of about 5 uA at tt and a transconductance that tracks 1/R. Every other current is a PMOS copy of I_B with the same 4 um by 2 um finger: the tail XMP3 has 4 fingers and the second-stage load XMP6 has 18.
+==================  ===============================================
+condition           range
+==================  ===============================================
+supply VDD          2.7 to 3.6 V
+temperature         -40 to 125 C
+load at OUT         10 pF
+input common mode   1.2 V, the vcm of every corner
+==================  ===============================================
 
-The first stage is a PMOS pair (XMP4, XMP5) in an n-well of its own, tied to the tail, with an NMOS mirror load (XMN3, XMN4). Its output is node n1. The second stage is the NMOS driver XMN5 with the PMOS current-source load XMP6, so VDD ripple reaches OUT only through the high output impedance of XMP6. Cc (XCC, cap_cmim) and the nulling resistor Rz (XRZ, rppd) run in series from n1 to OUT, with Cc's bottom plate on n1. Rz is made of the same rppd as the bias resistor, so it tracks 1/gm2 over process and temperature and holds the zero in the left half plane.
+Locked corners
+--------------
 
-The start-up leg keeps the bias out of its zero-current state. The long PMOS XMS3 pulls node su high while the core is off, and XMS1 then pulls pbias down until the core conducts. Once nbias rises, XMS2 pulls su to VSS and XMS1 turns off. While the amplifier runs, XMS3 draws 1.53 uA at tt, 0.68 uA at ss_2v7_125 and 2.42 uA at ff_3v6_m40 (op runs of the schematic netlist ``netlist/miller_opamp.spice`` by ``benches/operating_point.sh CORNER`` at commit 6ced4e4).
+==================  =======  =====  ======  =========  ==========
+corner              process  VDD    temp    resistors  capacitors
+==================  =======  =====  ======  =========  ==========
+tt                  tt       3.3 V  27 C    typ        typ
+ss_2v7_125          ss       2.7 V  125 C   wcs        wcs
+ss_2v7_m40          ss       2.7 V  -40 C   wcs        wcs
+ff_3v6_m40          ff       3.6 V  -40 C   bcs        bcs
+ff_2v7_125          ff       2.7 V  125 C   bcs        bcs
+ss_3v6_125_rcfast   ss       3.6 V  125 C   bcs        bcs
+ff_3v6_m40_rcslow   ff       3.6 V  -40 C   wcs        wcs
+sf_3v3_27           sf       3.3 V  27 C    typ        typ
+fs_3v3_27           fs       3.3 V  27 C    typ        typ
+==================  =======  =====  ======  =========  ==========
 
-======  ============  ==========  ======  =======  ==============================
-device  type          w (um)      l (um)  fingers  role
-======  ============  ==========  ======  =======  ==============================
-XMN1    sg13_hv_nmos  8           2       2        bias core, diode
-XMN2    sg13_hv_nmos  32          2       8        bias core, K = 4
-XRB     rppd          1           65      bar 0    bias resistor, 16.9 kOhm (tt)
-XMP1    sg13_hv_pmos  4           2       1        bias mirror
-XMP2    sg13_hv_pmos  4           2       1        bias mirror, diode
-XMS1    sg13_hv_nmos  1           1       1        start-up, pulls pbias low
-XMS2    sg13_hv_nmos  2           1       1        start-up, senses nbias
-XMS3    sg13_hv_pmos  0.5         30      1        start-up pull-up
-XMP3    sg13_hv_pmos  16          2       4        tail, 4 I_B
-XMP4    sg13_hv_pmos  30          2.5     8        input pair (INN)
-XMP5    sg13_hv_pmos  30          2.5     8        input pair (INP)
-XMN3    sg13_hv_nmos  4           10      1        mirror, diode
-XMN4    sg13_hv_nmos  4           10      1        mirror
-XMN5    sg13_hv_nmos  20          1       4        second-stage driver
-XMP6    sg13_hv_pmos  72          2       18       second-stage load, 18 I_B
-XCC     cap_cmim      40 by 40                     Cc, 2.41 pF (tt)
-XRZ     rppd          1           20      bar 0    Rz, 5.24 kOhm (tt)
-======  ============  ==========  ======  =======  ==============================
+Characteristics
+---------------
 
-The long, narrow mirror devices keep the mirror's share of the random offset small (gm3 is about 0.39 gm1), but at W/L 0.4 against 20 for the driver XMN5 they need far more gate voltage than XMN5 at their currents. That costs the common-mode rejection, the systematic offset and the low end of the input range, as the section on common-mode rejection shows. The hand calculation of the currents, poles, zero and phase margin is in the note on the hand calculation.
+Every figure below comes from ``signoff run signoff/miller_opamp.toml`` at commit 2ffb043, which ended in SIGNOFF PASS. Each row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (291.8 fF and 640 resistors of wiring), by the plain ngspice decks under ``benches/``. CACE was not run. The offset sigma is the standard deviation of 30 mismatch samples at tt. The tool's predictions are those of ``designs/miller_opamp.sizes`` (written by ``bin/dewmoc size`` at commit 7dad415) at the corner where the row fell, and the tool gives none for the rows marked n/a.
 
-Layout
+========================  ==================  ============  ==================  =============
+row                       limit               worst         corner              tool
+========================  ==================  ============  ==================  =============
+dc_gain                   at least 70 dB      89.07 dB      ff_2v7_125          89.25 dB
+unity_gain_frequency      at least 3 MHz      3.270 MHz     ss_2v7_125          3.300 MHz
+phase_margin              at least 55 deg     71.64 deg     ff_2v7_125          72.21 deg
+supply_current            at most 250 uA      101.8 uA      ss_3v6_125_rcfast   101.9 uA
+offset_sigma              at most 2 mV        1.088 mV      tt, 30 samples      1.114 mV
+psrr_10k                  at least 55 dB      97.67 dB      ss_2v7_125          n/a
+start_up                  at least 1          1             all nine            n/a
+slew_rise (stretch)       at least 2 V/us     2.467 V/us    ss_2v7_m40          n/a
+slew_fall (stretch)       at least 2 V/us     3.048 V/us    ss_2v7_m40          n/a
+input_noise (stretch)     at most 40 nV/rtHz  36.16         ss_2v7_125          n/a
+swing_low (stretch)       at most 0.3 V       0.112 V       ss_3v6_125_rcfast   n/a
+swing_high (stretch)      at most 0.3 V       0.113 V       ss_3v6_125_rcfast   n/a
+psrr_vss_10k (stretch)    at least 55 dB      50.68 dB      ss_2v7_125          n/a
+systematic_offset (s.)    -0.5 to 0.5 mV      0.0267 mV     ss_2v7_125          0.028 mV
+cmrr_1k (stretch)         at least 70 dB      110.2 dB      ff_3v6_m40          111.6 dB
+input_range_low (s.)      at most 0.9 V       0.380 V       ss_3v6_125_rcfast   0.380 V
+input_range_high (s.)     at least 1.5 V      1.776 V       ss_2v7_m40          over 1.598 V
+========================  ==================  ============  ==================  =============
+
+Every binding row is met at every corner, and every stretch row but the VSS rejection, which is missed at eight of the nine corners and stands on ``signoff/pending``. The tool's upper input range is a bound, because the tail leaves its device tables first. DRC found no violation in the kit's KLayout deck (density and antenna rules are not run by the check), and LVS matched all 17 devices and the five ports.
+
+The loop figures and the supply current at each corner, extracted beside the tool's prediction:
+
+==================  =============  =============  =============  =============
+corner              gain (dB)      ugf (MHz)      pm (deg)       idd (uA)
+..                  run    tool    run    tool    run    tool    run    tool
+==================  =====  ======  =====  ======  =====  ======  =====  ======
+tt                  91.20  91.45   4.336  4.388   76.62  77.15   69.7   69.6
+ss_2v7_125          90.23  90.43   3.270  3.300   78.53  79.02   73.8   74.0
+ss_2v7_m40          92.40  92.74   3.811  3.892   79.26  79.73   50.8   50.5
+ff_3v6_m40          91.49  91.75   5.742  5.816   73.15  73.73   71.5   70.9
+ff_2v7_125          89.07  89.25   4.678  4.733   71.64  72.21   95.4   95.8
+ss_3v6_125_rcfast   89.82  90.02   4.671  4.714   71.74  72.31   101.8  101.9
+ff_3v6_m40_rcslow   91.80  92.14   4.181  4.262   80.80  81.23   54.5   53.8
+sf_3v3_27           91.46  91.72   4.389  4.436   76.31  76.78   70.3   70.1
+fs_3v3_27           90.91  91.09   4.281  4.309   76.92  77.51   69.1   69.0
+==================  =====  ======  =====  ======  =====  ======  =====  ======
+
+The run reads the gain 0.18 to 0.34 dB, the crossover 0.7 to 2.1 percent and the margin 0.43 to 0.59 degrees under the tool's prediction. Most of that is the model's own, because the same benches on the schematic (``signoff sim`` at commit 7dad415) read the worst crossover at 3.271 MHz and the worst margin at 72.32 degrees, so the extraction moved them by 0.001 MHz and 0.68 degrees.
+
+The other rows at each corner, from the same run:
+
+==================  =====  ========  ======  ======  =====  =====  =====  =======  =====  =====  =====
+corner              psrr   psrr_vss  rise    fall    noise  low    high   vos      cmrr   range  range
+                    (dB)   (dB)      (V/us)  (V/us)  (nV)   (V)    (V)    (mV)     (dB)   low V  high V
+==================  =====  ========  ======  ======  =====  =====  =====  =======  =====  =====  =====
+tt                  100.6  53.20     3.53    4.46    27.83  0.076  0.084  -0.0010  114.9  0.246  2.442
+ss_2v7_125          97.67  50.68     3.62    3.97    36.16  0.098  0.091  0.0267   121.9  0.360  1.862
+ss_2v7_m40          98.93  51.91     2.47    3.05    24.65  0.057  0.060  -0.0087  110.6  0.168  1.776
+ff_3v6_m40          101.3  55.84     3.59    5.16    21.76  0.063  0.077  -0.0249  110.2  0.182  2.742
+ff_2v7_125          100.7  54.20     5.10    6.46    32.54  0.108  0.098  0.0118   110.5  0.374  1.910
+ss_3v6_125_rcfast   99.15  54.22     5.43    6.74    33.14  0.112  0.113  0.0064   116.1  0.380  2.704
+ff_3v6_m40_rcslow   98.50  52.54     2.60    3.21    23.49  0.057  0.085  -0.0128  114.2  0.170  2.772
+sf_3v3_27           100.5  53.33     3.56    4.50    27.52  0.076  0.082  -0.0011  114.9  0.290  2.470
+fs_3v3_27           100.6  53.07     3.51    4.41    28.15  0.076  0.085  -0.0006  114.9  0.206  2.412
+==================  =====  ========  ======  ======  =====  =====  =====  =======  =====  =====  =====
+
+The slopes rise and fall are the step bench's 20 to 80 percent slopes of a 1 V step, noise is the input-referred density at 100 kHz, low and high are the swing bench's distances from VSS and to VDD where the incremental gain of a gain-of-minus-one stage has moved 1 percent from its value at vcm, vos is the offset without mismatch, and the range is the follower's input range within 0.1 percent of gain error. The rising edge is the slower one, and it is slowest at the cold corners, where the core current is lowest.
+
+The start-up bench runs three transients at each corner: VDD ramped from 0 V in 1 us, in 1 ms, and held at full value from a forced zero-current state. Each run must end with the supply current within 10 percent of the same deck's operating point at full VDD and OUT within 10 mV of INP. In the forced run the initial operating point holds nbias, tail, mir, n1 and OUT at VSS and pbias and su at VDD, and the run prints no figure unless each reads its forced value within 5 mV at t = 0. The layout labels these nodes with their schematic names, so the same deck serves the schematic and the extracted netlist.
+
+Faults
 ------
 
-The layout is drawn by ``layout/miller_opamp.tcl`` with the kit's Magic device generators and measures 210.6 um by 41.2 um. From left to right it holds the bias and start-up devices, the first stage, Cc as one 40 um by 40 um plate, and the second stage with Rz above it. A VSS rail with a p+ tap strip runs along the bottom and a VDD rail along the top. The resistors are drawn without contact bars and with EXTBlock over their poly. Every port and the inner nets nbias, pbias, su, tail, mir, n1, cz and src are labelled on metal in the top cell.
+Six planted faults were caught in the same run. Each patch is applied by signoff to a copy, which is rebuilt and checked. The two faults of the sizes file change the schematic and the layout alike, and the tool's fault margins (``doc/tool_report.txt``) predicted each catch before the run:
 
-The pair row has room for sixteen fingers and a dummy at each end, the first stage has 2.5 um on each side for the guard rings, and n1 runs on Metal3 in a corridor kept free of Metal2 and Metal4 for the shield. None of these three features is drawn yet.
+=============================  =======================================  ====================================  ====================================
+fault                          patch                                    tool's prediction                     sign-off run, extracted
+=============================  =======================================  ====================================  ====================================
+cc_area_halved                 Cc at 29.31 um square, half its area     48.71 deg at ff_2v7_125               47.79 deg at ff_2v7_125
+second_stage_halved            XMN5 and XMP6 at half their fingers      51.78 deg at ss_3v6_125_rcfast        51.35 deg at ss_3v6_125_rcfast
+second_stage_halved_crossover  the same patch, crossover row            2.690 MHz at ss_2v7_125               2.668 MHz at ss_2v7_125
+start_up_disabled              XMS1's drain left open                   n/a                                   start_up 0 at all nine corners
+extblock_missing               no EXTBlock over the resistors           n/a                                   caught by LVS, no rppd extracted
+miller_factor_dropped          p1 in the tool without Miller's factor   n/a                                   the tool's proof fails
+=============================  =======================================  ====================================  ====================================
 
-Sign-off
---------
-
-The figures below come from ``signoff run signoff/miller_opamp.toml`` inside ``.ci/run`` on a fresh clone of commit a280a75 with an empty HOME, which ended in SIGNOFF PASS. The same run of commit 079de49, whose cmrr bench refuses a non-physical state, gave the same figures and took 6 min 19 s on 8 cores. Every row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (213.7 fF and 437 resistors of wiring). The offset row is the standard deviation of 30 mismatch samples at tt. The plain ngspice decks under ``benches/`` made every figure. CACE was not run.
-
-Since commit a280a75 the op, offset and psrr benches run at a reltol of 1e-5, as the cmrr and swing benches already did. At ngspice's default of 1e-3 Newton iteration can stop with OUT short of its solution, and a mismatch sample can then read a different offset from one extraction to the next, because each extraction names its nets differently. On the schematic, sample 263 of the tt draw reads 1.449 mV at the default and 0.871 mV at 1e-4 to 1e-7, and the sigma of 300 samples at tt falls from 0.984 to 0.980 mV (``signoff sim signoff/miller_opamp.toml offset --corner tt --schematic --samples 300`` with each tolerance). On the extracted netlist of the sign-off run of commit a280a75 the same 30 sample decks, rerun with ngspice at the default tolerance, give a sigma of 0.88836 mV against 0.88839 mV at 1e-5, and no sample moves by more than 1.3 uV. The sign-off runs of commits 40f8294 and 1a31d0e, at the default tolerance, read 0.88836 mV. ``tests/cases/offset_tolerance.sh`` holds sample 263 to 0.01 mV between the deck's tolerance and one a decade tighter, and shows the default moving it by 0.58 mV.
-
-=======================  ==================  ===========  ==================  =====================
-row                      limit               worst        corner              range over corners
-=======================  ==================  ===========  ==================  =====================
-dc_gain                  at least 70 dB      81.18 dB     ff_2v7_125          81.18 to 98.44
-unity_gain_frequency     at least 3 MHz      3.437 MHz    ss_2v7_125          3.437 to 5.949
-phase_margin             at least 55 deg     63.56 deg    ss_3v6_125_rcfast   63.56 to 73.45
-supply_current           at most 250 uA      186.9 uA     ss_3v6_125_rcfast   93.0 to 186.9
-offset_sigma             at most 2 mV        0.888 mV     tt, 30 samples
-psrr_10k                 at least 55 dB      75.51 dB     ff_2v7_125          75.51 to 93.64
-start_up                 at least 1          1            all nine            1 to 1
-slew_rise (stretch)      at least 2 V/us     4.70 V/us    ss_2v7_m40          4.70 to 7.15
-slew_fall (stretch)      at least 2 V/us     5.12 V/us    ss_2v7_m40          5.12 to 9.45
-input_noise (stretch)    at most 40 nV/rtHz  32.46        ss_2v7_125          20.04 to 32.46
-swing_low (stretch)      at most 0.3 V       0.179 V      ss_3v6_125_rcfast   0.061 to 0.179
-swing_high (stretch)     at most 0.3 V       0.270 V      ss_3v6_125_rcfast   0.040 to 0.270
-psrr_vss_10k (stretch)   at least 55 dB      51.03 dB     ss_3v6_125_rcfast   51.03 to 56.56
-systematic_offset (s.)   -0.5 to 0.5 mV      -1.884 mV    ss_3v6_125_rcfast   -1.884 to -0.364
-cmrr_1k (stretch)        at least 70 dB      52.53 dB     ss_3v6_125_rcfast   52.53 to 76.15
-input_range_low (s.)     at most 0.9 V       none         ff_2v7_125, rcfast  0.662 to 1.154
-input_range_high (s.)    at least 1.5 V      none         ff_2v7_125, rcfast  1.480 to 2.682
-=======================  ==================  ===========  ==================  =====================
-
-Every binding row is met at every corner. Five stretch rows are missed: the VSS rejection at eight corners, the systematic offset at six, the common-mode rejection at four, and both ends of the input range, which the cmrr bench cannot give at ff_2v7_125 and ss_3v6_125_rcfast and which misses its limit at ss_2v7_125 (1.154 and 1.480 V) and, at the low end, at sf_3v3_27 (0.934 V). In the table, "none" means that no 0.1 percent range exists at those two corners, and the range over corners is that of the seven corners with a value. ``signoff/pending`` lists each missed stretch row with its worst figure and corner. The section on common-mode rejection gives the cause of the last four. DRC found no violation in the kit's KLayout deck (density and antenna rules are not run by the check), and LVS matched all 17 devices and the five ports. Two planted faults were caught. start_up_disabled, which leaves the start-up leg's output open in the schematic and the layout, failed the start_up row at all nine corners. extblock_missing, which drops the EXTBlock mask hint from the layout, was caught by LVS, because without EXTBlock the extraction finds no rppd device at all. The kit's DRC raises no marker in that case.
-
-The VSS rejection at 10 kHz is a stretch row and is missed at eight of the nine corners. VSS ripple reaches the gate of XMN5 through Cc, so the first stage must supply s Cc v_ss and the rejection is about gm1 / (2 pi f Cc). At 10 kHz that estimate gives 54.2 dB at tt, where the bench reads 54.0 dB. At ss_3v6_125_rcfast it gives 55.1 dB against 51.0 dB simulated, so a second path, not identified yet, adds to the ripple there. Meeting 55 dB at every corner needs a change of topology. The VDD rejection, which the converter's ripple sets, is 75.5 dB at its worst.
-
-Per corner, on the extracted netlist of the sign-off run of commit a280a75:
-
-==================  =====  =====  =====  =====  =====  ========  =====  =====  =====  =====  =====
-corner              gain   ugf    pm     idd    psrr   psrr_vss  rise   fall   noise  low    high
-                    (dB)   (MHz)  (deg)  (uA)   (dB)   (dB)      (V/us) (V/us) (nV)   (V)    (V)
-==================  =====  =====  =====  =====  =====  ========  =====  =====  =====  =====  =====
-tt                  95.31  4.531  68.17  126.0  91.29  53.98     6.45   7.04   25.25  0.088  0.081
-ss_2v7_125          87.87  3.437  69.62  133.4  80.47  51.24     4.87   5.74   32.46  0.135  0.176
-ss_2v7_m40          98.44  4.008  70.83  93.0   92.62  52.85     4.70   5.12   22.38  0.061  0.040
-ff_3v6_m40          97.62  5.949  65.52  129.8  93.64  56.56     7.15   8.64   20.04  0.070  0.048
-ff_2v7_125          81.18  4.867  63.60  174.0  75.51  53.64     6.51   9.27   29.51  0.175  0.262
-ss_3v6_125_rcfast   83.39  4.845  63.56  186.9  77.22  51.03     5.83   9.45   30.11  0.179  0.270
-ff_3v6_m40_rcslow   97.81  4.745  73.45  112.0  75.93  54.52     5.72   6.00   20.73  0.065  0.052
-sf_3v3_27           95.51  4.589  67.78  127.3  90.84  54.08     6.52   7.15   24.94  0.089  0.078
-fs_3v3_27           95.06  4.471  68.58  124.6  91.64  53.85     6.36   6.93   25.58  0.086  0.085
-==================  =====  =====  =====  =====  =====  ========  =====  =====  =====  =====  =====
-
-The slopes rise and fall are the step bench's 20 to 80 percent slopes of a 1 V step, noise is the input-referred density at 100 kHz in nV/rtHz, and low and high are the swing bench's distances from VSS and to VDD where the incremental gain of a gain-of-minus-one stage has moved 1 percent from its value at vcm. The rising edge is the slower one at every corner, as the hand calculation explains.
+The fault runs took 196 s on 8 cores that a crossing run shared.
 
 Crossings
 ---------
 
-The nine locked corners leave out most combinations of process, supply, temperature and passive corner. ``crossings/run`` runs the bench of every binding row on the extracted netlist at 180 crossings: each of the five processes at 2.7 and 3.6 V and at -40 and 125 C, against every pair of resistor and capacitor corners, with 30 mismatch samples for the offset at each. The crossing report in ``doc/`` copies each row's worst figure, the crossing where it fell and its status from the tables that ``signoff sim`` writes. In the run of commit 5156cda (20 min 11 s with 4 jobs on this machine) every binding row was met at all 180 crossings:
+The nine locked corners leave out most combinations of process, supply, temperature and passive corner. ``crossings/run`` runs the bench of every binding row on the extracted netlist at 180 crossings: each of the five processes at 2.7 and 3.6 V and at -40 and 125 C, against every pair of resistor and capacitor corners, with 30 mismatch samples for the offset at each. ``doc/crossings.rst`` copies each row's worst figure, the crossing where it fell and its status from the tables that ``signoff sim`` wrote. In the run of commit 2ffb043 (about 24 min with 5 jobs, on a machine that a sign-off run and the corner table shared) every binding row was met at all 180 crossings:
 
 ======================  ===============  ===========  ========================  ======
 row                     limit            worst        crossing                  status
 ======================  ===============  ===========  ========================  ======
-dc_gain                 at least 70 dB   80.79 dB     x_ff_3v6_125_rbcs_cwcs    met
-unity_gain_frequency    at least 3 MHz   3.437 MHz    x_ss_2v7_125_rwcs_cwcs    met
-phase_margin            at least 55 deg  63.01 deg    x_sf_2v7_125_rbcs_cbcs    met
-supply_current          at most 250 uA   186.9 uA     x_ss_3v6_125_rbcs_ctyp    met
-offset_sigma            at most 2 mV     0.900 mV     x_fs_3v6_125_rbcs_ctyp    met
-psrr_10k                at least 55 dB   70.89 dB     x_ss_2v7_125_rbcs_cwcs    met
+dc_gain                 at least 70 dB   89.07 dB     x_ff_2v7_125_rbcs_cwcs    met
+unity_gain_frequency    at least 3 MHz   3.270 MHz    x_ss_2v7_125_rwcs_cwcs    met
+phase_margin            at least 55 deg  71.11 deg    x_sf_2v7_125_rbcs_cbcs    met
+supply_current          at most 250 uA   101.8 uA     x_ss_3v6_125_rbcs_ctyp    met
+offset_sigma            at most 2 mV     1.147 mV     x_fs_2v7_125_rwcs_ctyp    met
+psrr_10k                at least 55 dB   95.64 dB     x_sf_3v6_125_rwcs_cwcs    met
 start_up                at least 1       1            x_tt_2v7_m40_rtyp_ctyp    met
 ======================  ===============  ===========  ========================  ======
 
-The worst unity-gain frequency is the locked ss_2v7_125 corner itself, so the skewed processes at 125 C with both passives at wcs do not fall below it. The run of commit f82652c, with the op, offset and psrr benches at ngspice's default tolerance, gave the same worst figures but 0.901 mV for the offset and 70.89 dB (70.8939 against 70.8892) for the VDD rejection. The VSS rejection, a stretch row, reads 48.61 dB at its worst crossing (x_sf_3v6_125_rbcs_cwcs) and is below 55 dB at 142 of the 180. The systematic offset, also a stretch row, reads -1.976 mV at its worst crossing (x_sf_3v6_125_rbcs_ctyp) and is outside 0.5 mV either way at 90 of the 180.
+The worst crossover and supply current are those of the locked corners ss_2v7_125 and ss_3v6_125_rcfast themselves, and the worst margin falls 0.52 degrees under that of the locked ff_2v7_125. The VSS rejection, a stretch row, reads 50.67 dB at its worst crossing (x_fs_2v7_125_rwcs_cwcs) and is below 55 dB at 168 of the 180. The systematic offset, also a stretch row, stays within 0.029 mV at every crossing.
 
-The first crossing run (commit 472ea60) read an offset sigma of 10.6 V at the three crossings of fs, 3.6 V, -40 C with typical resistors. One mismatch sample there had converged to a state with OUT at 59 V and 1 A flowing back into VDD, a solution of plain Newton iteration that no real circuit can reach. Started from gmin stepping or with OUT set to vcm, the same sample gave 0.23 mV. The op, offset and psrr benches now start OUT at vcm and print no figure for a state with OUT outside the rails or no current drawn from VDD (``tests/cases/op_state_guard.sh``). The exact state could not be kept as a case, because the node names of an extraction change from one extraction to the next and the state went away with them.
+Circuit
+-------
 
-Common-mode rejection
----------------------
+A constant-gm bias core (XMN1, XMN2 with four times the width, XRB in XMN2's source, PMOS mirror XMP1 and XMP2) sets a branch current I_B of 2.52 uA at tt and a transconductance that tracks 1/R. Every other current is a PMOS copy of I_B with the same 4 um by 2 um finger: the tail XMP3 has 5 fingers and the second-stage load XMP6 has 20.
 
-The cmrr bench prints the rejection at 1 kHz and the input range over which the follower's incremental gain stays within 0.1 percent of 1. The stretch rows cmrr_1k, input_range_low and input_range_high use these figures, so sign-off runs the bench at every corner. The range comes from two DC sweeps that start at vcm and walk out towards each rail, the upper one ending 0.3 V short of VDD. Within about 0.2 V of VDD the pair is cut off and OUT jumps to VDD between two 2 mV grid points, and a sweep that ran on to VDD reached the next point only through ngspice's transient fallback (at ss_2v7_m40 and fs_3v3_27 in the sign-off run of commit 1a31d0e). A range that reaches past the sweep's end reads as no range. In the sign-off run of commit 4bb6702 the bench gave no range at fs_3v3_27: on that extraction both sweeps began in a state with OUT at 64 V and 1.1 A flowing into VDD, a solution of plain Newton iteration of the kind the op, offset and psrr benches already refuse. The cmrr bench now starts OUT at vcm as they do, prints nothing for an operating point with OUT outside the rails or no current drawn from VDD, and prints no range unless both sweeps start within 1 mV of the operating point's OUT (the state check is in ``tests/cases/op_state_guard.sh`` and ``tests/cases/cmrr_model.sh``). In the sign-off runs of commits a280a75, 4bb6702 and 079de49 every cmrr run converged by Newton iteration or gmin stepping, and ``tests/cases/cmrr_converges.sh`` holds the bench to that on the schematic at both corners, where a copy that sweeps on to VDD fails it.
+The first stage is a PMOS pair (XMP4, XMP5) in an n-well of its own, tied to the tail, with an NMOS mirror load (XMN3, XMN4). Its output is node n1. The mirror is sized so that its diode voltage at half the tail current equals the driver's gate voltage at its current, which holds the systematic offset, the common-mode rejection and the low end of the input range. The second stage is the NMOS driver XMN5 with the PMOS current-source load XMP6, so VDD ripple reaches OUT only through the high output impedance of XMP6. Cc (XCC, cap_cmim) and the nulling resistor Rz (XRZ, rppd) run in series from n1 to OUT, with Cc's bottom plate on n1. Rz is made of the same rppd as the bias resistor, so it tracks 1/gm2 over process and temperature and holds the zero in the left half plane.
 
-The rejection is set by the pair's output conductances. The NMOS mirror diode XMN3 needs far more gate voltage than the driver XMN5, whose gate is n1, so the two halves of the pair see different drain voltages: XMP4, on the diode side, is left with little source-drain voltage and a large output conductance, and the common mode reaches n1 through the difference gds4 - gds5. The rejection is then about gm1 / |gds4 - gds5|. The operating point at each corner (``doc/operating_point.sh CORNER`` on the schematic at commit a280a75) against the cmrr bench on the schematic (``signoff sim signoff/miller_opamp.toml cmrr --schematic --samples 0`` at the same commit) and in the sign-off run on the extracted netlist:
+The start-up leg keeps the bias out of its zero-current state. The long PMOS XMS3 pulls node su high while the core is off, and XMS1 then pulls pbias down until the core conducts. Once nbias rises, XMS2 pulls su to VSS and XMS1 turns off. While the amplifier runs, XMS3 draws 1.53 uA at tt, 0.68 uA at ss_2v7_125 and 2.42 uA at ff_3v6_m40 (op runs of ``netlist/miller_opamp.spice`` by ``benches/operating_point.sh CORNER`` at commit 91ade3b).
 
-==================  ========  ========  =======  =======  ==========  ==========  ==========
-corner              VSD4 (V)  VSD5 (V)  gds4     gds5     gm1/|d|     bench,      sign-off
-                                        (nS)     (nS)     (dB)        schematic   (dB)
-==================  ========  ========  =======  =======  ==========  ==========  ==========
-tt                  0.764     1.174     68       44       70.11       70.02       70.04
-ss_2v7_125          0.595     1.118     101      48       61.61       61.22       61.24
-ss_2v7_m40          0.877     1.210     43       32       76.41       76.14       76.15
-ff_3v6_m40          0.836     1.199     63       45       73.94       73.88       73.89
-ff_2v7_125          0.549     1.109     162      64       58.04       57.59       57.63
-ss_3v6_125_rcfast   0.486     1.108     253      69       52.53       52.46       52.53
-ff_3v6_m40_rcslow   0.863     1.202     52       38       75.62       75.55       75.55
-sf_3v3_27           0.701     1.120     75       46       68.63       68.56       68.57
-fs_3v3_27           0.828     1.229     61       41       71.51       71.40       71.42
-==================  ========  ========  =======  =======  ==========  ==========  ==========
+======  ============  ==========  ======  =======  ================================
+device  type          w (um)      l (um)  fingers  role
+======  ============  ==========  ======  =======  ================================
+XMP1    sg13_hv_pmos  4           2       1        bias mirror
+XMP2    sg13_hv_pmos  4           2       1        bias mirror, diode
+XMN1    sg13_hv_nmos  8           2       2        bias core, diode
+XMN2    sg13_hv_nmos  32          2       8        bias core, K = 4
+XRB     rppd          1           107.3   bar 0    bias resistor, 27.6 kOhm (tt)
+XMS3    sg13_hv_pmos  0.5         30      1        start-up pull-up
+XMS2    sg13_hv_nmos  8           1       1        start-up, senses nbias
+XMS1    sg13_hv_nmos  1           1       1        start-up, pulls pbias low
+XMP3    sg13_hv_pmos  20          2       5        tail, 5 I_B
+XMP4    sg13_hv_pmos  60.48       2.5     16       input pair (INN)
+XMP5    sg13_hv_pmos  60.48       2.5     16       input pair (INP)
+XMN3    sg13_hv_nmos  13.38       4       4        mirror, diode
+XMN4    sg13_hv_nmos  13.38       4       4        mirror
+XMP6    sg13_hv_pmos  80          2       20       second-stage load, 20 I_B
+XMN5    sg13_hv_nmos  31.56       1       8        second-stage driver
+XCC     cap_cmim      41.45 by 41.45               Cc, 2.59 pF (tt)
+XRZ     rppd          1           33.46   bar 0    Rz, 8.67 kOhm (tt)
+======  ============  ==========  ======  =======  ================================
 
-The estimate is within 0.45 dB of the bench at every corner. At ss_3v6_125_rcfast mir sits at 1.648 V and n1 at 1.025 V with the tail at 2.133 V, so XMP4 keeps 0.486 V from source to drain and its gds is 0.253 uS against 0.069 uS for XMP5. Earlier notes named the falling output resistance of the tail as the likeliest cause. That was wrong: the estimate leaves the tail out and already matches the bench. ``tests/cases/cmrr_hand.sh`` holds the bench to the estimate within 1 dB at ss_3v6_125_rcfast.
+The resistances and Cc at tt are the tool's, from ``doc/tool_report.txt``. The note on the sizing tool gives the search that chose these sizes. The design file holds the second stage to at least 20 units, because the tool has no slew model yet and the rising slew is set by XMP6's current.
 
-The same cause sets the systematic offset and the low end of the input range. The offset without mismatch, in the sign-off run of commit a280a75, is -0.59 mV at tt and lies outside 0.5 mV at six corners: -1.15 mV at ss_2v7_125, -1.79 mV at ff_2v7_125, -1.88 mV at ss_3v6_125_rcfast, -0.60 mV at sf_3v3_27 and -0.58 mV at fs_3v3_27, besides tt. XMP4 leaves saturation once its gate falls below mir by about a threshold, so the higher the mirror node, the higher the lowest usable input. The ranges of that run:
+Layout
+------
 
-==================  ==================  ======================
-corner              offset without      input range (V)
-                    mismatch (mV)
-==================  ==================  ======================
-tt                  -0.59               0.872 to 2.270
-ss_2v7_125          -1.15               1.154 to 1.480
-ss_2v7_m40          -0.36               0.662 to 1.664
-ff_3v6_m40          -0.44               0.742 to 2.656
-ff_2v7_125          -1.79               none
-ss_3v6_125_rcfast   -1.88               none
-ff_3v6_m40_rcslow   -0.40               0.690 to 2.682
-sf_3v3_27           -0.60               0.934 to 2.298
-fs_3v3_27           -0.58               0.806 to 2.240
-==================  ==================  ======================
+The layout is drawn by ``layout/miller_opamp.tcl`` with the kit's Magic device generators from the device lines of ``designs/miller_opamp.sizes``, and measures 265.2 um by 42.7 um (11317 um2). From left to right it holds the bias and start-up devices, the first stage, Cc as one 41.45 um plate, and the second stage with Rz above it. A VSS rail with a p+ tap strip runs along the bottom and a VDD rail along the top. The resistors are drawn without contact bars and with EXTBlock over their poly. Every port and the inner nets nbias, pbias, su, tail, mir, n1, cz and src are labelled on metal in the top cell.
 
-The input range falls short of 0.9 V at its low end at ss_2v7_125 and sf_3v3_27 and of 1.5 V at its high end at ss_2v7_125, where it includes vcm = 1.2 V by only 46 mV. At ff_2v7_125 and ss_3v6_125_rcfast the rejection alone leaves a gain error above 0.1 percent at vcm (1.2e-3 and 2.3e-3 on the extracted netlist), so there is no range at all. A user who needs the follower's gain to 0.1 percent at 125 C must not count on it. The fix is to match the mirror's and the driver's gate-source voltages, which ``bin/dewmoc size`` does. Its design (``netlist/miller_opamp_tool.spice``) holds the systematic offset within 0.03 mV, the rejection at 109.8 dB or more and the range from 0.38 V or lower to 1.77 V or higher at every corner on the schematic (``doc/corner_table.rst``). It is not laid out or signed off yet, so the four stretch rows stand on ``signoff/pending`` for this block.
+The pair row has room for its 32 fingers and a dummy at each end, the first stage has 2.5 um on each side for the guard rings, and n1 runs on Metal3 in a corridor kept free of Metal2 and Metal4 for the shield.
 
-The start-up leg of this design is not fully off at ff_3v6_m40_rcslow. XMS2 (2 um by 1 um) cannot hold su against XMS3 there, su rises to about 0.6 V, and XMS1 leaks about 0.3 uA from pbias, which moves the core current up by about 9 percent in an op run of the schematic. Every binding row is still met there, and the tool's design widens XMS2 to 8 um.
+Known limitations
+-----------------
 
-Sizing record
--------------
+The VSS rejection at 10 kHz misses its stretch limit of 55 dB at eight corners, by most at ss_2v7_125 (50.68 dB). VSS ripple reaches the gate of XMN5 through Cc, so the rejection follows the loop gain at 10 kHz, about the crossover over 10 kHz, and only a higher crossover, at a cost in current, would meet it in this topology.
 
-The plan's starting budget (gm1 about 60 uS and Cc about 2.5 pF) gave 2.83 MHz at ss_2v7_125 by hand, under the 3 MHz limit. The pair was widened to 8 fingers of 30 um by 2.5 um and Cc set to the 40 um plate (2.41 pF at tt), which is the design of commit c6698fa. That design met every binding row at all nine corners in the first whole sign-off run (commit 1648d27), with the phase margin at 63.56 degrees at its worst corner, inside the 60 to 65 degrees aimed at, so no further attempt was needed. The schematic and the layout have not changed since that run, and the runs of commits 472ea60 and f82652c give the same figures.
+The input pair is not drawn in common centroid, and the first stage has no guard ring and n1 no shield yet. The offset sigma of 1.088 mV is the kit's mismatch model alone and holds no process gradient.
 
-Start-up
---------
-
-The start-up bench runs three transients at each corner: VDD ramped from 0 V in 1 us, in 1 ms, and held at full value from a forced zero-current state. Each run must end with the supply current within 10 percent of the same deck's operating point at full VDD and OUT within 10 mV of INP. In the forced run the initial operating point holds every node that a dead bias core leaves to leakage: nbias, tail, mir, n1 and OUT at VSS, and pbias and the start-up sense node su at VDD. The run prints no figure unless each of these nodes reads its forced value within 5 mV at t = 0, because ngspice only warns about an .ic on a missing node, and when the held operating point does not converge its transient fallback drops the .ic. With only the bias gates and OUT held, the held operating point failed to converge on some extractions, which is why the inner nodes are held as well. The layout labels these nodes with their schematic names, so the same deck serves the schematic and the extracted netlist.
+The input noise at ss_2v7_125 (36.16 nV/rtHz) keeps about 10 percent to its stretch limit, and the crossover at the same corner keeps 9 percent.
