@@ -48,7 +48,7 @@ fs_3v3_27           fs       3.3 V  27 C    typ        typ
 Characteristics
 ---------------
 
-Every figure below comes from ``signoff run signoff/miller_opamp.toml`` at commit 2ffb043, which ended in SIGNOFF PASS. Each row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (291.8 fF and 640 resistors of wiring), by the plain ngspice decks under ``benches/``. CACE was not run. The offset sigma is the standard deviation of 30 mismatch samples at tt. The tool's predictions are those of ``designs/miller_opamp.sizes`` (written by ``bin/dewmoc size`` at commit 7dad415) at the corner where the row fell, and the tool gives none for the rows marked n/a.
+Every figure below comes from ``signoff run signoff/miller_opamp.toml`` at commit 2ffb043, which ended in SIGNOFF PASS. The same sign-off inside ``.ci/run`` on fresh clones of commit 9195b00 with an empty HOME gave identical figures, in 9 min 21 s on six cores and in 14 min 11 s on two. Each row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (291.8 fF and 640 resistors of wiring), by the plain ngspice decks under ``benches/``. CACE was not run. The offset sigma is the standard deviation of 30 mismatch samples at tt. The tool's predictions are those of ``designs/miller_opamp.sizes`` (written by ``bin/dewmoc size`` at commit 7dad415) at the corner where the row fell, and the tool gives none for the rows marked n/a.
 
 ========================  ==================  ============  ==================  =============
 row                       limit               worst         corner              tool
