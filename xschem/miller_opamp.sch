@@ -56,22 +56,22 @@ C {devices/lab_pin.sym} 820 -490 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 -460 0 0 {name=l32 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l33 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 -460 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MP4 l=2.5u w=60.48u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MP4 l=2.5u w=60.64u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -330 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l36 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l37 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l38 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 -300 0 0 {name=MP5 l=2.5u w=60.48u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -300 0 0 {name=MP5 l=2.5u w=60.64u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -330 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 940 -300 0 0 {name=l40 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 980 -270 0 1 {name=l41 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 980 -300 0 1 {name=l42 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -120 0 0 {name=MN3 l=4u w=13.38u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -120 0 0 {name=MN3 l=4u w=13.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -150 0 1 {name=l43 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 680 -120 0 0 {name=l44 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 720 -90 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -120 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 -120 0 0 {name=MN4 l=4u w=13.38u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 -120 0 0 {name=MN4 l=4u w=13.4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -150 0 1 {name=l47 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 940 -120 0 0 {name=l48 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 980 -90 0 1 {name=l49 sig_type=std_logic lab=VSS}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1420 -490 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 -460 0 0 {name=l52 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1420 -430 0 1 {name=l53 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1420 -460 0 1 {name=l54 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -120 0 0 {name=MN5 l=1u w=31.56u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -120 0 0 {name=MN5 l=1u w=31.6u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -150 0 1 {name=l55 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1380 -120 0 0 {name=l56 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1420 -90 0 1 {name=l57 sig_type=std_logic lab=VSS}

@@ -85,12 +85,16 @@ test budget_fingers_even {fingers just over a quarter of the width give 4, just 
     lmap scale {0.25025 0.24975 2.0} {lindex [pair_fingers [expr {$pair_width * $scale}]] 1}
 } -result {4 6 2}
 
-test budget_fingers_on_grid {each finger on the 5 nm grid, and the width within 2.5 nm a finger of the tables' width} -body {
+test budget_fingers_on_grid {each finger on the 10 nm grid, at or up to one step a finger over the tables' width} -body {
     lmap scale {0.25025 0.24975 2.0} {
         lassign [pair_fingers [expr {$pair_width * $scale}]] width fingers
-        set steps [expr {$width / $fingers / 0.005}]
-        expr {abs($steps - round($steps)) < 1e-6 && abs($width - $pair_width) <= $fingers * 0.0025 + 1e-9}
+        set steps [expr {$width / $fingers / 0.01}]
+        expr {abs($steps - round($steps)) < 1e-6 && $width >= $pair_width - 1e-9 && $width < $pair_width + $fingers * 0.01}
     }
 } -result {1 1 1}
+
+test finger_grid_edges {a finger on the grid stays, 0.1 nm over or 9.9 nm under takes the step above, and a narrow one the least} -body {
+    lmap width {13.4 13.4004 13.3604 0.4} {::dewmoc::budget::finger_grid $width 4}
+} -result {13.4 13.44 13.4 0.6}
 
 cleanupTests

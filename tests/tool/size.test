@@ -439,4 +439,35 @@ test generated_current {bin/dewmoc size rewrites the committed sizes, netlist, s
         [expr {[as_committed [file join $dir miller_opamp.sym]] eq [slurp [file join $::root xschem miller_opamp.sym]]}]
 } -result {0 {miller_opamp.sch miller_opamp.sym out.sizes out.spice} 1 1 1 1}
 
+# the finger width that the kit's generator draws, in 10 nm steps
+proc off_grid {path} {
+    set found {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^device\s+(\S+)\s+sg13_hv_\S+\s+(\S+)\s+\S+\s+(\d+)$} $line -> name width fingers] && $fingers > 1} {
+            set steps [expr {$width / $fingers / 0.01}]
+            if {abs($steps - round($steps)) > 1e-6} {
+                lappend found $name
+            }
+        }
+    }
+    return $found
+}
+
+test fingers_on_generator_grid {a design sized at tt has every finger of every multi-finger device on the 10 nm grid} -body {
+    set dir [scratch size_grid]
+    lassign [size_run $dir $design_file [limits_at $dir tt]] status message written
+    set fingered [regexp -all -line {^device\s+\S+\s+sg13_hv_\S+\s+\S+\s+\S+\s+([2-9]|\d\d+)$} [slurp [file join $dir out.sizes]]]
+    list $status [expr {$fingered >= 6}] [off_grid [file join $dir out.sizes]]
+} -result {0 1 {}}
+
+test off_grid_finds {a mirror of 13.38 um in 4 fingers is found off the grid, and 13.4 um is not} -body {
+    set dir [scratch size_off_grid]
+    set text [slurp [file join $::root designs miller_opamp.sizes]]
+    set path [file join $dir off.sizes]
+    spill $path [regsub -line {^(device XMN3\s+sg13_hv_nmos\s+)\S+} $text {\113.38}]
+    set near [file join $dir on.sizes]
+    spill $near [regsub -line {^(device XMN3\s+sg13_hv_nmos\s+)\S+} $text {\113.4}]
+    list [off_grid $path] [off_grid $near]
+} -result {XMN3 {}}
+
 cleanupTests

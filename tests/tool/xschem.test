@@ -52,7 +52,7 @@ test sizes_reads {the committed sizes file gives every device in the topology's 
     set devices [::dewmoc::sizes::read $sizes_file]
     list [expr {[dict keys $devices] eq [dict keys $::dewmoc::circuit::topology]}] \
         [dict get $devices XMP1] [dict get $devices XMN3] [dict get $devices XCC] [dict get $devices XRZ]
-} -result {1 {sg13_hv_pmos 4 2 1} {sg13_hv_nmos 13.38 4 4} {cap_cmim 41.45 41.45} {rppd 1 33.46}}
+} -result {1 {sg13_hv_pmos 4 2 1} {sg13_hv_nmos 13.4 4 4} {cap_cmim 41.45 41.45} {rppd 1 33.46}}
 
 test sizes_alone {the reader runs in an interpreter that holds nothing else of the package} -body {
     set child [interp create]
