@@ -34,16 +34,25 @@ proc ::dewmoc::circuit::spice_number {text} {
     return -code error "'$text' is not a spice number"
 }
 
-# device sizes of the amplifier from its netlist; widths and lengths in um
-proc ::dewmoc::circuit::read_netlist {path} {
+# device sizes of the amplifier from its netlist, widths and lengths in um; with a variable name, each
+# device's parameters as written go there too, for a comparison that rounds nothing
+proc ::dewmoc::circuit::read_netlist {path {written_name {}}} {
     variable topology
     variable ports
+    if {$written_name ne {}} {
+        upvar 1 $written_name written
+    }
+    set written [dict create]
     if {![file readable $path]} {
         ::dewmoc::refuse "netlist $path cannot be read"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+
+    # the parameters the project writes for each kind, and those of them that count
+    set known {sg13_hv_nmos {w l ng m} sg13_hv_pmos {w l ng m} rppd {w l m b} cap_cmim {w l m}}
+    set counts {ng m b}
 
     # continuation lines joined first
     regsub -all {\n\+} $text { } text
@@ -77,47 +86,76 @@ proc ::dewmoc::circuit::read_netlist {path} {
         if {!$inside} {
             continue
         }
+        set where "netlist $path line $number"
         set name [string toupper [lindex $words 0]]
         if {![dict exists $topology $name]} {
-            ::dewmoc::refuse "netlist $path line $number: instance $name is not part of the topology"
+            ::dewmoc::refuse "$where: instance $name is not part of the topology"
         }
         lassign [dict get $topology $name] nodes kind
         set count [llength $nodes]
         if {[lrange $words 1 $count] ne $nodes || [lindex $words [expr {$count + 1}]] ne $kind} {
-            ::dewmoc::refuse "netlist $path line $number: $name is '[lrange $words 1 [expr {$count + 1}]]', not '$nodes $kind'"
+            ::dewmoc::refuse "$where: $name is '[lrange $words 1 [expr {$count + 1}]]', not '$nodes $kind'"
         }
-        set values [dict create kind $kind]
+
+        # every parameter read, and counts taken only as plain whole numbers, so that nothing is rounded away
+        set values [dict create]
+        set given [dict create]
         foreach pair [lrange $words [expr {$count + 2}] end] {
-            if {![regexp {^([A-Za-z_]+)=(.+)$} $pair -> key value]} {
-                ::dewmoc::refuse "netlist $path line $number: '$pair' is not a parameter"
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $pair -> key value]} {
+                ::dewmoc::refuse "$where: '$pair' is not a parameter"
             }
-            if {[catch {spice_number $value} parsed]} {
-                ::dewmoc::refuse "netlist $path line $number: $key of $name is $parsed"
+            set key [string tolower $key]
+            if {$key ni [dict get $known $kind]} {
+                set keys [dict get $known $kind]
+                ::dewmoc::refuse "$where: $name has a parameter $key, which the tool does not know; a $kind takes [join [lrange $keys 0 end-1] {, }] and [lindex $keys end]"
             }
-            dict set values [string tolower $key] $parsed
+            if {[dict exists $given $key]} {
+                ::dewmoc::refuse "$where: $name gives $key twice"
+            }
+            if {$key in $counts} {
+                if {![regexp {^[0-9]+$} $value]} {
+                    ::dewmoc::refuse "$where: $key of $name is '$value', not a whole number in plain digits"
+                }
+                set parsed [string trimleft $value 0]
+                if {$parsed eq {}} {
+                    set parsed 0
+                }
+            } elseif {[catch {spice_number $value} parsed]} {
+                ::dewmoc::refuse "$where: $key of $name is $parsed"
+            }
+            dict set values $key $parsed
+            dict set given $key $value
         }
-        if {[dict exists $values m] && [dict get $values m] != 1} {
-            ::dewmoc::refuse "netlist $path line $number: $name has m = [dict get $values m]; the tool reads single instances only"
-        }
-        set needed [expr {$kind eq "cap_cmim" ? {w l} : ($kind eq "rppd" ? {w l} : {w l ng})}]
-        foreach key $needed {
-            if {![dict exists $values $key] || [dict get $values $key] <= 0} {
-                ::dewmoc::refuse "netlist $path line $number: $name has no positive $key"
+        foreach key [dict get $known $kind] {
+            if {![dict exists $values $key]} {
+                ::dewmoc::refuse "$where: $name has no $key"
             }
         }
+        if {[dict get $values m] != 1} {
+            ::dewmoc::refuse "$where: $name has m = [dict get $values m]; the tool reads single instances only"
+        }
+        foreach key {w l ng} {
+            if {[dict exists $values $key] && [dict get $values $key] <= 0} {
+                ::dewmoc::refuse "$where: $name has no positive $key"
+            }
+        }
+
         # sizes in um, rounded to the picometre so that 30u reads as the table length 30
         set device [dict create kind $kind w [expr {round([dict get $values w] * 1e12) / 1e6}] \
             l [expr {round([dict get $values l] * 1e12) / 1e6}]]
         if {$kind in {sg13_hv_nmos sg13_hv_pmos}} {
-            dict set device ng [expr {int(round([dict get $values ng]))}]
+            dict set device ng [dict get $values ng]
         }
         if {$kind eq "rppd"} {
-            dict set device b [expr {[dict exists $values b] ? int([dict get $values b]) : 0}]
+            dict set device b [dict get $values b]
         }
         if {[dict exists $design $name]} {
-            ::dewmoc::refuse "netlist $path line $number: $name appears twice"
+            ::dewmoc::refuse "$where: $name appears twice"
         }
         dict set design $name $device
+        foreach key [dict get $known $kind] {
+            dict set written $name $key [dict get $given $key]
+        }
     }
     if {!$found} {
         ::dewmoc::refuse "netlist $path has no .subckt miller_opamp"

@@ -148,23 +148,40 @@ proc ::dewmoc::xschem::symbol {source} {
     join $lines \n
 }
 
-# what differs between two designs of the topology, on the 5 nm grid: a list of name and its differences
+# a spice number as its digits and a power of ten, so that 30u and 30e-6 are one value and nothing is rounded
+proc ::dewmoc::xschem::exact {text} {
+    set powers {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
+    if {![regexp {^([-+]?)([0-9]*)(?:\.([0-9]*))?(?:e([-+]?[0-9]+))?(meg|[tgkmunpf])?$} [string tolower $text] \
+            -> sign whole fraction exponent scale] || "$whole$fraction" eq {}} {
+        ::dewmoc::refuse "'$text' is not a spice number"
+    }
+    set digits [string trimleft $whole$fraction 0]
+    if {$digits eq {}} {
+        return 0
+    }
+    set power [expr {-[string length $fraction]}]
+    if {$exponent ne {}} {
+        incr power [scan $exponent %d]
+    }
+    if {$scale ne {}} {
+        incr power [dict get $powers $scale]
+    }
+    set trimmed [string trimright $digits 0]
+    incr power [expr {[string length $digits] - [string length $trimmed]}]
+    return "[string map {+ {}} $sign]${trimmed}e$power"
+}
+
+# what differs between two netlists' parameters as read_netlist gives them, value by exact value: a list of
+# name and its differences, each the key and the two values as written
 proc ::dewmoc::xschem::differences {first second} {
     set result {}
     foreach name [dict keys $::dewmoc::circuit::topology] {
         set found {}
-        foreach key {kind w l ng b} {
-            set values {}
-            foreach design [list $first $second] {
-                set device [dict get $design $name]
-                set value [expr {[dict exists $device $key] ? [dict get $device $key] : "-"}]
-                if {$key in {w l} && $value ne "-"} {
-                    set value [::dewmoc::size::microns $value]
-                }
-                lappend values $value
-            }
-            if {[lindex $values 0] ne [lindex $values 1]} {
-                lappend found [list $key {*}$values]
+        set other [dict get $second $name]
+        dict for {key value} [dict get $first $name] {
+            set against [dict get $other $key]
+            if {[exact $value] ne [exact $against]} {
+                lappend found [list $key $value $against]
             }
         }
         if {[llength $found]} {

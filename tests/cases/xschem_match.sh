@@ -2,7 +2,7 @@
 source "$(dirname "$0")/common.bash"
 
 # the schematic written from the committed sizes, netlisted by xschem as make netlist does, against the
-# tool's own netlist; then one width 5 nm off, then one instance gone
+# tool's own netlist; then one width 5 nm off, one instance gone, and Rz with b=0.9
 command -v xschem > /dev/null || fail "xschem is not on this machine"
 rc=${PDK_ROOT:-}/ihp-sg13g2/libs.tech/xschem/xschemrc
 [ -f "$rc" ] || fail "no xschemrc of ihp-sg13g2 under PDK_ROOT '${PDK_ROOT:-}'"
@@ -59,4 +59,13 @@ netlist_of "$dir"
 match "$dir" && fail "the schematic without XCC still matches"
 grep -q 'lacks XCC' "$dir/match.out" || fail "the refusal does not name XCC: $(cat "$dir/match.out")"
 
-echo "written schematic matches $tool; $device at ${new}u against ${old}u is a mismatch; without XCC the match is refused"
+# a fraction of a bend on Rz, which xschem carries from the schematic into the netlist
+dir=$(written bent) || exit 1
+sed -i '/{name=RZ /s/ b=0 / b=0.9 /' "$dir/xschem/miller_opamp.sch"
+grep -q 'name=RZ .* b=0\.9 ' "$dir/xschem/miller_opamp.sch" || fail "the bends of RZ were not changed"
+netlist_of "$dir"
+grep -q '^XRZ .* b=0\.9\( \|$\)' "$dir/netlist/miller_opamp.spice" || fail "xschem's netlist does not give XRZ b=0.9"
+match "$dir" && fail "b=0.9 on XRZ still matches"
+grep -q "b of XRZ is '0.9'" "$dir/match.out" || fail "the refusal does not name XRZ and b: $(cat "$dir/match.out")"
+
+echo "written schematic matches $tool; $device at ${new}u against ${old}u is a mismatch; without XCC, and with b=0.9 on XRZ, the match is refused"

@@ -41,6 +41,52 @@ test netlist_port_order {ports in another order are refused} -body {
     refusal {::dewmoc::circuit::read_netlist [netlist_variant ports {^\.subckt miller_opamp INP INN} {.subckt miller_opamp INN INP}]}
 } -match glob -result {*miller_opamp has ports INN INP OUT VDD VSS, not INP INN OUT VDD VSS}
 
+test netlist_written {the parameters as written come back, each device's in the order the project writes them} -body {
+    ::dewmoc::circuit::read_netlist $netlist written
+    list [dict size $written] [dict get $written XMN5] [dict get $written XRZ] [dict get $written XCC]
+} -result {17 {w 20u l 1u ng 4 m 1} {w 1u l 20u m 1 b 0} {w 40u l 40u m 1}}
+
+test netlist_bends_whole {one bend on Rz is read as the count 1} -body {
+    dict get [::dewmoc::circuit::read_netlist [netlist_variant bends_one {^(XRZ .*) b=0$} {\1 b=1}]] XRZ
+} -result {kind rppd w 1.0 l 20.0 b 1}
+
+test netlist_bends_fraction {b=0.9 on Rb is refused rather than read as no bend} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant bends_fraction {^(XRB .*) b=0$} {\1 b=0.9}]}
+} -match glob -result {*line 8: b of XRB is '0.9', not a whole number in plain digits}
+
+test netlist_bends_negative {b=-1 on Rz is refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant bends_negative {^(XRZ .*) b=0$} {\1 b=-1}]}
+} -match glob -result {*line 20: b of XRZ is '-1', not a whole number in plain digits}
+
+test netlist_fingers_fraction {4.4 fingers are refused rather than rounded} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant fingers_fraction {^(XMN5 .*) ng=4} {\1 ng=4.4}]}
+} -match glob -result {*line 18: ng of XMN5 is '4.4', not a whole number in plain digits}
+
+test netlist_fingers_zero {no fingers are refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant fingers_zero {^(XMN5 .*) ng=4} {\1 ng=0}]}
+} -match glob -result {*line 18: XMN5 has no positive ng}
+
+test netlist_multiplier_decimal {m=1.0 is refused like any count not in plain digits} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant multiplier_decimal {^(XMN5 .*) m=1$} {\1 m=1.0}]}
+} -match glob -result {*line 18: m of XMN5 is '1.0', not a whole number in plain digits}
+
+test netlist_unknown_capacitor_key {a parameter the tool does not know on Cc is refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant mf {^(XCC .*)$} {\1 mf=1}]}
+} -match glob -result {*line 19: XCC has a parameter mf, which the tool does not know; a cap_cmim takes w, l and m}
+
+test netlist_no_multiplier {Cc without m is refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant no_m {^(XCC .*) m=1$} {\1}]}
+} -match glob -result {*line 19: XCC has no m}
+
+test netlist_key_twice {a width given twice is refused} -body {
+    refusal {::dewmoc::circuit::read_netlist [netlist_variant width_twice {^(XMN5 .*)$} {\1 w=20u}]}
+} -match glob -result {*line 18: XMN5 gives w twice}
+
+test netlist_upper_case_key {W=20u is the width, as spice reads it} -body {
+    ::dewmoc::circuit::read_netlist [netlist_variant upper_case {^(XMN5 .*) w=20u} {\1 W=20u}] written
+    dict get $written XMN5
+} -result {w 20u l 1u ng 4 m 1}
+
 test corner_temperature_outside_tables {a corner at 85 C has no table and is refused} -body {
     set corner [dict replace [::dewmoc::spec::corner $spec tt] temp 85]
     refusal {::dewmoc::circuit::evaluate [::dewmoc::circuit::read_netlist $netlist] $corner}

@@ -46,6 +46,10 @@ proc fixed_variant {name from to} {
     variant_file $::fixed_netlist xschem_match_$name $from $to
 }
 
+proc schematic_variant {name from to} {
+    variant_file $::schematic_netlist xschem_match_$name $from $to
+}
+
 # sizes file
 
 test sizes_reads {the committed sizes file gives every device in the topology's order} -body {
@@ -152,14 +156,30 @@ test schematic_grid {sizes off the 5 nm grid are written on it, as the tool's ne
 
 # match
 
+test exact_forms {one value in four spellings is one exact value, and 5 nm apart is another} -body {
+    list [lsort -unique [lmap text {30u 30e-6 0.00003 30000N} {::dewmoc::xschem::exact $text}]] \
+        [::dewmoc::xschem::exact 30.005u] [::dewmoc::xschem::exact 04] [::dewmoc::xschem::exact 0.0]
+} -result {3e-5 30005e-9 4e0 0}
+
+test exact_garbled {a value that is no spice number is refused} -body {
+    refusal {::dewmoc::xschem::exact 30um}
+} -result {'30um' is not a spice number}
+
 test match_committed {the committed schematic netlist matches the tool's} -body {
     match $schematic_netlist $tool_netlist
 } -match glob -result {0 {0 of 17 devices differ between */netlist/miller_opamp.spice and */netlist/miller_opamp_tool.spice
 MATCH}}
 
-test match_width_inside_grid {a width 2 nm off lands on the same grid point and matches} -body {
-    lindex [match [fixed_variant width_inside {^(XMP4 .*) w=30u} {\1 w=30.002u}] $fixed_netlist] 0
-} -result 0
+test match_width_2nm {a width 2 nm off is a mismatch, because match rounds nothing} -body {
+    match [fixed_variant width_2nm {^(XMP4 .*) w=30u} {\1 w=30.002u}] $fixed_netlist
+} -match glob -result {1 {XMP4 w 30.002u 30u
+1 of 17 devices differ between * and *
+MISMATCH}}
+
+test match_notation {a width written as 30e-6 is the value of 30u and matches it} -body {
+    match [fixed_variant notation {^(XMP4 .*) w=30u} {\1 w=30e-6}] $fixed_netlist
+} -match glob -result {0 {0 of 17 devices differ between * and *
+MATCH}}
 
 test match_width_both_orders {a width 5 nm wider is a mismatch named with both values, in both orders} -body {
     set wider [fixed_variant width {^(XMP4 .*) w=30u} {\1 w=30.005u}]
@@ -181,6 +201,54 @@ test match_length {a mirror length 5 nm longer is a mismatch} -body {
 } -match glob -result {1 {XMN3 l 10u 10.005u
 1 of 17 devices differ between * and *
 MISMATCH}}
+
+# parameters beyond the sizes, each read and compared as written
+
+foreach instance {XRZ XRB} {
+    test match_bends_fraction_$instance "b=0.9 on $instance of the schematic's netlist is refused, in both orders" -body {
+        set bent [schematic_variant bends_$instance "^($instance .*) b=0\$" {\1 b=0.9}]
+        list [match $bent $tool_netlist] [match $tool_netlist $bent]
+    } -match glob -result [lrepeat 2 [list 1 "dewmoc: netlist */xschem_match_bends_$instance/miller_opamp.spice line *: b of $instance is '0.9', not a whole number in plain digits"]]
+}
+
+test match_fingers_fraction {4.4 fingers on the driver are refused} -body {
+    match $fixed_netlist [fixed_variant fingers_fraction {^(XMN5 .*) ng=4} {\1 ng=4.4}]
+} -match glob -result {1 {dewmoc: netlist */xschem_match_fingers_fraction/hand_design.spice line 18: ng of XMN5 is '4.4', not a whole number in plain digits}}
+
+test match_unknown_mos_key {mm_ok on the driver is refused, naming it} -body {
+    match $fixed_netlist [fixed_variant mm_ok {^(XMN5 .*)$} {\1 mm_ok=1}]
+} -match glob -result {1 {dewmoc: netlist */xschem_match_mm_ok/hand_design.spice line 18: XMN5 has a parameter mm_ok, which the tool does not know; a sg13_hv_nmos takes w, l, ng and m}}
+
+test match_unknown_resistor_key {trise on Rz is refused, naming it} -body {
+    match [fixed_variant trise {^(XRZ .*)$} {\1 trise=5}] $fixed_netlist
+} -match glob -result {1 {dewmoc: netlist */xschem_match_trise/hand_design.spice line 20: XRZ has a parameter trise, which the tool does not know; a rppd takes w, l, m and b}}
+
+# counts are whole numbers in digits: 4.0 and 0.0 are refused rather than read as 4 and 0, and a leading zero
+# changes nothing
+test match_fingers_decimal {ng=4.0 on the driver is refused} -body {
+    match $fixed_netlist [fixed_variant fingers_decimal {^(XMN5 .*) ng=4} {\1 ng=4.0}]
+} -match glob -result {1 {dewmoc: netlist */xschem_match_fingers_decimal/hand_design.spice line 18: ng of XMN5 is '4.0', not a whole number in plain digits}}
+
+test match_bends_decimal {b=0.0 on Rz is refused} -body {
+    match $fixed_netlist [fixed_variant bends_decimal {^(XRZ .*) b=0$} {\1 b=0.0}]
+} -match glob -result {1 {dewmoc: netlist */xschem_match_bends_decimal/hand_design.spice line 20: b of XRZ is '0.0', not a whole number in plain digits}}
+
+test match_fingers_leading_zero {ng=04 is the count 4 and matches} -body {
+    lindex [match $fixed_netlist [fixed_variant fingers_leading_zero {^(XMN5 .*) ng=4} {\1 ng=04}]] 0
+} -result 0
+
+test match_bends_both_orders {one bend on Rz is a mismatch named with both counts, in both orders} -body {
+    set bent [fixed_variant bends_one {^(XRZ .*) b=0$} {\1 b=1}]
+    list [match $fixed_netlist $bent] [match $bent $fixed_netlist]
+} -match glob -result {{1 {XRZ b 0 1
+1 of 17 devices differ between * and *
+MISMATCH}} {1 {XRZ b 1 0
+1 of 17 devices differ between * and *
+MISMATCH}}}
+
+test match_bends_missing {Rz without b is refused} -body {
+    match [fixed_variant bends_missing {^(XRZ .*) b=0$} {\1}] $fixed_netlist
+} -match glob -result {1 {dewmoc: netlist */xschem_match_bends_missing/hand_design.spice line 20: XRZ has no b}}
 
 test match_missing_device {a netlist without XCC is refused} -body {
     match $fixed_netlist [fixed_variant no_cc {^XCC .*$} {}]
