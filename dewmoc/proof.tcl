@@ -10,6 +10,15 @@ namespace eval ::dewmoc::proof {
     variable agreement 1e-8
     # ohms between the input source and INP in the second .pz run
     variable series 1.0
+    # .ac of the open loop for the fit: points a decade, first and last frequency in Hz
+    variable sweep {50 1e3 1e10}
+    # the fit spans this factor either side of the open loop's unity-gain frequency
+    variable span 10.0
+    # the least order whose largest relative misfit over the band is this small is kept
+    variable misfit_bound 1e-6
+    variable orders 10
+    # passes of the fit, each weighted by the last pass's denominator
+    variable passes 5
 }
 
 proc ::dewmoc::proof::write {path text} {
@@ -155,6 +164,12 @@ proc ::dewmoc::proof::params {point corner} {
 
 # open loop from INP to OUT with INN held at the follower's OUT, so the stages sit where the op run found them;
 # INN's gate then loads a source rather than OUT, which the tool's cl counts, about 2 percent of cload
+proc ::dewmoc::proof::open_loop {netlist corner out input} {
+    list [header $corner] ".include [file normalize $netlist]" \
+        "xdut inp inn out vdd 0 miller_opamp" "vdd vdd 0 {vdd}" {*}$input "vinn inn 0 dc $out" \
+        "cl out 0 {cload}" ".nodeset v(out) = $out" ".option reltol = 1e-5"
+}
+
 proc ::dewmoc::proof::pole_zero_deck {netlist corner out {series 0}} {
     # ngspice takes a source on INP without an ac value for a short of the input and aborts .pz
     if {$series > 0} {
@@ -162,11 +177,18 @@ proc ::dewmoc::proof::pole_zero_deck {netlist corner out {series 0}} {
     } else {
         set input [list "vin inp 0 dc {vcm} ac 1"]
     }
-    join [list "miller_opamp poles and zeros at [dict get $corner name]" [header $corner] \
-        ".include [file normalize $netlist]" \
-        "xdut inp inn out vdd 0 miller_opamp" "vdd vdd 0 {vdd}" {*}$input "vinn inn 0 dc $out" \
-        "cl out 0 {cload}" ".nodeset v(out) = $out" ".option reltol = 1e-5" \
+    join [list "miller_opamp poles and zeros at [dict get $corner name]" {*}[open_loop $netlist $corner $out $input] \
         ".control" "set numdgt = 12" "op" "print v(out)" "pz inp 0 out 0 vol pz" "print all" ".endc" ".end"] \n
+}
+
+# the same open loop in .ac, with OUT over INP written to transfer.txt as frequency, real and imaginary part
+proc ::dewmoc::proof::transfer_deck {netlist corner out} {
+    variable sweep
+    lassign $sweep points first last
+    join [list "miller_opamp open loop transfer at [dict get $corner name]" \
+        {*}[open_loop $netlist $corner $out [list "vin inp 0 dc {vcm} ac 1"]] \
+        ".control" "set numdgt = 12" "op" "print v(out)" "ac dec $points $first $last" "wrdata transfer.txt v(out)" \
+        ".endc" ".end"] \n
 }
 
 # the .pz search of ngspice gets lost on this netlist and returns stray roots, more zeros than poles and at
@@ -290,24 +312,10 @@ proc ::dewmoc::proof::check_roots {roots kind what} {
     }
 }
 
-# p1, p2 and the zero among many roots in rad/s: doublets go, p1 is the least real pole left, p2 the next pole
-# by size with a complex pair counted once, and the zero the least zero left with its sign
-proc ::dewmoc::proof::pick {poles zeros {what "the pole pick"}} {
+# pole-zero pairs less than the doublet share of the pole apart, from sorted lists: the closest pair goes first, so
+# that a zero between two poles goes with the nearer one; returns the poles left, the zeros left and the pairs
+proc ::dewmoc::proof::cancel {poles zeros} {
     variable doublet
-    check_roots $poles pole $what
-    check_roots $zeros zero $what
-    if {[llength $poles] == 0} {
-        ::dewmoc::refuse "$what: no pole"
-    }
-    foreach pole $poles {
-        if {[lindex $pole 0] >= 0} {
-            ::dewmoc::refuse "$what: the pole [format {%.6g%+.6gj} {*}$pole] rad/s does not lie in the left half plane, so the loop is not stable"
-        }
-    }
-    set poles [lsort -command ::dewmoc::proof::by_size $poles]
-    set zeros [lsort -command ::dewmoc::proof::by_size $zeros]
-
-    # doublets, the closest pair first so that a zero between two poles goes with the nearer one
     set pairs {}
     set i 0
     foreach pole $poles {
@@ -349,6 +357,25 @@ proc ::dewmoc::proof::pick {poles zeros {what "the pole pick"}} {
         }
         incr j
     }
+    list $left_poles $left_zeros $doublets
+}
+
+# p1, p2 and the zero among many roots in rad/s: doublets go, p1 is the least real pole left, p2 the next pole
+# by size with a complex pair counted once, and the zero the least zero left with its sign
+proc ::dewmoc::proof::pick {poles zeros {what "the pole pick"}} {
+    check_roots $poles pole $what
+    check_roots $zeros zero $what
+    if {[llength $poles] == 0} {
+        ::dewmoc::refuse "$what: no pole"
+    }
+    foreach pole $poles {
+        if {[lindex $pole 0] >= 0} {
+            ::dewmoc::refuse "$what: the pole [format {%.6g%+.6gj} {*}$pole] rad/s does not lie in the left half plane, so the loop is not stable"
+        }
+    }
+    set poles [lsort -command ::dewmoc::proof::by_size $poles]
+    set zeros [lsort -command ::dewmoc::proof::by_size $zeros]
+    lassign [cancel $poles $zeros] left_poles left_zeros doublets
 
     # p1, p2 and the zero
     set first [lsearch -exact -real -index 1 $left_poles 0.0]
@@ -371,6 +398,317 @@ proc ::dewmoc::proof::pick {poles zeros {what "the pole pick"}} {
 # one root of a complex pair stands for both
 proc ::dewmoc::proof::upper {root} {
     list [lindex $root 0] [expr {abs([lindex $root 1])}]
+}
+
+# OUT over INP of the open loop from .ac, as {w re im} with w in rad/s
+proc ::dewmoc::proof::transfer {netlist corner out dir} {
+    variable sweep
+    ::dewmoc::circuit::read_netlist $netlist
+    set what "open loop transfer of $netlist at [dict get $corner name]"
+    set path [file join $dir transfer.txt]
+    file delete $path
+    set log [ngspice $dir transfer [transfer_deck $netlist $corner $out]]
+    set open [printed $log v(out) $what]
+    if {abs($open - $out) > 0.01} {
+        ::dewmoc::refuse "$what: the open loop settles OUT at $open V, not at the follower's $out V"
+    }
+    lassign $sweep points first last
+    read_sweep $path $first $last $what
+}
+
+proc ::dewmoc::proof::read_sweep {path first last what} {
+    if {![file readable $path]} {
+        ::dewmoc::refuse "$what: ngspice wrote no $path"
+    }
+    parse_sweep [slurp $path] $first $last "$what ($path)"
+}
+
+# the lines 'frequency re im' of wrdata, the frequency in Hz rising from first to last
+proc ::dewmoc::proof::parse_sweep {text first last what} {
+    variable number
+    set pi [expr {acos(-1)}]
+    set points {}
+    set frequencies {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq {}} {
+            continue
+        }
+        if {![regexp "^\\s*($number)\\s+($number)\\s+($number)\\s*\$" $line -> frequency re im]} {
+            ::dewmoc::refuse "$what: '$line' is not a frequency and a complex value"
+        }
+        if {[llength $frequencies] && $frequency <= [lindex $frequencies end]} {
+            ::dewmoc::refuse "$what: the frequency $frequency Hz does not rise"
+        }
+        lappend frequencies $frequency
+        lappend points [list [expr {2 * $pi * $frequency}] [expr {double($re)}] [expr {double($im)}]]
+    }
+    if {[llength $points] < 2} {
+        ::dewmoc::refuse "$what: [llength $points] points, not a sweep"
+    }
+    set ends [list [lindex $frequencies 0] [lindex $frequencies end]]
+    foreach edge $ends expected [list $first $last] {
+        if {abs($edge - $expected) > 1e-6 * $expected} {
+            ::dewmoc::refuse "$what: the sweep runs from [join $ends { to }] Hz, not from $first to $last"
+        }
+    }
+    return $points
+}
+
+# where the gain first falls through 1, in rad/s, read between two points on log scales
+proc ::dewmoc::proof::crossing {points what} {
+    set previous {}
+    foreach point $points {
+        lassign $point w re im
+        set gain [expr {hypot($re, $im)}]
+        if {$gain == 0} {
+            ::dewmoc::refuse "$what: the gain is 0 at $w rad/s"
+        }
+        if {$previous ne {}} {
+            lassign $previous before above
+            if {$above >= 1 && $gain < 1} {
+                return [expr {$before * pow($w / $before, log($above) / log($above / $gain))}]
+            }
+        }
+        set previous [list $w $gain]
+    }
+    ::dewmoc::refuse "$what: the gain does not fall through 1"
+}
+
+# least squares by modified Gram-Schmidt on the columns with the right-hand side appended, which is as stable as
+# a QR solve; columns and right-hand side are lists of one length
+proc ::dewmoc::proof::least_squares {columns rhs} {
+    set count [llength $columns]
+    set work [concat $columns [list $rhs]]
+    for {set j 0} {$j < $count} {incr j} {
+        set column [lindex $work $j]
+        set norm 0.0
+        foreach value $column {
+            set norm [expr {$norm + $value * $value}]
+        }
+        set norm [expr {sqrt($norm)}]
+        if {$norm == 0} {
+            ::dewmoc::refuse "the fit's columns are not independent"
+        }
+        set r($j,$j) $norm
+        set unit [lmap value $column {expr {$value / $norm}}]
+        for {set k [expr {$j + 1}]} {$k <= $count} {incr k} {
+            set other [lindex $work $k]
+            set dot 0.0
+            foreach u $unit value $other {
+                set dot [expr {$dot + $u * $value}]
+            }
+            set r($j,$k) $dot
+            lset work $k [lmap u $unit value $other {expr {$value - $dot * $u}}]
+        }
+    }
+    set solution [lrepeat $count 0.0]
+    for {set j [expr {$count - 1}]} {$j >= 0} {incr j -1} {
+        set sum $r($j,$count)
+        for {set k [expr {$j + 1}]} {$k < $count} {incr k} {
+            set sum [expr {$sum - $r($j,$k) * [lindex $solution $k]}]
+        }
+        lset solution $j [expr {$sum / $r($j,$j)}]
+    }
+    return $solution
+}
+
+proc ::dewmoc::proof::csqrt {x} {
+    lassign $x re im
+    set size [expr {hypot($re, $im)}]
+    set real [expr {sqrt(0.5 * ($size + $re))}]
+    set imaginary [expr {sqrt(0.5 * ($size - $re))}]
+    list $real [expr {$im < 0 ? -$imaginary : $imaginary}]
+}
+
+# one root by Laguerre's method, coefficients complex from the constant term up; a fractional step every tenth
+# step breaks a limit cycle
+proc ::dewmoc::proof::laguerre {coefficients start} {
+    set degree [expr {[llength $coefficients] - 1}]
+    set x $start
+    for {set step 1} {$step <= 200} {incr step} {
+        set b [lindex $coefficients end]
+        set d {0.0 0.0}
+        set f {0.0 0.0}
+        set bound [::dewmoc::twonode::cabs $b]
+        set size [::dewmoc::twonode::cabs $x]
+        for {set j [expr {$degree - 1}]} {$j >= 0} {incr j -1} {
+            set f [::dewmoc::twonode::cadd [::dewmoc::twonode::cmul $x $f] $d]
+            set d [::dewmoc::twonode::cadd [::dewmoc::twonode::cmul $x $d] $b]
+            set b [::dewmoc::twonode::cadd [::dewmoc::twonode::cmul $x $b] [lindex $coefficients $j]]
+            set bound [expr {[::dewmoc::twonode::cabs $b] + $size * $bound}]
+        }
+        if {[::dewmoc::twonode::cabs $b] <= 1e-15 * $bound} {
+            return $x
+        }
+        set g [::dewmoc::twonode::cdiv $d $b]
+        set g2 [::dewmoc::twonode::cmul $g $g]
+        set h [::dewmoc::twonode::csub $g2 [::dewmoc::twonode::cdiv [::dewmoc::twonode::cadd $f $f] $b]]
+        set root [csqrt [list [expr {($degree - 1) * ($degree * [lindex $h 0] - [lindex $g2 0])}] \
+            [expr {($degree - 1) * ($degree * [lindex $h 1] - [lindex $g2 1])}]]]
+        set plus [::dewmoc::twonode::cadd $g $root]
+        set minus [::dewmoc::twonode::csub $g $root]
+        set larger [expr {[::dewmoc::twonode::cabs $plus] >= [::dewmoc::twonode::cabs $minus] ? $plus : $minus}]
+        if {[::dewmoc::twonode::cabs $larger] > 0} {
+            set dx [::dewmoc::twonode::cdiv [list $degree 0.0] $larger]
+        } else {
+            set dx [list [expr {(1 + $size) * cos($step)}] [expr {(1 + $size) * sin($step)}]]
+        }
+        set next [::dewmoc::twonode::csub $x $dx]
+        if {$next eq $x} {
+            return $x
+        }
+        if {$step % 10} {
+            set x $next
+        } else {
+            set x [::dewmoc::twonode::csub $x [list [expr {0.5 * [lindex $dx 0]}] [expr {0.5 * [lindex $dx 1]}]]]
+        }
+    }
+    ::dewmoc::refuse "Laguerre's method found no root of the polynomial $coefficients in 200 steps"
+}
+
+# the roots of a real polynomial, coefficients from the constant term up: the least first, each divided out, then
+# each polished on the whole polynomial
+proc ::dewmoc::proof::roots {coefficients} {
+    while {[llength $coefficients] > 1 && [lindex $coefficients end] == 0} {
+        set coefficients [lrange $coefficients 0 end-1]
+    }
+    set whole [lmap coefficient $coefficients {list [expr {double($coefficient)}] 0.0}]
+    set left $whole
+    set found {}
+    while {[llength $left] > 1} {
+        set root [laguerre $left {0.0 0.0}]
+        set quotient {}
+        set carry [lindex $left end]
+        for {set j [expr {[llength $left] - 2}]} {$j >= 0} {incr j -1} {
+            set quotient [linsert $quotient 0 $carry]
+            set carry [::dewmoc::twonode::cadd [::dewmoc::twonode::cmul $root $carry] [lindex $left $j]]
+        }
+        lappend found $root
+        set left $quotient
+    }
+    lmap root $found {
+        lassign [laguerre $whole $root] re im
+        expr {abs($im) <= 1e-12 * abs($re) ? [list $re 0.0] : [list $re $im]}
+    }
+}
+
+# N(s) / D(s) of degrees order and order + 1 fitted to points {w re im}, with s scaled by w0 and D(0) = 1; each pass
+# weighs a point by 1 / |H D| of the pass before, so the misfit is relative (the iteration of Sanathanan and Koerner)
+proc ::dewmoc::proof::rational_fit {points order w0} {
+    variable passes
+    set weights [lmap point $points {
+        lassign $point w re im
+        expr {1.0 / hypot($re, $im)}
+    }]
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        # a column for each coefficient, with the real and imaginary part of each point in turn
+        array unset column
+        set rhs {}
+        foreach point $points weight $weights {
+            lassign $point w re im
+            set x [expr {$w / $w0}]
+            # (j x)^k as a + j b
+            set a 1.0
+            set b 0.0
+            for {set k 0} {$k <= $order + 1} {incr k} {
+                if {$k <= $order} {
+                    lappend column($k) [expr {$weight * $a}] [expr {$weight * $b}]
+                }
+                if {$k > 0} {
+                    lappend column([expr {$order + $k}]) [expr {-$weight * ($re * $a - $im * $b)}] \
+                        [expr {-$weight * ($re * $b + $im * $a)}]
+                }
+                lassign [list [expr {-$b * $x}] [expr {$a * $x}]] a b
+            }
+            lappend rhs [expr {$weight * $re}] [expr {$weight * $im}]
+        }
+        set columns {}
+        for {set k 0} {$k <= 2 * $order + 1} {incr k} {
+            lappend columns $column($k)
+        }
+        set solution [least_squares $columns $rhs]
+        set numerator [lrange $solution 0 $order]
+        set denominator [concat 1.0 [lrange $solution [expr {$order + 1}] end]]
+        set weights [lmap point $points {
+            lassign $point w re im
+            set s [list 0.0 [expr {$w / $w0}]]
+            expr {1.0 / ([::dewmoc::twonode::cabs [::dewmoc::twonode::peval $denominator $s]] * hypot($re, $im))}
+        }]
+    }
+    set misfit 0.0
+    foreach point $points {
+        lassign $point w re im
+        set s [list 0.0 [expr {$w / $w0}]]
+        set model [::dewmoc::twonode::cdiv [::dewmoc::twonode::peval $numerator $s] [::dewmoc::twonode::peval $denominator $s]]
+        set misfit [expr {max($misfit, [distance $model [list $re $im]] / hypot($re, $im))}]
+    }
+    set scale [list $w0 0.0]
+    dict create misfit $misfit \
+        zeros [lmap root [roots $numerator] {::dewmoc::twonode::cmul $root $scale}] \
+        poles [lmap root [roots $denominator] {::dewmoc::twonode::cmul $root $scale}]
+}
+
+# the least zero between low and high rad/s with its sign, once doublets are dropped as in the pick; none is {}
+proc ::dewmoc::proof::band_zero {poles zeros low high} {
+    set poles [lsort -command ::dewmoc::proof::by_size $poles]
+    set zeros [lsort -command ::dewmoc::proof::by_size $zeros]
+    lassign [cancel $poles $zeros] left_poles left_zeros
+    foreach zero $left_zeros {
+        set size [::dewmoc::twonode::cabs $zero]
+        if {$size >= $low && $size <= $high} {
+            return [upper $zero]
+        }
+    }
+    return {}
+}
+
+# the least order that fits the points between low and high rad/s, and the zero of that fit in the band
+proc ::dewmoc::proof::fitted_zero {points low high what} {
+    variable misfit_bound
+    variable orders
+    set band {}
+    foreach point $points {
+        lassign $point w re im
+        if {$w >= $low && $w <= $high} {
+            if {hypot($re, $im) == 0} {
+                ::dewmoc::refuse "$what: the gain is 0 at $w rad/s"
+            }
+            lappend band $point
+        }
+    }
+    if {[llength $band] < 2 * $orders + 2} {
+        ::dewmoc::refuse "$what: [llength $band] points between $low and $high rad/s, too few for a fit of order $orders"
+    }
+    set w0 [expr {sqrt($low * $high)}]
+    set closest inf
+    for {set order 1} {$order <= $orders} {incr order} {
+        set fit [rational_fit $band $order $w0]
+        if {[dict get $fit misfit] <= $misfit_bound} {
+            return [dict create zero [band_zero [dict get $fit poles] [dict get $fit zeros] $low $high] \
+                order $order misfit [dict get $fit misfit] low $low high $high \
+                poles [dict get $fit poles] zeros [dict get $fit zeros]]
+        }
+        set closest [expr {min($closest, [dict get $fit misfit])}]
+    }
+    ::dewmoc::refuse "$what: no fit up to order $orders comes within $misfit_bound of the points between\
+        [format %.4g $low] and [format %.4g $high] rad/s; the closest misses by [format %.3g $closest]"
+}
+
+# the zero of Rz and Cc without .pz, from the open loop's .ac
+proc ::dewmoc::proof::fit_zero {netlist corner out dir} {
+    sweep_zero [transfer $netlist $corner $out $dir] "fit of the open loop of $netlist at [dict get $corner name]"
+}
+
+# the zero of a fit over a span either side of the crossover
+proc ::dewmoc::proof::sweep_zero {points what} {
+    variable span
+    set crossover [crossing $points $what]
+    set low [expr {$crossover / $span}]
+    set high [expr {$crossover * $span}]
+    if {$low < [lindex $points 0 0] || $high > [lindex $points end 0]} {
+        ::dewmoc::refuse "$what: the band from [format %.4g $low] to [format %.4g $high] rad/s leaves the sweep"
+    }
+    dict merge [dict create crossover $crossover] [fitted_zero $points $low $high $what]
 }
 
 # the loop bench on a netlist at one corner, run by signoff as it stands
@@ -458,8 +796,8 @@ proc ::dewmoc::proof::disagreement {figure value reference} {
     }
 }
 
-# the tool's figures from its tables, and the two-node model fed by the op of ngspice, against the roots of
-# .pz and the crossover and margin of the loop bench
+# the tool's figures from its tables, and the two-node model fed by the op of ngspice, against the poles of .pz,
+# the zero of the fit and the crossover and margin of the loop bench; .pz's own zero is kept beside the fit's
 proc ::dewmoc::proof::compare {netlist corner dir} {
     set name [dict get $corner name]
     set design [::dewmoc::circuit::read_netlist $netlist]
@@ -472,17 +810,19 @@ proc ::dewmoc::proof::compare {netlist corner dir} {
     set linked [params $point $corner]
     set model [model_figures [dict get $linked params] [dict get $linked first_stage_transfer] "the op-fed model at $name"]
 
-    # .pz and the loop bench
+    # .pz for the poles, the fit for the zero, and the loop bench
     set roots [pole_zero $netlist $corner [dict get $point out] [file join $dir pz]]
     set picked [pick [dict get $roots poles] [dict get $roots zeros] "poles and zeros of $netlist at $name"]
+    set fit [fit_zero $netlist $corner [dict get $point out] [file join $dir ac]]
     set loop [bench $netlist $corner [file join $dir loop]]
-    set reference [dict create p1 [dict get $picked p1] p2 [dict get $picked p2] zero [dict get $picked zero] \
+    set reference [dict create p1 [dict get $picked p1] p2 [dict get $picked p2] zero [dict get $fit zero] \
         ugf [dict get $loop ugf_mhz] pm [dict get $loop pm_deg]]
 
     # verdicts
     set result [dict create corner $name netlist $netlist doublets [dict get $picked doublets] \
         returned [list [dict get $roots returned_poles] [dict get $roots returned_zeros]] \
-        confirmed [list [llength [dict get $roots poles]] [llength [dict get $roots zeros]]]]
+        confirmed [list [llength [dict get $roots poles]] [llength [dict get $roots zeros]]] \
+        pz_zero [dict get $picked zero] fit [dict remove $fit poles zeros]]
     set passed 1
     foreach figure {p1 p2 zero ugf pm} {
         set verdict [judge $figure [dict get $tool $figure] [dict get $model $figure] [dict get $reference $figure]]

@@ -119,4 +119,49 @@ test proof_signed_off_tt {the signed-off amplifier's model at tt, Rz and C1 as t
     list [proof_holds $result] $result
 } -match glob -result {1 *}
 
+# the zero by the proof's fit of .ac, on the two-node circuit whose zero 1 / (cc (1/gm2 - rz)) is known by hand
+
+# the sweep of the circuit as the proof reads the amplifier's, swept as the proof sweeps it
+proc ngspice_sweep {dir params} {
+    lassign $::dewmoc::proof::sweep points first last
+    set deck "two-node model, transfer\n[twonode_circuit $params]\n.control\nset numdgt = 12\n"
+    append deck "ac dec $points $first $last\nwrdata transfer.txt v(out)\n.endc\n.end\n"
+    ngspice $dir ac $deck
+    ::dewmoc::proof::read_sweep [file join $dir transfer.txt] $first $last "sweep of the two-node model in $dir"
+}
+
+proc hand_zero {params} {
+    dict with params {}
+    expr {1.0 / ($cc * (1.0 / $gm2 - $rz))}
+}
+
+proc fitted_zero {name params} {
+    set fit [::dewmoc::proof::sweep_zero [ngspice_sweep [scratch fit_$name] $params] "fit of $name"]
+    dict get $fit zero
+}
+
+test fit_hand_zero {with rz = 5 kOhm the fit finds the zero -1.0667e8 rad/s of 1 / (cc (1/gm2 - rz)) within 1e-4} -body {
+    set zero [fitted_zero with_rz $twonode_case(with_rz)]
+    set hand [hand_zero $twonode_case(with_rz)]
+    list [format %.5g $hand] [expr {[relative [lindex $zero 0] $hand] < 1e-4}] [lindex $zero 1]
+} -result {-1.0667e+08 1 0.0}
+
+test fit_hand_right_half_zero {with rz = 0 and gm2 = 0.2 mS the fit finds the right-half-plane zero gm2 / cc = 8e7 rad/s} -body {
+    set params [dict replace $twonode_case(with_rz) gm2 0.2e-3 rz 0]
+    set zero [fitted_zero right_half $params]
+    set hand [hand_zero $params]
+    list [format %.5g $hand] [expr {[relative [lindex $zero 0] $hand] < 1e-4}] [lindex $zero 1]
+} -result {8e+07 1 0.0}
+
+# rz moves the circuit's zero to 1/1.149 and 1/1.151 of the base's, which stands for the tool's figure
+test fit_zero_tolerance_edges {a tool zero 14.9 percent from the fitted zero of the circuit passes the proof, 15.1 percent fails} -body {
+    set base $twonode_case(with_rz)
+    set tool [list [hand_zero $base] 0.0]
+    lmap factor {1.149 1.151} {
+        set params [dict replace $base rz [expr {1.0 / [dict get $base gm2] + $factor * ([dict get $base rz] - 1.0 / [dict get $base gm2])}]]
+        set zero [fitted_zero tolerance_$factor $params]
+        dict get [::dewmoc::proof::judge zero $tool $tool $zero] pass
+    }
+} -result {1 0}
+
 cleanupTests
