@@ -89,4 +89,35 @@ test pages_table_cells "an rst table refuses a row with a cell too many" -body {
     list [catch {::dewmoc::pages::table {.. {a b}} {{1 2} {1 2 3}}} message] $message
 } -match glob -result {1 {a table row has 3 cells for 2 columns*}}
 
+# tables drawn by hand, with headings that span columns
+test pages_table_heading_widens_last_column "a heading wider than its two columns and the gap between them widens the last" -body {
+    ::dewmoc::pages::table {{range high V} {tool bench}} {{1.2 1.5}}
+} -result {====  ======
+range high V
+------------
+tool  bench
+====  ======
+1.2   1.5
+====  ======}
+
+test pages_table_second_group_widens "the span of a group after the first counts only its own gaps" -body {
+    ::dewmoc::pages::table {.. corner {range high V} {tool bench}} {{tt 1.2 1.5}}
+} -result {======  ====  ======
+..      range high V
+------  ------------
+corner  tool  bench
+======  ====  ======
+tt      1.2   1.5
+======  ====  ======}
+
+test pages_table_groups_keep_their_columns "each heading spans its own sub-headings, and the next group starts after them" -body {
+    ::dewmoc::pages::table {.. corner {gain dB} {tool bench} {pm deg} {tool bench}} {{tt 91.45 91.20 77.15 77.26}}
+} -result {======  =====  =====  =====  =====
+..      gain dB       pm deg
+------  ------------  ------------
+corner  tool   bench  tool   bench
+======  =====  =====  =====  =====
+tt      91.45  91.20  77.15  77.26
+======  =====  =====  =====  =====}
+
 cleanupTests

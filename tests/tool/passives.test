@@ -68,6 +68,15 @@ test passives_side_for_temperature {the hand-worked capacitance of a 100 um plat
     list [::dewmoc::passives::side_for typ 27 $plain] [::dewmoc::passives::side_for typ 125 [expr {$plain * $factor}]]
 } -result {100.0 100.0}
 
+# a 400 um side, because the kit's TC2 moves a side by about 2 nm per 100 um at 125 C, which a smaller plate
+# hides in the 5 nm grid
+test passives_side_for_tc2 {the hand-worked capacitance of a 400 um plate at 125 C, TC2 included, gives back 400 um} -body {
+    set model [::dewmoc::passives::cmim typ]
+    set plain [expr {[dict get $model area] * 400 * 400 + [dict get $model perimeter] * 1600}]
+    set factor [expr {1 + [dict get $model tc1] * 98 + [dict get $model tc2] * 98 * 98}]
+    list [dict get $model tc2] [::dewmoc::passives::side_for typ 125 [expr {$plain * $factor}]]
+} -result {2e-9 400.0}
+
 test passives_low_resistance_refused {an rppd cannot be lower than its two ends} -body {
     refusal {::dewmoc::passives::length_for typ 27 1 50}
 } -match glob -result {an rppd of width 1 um cannot be as low as 50 Ohm}

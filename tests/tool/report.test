@@ -118,4 +118,41 @@ test corner_text_pole_errors {the printed p1 and p2 errors are 100 (approximate 
     }
 } -result {1 1}
 
+# roots and the model line, against values worked out by hand
+set pi [expr {acos(-1)}]
+
+test report_hz_over_two_pi {an angular frequency of 2 pi 1500 rad/s is 1500 Hz, on either side of zero} -body {
+    list [format %.6f [::dewmoc::report::hz [expr {-2 * $pi * 1500}]]] \
+        [format %.6f [::dewmoc::report::hz [expr {2 * $pi * 1500}]]] \
+        [::dewmoc::report::root_text [list [expr {-2 * $pi * 2.5e6}] 0]]
+} -result {1500.000000 1500.000000 {2.5e+06 Hz}}
+
+test report_complex_root_hz {both parts of a complex root are divided by 2 pi, with their signs} -body {
+    list [::dewmoc::report::root_text [list [expr {-2 * $pi * 1500}] [expr {2 * $pi * 250}]]] \
+        [::dewmoc::report::root_text [list [expr {-2 * $pi * 1500}] [expr {-2 * $pi * 250}]]]
+} -result {{(-1500 +250j) Hz} {(-1500 -250j) Hz}}
+
+test corner_text_model_units {the model line prints round small-signal values in uS, mS, fF, pF and kOhm} -body {
+    set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
+    set corner [::dewmoc::spec::corner $spec tt]
+    set evaluation [::dewmoc::circuit::evaluate [::dewmoc::circuit::read_netlist [file join $::root netlist miller_opamp.spice]] $corner]
+    dict set evaluation params [dict replace [dict get $evaluation params] gm1 75e-6 go1 0.25e-6 gm2 0.5e-3 go2 4.5e-6 \
+        c1 120e-15 cl 10e-12 cc 2.5e-12 rz 8.5e3]
+    regexp -line -inline {^  model .*$} [::dewmoc::report::corner_text $corner $evaluation]
+} -result {{  model     gm1 75.00 uS, go1 0.2500 uS, gm2 0.5000 mS, go2 4.500 uS, C1 120.0 fF, CL 10.000 pF, Cc 2.5000 pF, Rz 8.500 kOhm}}
+
+# the ratio is printed to two places from the unrounded pole frequencies, which the line shows to four digits
+test report_placement_ratio {the placement line's times is the design's p2 over the p2 needed, at each corner} -body {
+    set spec [::dewmoc::spec::load [file join $::root signoff miller_opamp.limits.toml]]
+    dict set spec corner [list [::dewmoc::spec::corner $spec tt] [::dewmoc::spec::corner $spec ss_2v7_125]]
+    set design [::dewmoc::circuit::read_netlist [file join $::root netlist miller_opamp.spice]]
+    set text [::dewmoc::report::text $design $spec netlist/miller_opamp.spice]
+    set found {}
+    foreach {-> name needed actual times} [regexp -all -line -inline \
+            {^  (\S+) +p2 needed (\S+) Hz, design (\S+) Hz \((\S+) times\);} $text] {
+        lappend found $name [expr {abs($times - $actual / $needed) < 0.006}]
+    }
+    set found
+} -result {tt 1 ss_2v7_125 1}
+
 cleanupTests

@@ -300,6 +300,10 @@ test startup_narrow_sense {XMS2 at 2 um cannot hold su in the tool's design at t
     refusal {::dewmoc::size::startup_check $evaluation}
 } -match glob -result {*leaks * uA into pbias*widen startup_sense}
 
+test startup_leak_message_units {the refusal gives the leak and the core's current in uA and the leak as a percentage} -body {
+    refusal {::dewmoc::size::startup_check [leg 3.3e-8 2.5e-6]}
+} -result {corner ff_3v6_m40_rcslow: the start-up leg leaks 0.033 uA into pbias, 1.3 percent of the core's 2.5 uA, because XMS2 cannot hold su against XMS3; widen startup_sense}
+
 # inputs and outputs checked before the search, and both outputs replaced together
 
 proc old_outputs {dir} {
