@@ -102,6 +102,74 @@ proc ::dewmoc::pages::write {path text} {
     ::dewmoc::proof::write $path $text
 }
 
+# the benches run beside signoff's table, each with the kinds of run it holds: at a corner, over samples
+proc ::dewmoc::pages::signoff_runs {folder} {
+    set runs [dict create]
+    foreach bench [glob -nocomplain -types d -tails -directory $folder *] {
+        foreach run [glob -nocomplain -types d -tails -directory [file join $folder $bench] *] {
+            dict set runs $bench [expr {[regexp {_sample_[0-9]+$} $run] ? "samples" : "corners"}] 1
+        }
+    }
+    return $runs
+}
+
+# the bounds of a Limit cell, such as 'at least -0.5, at most 0.5', as min and max
+proc ::dewmoc::pages::limit_bounds {text} {
+    set bounds [dict create]
+    foreach part [split $text ,] {
+        if {![regexp "^at (least|most) ($::dewmoc::proof::number)\$" [string trim $part] -> side value]
+                || [dict exists $bounds $side]} {
+            return {}
+        }
+        dict set bounds [expr {$side eq "least" ? "min" : "max"}] $value
+    }
+    return $bounds
+}
+
+# a row's cells against its specification row: the limit and unit as specified, figures that read as numbers
+# where it was measured and no figure where it was not
+proc ::dewmoc::pages::check_signoff_row {row wanted where} {
+    set name [dict get $wanted name]
+    set bounds [limit_bounds [dict get $row limit]]
+    if {$bounds eq {}} {
+        ::dewmoc::refuse "$where: row $name has the limit '[dict get $row limit]', which does not read as at least or at most a number"
+    }
+    foreach key {min max} {
+        if {[dict exists $wanted $key] != [dict exists $bounds $key]
+                || ([dict exists $wanted $key] && [dict get $wanted $key] != [dict get $bounds $key])} {
+            set specified {}
+            foreach bound {min max} {
+                if {[dict exists $wanted $bound]} {
+                    lappend specified "$bound [dict get $wanted $bound]"
+                }
+            }
+            ::dewmoc::refuse "$where: row $name has the limit '[dict get $row limit]', not the specification's [join $specified {, }]"
+        }
+    }
+    set unit [expr {[dict exists $wanted unit] ? [dict get $wanted unit] : ""}]
+    if {[dict get $row unit] ne $unit} {
+        ::dewmoc::refuse "$where: row $name has the unit '[dict get $row unit]', not the specification's '$unit'"
+    }
+
+    if {![regexp {^(met|missed|not measured)(?: |$)} [dict get $row status] -> verdict]} {
+        ::dewmoc::refuse "$where: row $name has the status '[dict get $row status]', not met, missed or not measured"
+    }
+    foreach key {worst least greatest where} {
+        set cell [dict get $row $key]
+        if {$verdict eq "not measured"} {
+            if {$cell ne {}} {
+                ::dewmoc::refuse "$where: row $name is not measured, yet its $key cell holds '$cell'"
+            }
+        } elseif {$key eq "where"} {
+            if {$cell eq {}} {
+                ::dewmoc::refuse "$where: row $name is [dict get $row status] with no corner where it fell"
+            }
+        } elseif {![regexp "^$::dewmoc::proof::number\$" $cell]} {
+            ::dewmoc::refuse "$where: row $name has the $key figure '$cell', not a number"
+        }
+    }
+}
+
 # the rows of the spec/table.md that signoff sim writes, each as a dict by the table's own headings, with the
 # name and figure of the specification's row whose about text the Row cell holds
 proc ::dewmoc::pages::signoff_table {path spec} {
@@ -109,7 +177,13 @@ proc ::dewmoc::pages::signoff_table {path spec} {
     if {![file readable $path]} {
         ::dewmoc::refuse "signoff's table $path cannot be read"
     }
+    set runs [signoff_runs [file dirname $path]]
+    if {[dict size $runs] == 0} {
+        ::dewmoc::refuse "signoff's table $path has no bench run beside it, so its rows cannot be held to the run"
+    }
+    # rows of the benches that ran, a sampled row only where samples ran
     set names [dict create]
+    set expected {}
     foreach row [dict get $spec spec] {
         if {![dict exists $row about]} {
             continue
@@ -119,6 +193,10 @@ proc ::dewmoc::pages::signoff_table {path spec} {
             ::dewmoc::refuse "two rows of the specification share the text '$about'"
         }
         dict set names $about $row
+        set bench [lindex [split [dict get $row figure] .] 0]
+        if {[dict exists $runs $bench [expr {[dict exists $row samples] ? "samples" : "corners"}]]} {
+            lappend expected [dict get $row name] $bench
+        }
     }
 
     set handle [open $path]
@@ -155,17 +233,37 @@ proc ::dewmoc::pages::signoff_table {path spec} {
         if {![dict exists $names $about]} {
             ::dewmoc::refuse "$path line $number: no row of the specification reads '$about'"
         }
-        set name [dict get $names $about name]
+        set wanted [dict get $names $about]
+        set name [dict get $wanted name]
         if {$name in [lmap seen $rows {dict get $seen name}]} {
             ::dewmoc::refuse "$path line $number: row $name is given twice"
         }
+        if {![dict exists $expected $name]} {
+            set bench [lindex [split [dict get $wanted figure] .] 0]
+            set kind [expr {[dict exists $wanted samples] ? "over mismatch samples" : "at a corner"}]
+            ::dewmoc::refuse "$path line $number: row $name needs a run of the $bench bench $kind, and none is beside the table"
+        }
+        check_signoff_row $row $wanted "$path line $number"
         dict set row name $name
-        dict set row figure [dict get $names $about figure]
-        dict set row sampled [dict exists $names $about samples]
+        dict set row figure [dict get $wanted figure]
+        dict set row sampled [dict exists $wanted samples]
         lappend rows $row
     }
     if {$rows eq {}} {
         ::dewmoc::refuse "$path holds no row"
+    }
+
+    # signoff writes every row of each bench it ran, measured or not, and a table cut short would read as a
+    # shorter specification
+    set written [lmap row $rows {dict get $row name}]
+    set missing {}
+    dict for {name bench} $expected {
+        if {$name ni $written} {
+            lappend missing "$name ($bench)"
+        }
+    }
+    if {$missing ne {}} {
+        ::dewmoc::refuse "$path lacks rows of the benches run beside it: [join $missing {, }]"
     }
     return $rows
 }
