@@ -315,18 +315,16 @@ proc ::dewmoc::pages::bench_reason {dir bench corner} {
     return "[lindex $said end] (see $log)"
 }
 
+# the tool's figures of a netlist at every corner, and the input ranges it declined, each with its reason;
+# a netlist it cannot read or a corner it cannot evaluate is refused
 proc ::dewmoc::pages::tool_figures {netlist spec} {
     set result [dict create]
     set refusals {}
-    if {[catch {::dewmoc::circuit::read_netlist $netlist} design options]} {
-        lappend refusals "the netlist: [::dewmoc::report::refusal $design $options]"
-        return [list $result $refusals]
-    }
+    set design [::dewmoc::circuit::read_netlist $netlist]
     foreach corner [::dewmoc::spec::corners $spec] {
         set name [dict get $corner name]
         if {[catch {::dewmoc::circuit::evaluate $design $corner} evaluation options]} {
-            lappend refusals "at $name: [::dewmoc::report::refusal $evaluation $options]"
-            continue
+            ::dewmoc::refuse "the tool cannot evaluate $netlist at $name: [::dewmoc::report::refusal $evaluation $options]"
         }
         set figures [::dewmoc::report::figures $evaluation]
         if {[catch {::dewmoc::circuit::input_range $design $corner} range options]} {
@@ -447,6 +445,14 @@ proc ::dewmoc::pages::corners {netlists output jobs command} {
     if {$sigma_corner ni $corners} {
         ::dewmoc::refuse "$limits has no corner $sigma_corner for the mismatch samples"
     }
+
+    # the tool's figures come first, so that missing tables or a corner the tool cannot evaluate stop the page
+    # before any bench runs
+    ::dewmoc::size::check_tables $spec
+    set predictions [dict create]
+    foreach netlist $netlists {
+        dict set predictions $netlist [tool_figures $netlist $spec]
+    }
     set head [commit]
 
     set sections {}
@@ -492,7 +498,7 @@ proc ::dewmoc::pages::corners {netlists output jobs command} {
             ::dewmoc::refuse "signoff's table under [file join $run sigma] has no row [dict get $sigma_row name]"
         }
 
-        lassign [tool_figures $netlist $spec] tool refusals
+        lassign [dict get $predictions $netlist] tool refusals
         set predicted n/a
         if {[dict exists $tool $sigma_corner offset.sigma_mv]} {
             set predicted [format "%.3f mV" [dict get $tool $sigma_corner offset.sigma_mv]]
