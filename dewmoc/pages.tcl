@@ -22,7 +22,7 @@ namespace eval ::dewmoc::pages {
     variable proof_columns {
         p1    {p1 rad/s}    %.4g  .pz    percent
         p2    {p2 rad/s}    %.4g  .pz    percent
-        zero  {zero rad/s}  %.4g  .pz    percent
+        zero  {zero rad/s}  %.4g  fit    percent
         ugf   {ugf MHz}     %.3f  bench  percent
         pm    {pm deg}      %.1f  bench  degrees
     }
@@ -581,7 +581,7 @@ proc ::dewmoc::pages::proof {output command} {
     set spec [::dewmoc::spec::load $limits]
     set head [commit]
 
-    # one op, two .pz and one loop bench per design and corner
+    # one op, two .pz, one .ac and one loop bench per design and corner
     set results [dict create]
     foreach {netlist label} $proof_designs {
         foreach name $proof_corners {
@@ -660,10 +660,12 @@ and for the earlier hand-sized design (``tests/cases/hand_design.spice``), at [j
 "At each corner an op run of the unity-gain follower at vcm prints gm, gds and the capacitances of every\
 device. These feed the two-node model by the formulas of ``::dewmoc::circuit::evaluate``, which gives the\
 column op. The column tool is the tool's own evaluation from its tables. Two .pz runs take OUT over INP with\
-INN held at the follower's OUT, one with INP on its source and one through 1 Ohm. The loop bench is\
+INN held at the follower's OUT, one with INP on its source and one through 1 Ohm. An .ac run of the same\
+transfer, at 50 points a decade, feeds the fit that gives the zero. The loop bench is\
 ``signoff sim signoff/miller_opamp.toml loop --corner NAME --schematic -D schematic=NETLIST``, run as it stands." \
 "" \
-"The poles and the zero are compared with .pz, the unity-gain frequency and the margin with the loop bench.\
+"The poles are compared with .pz, the zero with the fit (column fit), and the unity-gain frequency and the\
+margin with the loop bench.\
 A disagreement is the worse of the tool's and the op column's, as the distance from the reference root over\
 the reference's size, relative for the frequency and in degrees for the margin. The tolerances are\
 15 percent and 3 degrees." \
@@ -679,6 +681,13 @@ return it to within 1e-8 of its size and it is no such start point." \
 p1 is the least real pole left, p2 the next pole by size, a complex pair counting once, and the zero is the\
 least zero left with its sign. The rule sorts the roots first, so the order in which ngspice prints them does\
 not matter, and it refuses a pole in the right half plane." \
+"" \
+"At ss_2v7_125 and ss_3v6_125_rcfast the .pz search returns the zero of Rz and Cc only from one of its start\
+points, so the pick loses it. The zero is therefore taken at every corner from a rational fit of the .ac\
+transfer over a decade either side of the crossover, weighted so that its misfit is relative, with the order\
+raised until the largest misfit is at most 1e-6. The same 2 percent rule removes the doublets, and the zero\
+is the least zero left in the band, with its sign. Where .pz does find the zero (tt), the fit agrees with it\
+to 1e-4, which ``tests/tool/transistor.test`` holds." \
 "" \
 "Worst disagreement" \
 "------------------" \
