@@ -49,14 +49,15 @@ proc ::dewmoc::budget::width_for {state kind l current ratio vds finger name} {
     set per_um [dict get [::dewmoc::tables::point $kind [dict get $state process] [dict get $state temp] $l $vgs $vds 0.0] id_w]
     set width [expr {$current / $per_um}]
     set fingers [expr {max(2, 2 * int(ceil($width / $finger / 2.0)))}]
-    list [finger_grid $width $fingers] $fingers
+    list [finger_grid $kind $width $fingers] $fingers
 }
 
 # a total width whose fingers lie on the 10 nm grid that the kit's device generator draws, rounded up so that a
-# device never comes out narrower than its current and gm/ID asked for
-proc ::dewmoc::budget::finger_grid {width fingers} {
+# device never comes out narrower than its current and gm/ID asked for, and never under the kit's wmin
+proc ::dewmoc::budget::finger_grid {kind width fingers} {
+    set least [expr {ceil([dict get [::dewmoc::tables::kit $kind] wmin] / 0.01 - 1e-6)}]
     set steps [expr {ceil($width / $fingers / 0.01 - 1e-6)}]
-    expr {$fingers * max(15, $steps) * 0.01}
+    expr {$fingers * max($least, $steps) * 0.01}
 }
 
 # the amplifier's devices from a budget at the tt corner

@@ -183,7 +183,7 @@ proc ::dewmoc::size::match_mirror {choices spec design targets} {
             $l $gate $gate 0.0] id_w]
         set width [expr {$half / $density}]
         set fingers [expr {max(1, int(ceil($width / [dict get $choices finger_width])))}]
-        set width [::dewmoc::budget::finger_grid $width $fingers]
+        set width [::dewmoc::budget::finger_grid sg13_hv_nmos $width $fingers]
         set trial $design
         foreach name {XMN3 XMN4} {
             dict set trial $name [::dewmoc::budget::mos sg13_hv_nmos $width $l $fingers]

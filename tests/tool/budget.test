@@ -93,8 +93,14 @@ test budget_fingers_on_grid {each finger on the 10 nm grid, at or up to one step
     }
 } -result {1 1 1}
 
-test finger_grid_edges {a finger on the grid stays, 0.1 nm over or 9.9 nm under takes the step above, and a narrow one the least} -body {
-    lmap width {13.4 13.4004 13.3604 0.4} {::dewmoc::budget::finger_grid $width 4}
+test finger_grid_edges {a finger on the grid stays, 0.1 nm over or 9.9 nm under takes the step above, and one under wmin takes wmin} -body {
+    lmap width {13.4 13.4004 13.3604 0.4} {::dewmoc::budget::finger_grid sg13_hv_nmos $width 4}
 } -result {13.4 13.44 13.4 0.6}
+
+test finger_grid_wmin {fingers just under and just over the kit's 0.15 um wmin, for both kinds} -body {
+    lmap kind {sg13_hv_nmos sg13_hv_pmos} {
+        list [::dewmoc::budget::finger_grid $kind 0.29 2] [::dewmoc::budget::finger_grid $kind 0.32 2]
+    }
+} -result {{0.3 0.32} {0.3 0.32}}
 
 cleanupTests

@@ -28,10 +28,11 @@ proc mirror_density {l} {
 
 # half tail current
 
-test mirror_half_tail {the mirror at the driver's gate voltage carries half of 8 tail units, to the 5 nm rounding of its fingers} -body {
+test mirror_half_tail {the mirror at the driver's gate voltage carries half of 8 tail units, or up to one 10 nm step a finger more} -body {
     lassign [matched_mirror 100.0] width length fingers
     set density [mirror_density $length]
-    expr {abs($width * $density - 4 * $unit) <= $fingers * 0.0025 * $density * (1 + 1e-9)}
+    set surplus [expr {$width * $density - 4 * $unit}]
+    expr {$surplus >= -1e-9 * $unit && $surplus < $fingers * 0.01 * $density}
 } -result 1
 
 # fingers
@@ -43,12 +44,12 @@ test mirror_fingers {a finger just over the width gives 1, just under 2, just ov
     }
 } -result {1 2 2 3}
 
-test mirror_fingers_on_grid {each mirror finger on the 5 nm grid, and the width within 2.5 nm a finger of the tables' width} -body {
+test mirror_fingers_on_grid {each mirror finger on the 10 nm grid, at or up to one step a finger over the tables' width} -body {
     set ideal [expr {4 * $unit / [mirror_density [lindex [matched_mirror 100.0] 1]]}]
     lmap scale {1.001 0.999 0.5005 0.4995} {
         lassign [matched_mirror 100.0 finger_width [expr {$ideal * $scale}]] width - fingers
-        set steps [expr {$width / $fingers / 0.005}]
-        expr {abs($steps - round($steps)) < 1e-6 && abs($width - $ideal) <= $fingers * 0.0025 + 1e-9}
+        set steps [expr {$width / $fingers / 0.01}]
+        expr {abs($steps - round($steps)) < 1e-6 && $width >= $ideal - 1e-9 && $width < $ideal + $fingers * 0.01}
     }
 } -result {1 1 1 1}
 
@@ -57,7 +58,7 @@ test mirror_fingers_wmin {fingers 10 percent under the kit's wmin are widened to
     set ideal [expr {4 * $unit / [mirror_density [lindex [matched_mirror 100.0] 1]]}]
     lassign [matched_mirror 100.0 finger_width [expr {0.9 * $wmin}]] narrow - narrow_fingers
     lassign [matched_mirror 100.0 finger_width [expr {1.1 * $wmin}]] wide - wide_fingers
-    list [expr {abs($narrow - $narrow_fingers * $wmin) < 1e-9}] [expr {abs($wide - $ideal) <= $wide_fingers * 0.0025 + 1e-9}]
+    list [expr {abs($narrow - $narrow_fingers * $wmin) < 1e-9}] [expr {$wide >= $ideal - 1e-9 && $wide < $ideal + $wide_fingers * 0.01}]
 } -result {1 1}
 
 # length

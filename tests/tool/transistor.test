@@ -292,8 +292,8 @@ test crossing_none {a gain that stays above 1 is refused} -body {
     refusal {::dewmoc::proof::crossing {{1e6 2.0 0.0} {4e6 0.0 -1.5}} test}
 } -result {test: the gain does not fall through 1}
 
-test transistor_fit_against_pz_tt {at tt, where .pz returns the zero of Rz and Cc, the fit's zero lies within 1e-4 of it with its sign} -body {
-    set netlist [file join $::root netlist miller_opamp.spice]
+test transistor_fit_against_pz_tt {on the hand design at tt, where .pz returns the zero of Rz and Cc, the fit's zero lies within 1e-4 of it with its sign} -body {
+    set netlist [file join $::root tests cases hand_design.spice]
     set corner [::dewmoc::spec::corner $::spec tt]
     set dir [scratch transistor_fit_against_pz_tt]
     set out [dict get [::dewmoc::proof::operating_point $netlist $corner [file join $dir op]] out]
