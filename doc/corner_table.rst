@@ -1,4 +1,4 @@
-Made by ``bin/dewmoc corners --netlist netlist/miller_opamp.spice --netlist tests/cases/hand_design.spice --netlist tests/cases/fast_crossover.spice --out doc/corner_table.rst`` at commit 1e79321+changes. The tool's figures come from ``::dewmoc::circuit::evaluate`` at each corner of ``signoff/miller_opamp.limits.toml``, the bench figures from ``signoff sim --schematic`` of the op, loop, offset, psrr, startup and cmrr benches without mismatch and of the offset bench at tt with 30 mismatch samples. A difference is the tool's figure less the bench's, relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent for idd and ugf, 1 dB for gain and 1 degree for margin. The rows' worst figures and their status are signoff sim's own, copied from the ``spec/table.md`` of its runs. n/a stands where the tool gives no figure, and a tool range edge with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent.
+Made by ``bin/dewmoc corners --netlist netlist/miller_opamp.spice --netlist tests/cases/hand_design.spice --netlist tests/cases/fast_crossover.spice --out doc/corner_table.rst`` at commit 9316ed7+changes. The tool's figures come from ``::dewmoc::circuit::evaluate`` at each corner of ``signoff/miller_opamp.limits.toml``, the bench figures from ``signoff sim --schematic`` of the op, loop, offset, psrr, startup and cmrr benches without mismatch and of the offset bench at tt with 30 mismatch samples. A difference is the tool's figure less the bench's, relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent for idd and ugf, 1 dB for gain and 1 degree for margin. The rows' worst figures and their status are signoff sim's own, copied from the ``spec/table.md`` of its runs. n/a stands where the tool gives no figure, and a tool range edge with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent.
 
 ``netlist/miller_opamp.spice``, with the bench runs in ``build/corner_table/miller_opamp``:
 
@@ -7,36 +7,36 @@ Made by ``bin/dewmoc corners --netlist netlist/miller_opamp.spice --netlist test
 -----------------  --------------------  -------------------  --------------------  -------------------  -----------  --------  --------------  ------------  ------------  -------------
 corner             tool   bench  diff %  tool   bench  diff   tool   bench  diff %  tool   bench  diff   bench        bench     tool    bench   tool   bench  tool   bench  tool    bench
 =================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  =====  =====  =====  =====  ======  =====
-tt                 69.6   70.1   -0.7    91.45  91.20  +0.24  4.388  4.338  +1.1    77.15  77.26  -0.11  99.0         1         0.000   -0.002  116.3  115.4  0.262  0.248  >2.198  2.440
-ss_2v7_125         74.0   74.1   -0.2    90.43  90.22  +0.21  3.300  3.271  +0.9    79.02  79.09  -0.07  96.3         1         0.028   0.025   103.3  123.8  0.352  0.362  >1.598  1.862
-ss_2v7_m40         50.5   51.1   -1.1    92.74  92.40  +0.34  3.892  3.811  +2.1    79.73  79.88  -0.15  97.6         1         -0.007  -0.010  111.6  110.7  0.189  0.168  >1.598  1.776
-ff_3v6_m40         70.9   72.0   -1.5    91.75  91.48  +0.27  5.816  5.749  +1.2    73.73  73.91  -0.18  99.9         1         -0.023  -0.026  111.6  110.5  0.202  0.184  >2.498  2.742
-ff_2v7_125         95.8   95.9   -0.1    89.25  89.07  +0.18  4.733  4.685  +1.0    72.21  72.32  -0.11  99.2         1         0.014   0.011   105.2  111.2  0.362  0.376  >1.598  1.908
-ss_3v6_125_rcfast  101.9  102.4  -0.5    90.02  89.82  +0.20  4.714  4.681  +0.7    72.31  72.46  -0.15  97.8         1         0.008   0.005   110.4  117.8  0.380  0.382  >2.498  2.702
-ff_3v6_m40_rcslow  53.7   54.8   -1.9    92.14  91.80  +0.34  4.262  4.177  +2.0    81.23  81.41  -0.17  97.2         1         -0.011  -0.014  115.8  114.5  0.170  0.172  >2.498  2.772
-sf_3v3_27          70.1   70.7   -0.8    91.72  91.46  +0.25  4.436  4.391  +1.0    76.78  76.97  -0.19  98.9         1         0.000   -0.002  116.7  115.5  0.302  0.292  >2.198  2.470
-fs_3v3_27          69.0   69.5   -0.7    91.09  90.91  +0.18  4.309  4.283  +0.6    77.51  77.56  -0.05  99.0         1         0.001   -0.002  115.8  115.3  0.219  0.208  >2.198  2.412
+tt                 69.6   70.1   -0.7    91.45  91.21  +0.24  4.392  4.342  +1.2    77.14  77.25  -0.11  99.0         1         0.001   -0.002  116.3  115.5  0.262  0.248  >2.198  2.440
+ss_2v7_125         74.0   74.1   -0.2    90.44  90.23  +0.21  3.303  3.274  +0.9    79.02  79.09  -0.07  96.3         1         0.028   0.026   103.3  124.2  0.352  0.362  >1.598  1.862
+ss_2v7_m40         50.5   51.1   -1.1    92.75  92.41  +0.34  3.897  3.814  +2.2    79.72  79.87  -0.15  97.6         1         -0.007  -0.010  111.6  110.8  0.189  0.168  >1.598  1.776
+ff_3v6_m40         70.9   72.0   -1.5    91.76  91.49  +0.26  5.822  5.754  +1.2    73.72  73.90  -0.18  99.9         1         -0.022  -0.026  111.6  110.5  0.202  0.184  >2.498  2.742
+ff_2v7_125         95.8   95.9   -0.1    89.26  89.08  +0.18  4.737  4.689  +1.0    72.20  72.31  -0.11  99.2         1         0.014   0.011   105.2  111.3  0.362  0.376  >1.598  1.910
+ss_3v6_125_rcfast  101.9  102.4  -0.5    90.02  89.83  +0.20  4.718  4.685  +0.7    72.31  72.45  -0.15  97.8         1         0.008   0.005   110.4  118.0  0.381  0.382  >2.498  2.704
+ff_3v6_m40_rcslow  53.7   54.8   -1.9    92.15  91.81  +0.34  4.267  4.181  +2.0    81.23  81.40  -0.17  97.2         1         -0.010  -0.014  115.9  114.5  0.170  0.172  >2.498  2.772
+sf_3v3_27          70.1   70.7   -0.8    91.72  91.47  +0.25  4.440  4.395  +1.0    76.78  76.96  -0.18  98.9         1         0.001   -0.002  116.6  115.6  0.302  0.292  >2.198  2.470
+fs_3v3_27          69.0   69.5   -0.7    91.10  90.92  +0.18  4.313  4.287  +0.6    77.50  77.55  -0.05  99.0         1         0.001   -0.002  115.7  115.4  0.219  0.208  >2.198  2.412
 =================  =====  =====  ======  =====  =====  =====  =====  =====  ======  =====  =====  =====  ===========  ========  ======  ======  =====  =====  =====  =====  ======  =====
 
-Offset sigma at tt over 30 mismatch samples: tool 1.114 mV, signoff sim 1.3484 mV.
+Offset sigma at tt over 30 mismatch samples: tool 1.112 mV, signoff sim 1.3469 mV.
 
 Each row's worst figure, where it fell and its status, as signoff sim wrote them in its table:
 
 ====================  =============================  ============  =======================  =================================
 row                   limit                          worst         where                    status
 ====================  =============================  ============  =======================  =================================
-dc_gain               at least 70 dB                 89.073 dB     ff_2v7_125               met on the schematic
-unity_gain_frequency  at least 3 MHz                 3.2706 MHz    ss_2v7_125               met on the schematic
-phase_margin          at least 55 deg                72.317 deg    ff_2v7_125               met on the schematic
+dc_gain               at least 70 dB                 89.081 dB     ff_2v7_125               met on the schematic
+unity_gain_frequency  at least 3 MHz                 3.2737 MHz    ss_2v7_125               met on the schematic
+phase_margin          at least 55 deg                72.308 deg    ff_2v7_125               met on the schematic
 supply_current        at most 250 uA                 102.4 uA      ss_3v6_125_rcfast        met on the schematic
-psrr_10k              at least 55 dB                 96.322 dB     ss_2v7_125               met on the schematic
+psrr_10k              at least 55 dB                 96.335 dB     ss_2v7_125               met on the schematic
 start_up              at least 1                     1             tt                       met on the schematic
-psrr_vss_10k          at least 55 dB                 50.703 dB     ss_2v7_125               missed on the schematic (stretch)
-systematic_offset     at least -0.5, at most 0.5 mV  -0.026023 mV  ff_3v6_m40               met on the schematic (stretch)
-cmrr_1k               at least 70 dB                 110.47 dB     ff_3v6_m40               met on the schematic (stretch)
+psrr_vss_10k          at least 55 dB                 50.711 dB     ss_2v7_125               missed on the schematic (stretch)
+systematic_offset     at least -0.5, at most 0.5 mV  -0.025819 mV  ff_3v6_m40               met on the schematic (stretch)
+cmrr_1k               at least 70 dB                 110.52 dB     ff_3v6_m40               met on the schematic (stretch)
 input_range_low       at most 0.9 V                  0.382 V       ss_3v6_125_rcfast        met on the schematic (stretch)
 input_range_high      at least 1.5 V                 1.776 V       ss_2v7_m40               met on the schematic (stretch)
-offset_sigma          at most 2 mV                   1.3484 mV     tt, sigma of 30 samples  met on the schematic
+offset_sigma          at most 2 mV                   1.3469 mV     tt, sigma of 30 samples  met on the schematic
 ====================  =============================  ============  =======================  =================================
 
 ``tests/cases/hand_design.spice``, with the bench runs in ``build/corner_table/hand_design``:

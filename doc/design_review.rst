@@ -142,3 +142,42 @@ A reading of the work orders for the tool against its code, with three checks in
      - The repair order called the 112.5 uA at ff_3v6_m40_rcslow in the note on the sizing tool unsourced. It is the op bench on the schematic netlist in the corner table of commit dc6e342, while the datasheet's 112.0 uA for the same corner is the extracted netlist's in the sign-off run of commit a280a75, and neither text named its netlist, so the two read as one figure in two values. The same order placed a comment over the proc above ``startup_check`` in ``dewmoc/size.tcl``, but its first line describes ``predictions``, the proc below.
      - Both figures name their netlist and run, and the comment line moved to ``predictions``. The same pass corrected the comments over ``table_temp`` and ``variant`` in ``dewmoc/circuit.tcl`` and the start-up current of XMS3 in the datasheet, which read about 1 uA and is 1.53 uA at tt and 0.68 to 2.42 uA over the nine corners.
      - None beyond the reading. ``benches/operating_point.sh`` at commit 6ced4e4 on the schematic netlist reads 112.55 uA at ff_3v6_m40_rcslow and the XMS3 currents above.
+
+Review of the landed tool and block
+-----------------------------------
+
+A review of the landed work at commit b411c29 measured the signed-off block again and probed the tool's own checks. The block held, and the tool's checks failed in the seven cases below, each with its fix and the case or run that now holds it.
+
+Loose reading in match
+~~~~~~~~~~~~~~~~~~~~~~
+
+``bin/dewmoc match`` ignored parameters it did not know, rounded ``ng`` and truncated ``b``. With ``b=0.9`` on XRZ the xschem netlist simulates at 6.44 MHz and 93.1 degrees at tt against 4.34 MHz and 77.3 degrees without it, and ``match`` still printed ``MATCH``. The same parameter on XRB halves the supply current and was matched too.
+
+The netlist reader now takes only the parameters that the project writes for each kind, reads ng, m and b as whole numbers, and refuses any other parameter, a fractional count or a parameter given twice, naming the device and the parameter. ``match`` compares every value exactly as written, so ``30u`` and ``30e-6`` agree and a width 2 nm off does not. ``match_bends_fraction_XRZ``, ``match_bends_fraction_XRB``, ``match_fingers_fraction``, ``match_unknown_mos_key`` and ``match_unknown_resistor_key`` in ``tests/tool/xschem.test`` hold it, and ``tests/cases/xschem_match.sh`` puts ``b=0.9`` on Rz in the schematic, netlists it with xschem and requires the refusal.
+
+Signoff tables cut short
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The corner page and ``crossings/report.py`` read the ``spec/table.md`` of a signoff run as it came, so a table cut after some rows read as a shorter specification. Both now work out from the bench folders beside the table every row that the run must have written, and refuse a missing row, a row of a bench that did not run, or a row whose figure, limit, unit or status does not parse or differs from the specification, naming the file and the row. ``pages_table_cut`` and ``pages_table_garbled`` in ``tests/tool/pages.test`` and ``tests/cases/crossings_report.sh`` apply a table cut after its third row and one with a garbled figure to a real signoff run kept in ``tests/fixtures/signoff_sim``.
+
+Corner table without the device tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bin/dewmoc corners`` with the tables folder moved away exited 0 and wrote a corner table whose every tool column read n/a. It now checks the tables and evaluates every netlist at every corner before any bench runs, and exits non-zero when the tool cannot evaluate a corner. ``tests/cases/corners_missing_tables.sh`` points ``--tables`` at a missing folder and requires exit 1, the folder named and nothing written. The ``corner_page_*`` cases in ``tests/tool/corners.test`` hold the refusals of a missing table file, a missing or unreadable netlist, a netlist the tool cannot evaluate and a specification without the sampled offset row or the tt corner.
+
+Finger widths off the generator's grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tool put finger widths on a 5 nm grid, while the kit's device generator draws them on 10 nm. The sizes gave XMN3 and XMN4 13.38 um in 4 fingers (3.345 um each) and XMN5 31.56 um in 8, and the extracted netlist of the sign-off run held 13.40 um and 31.60 um. LVS passed within its tolerance, but the extracted block was not the one the tool sized.
+
+Every finger width is now rounded up to the 10 nm grid, never under the kit's wmin, so that no device comes out narrower than its current and gm/ID asked for, and the search judges the design with the rounded widths. The re-sized design moves XMP4 and XMP5 to 60.64 um, XMN3 and XMN4 to 13.4 um and XMN5 to 31.6 um. Cc stays at 2.58 pF. ``fingers_on_generator_grid`` in ``tests/tool/size.test`` sizes a design at tt and finds every finger of every multi-finger device on the grid, ``off_grid_finds`` shows that its check finds the old mirror, and ``finger_grid_edges`` and ``finger_grid_wmin`` in ``tests/tool/budget.test`` hold the rounding at its edges.
+
+Netlist written with missing symbols
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the NMOS symbol's name misspelled in the schematic writer, xschem exits 0 and writes ``IS MISSING`` comments in place of seven devices, and ``make netlist`` wrote that netlist as if it were complete. The rule now removes the old netlists before xschem runs, and refuses a raw netlist that is empty, holds ``IS MISSING`` or has another device count than the sizes file, leaving no netlist. ``tests/cases/netlist_complete.sh`` runs ``make netlist`` on copies of the project: the clean copy passes, and the misspelled symbol (``netlist_missing_symbol.patch``), a dropped Cc (``netlist_dropped_device.patch``), a missing sizes file and an empty or device-less netlist each fail with no netlist left.
+
+Zero of Rz and Cc lost by .pz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_2v7_125 and ss_3v6_125_rcfast ngspice's .pz returned the zero of Rz and Cc only at one of its start points, so the proof compared the tool with a right-half-plane zero near 4.8e8 rad/s and read 110 and 113 percent off. The proof now takes the zero at every corner from a rational fit of the open loop's .ac transfer over a decade either side of the crossover. On the hand design at tt, where .pz finds the zero, the fit agrees with it to 1.4e-5. On the re-sized design .pz loses the zero at tt as well (it picked 5.46e8 rad/s), so the comparison with .pz is made on the hand design. The transistor proof of commit c0a1cf2 puts the tool within 0.3 percent of the fitted zero at both corners (-4.781e7 against -4.795e7 rad/s at ss_2v7_125). ``fit_hand_zero``, ``fit_hand_right_half_zero`` and ``fit_zero_tolerance_edges`` in ``tests/tool/proof.test`` hold the fit to hand-worked zeros of the two-node circuit and to the proof's 15 percent on both sides, ``transistor_fit_against_pz_tt`` in ``tests/tool/transistor.test`` holds it to .pz, and ``transistor_signed_off_ss_2v7_125``, the former listed miss, now passes.
