@@ -15,3 +15,7 @@ set twonode_ratio(just_over_bound) 10.01
 
 # complex poles: a large Rz brings the third pole down onto p2
 set twonode_case(complex) {gm1 70e-6 gm2 0.8e-3 go1 0.5e-6 go2 6e-6 c1 1e-12 cl 10e-12 cc 2.5e-12 rz 50e3}
+
+# node 1 of the nulling_resistor_refused case made lighter until, with the zero at 1.5e8 rad/s, the third pole
+# lands on it to the last bit
+set twonode_case(third_pole_at_zero) {gm1 1e-4 gm2 0.29e-3 go1 0.24e-6 go2 45e-6 c1 1.93493333333334e-12 cl 11.5e-12 cc 0.046e-12 rz 0}

@@ -26,6 +26,17 @@ test approximations_by_hand {p1 = -c/b, p2 = -b/a, zero gm2/Cc, Miller factor 1 
         [expr {[relative [dict get $approximate miller_capacitance] 2.02e-10] < 1e-12}]
 } -result {1 1 1 1}
 
+# the zero of 1 / (Cc (1/gm2 - Rz)) and p3 = -1 / (Rz C1), with Rz = 10 kOhm and at Rz = 1/gm2 = 1 kOhm
+test approximate_zero_with_rz_by_hand {Rz = 10 kOhm puts the zero at -5.5556e7 rad/s and p3 at -1e9 rad/s} -body {
+    set approximate [::dewmoc::twonode::approximate [dict replace $hand rz 1e4]]
+    list [expr {[relative [dict get $approximate zero] [expr {1.0 / (2e-12 * (1e3 - 1e4))}]] < 1e-12}] \
+        [expr {[relative [dict get $approximate p3] -1e9] < 1e-12}]
+} -result {1 1}
+
+test approximate_zero_at_rz_of_one_over_gm2 {Rz = 1/gm2 takes the zero to infinity} -body {
+    dict get [::dewmoc::twonode::approximate [dict replace $hand rz 1e3]] zero
+} -result inf
+
 test zero_with_rz_by_hand {with Rz = 10 kOhm the zero is 1/(Cc (1/gm2 - Rz)) = -5.5556e7 rad/s} -body {
     set zero [lindex [dict get [::dewmoc::twonode::exact [dict replace $hand rz 1e4]] zeros] 0]
     list [expr {[relative [lindex $zero 0] [expr {1.0 / (2e-12 * (1e3 - 1e4))}]] < 1e-12}] [lindex $zero 1]
@@ -61,6 +72,24 @@ test cubic_complex_pair {(s + 5)(s^2 + 2 s + 10) keeps the pair complex} -body {
 test cubic_positive_roots {2 (s + 2)(s - 2)(s - 3) finds roots on both sides of zero} -body {
     lmap root [::dewmoc::twonode::cubic 2.0 -6.0 -8.0 24.0] {format %.12g [lindex $root 0]}
 } -result {-2 2 3}
+
+# with d0 the largest coefficient the bracket starts at 10 / (10 + 7), under the real root
+test real_root_constant_term_largest {(s + 2)(s^2 + s + 5) gives -2 and -0.5 +- j sqrt(19)/2} -body {
+    set roots [::dewmoc::twonode::cubic 1.0 3.0 7.0 10.0]
+    list [::dewmoc::twonode::real_root 1.0 3.0 7.0 10.0] \
+        {*}[lmap found $roots expected [list {-2 0} [list -0.5 [expr {sqrt(19) / 2}]] [list -0.5 [expr {-sqrt(19) / 2}]]] {
+            expr {abs([lindex $found 0] - [lindex $expected 0]) < 1e-12 && abs([lindex $found 1] - [lindex $expected 1]) < 1e-12}
+        }]
+} -result {-2.0 1 1 1}
+
+# both small roots lie in one octave of the bracket's doubling walk, which finds the far root first, and deflating
+# by it leaves the small ones a complex pair
+test cubic_close_pair_far_root {(s + 3.1)(s + 4.2)(s + 5e8) keeps its three real roots} -body {
+    set roots [::dewmoc::twonode::cubic 1.0 [expr {3.1 + 4.2 + 5e8}] [expr {3.1 * 4.2 + 7.3 * 5e8}] [expr {3.1 * 4.2 * 5e8}]]
+    lmap found $roots expected {-3.1 -4.2 -5e8} {
+        expr {[relative [lindex $found 0] $expected] < 1e-9 && [lindex $found 1] == 0}
+    }
+} -result {1 1 1}
 
 test complex_poles_flagged {a large Rz pairs the third pole with p2, which is flagged} -body {
     set separation [::dewmoc::twonode::separation $twonode_case(complex)]
@@ -194,6 +223,19 @@ test nulling_resistor_refused {a third pole under the zero is refused} -body {
     set heavy {gm1 1e-4 gm2 0.29e-3 go1 0.24e-6 go2 45e-6 c1 42e-12 cl 11.5e-12 cc 0.046e-12 rz 0}
     refusal {::dewmoc::twonode::nulling_resistor $heavy 1.5e8}
 } -match glob -result {*costs more phase than the zero returns}
+
+# C1 a part in 1e9 lighter lifts the third pole over the zero, and a part heavier drops it under
+test nulling_resistor_third_pole_at_zero {a third pole at exactly the zero is refused, one a hair above it is taken} -body {
+    set edge $twonode_case(third_pole_at_zero)
+    set resistance [expr {1.0 / [dict get $edge gm2] + 1.0 / (1.5e8 * [dict get $edge cc])}]
+    set exact [::dewmoc::twonode::exact [dict replace $edge rz $resistance]]
+    set lighter [dict replace $edge c1 [expr {[dict get $edge c1] * (1 - 1e-9)}]]
+    set heavier [dict replace $edge c1 [expr {[dict get $edge c1] * (1 + 1e-9)}]]
+    list [expr {[::dewmoc::twonode::cabs [lindex [dict get $exact poles] end]] == abs([lindex [dict get $exact zeros] 0 0])}] \
+        [refusal {::dewmoc::twonode::nulling_resistor $edge 1.5e8}] \
+        [dict exists [::dewmoc::twonode::nulling_resistor $lighter 1.5e8] rz] \
+        [refusal {::dewmoc::twonode::nulling_resistor $heavier 1.5e8}]
+} -match glob -result {1 {*costs more phase than the zero returns} 1 {*costs more phase than the zero returns}}
 
 test nulling_resistor_complex_refused {a heavy node 1 pairs the third pole with p2, which is refused} -body {
     refusal {::dewmoc::twonode::nulling_resistor [dict replace $hand c1 5e-12] [expr {2 * acos(-1) * 5e6}]}
