@@ -93,4 +93,25 @@ test budget_fingers_on_grid {each finger on the 5 nm grid, and the width within 
     }
 } -result {1 1 1}
 
+# the core at tt from Rb as drawn: XMN1's gate voltage is XMN2's plus the drop on Rb, with XMN2's drain at
+# pbias = VDD - VSG(XMP2), so its drain-source voltage is VDD - VSG - V(src); one 5 nm step of rppd is the tolerance
+test budget_core_balanced_at_tt {Rb puts V(src) where VGS1 = VGS2 + V(src) at the branch current} -body {
+    set budget [::dewmoc::budget::read $budget_file]
+    set design [::dewmoc::budget::design $budget $spec]
+    set corner [::dewmoc::spec::corner $spec tt]
+    set vdd [dict get $corner vdd]
+    set state [dict create design $design process [dict get $corner process] \
+        temp [::dewmoc::circuit::table_temp [dict get $corner temp]] vdd $vdd]
+    set current [dict get $budget branch_current]
+    set w [dict get $design XRB w]
+    set l [dict get $design XRB l]
+    set rb [::dewmoc::passives::resistance [dict get $corner res] [dict get $corner temp] $w $l]
+    set step [expr {[::dewmoc::passives::resistance [dict get $corner res] [dict get $corner temp] $w [expr {$l + 0.005}]] - $rb}]
+    set source [expr {$rb * $current}]
+    set vsg [::dewmoc::circuit::diode_voltage $state XMP2 $current]
+    set vgs1 [::dewmoc::circuit::diode_voltage $state XMN1 $current]
+    set vgs2 [::dewmoc::circuit::gate_voltage $state XMN2 $current [expr {$vdd - $vsg - $source}] $source]
+    expr {abs($vgs1 - $vgs2 - $source) <= $step * $current}
+} -result 1
+
 cleanupTests

@@ -104,4 +104,36 @@ test follower_newton_residual {at tt the pair's last newton surplus is under 1e-
     expr {abs([dict get $follower residual]) < 1e-9 * [dict get $evaluation currents tail]}
 } -result 1
 
+# node capacitances at tt summed by hand from the capacitances the tables give each device at its bias: n1 holds
+# XMN5's gate less its overlap to OUT (which joins Cc) and the drains of XMP5 and XMN4; OUT holds the load, both
+# drains, XMP6's overlap and half of INN's gate; the mirror node holds XMN3's gate and drain, less its gate-drain
+# parts, with XMN4's gate and XMP4's drain
+test node_capacitances_by_hand {C1, CL, Cc and the mirror's capacitance at tt against the device capacitances} -body {
+    set corner [::dewmoc::spec::corner $spec tt]
+    set evaluation [::dewmoc::circuit::evaluate [::dewmoc::circuit::read_netlist $netlist] $corner]
+    set state [dict get $evaluation state]
+    dict with evaluation voltages {}
+    set vdd [dict get $state vdd]
+    set n5 [::dewmoc::circuit::point $state XMN5 $n1 $out]
+    set p5 [::dewmoc::circuit::point $state XMP5 [expr {$tail - $out}] [expr {$tail - $n1}]]
+    set n4 [::dewmoc::circuit::point $state XMN4 $mir $n1]
+    set p6 [::dewmoc::circuit::point $state XMP6 [dict get $evaluation vsg_bias] [expr {$vdd - $out}]]
+    set p4 [::dewmoc::circuit::point $state XMP4 [expr {$tail - $out}] [expr {$tail - $mir}]]
+    set n3 [::dewmoc::circuit::point $state XMN3 $mir $mir]
+    foreach device {n5 p5 n4 p6 p4 n3} {
+        foreach name {cgg cgd cdg cjd} {
+            set ${device}_$name [dict get [set $device] $name]
+        }
+    }
+    set c1 [expr {($n5_cgg - $n5_cgd) + ($p5_cgd + $p5_cjd) + ($n4_cgd + $n4_cjd)}]
+    set cl [expr {[dict get $corner params cload] + $n5_cjd + ($p6_cjd + $p6_cgd) + 0.5 * ($p4_cgg + $p4_cgd)}]
+    set cc [expr {[dict get $evaluation cc] + $n5_cgd}]
+    set mirror [expr {($n3_cgg - $n3_cgd - $n3_cdg + $n3_cjd) + $n4_cgg + ($p4_cgd + $p4_cjd)}]
+    set params [dict get $evaluation params]
+    list [expr {min($n5_cgd, $n5_cjd, $n3_cjd) > 1e-16}] \
+        [expr {[relative [dict get $params c1] $c1] < 1e-12}] [expr {[relative [dict get $params cl] $cl] < 1e-12}] \
+        [expr {[relative [dict get $params cc] $cc] < 1e-12}] \
+        [expr {[relative [lindex [dict get $evaluation first_stage_transfer denominator] 1] $mirror] < 1e-12}]
+} -result {1 1 1 1 1}
+
 cleanupTests
