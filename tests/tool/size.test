@@ -418,6 +418,48 @@ test binding_both_orders {the target with the least room comes first, whichever 
     list [lindex [::dewmoc::size::binding $forward] 0 1] [lindex [::dewmoc::size::binding $backward] 0 1]
 } -result {pm_target pm_target}
 
+# Cc placement against crossovers made up for it, so that each edge of the window is met exactly
+
+# place_cc with build and judge swapped for stand-ins: the design is its Cc, and each judgement hands out the
+# next of the crossovers (the last one again once they run out); the Cc of each design judged is returned
+proc placed_with {crossovers} {
+    set ::placement [dict create crossovers $crossovers tried {}]
+    rename ::dewmoc::size::build ::dewmoc::size::build_kept
+    rename ::dewmoc::size::judge ::dewmoc::size::judge_kept
+    proc ::dewmoc::size::build {choices spec tail_units second_units cc mirror} {
+        return $cc
+    }
+    proc ::dewmoc::size::judge {design spec corners targets} {
+        dict lappend ::placement tried $design
+        set left [dict get $::placement crossovers]
+        if {[llength $left] > 1} {
+            dict set ::placement crossovers [lrange $left 1 end]
+        }
+        dict create worst [dict create ugf_target [lindex $left 0]] where [dict create ugf_target tt]
+    }
+    try {
+        ::dewmoc::size::place_cc {cc_min 0.5 pair_gm_id 10 unit_current 5e-6} {} {} {ugf_target {value 3.3}} 4 40 {4 10 1}
+    } finally {
+        rename ::dewmoc::size::build {}
+        rename ::dewmoc::size::judge {}
+        rename ::dewmoc::size::build_kept ::dewmoc::size::build
+        rename ::dewmoc::size::judge_kept ::dewmoc::size::judge
+    }
+    dict get $::placement tried
+}
+
+test place_cc_window_edges {a crossover at 3.3 MHz or at 1.01 times it is kept, one just past either edge takes another step} -body {
+    set inside [expr {1.005 * 3.3}]
+    lmap first [list 3.3 [expr {1.01 * 3.3}] [expr {1.0101 * 3.3}] [expr {0.9999 * 3.3}]] {
+        llength [placed_with [list $first $inside]]
+    }
+} -result {1 1 2 2}
+
+test place_cc_step_past_window {a crossover 1.01 percent high scales Cc by 1.0101 / 1.005 and keeps the next} -body {
+    set tried [placed_with [list [expr {1.0101 * 3.3}] [expr {1.005 * 3.3}]]]
+    list [llength $tried] [format %.9f [expr {[lindex $tried 1] / [lindex $tried 0]}]] [format %.9f [expr {1.0101 / 1.005}]]
+} -result {2 1.005074627 1.005074627}
+
 # the committed sizes, netlist, schematic and symbol are what the generator writes from the committed design file
 
 # a view written beside a scratch sizes file, with the committed sizes file named in its place
