@@ -158,10 +158,17 @@ proc ::dewmoc::twonode::cubic {d3 d2 d1 d0} {
         return [quadratic $d2 $d1 $d0]
     }
     set real [real_root $d3 $d2 $d1 $d0]
-    # divide out (s - real) from the top; the quotient's roots are polished on the full cubic after
-    set q2 $d3
-    set q1 [expr {$d2 + $real * $q2}]
-    set q0 [expr {$d1 + $real * $q1}]
+    # divide out (s - real) from the top when it is the smaller root and from the constant term when it is the
+    # larger, since a root divided out from the wrong end leaves a quotient that has lost the small roots
+    if {$real == 0 || $real * $real <= abs($d0 / ($d3 * $real))} {
+        set q2 $d3
+        set q1 [expr {$d2 + $real * $q2}]
+        set q0 [expr {$d1 + $real * $q1}]
+    } else {
+        set q0 [expr {-$d0 / $real}]
+        set q1 [expr {($q0 - $d1) / $real}]
+        set q2 [expr {($q1 - $d2) / $real}]
+    }
     set coefficients [list $d0 $d1 $d2 $d3]
     set roots [list [list $real 0.0]]
     foreach root [quadratic $q2 $q1 $q0] {

@@ -91,6 +91,31 @@ test cubic_close_pair_far_root {(s + 3.1)(s + 4.2)(s + 5e8) keeps its three real
     }
 } -result {1 1 1}
 
+test cubic_close_pair_near_root {(s + 1)(s + 4e8)(s + 5e8), the close pair far above the lone root, keeps its three real roots} -body {
+    set roots [::dewmoc::twonode::cubic 1.0 [expr {1 + 9e8}] [expr {9e8 + 2e17}] 2e17]
+    lmap found $roots expected {-1 -4e8 -5e8} {
+        expr {[relative [lindex $found 0] $expected] < 1e-9 && [lindex $found 1] == 0}
+    }
+} -result {1 1 1}
+
+# a fixed draw of three real roots, each anywhere from 1 to 1e9 rad/s
+test cubic_real_roots_draw {2000 cubics of three real roots drawn with seed 30 give each root back within 1e-6} -body {
+    expr {srand(30)}
+    set misses 0
+    for {set draw 0} {$draw < 2000} {incr draw} {
+        set expected [lsort -real -decreasing [lmap n {1 2 3} {expr {-pow(10, 9 * rand())}}]]
+        lassign $expected a b c
+        set roots [::dewmoc::twonode::cubic 1.0 [expr {-($a + $b + $c)}] [expr {$a * $b + $a * $c + $b * $c}] [expr {-$a * $b * $c}]]
+        foreach found $roots wanted $expected {
+            if {[lindex $found 1] != 0 || [relative [lindex $found 0] $wanted] > 1e-6} {
+                incr misses
+                break
+            }
+        }
+    }
+    return $misses
+} -result 0
+
 test complex_poles_flagged {a large Rz pairs the third pole with p2, which is flagged} -body {
     set separation [::dewmoc::twonode::separation $twonode_case(complex)]
     list [dict get $separation complex] [dict get $separation flagged] [dict get $separation reason]
