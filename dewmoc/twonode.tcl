@@ -174,13 +174,6 @@ proc ::dewmoc::twonode::cubic {d3 d2 d1 d0} {
     foreach root [quadratic $q2 $q1 $q0] {
         lappend roots [polish $coefficients $root]
     }
-    # a pair that newton drove apart from conjugates is put back as one
-    lassign [lrange $roots 1 2] first second
-    if {[lindex $first 1] != 0 && abs([lindex $first 1] + [lindex $second 1]) <= 1e-9 * [cabs $first]} {
-        set re [expr {0.5 * ([lindex $first 0] + [lindex $second 0])}]
-        set im [expr {0.5 * abs([lindex $first 1] - [lindex $second 1])}]
-        set roots [list [lindex $roots 0] [list $re $im] [list $re [expr {-$im}]]]
-    }
     lsort -command ::dewmoc::twonode::by_size $roots
 }
 
