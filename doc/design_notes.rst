@@ -12,7 +12,7 @@ The first sign-off run of the faults on the tool's layout (commit d868624) caugh
 
 The tool's fault margins predicted that halving the second stage also pulls the crossover under its limit at ss_2v7_125 (2.690 MHz against 3 MHz, with the loop bench on the schematic at 2.677 MHz), so the fault has two entries, one for each row. On the hand design the same fault would have missed the crossover limit by less (2.987 MHz predicted).
 
-The proof on the transistor netlist agrees for p1, p2, the crossover and the margin on the tool's design at all three corners, but at ss_2v7_125 and ss_3v6_125_rcfast ngspice's .pz returns the zero of Rz and Cc (-4.796e7 rad/s at ss_2v7_125, against the tool's -4.782e7) only at one of its search's start points, with an imaginary part of exactly 1e8, so the proof's picker drops it and takes a right-half-plane zero near 4.8e8 rad/s. The case stands as a listed miss (``tests:transistor_signed_off_ss_2v7_125``).
+The proof on the transistor netlist agrees for p1, p2, the crossover and the margin on the tool's design at all three corners, but at ss_2v7_125 and ss_3v6_125_rcfast ngspice's .pz returns the zero of Rz and Cc (-4.796e7 rad/s at ss_2v7_125, against the tool's -4.782e7) only at one of its search's start points, with an imaginary part of exactly 1e8, so the proof's picker dropped it and took a right-half-plane zero near 4.8e8 rad/s. The proof now takes the zero from a rational fit of the .ac transfer at every corner, and in the proof of commit c0a1cf2 the tool lies within 0.3 percent of it at both corners. After the widths were put on the generator's grid, .pz lost the zero on the signed-off design at tt as well, which is why the fit replaced .pz for the zero at every corner rather than where .pz fails.
 
 The earlier hand-sized design
 -----------------------------

@@ -181,3 +181,26 @@ Zero of Rz and Cc lost by .pz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss_2v7_125 and ss_3v6_125_rcfast ngspice's .pz returned the zero of Rz and Cc only at one of its start points, so the proof compared the tool with a right-half-plane zero near 4.8e8 rad/s and read 110 and 113 percent off. The proof now takes the zero at every corner from a rational fit of the open loop's .ac transfer over a decade either side of the crossover. On the hand design at tt, where .pz finds the zero, the fit agrees with it to 1.4e-5. On the re-sized design .pz loses the zero at tt as well (it picked 5.46e8 rad/s), so the comparison with .pz is made on the hand design. The transistor proof of commit c0a1cf2 puts the tool within 0.3 percent of the fitted zero at both corners (-4.781e7 against -4.795e7 rad/s at ss_2v7_125). ``fit_hand_zero``, ``fit_hand_right_half_zero`` and ``fit_zero_tolerance_edges`` in ``tests/tool/proof.test`` hold the fit to hand-worked zeros of the two-node circuit and to the proof's 15 percent on both sides, ``transistor_fit_against_pz_tt`` in ``tests/tool/transistor.test`` holds it to .pz, and ``transistor_signed_off_ss_2v7_125``, the former listed miss, now passes.
+
+One-token changes the cases missed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Of a draw of 60 one-token changes of the tool's code (seed 1226), fourteen survived the whole tool suite, and five more were caught only by ``generated_current``, which fails on any change of the committed outputs and so stops guarding a formula once the outputs are regenerated. Each now has a case that pins its formula or branch by a hand calculation or a boundary input. Each case was run on a copy with its change applied and failed there.
+
+================================  ==========================================================================
+change                            case that catches it
+================================  ==========================================================================
+pages.tcl, spans of a heading     ``pages_table_heading_widens_last_column``, ``pages_table_second_group_widens`` and ``pages_table_groups_keep_their_columns``, small tables written out by hand
+passives.tcl, TC2 of the plate    ``passives_side_for_tc2``, a 400 um plate at 125 C from the kit's coefficients
+report.tcl, Hz and units          ``report_hz_over_two_pi``, ``report_complex_root_hz``, ``corner_text_model_units`` and ``report_placement_ratio``
+size.tcl, start-up message        ``startup_leak_message_units``, the whole message for a 33 nA leak on a 2.5 uA branch
+proof.tcl, pick without p1        ``pick_no_real_pole``, ``pick_real_pole_first`` and ``pick_real_pole_after_pair``
+twonode.tcl, root bracket         ``real_root_constant_term_largest``, (s + 2)(s^2 + s + 5)
+twonode.tcl, zero with Rz         ``approximate_zero_with_rz_by_hand`` and ``approximate_zero_at_rz_of_one_over_gm2``
+twonode.tcl, third pole at zero   ``nulling_resistor_third_pole_at_zero``, C1 on the edge and a part in 1e9 either side
+size.tcl, Cc window               ``place_cc_window_edges`` and ``place_cc_step_past_window``, crossovers at both edges and just past
+budget.tcl, XMN2's drain          ``budget_core_balanced_at_tt``, VGS1 = VGS2 + V(src) within one 5 nm step of Rb
+circuit.tcl, node capacitances    ``node_capacitances_by_hand``, C1, CL, Cc and the mirror node summed by hand at tt
+================================  ==========================================================================
+
+The change to the merge of a conjugate pair in the cubic solver altered no result: on 600,000 cubics whose roots the solver returned correctly, the output was the same with and without it, because Newton's polish keeps a pair exactly conjugate. The merge has been removed. Writing these cases found a fault of the solver itself: for (s + 3.1)(s + 4.2)(s + 5e8) it returned -3.65 +- 0.77j, because its first root was the far one and dividing it out from the top lost the two small roots. It now divides a larger first root out from the constant term. ``cubic_close_pair_far_root``, ``cubic_close_pair_near_root`` and ``cubic_real_roots_draw`` (2000 cubics of three real roots from 1 to 1e9 rad/s, seed 30, four of which failed before) hold it. The sizes, the netlist and both tool reports came out unchanged after both changes.

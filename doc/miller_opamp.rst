@@ -48,27 +48,27 @@ fs_3v3_27           fs       3.3 V  27 C    typ        typ
 Characteristics
 ---------------
 
-Every figure below comes from ``signoff run signoff/miller_opamp.toml`` at commit 2ffb043, which ended in SIGNOFF PASS. The same sign-off inside ``.ci/run`` on fresh clones of commit 9195b00 with an empty HOME gave identical figures, in 9 min 21 s on six cores and in 14 min 11 s on two. Each row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (291.8 fF and 640 resistors of wiring), by the plain ngspice decks under ``benches/``. CACE was not run. The offset sigma is the standard deviation of 30 mismatch samples at tt. The tool's predictions are those of ``designs/miller_opamp.sizes`` (written by ``bin/dewmoc size`` at commit 7dad415) at the corner where the row fell, and the tool gives none for the rows marked n/a.
+Every figure below comes from ``make signoff`` (``signoff run signoff/miller_opamp.toml``) at commit 883d824, which ended in SIGNOFF PASS. Each row was simulated at the nine locked corners on the netlist that Magic extracted from the layout with RC parasitics (291.9 fF of wiring), by the plain ngspice decks under ``benches/``. CACE was not run. The offset sigma is the standard deviation of 30 mismatch samples at tt. The tool's predictions are those of ``designs/miller_opamp.sizes`` (written by ``bin/dewmoc size`` at commit ae242b2) at the corner where the row fell, and the tool gives none for the rows marked n/a.
 
 ========================  ==================  ============  ==================  =============
 row                       limit               worst         corner              tool
 ========================  ==================  ============  ==================  =============
-dc_gain                   at least 70 dB      89.07 dB      ff_2v7_125          89.25 dB
-unity_gain_frequency      at least 3 MHz      3.270 MHz     ss_2v7_125          3.300 MHz
-phase_margin              at least 55 deg     71.64 deg     ff_2v7_125          72.21 deg
+dc_gain                   at least 70 dB      89.08 dB      ff_2v7_125          89.26 dB
+unity_gain_frequency      at least 3 MHz      3.273 MHz     ss_2v7_125          3.303 MHz
+phase_margin              at least 55 deg     71.62 deg     ff_2v7_125          72.20 deg
 supply_current            at most 250 uA      101.8 uA      ss_3v6_125_rcfast   101.9 uA
-offset_sigma              at most 2 mV        1.088 mV      tt, 30 samples      1.114 mV
-psrr_10k                  at least 55 dB      97.67 dB      ss_2v7_125          n/a
+offset_sigma              at most 2 mV        1.025 mV      tt, 30 samples      1.112 mV
+psrr_10k                  at least 55 dB      97.68 dB      ss_2v7_125          n/a
 start_up                  at least 1          1             all nine            n/a
 slew_rise (stretch)       at least 2 V/us     2.467 V/us    ss_2v7_m40          n/a
 slew_fall (stretch)       at least 2 V/us     3.048 V/us    ss_2v7_m40          n/a
-input_noise (stretch)     at most 40 nV/rtHz  36.16         ss_2v7_125          n/a
+input_noise (stretch)     at most 40 nV/rtHz  36.14         ss_2v7_125          n/a
 swing_low (stretch)       at most 0.3 V       0.112 V       ss_3v6_125_rcfast   n/a
 swing_high (stretch)      at most 0.3 V       0.113 V       ss_3v6_125_rcfast   n/a
-psrr_vss_10k (stretch)    at least 55 dB      50.68 dB      ss_2v7_125          n/a
+psrr_vss_10k (stretch)    at least 55 dB      50.69 dB      ss_2v7_125          n/a
 systematic_offset (s.)    -0.5 to 0.5 mV      0.0267 mV     ss_2v7_125          0.028 mV
 cmrr_1k (stretch)         at least 70 dB      110.2 dB      ff_3v6_m40          111.6 dB
-input_range_low (s.)      at most 0.9 V       0.380 V       ss_3v6_125_rcfast   0.380 V
+input_range_low (s.)      at most 0.9 V       0.380 V       ss_3v6_125_rcfast   0.381 V
 input_range_high (s.)     at least 1.5 V      1.776 V       ss_2v7_m40          over 1.598 V
 ========================  ==================  ============  ==================  =============
 
@@ -80,18 +80,18 @@ The loop figures and the supply current at each corner, extracted beside the too
 corner              gain (dB)      ugf (MHz)      pm (deg)       idd (uA)
 ..                  run    tool    run    tool    run    tool    run    tool
 ==================  =====  ======  =====  ======  =====  ======  =====  ======
-tt                  91.20  91.45   4.336  4.388   76.62  77.15   69.7   69.6
-ss_2v7_125          90.23  90.43   3.270  3.300   78.53  79.02   73.8   74.0
-ss_2v7_m40          92.40  92.74   3.811  3.892   79.26  79.73   50.8   50.5
-ff_3v6_m40          91.49  91.75   5.742  5.816   73.15  73.73   71.5   70.9
-ff_2v7_125          89.07  89.25   4.678  4.733   71.64  72.21   95.4   95.8
-ss_3v6_125_rcfast   89.82  90.02   4.671  4.714   71.74  72.31   101.8  101.9
-ff_3v6_m40_rcslow   91.80  92.14   4.181  4.262   80.80  81.23   54.5   53.8
-sf_3v3_27           91.46  91.72   4.389  4.436   76.31  76.78   70.3   70.1
-fs_3v3_27           90.91  91.09   4.281  4.309   76.92  77.51   69.1   69.0
+tt                  91.21  91.45   4.340  4.392   76.60  77.14   69.7   69.6
+ss_2v7_125          90.23  90.44   3.273  3.303   78.52  79.02   73.8   74.0
+ss_2v7_m40          92.41  92.75   3.814  3.897   79.25  79.72   50.8   50.5
+ff_3v6_m40          91.49  91.76   5.747  5.822   73.13  73.72   71.5   70.9
+ff_2v7_125          89.08  89.26   4.682  4.737   71.62  72.20   95.4   95.8
+ss_3v6_125_rcfast   89.83  90.02   4.675  4.718   71.72  72.31   101.8  101.9
+ff_3v6_m40_rcslow   91.81  92.15   4.185  4.267   80.79  81.23   54.5   53.8
+sf_3v3_27           91.47  91.72   4.393  4.440   76.30  76.78   70.3   70.1
+fs_3v3_27           90.92  91.10   4.285  4.313   76.91  77.50   69.1   69.0
 ==================  =====  ======  =====  ======  =====  ======  =====  ======
 
-The run reads the gain 0.18 to 0.34 dB, the crossover 0.7 to 2.1 percent and the margin 0.43 to 0.59 degrees under the tool's prediction. Most of that is the model's own, because the same benches on the schematic (``signoff sim`` at commit 7dad415) read the worst crossover at 3.271 MHz and the worst margin at 72.32 degrees, so the extraction moved them by 0.001 MHz and 0.68 degrees.
+The run reads the gain 0.18 to 0.34 dB, the crossover 0.7 to 2.1 percent and the margin 0.44 to 0.59 degrees under the tool's prediction. Most of that is the model's own, because the same benches on the schematic (``doc/corner_table.rst``, made at commit 9316ed7) read the worst crossover at 3.274 MHz and the worst margin at 72.31 degrees, so the extraction moved them by 0.001 MHz and 0.69 degrees.
 
 The other rows at each corner, from the same run:
 
@@ -99,15 +99,15 @@ The other rows at each corner, from the same run:
 corner              psrr   psrr_vss  rise    fall    noise  low    high   vos      cmrr   range  range
                     (dB)   (dB)      (V/us)  (V/us)  (nV)   (V)    (V)    (mV)     (dB)   low V  high V
 ==================  =====  ========  ======  ======  =====  =====  =====  =======  =====  =====  =====
-tt                  100.6  53.20     3.53    4.46    27.83  0.076  0.084  -0.0010  114.9  0.246  2.442
-ss_2v7_125          97.67  50.68     3.62    3.97    36.16  0.098  0.091  0.0267   121.9  0.360  1.862
-ss_2v7_m40          98.93  51.91     2.47    3.05    24.65  0.057  0.060  -0.0087  110.6  0.168  1.776
-ff_3v6_m40          101.3  55.84     3.59    5.16    21.76  0.063  0.077  -0.0249  110.2  0.182  2.742
-ff_2v7_125          100.7  54.20     5.10    6.46    32.54  0.108  0.098  0.0118   110.5  0.374  1.910
-ss_3v6_125_rcfast   99.15  54.22     5.43    6.74    33.14  0.112  0.113  0.0064   116.1  0.380  2.704
-ff_3v6_m40_rcslow   98.50  52.54     2.60    3.21    23.49  0.057  0.085  -0.0128  114.2  0.170  2.772
-sf_3v3_27           100.5  53.33     3.56    4.50    27.52  0.076  0.082  -0.0011  114.9  0.290  2.470
-fs_3v3_27           100.6  53.07     3.51    4.41    28.15  0.076  0.085  -0.0006  114.9  0.206  2.412
+tt                  100.6  53.21     3.53    4.46    27.81  0.076  0.084  -0.0010  114.9  0.246  2.442
+ss_2v7_125          97.68  50.69     3.62    3.97    36.14  0.098  0.091  0.0267   122.0  0.360  1.862
+ss_2v7_m40          98.94  51.92     2.47    3.05    24.64  0.057  0.060  -0.0087  110.6  0.168  1.776
+ff_3v6_m40          101.3  55.85     3.59    5.16    21.74  0.063  0.077  -0.0248  110.2  0.182  2.742
+ff_2v7_125          100.7  54.21     5.10    6.46    32.51  0.108  0.098  0.0118   110.6  0.374  1.910
+ss_3v6_125_rcfast   99.16  54.22     5.43    6.75    33.12  0.112  0.113  0.0064   116.2  0.380  2.704
+ff_3v6_m40_rcslow   98.50  52.55     2.60    3.21    23.47  0.057  0.085  -0.0128  114.2  0.170  2.774
+sf_3v3_27           100.5  53.34     3.56    4.50    27.50  0.076  0.082  -0.0011  114.9  0.290  2.470
+fs_3v3_27           100.6  53.07     3.51    4.41    28.13  0.076  0.085  -0.0006  114.9  0.206  2.412
 ==================  =====  ========  ======  ======  =====  =====  =====  =======  =====  =====  =====
 
 The slopes rise and fall are the step bench's 20 to 80 percent slopes of a 1 V step, noise is the input-referred density at 100 kHz, low and high are the swing bench's distances from VSS and to VDD where the incremental gain of a gain-of-minus-one stage has moved 1 percent from its value at vcm, vos is the offset without mismatch, and the range is the follower's input range within 0.1 percent of gain error. The rising edge is the slower one, and it is slowest at the cold corners, where the core current is lowest.
@@ -122,15 +122,15 @@ Six planted faults were caught in the same run. Each patch is applied by signoff
 =============================  =======================================  ====================================  ====================================
 fault                          patch                                    tool's prediction                     sign-off run, extracted
 =============================  =======================================  ====================================  ====================================
-cc_area_halved                 Cc at 29.31 um square, half its area     48.71 deg at ff_2v7_125               47.79 deg at ff_2v7_125
-second_stage_halved            XMN5 and XMP6 at half their fingers      51.78 deg at ss_3v6_125_rcfast        51.35 deg at ss_3v6_125_rcfast
-second_stage_halved_crossover  the same patch, crossover row            2.690 MHz at ss_2v7_125               2.668 MHz at ss_2v7_125
+cc_area_halved                 Cc at 29.31 um square, half its area     48.69 deg at ff_2v7_125               47.77 deg at ff_2v7_125
+second_stage_halved            XMN5 and XMP6 at half their fingers      51.77 deg at ss_3v6_125_rcfast        51.33 deg at ss_3v6_125_rcfast
+second_stage_halved_crossover  the same patch, crossover row            2.692 MHz at ss_2v7_125               2.670 MHz at ss_2v7_125
 start_up_disabled              XMS1's drain left open                   n/a                                   start_up 0 at all nine corners
 extblock_missing               no EXTBlock over the resistors           n/a                                   caught by LVS, no rppd extracted
 miller_factor_dropped          p1 in the tool without Miller's factor   n/a                                   the tool's proof fails
 =============================  =======================================  ====================================  ====================================
 
-The fault runs took 196 s on 8 cores that a crossing run shared.
+The fault runs took 179 s on two cores, while a crossing run took four others.
 
 Crossings
 ---------
@@ -172,12 +172,12 @@ XMS3    sg13_hv_pmos  0.5         30      1        start-up pull-up
 XMS2    sg13_hv_nmos  8           1       1        start-up, senses nbias
 XMS1    sg13_hv_nmos  1           1       1        start-up, pulls pbias low
 XMP3    sg13_hv_pmos  20          2       5        tail, 5 I_B
-XMP4    sg13_hv_pmos  60.48       2.5     16       input pair (INN)
-XMP5    sg13_hv_pmos  60.48       2.5     16       input pair (INP)
-XMN3    sg13_hv_nmos  13.38       4       4        mirror, diode
-XMN4    sg13_hv_nmos  13.38       4       4        mirror
+XMP4    sg13_hv_pmos  60.64       2.5     16       input pair (INN)
+XMP5    sg13_hv_pmos  60.64       2.5     16       input pair (INP)
+XMN3    sg13_hv_nmos  13.4        4       4        mirror, diode
+XMN4    sg13_hv_nmos  13.4        4       4        mirror
 XMP6    sg13_hv_pmos  80          2       20       second-stage load, 20 I_B
-XMN5    sg13_hv_nmos  31.56       1       8        second-stage driver
+XMN5    sg13_hv_nmos  31.6        1       8        second-stage driver
 XCC     cap_cmim      41.45 by 41.45               Cc, 2.59 pF (tt)
 XRZ     rppd          1           33.46   bar 0    Rz, 8.67 kOhm (tt)
 ======  ============  ==========  ======  =======  ================================
@@ -194,8 +194,8 @@ The pair row has room for its 32 fingers and a dummy at each end, the first stag
 Known limitations
 -----------------
 
-The VSS rejection at 10 kHz misses its stretch limit of 55 dB at eight corners, by most at ss_2v7_125 (50.68 dB). VSS ripple reaches the gate of XMN5 through Cc, so the rejection follows the loop gain at 10 kHz, about the crossover over 10 kHz, and only a higher crossover, at a cost in current, would meet it in this topology.
+The VSS rejection at 10 kHz misses its stretch limit of 55 dB at eight corners, by most at ss_2v7_125 (50.69 dB). VSS ripple reaches the gate of XMN5 through Cc, so the rejection follows the loop gain at 10 kHz, about the crossover over 10 kHz, and only a higher crossover, at a cost in current, would meet it in this topology.
 
-The input pair is not drawn in common centroid, and the first stage has no guard ring and n1 no shield yet. The offset sigma of 1.088 mV is the kit's mismatch model alone and holds no process gradient.
+The input pair is not drawn in common centroid, and the first stage has no guard ring and n1 no shield yet. The offset sigma of 1.025 mV is the kit's mismatch model alone and holds no process gradient.
 
 The input noise at ss_2v7_125 (36.16 nV/rtHz) keeps about 10 percent to its stretch limit, and the crossover at the same corner keeps 9 percent.

@@ -235,17 +235,17 @@ The report evaluates two variants of the design at every corner beside the clean
 Results
 -------
 
-``doc/corner_table.rst`` sets the tool's figures beside ``signoff sim --schematic`` at all nine locked corners, for the signed-off netlist (the tool's design, netlisted by xschem), for the earlier hand-sized design (``tests/cases/hand_design.spice``) and for ``tests/cases/fast_crossover.spice``, which the tool sized from a design file of its own with a crossover target of 6.6 MHz (8.68 MHz at tt), and names the commit and runs that made it. ``tests/tool/corners.test`` repeats the op and loop comparison for the three netlists at the nine corners in CI and holds the margin within 1 degree. In the table of commit 1e79321 the tool's worst disagreements are:
+``doc/corner_table.rst`` sets the tool's figures beside ``signoff sim --schematic`` at all nine locked corners, for the signed-off netlist (the tool's design, netlisted by xschem), for the earlier hand-sized design (``tests/cases/hand_design.spice``) and for ``tests/cases/fast_crossover.spice``, which the tool sized from a design file of its own with a crossover target of 6.6 MHz (8.68 MHz at tt), and names the commit and runs that made it. ``tests/tool/corners.test`` repeats the op and loop comparison for the three netlists at the nine corners in CI and holds the margin within 1 degree. In the table of commit 9316ed7 the tool's worst disagreements are:
 
 ==========================  ==============  ============  ===============  ==================
 netlist                     supply current  dc gain       crossover        phase margin
 ==========================  ==============  ============  ===============  ==================
-miller_opamp.spice          -1.9 percent    +0.34 dB      +2.1 percent     -0.19 to -0.05 deg
+miller_opamp.spice          -1.9 percent    +0.34 dB      +2.2 percent     -0.18 to -0.05 deg
 hand_design.spice           +0.9 percent    -0.14 dB      +1.5 percent     -0.41 to +0.45 deg
 fast_crossover.spice        -1.7 percent    +0.29 dB      +1.7 percent     -0.52 to -0.28 deg
 ==========================  ==============  ============  ===============  ==================
 
-The systematic offset agrees within 0.05 mV and the lower edge of the input range within 25 mV. The rejection agrees within 2.1 dB except at ss_2v7_125, ff_2v7_125 and ss_3v6_125_rcfast, where the tool reads 6.0 to 20.5 dB low on its two designs, whose matched mirrors leave a rejection above 103 dB. The offset sigma at tt reads 1.114 mV in the tool against 1.348 mV over 30 mismatch samples on the schematic of the signed-off design, 1.005 against 0.939 mV on the hand design and 0.761 against 0.928 mV on the fast design. The sigma of 30 samples is itself uncertain by about 13 percent, and the sign-off run on the extracted netlist of the signed-off design read 1.088 mV. Before the transcapacitances were modelled (table of commit dc6e342) the tool read the margin 1.3 to 2.6 degrees high at every corner. ``doc/transistor_proof.rst`` gives p1, p2, the zero, the crossover and the margin against ngspice's .pz and the loop bench at tt, ss_2v7_125 and ss_3v6_125_rcfast, and ``tests/tool/transistor.test`` runs it at tt in CI and on the signed-off design at ss_2v7_125, where ngspice's .pz loses the zero of Rz and Cc (a listed miss, see the design notes).
+The systematic offset agrees within 0.05 mV and the lower edge of the input range within 25 mV. The rejection agrees within 2.1 dB except at ss_2v7_125, ff_2v7_125 and ss_3v6_125_rcfast, where the tool reads 6.0 to 20.9 dB low on its two designs, whose matched mirrors leave a rejection above 103 dB. The offset sigma at tt reads 1.112 mV in the tool against 1.347 mV over 30 mismatch samples on the schematic of the signed-off design, 1.005 against 0.939 mV on the hand design and 0.761 against 0.928 mV on the fast design. The sigma of 30 samples is itself uncertain by about 13 percent, and the sign-off run on the extracted netlist of the signed-off design (commit 883d824) read 1.025 mV. Before the transcapacitances were modelled (table of commit dc6e342) the tool read the margin 1.3 to 2.6 degrees high at every corner. ``doc/transistor_proof.rst`` gives p1, p2, the zero, the crossover and the margin against ngspice's .pz and the loop bench at tt, ss_2v7_125 and ss_3v6_125_rcfast, and ``tests/tool/transistor.test`` runs it at tt in CI and on the signed-off design at ss_2v7_125. The zero of Rz and Cc is taken from a rational fit of the .ac transfer, because ngspice's .pz returns it at some corners only from one of its search's start points.
 
 The signed-off design comes from ``designs/miller_opamp.design``, which holds the second stage to at least 20 units for the rising slew, because the tool has no slew model yet. The crossover then binds. Cc's floor of 2.5 pF and the crossover target of 3.3 MHz at ss_2v7_125 need five tail units, and the crossover lands on its target (room 0.0 percent) with Cc at 2.58 pF. The margin is far over its aim, 72.21 degrees at ff_2v7_125, and the offset sigma leaves 20 percent of its 1.4 mV aim with the mirror at 4 um. The sign-off run of commit 2ffb043 on the extracted netlist meets every binding row at all nine corners and every stretch row but the VSS rejection, with 89.07 dB at ff_2v7_125, 3.270 MHz at ss_2v7_125, 71.64 degrees at ff_2v7_125 and 101.8 uA at ss_3v6_125_rcfast against the tool's 89.25 dB, 3.300 MHz, 72.21 degrees and 101.9 uA at the same corners. The figure of merit, the worst crossover times 10 pF over the worst supply current, is 321 MHz pF/mA after extraction against the tool's 324, and 184 for the hand design in its last sign-off run.
 
