@@ -135,17 +135,17 @@ The fault runs took 179 s on two cores, while a crossing run took four others.
 Crossings
 ---------
 
-The nine locked corners leave out most combinations of process, supply, temperature and passive corner. ``crossings/run`` runs the bench of every binding row on the extracted netlist at 180 crossings: each of the five processes at 2.7 and 3.6 V and at -40 and 125 C, against every pair of resistor and capacitor corners, with 30 mismatch samples for the offset at each. ``doc/crossings.rst`` copies each row's worst figure, the crossing where it fell and its status from the tables that ``signoff sim`` wrote. In the run of commit 2ffb043 (about 24 min with 5 jobs, on a machine that a sign-off run and the corner table shared) every binding row was met at all 180 crossings:
+The nine locked corners leave out most combinations of process, supply, temperature and passive corner. ``crossings/run`` runs the bench of every binding row on the extracted netlist at 180 crossings: each of the five processes at 2.7 and 3.6 V and at -40 and 125 C, against every pair of resistor and capacitor corners, with 30 mismatch samples for the offset at each. ``doc/crossings.rst`` copies each row's worst figure, the crossing where it fell and its status from the tables that ``signoff sim`` wrote. In the run of commit d8aa377, whose design is the one signed off at commit 883d824 (about 35 min with 4 jobs, on a machine that a sign-off run and the tool's tests shared), every binding row was met at all 180 crossings:
 
 ======================  ===============  ===========  ========================  ======
 row                     limit            worst        crossing                  status
 ======================  ===============  ===========  ========================  ======
 dc_gain                 at least 70 dB   89.07 dB     x_ff_2v7_125_rbcs_cwcs    met
-unity_gain_frequency    at least 3 MHz   3.270 MHz    x_ss_2v7_125_rwcs_cwcs    met
-phase_margin            at least 55 deg  71.11 deg    x_sf_2v7_125_rbcs_cbcs    met
+unity_gain_frequency    at least 3 MHz   3.273 MHz    x_ss_2v7_125_rwcs_cwcs    met
+phase_margin            at least 55 deg  71.10 deg    x_sf_2v7_125_rbcs_cbcs    met
 supply_current          at most 250 uA   101.8 uA     x_ss_3v6_125_rbcs_ctyp    met
-offset_sigma            at most 2 mV     1.147 mV     x_fs_2v7_125_rwcs_ctyp    met
-psrr_10k                at least 55 dB   95.64 dB     x_sf_3v6_125_rwcs_cwcs    met
+offset_sigma            at most 2 mV     1.080 mV     x_fs_2v7_125_rwcs_ctyp    met
+psrr_10k                at least 55 dB   95.65 dB     x_sf_3v6_125_rwcs_cwcs    met
 start_up                at least 1       1            x_tt_2v7_m40_rtyp_ctyp    met
 ======================  ===============  ===========  ========================  ======
 
