@@ -150,7 +150,6 @@ proc ::dewmoc::xschem::symbol {source} {
 
 # a spice number as its digits and a power of ten, so that 30u and 30e-6 are one value and nothing is rounded
 proc ::dewmoc::xschem::exact {text} {
-    set powers {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
     if {![regexp {^([-+]?)([0-9]*)(?:\.([0-9]*))?(?:e([-+]?[0-9]+))?(meg|[tgkmunpf])?$} [string tolower $text] \
             -> sign whole fraction exponent scale] || "$whole$fraction" eq {}} {
         ::dewmoc::refuse "'$text' is not a spice number"
@@ -164,7 +163,7 @@ proc ::dewmoc::xschem::exact {text} {
         incr power [scan $exponent %d]
     }
     if {$scale ne {}} {
-        incr power [dict get $powers $scale]
+        incr power [expr {int(round(log10([dict get $::dewmoc::circuit::scales $scale])))}]
     }
     set trimmed [string trimright $digits 0]
     incr power [expr {[string length $digits] - [string length $trimmed]}]
