@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The amplifier that sign-off passes is the one that ``bin/dewmoc size`` designs from ``designs/miller_opamp.design``. Until commit d868624 the signed-off block was an earlier design sized by hand from the plan's starting budget, whose netlist is kept as ``tests/cases/hand_design.spice`` for the tool's proof, its corner table and the cases that need its long mirror. These notes record what the runs of both designs found that the datasheet does not carry.
+The amplifier that sign-off passes is the one that ``bin/dewmoc size`` designs from ``designs/miller_opamp.design``. Until commit d868624 the signed-off block was an earlier design sized by hand from the starting budget of Dewmoc architecture (section The amplifier), whose netlist is kept as ``tests/cases/hand_design.spice`` for the tool's proof, its corner table and the cases that need its long mirror. These notes record what the runs of both designs found that the datasheet does not carry.
 
 The tool's design
 -----------------
@@ -178,4 +178,4 @@ The start-up leg of this design is not fully off at ff_3v6_m40_rcslow. XMS2 (2 u
 Sizing record
 ~~~~~~~~~~~~~
 
-The plan's starting budget (gm1 about 60 uS and Cc about 2.5 pF) gave 2.83 MHz at ss_2v7_125 by hand, under the 3 MHz limit. The pair was widened to 8 fingers of 30 um by 2.5 um and Cc set to the 40 um plate (2.41 pF at tt), which is the design of commit c6698fa. That design met every binding row at all nine corners in the first whole sign-off run (commit 1648d27), with the phase margin at 63.56 degrees at its worst corner, inside the 60 to 65 degrees aimed at, so no further attempt was needed. The schematic and the layout did not change after that run until the tool's design replaced them, and the runs of commits 472ea60 and f82652c gave the same figures.
+The starting budget of Dewmoc architecture, section The amplifier (gm1 about 60 uS and Cc about 2.5 pF) gave 2.83 MHz at ss_2v7_125 by hand, under the 3 MHz limit. The pair was widened to 8 fingers of 30 um by 2.5 um and Cc set to the 40 um plate (2.41 pF at tt), which is the design of commit c6698fa. That design met every binding row at all nine corners in the first whole sign-off run (commit 1648d27), with the phase margin at 63.56 degrees at its worst corner, inside the 60 to 65 degrees aimed at, so no further attempt was needed. The schematic and the layout did not change after that run until the tool's design replaced them, and the runs of commits 472ea60 and f82652c gave the same figures.

@@ -22,7 +22,7 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
      - ``tests/tool/corners.test``: the tool's supply current, dc gain, unity-gain frequency and phase margin at all nine corners against ``signoff sim`` of the op and loop benches on the schematic, within 10 percent, 1 dB, 10 percent and 1 degree, for the signed-off netlist, the tool's own and the tool's design at twice the crossover. ``doc/corner_table.rst`` holds both at all nine corners. ``passives_decide_the_rows`` in ``tests/tool/circuit.test``: a design with a 44 um Cc meets every row the tool predicts at ss_2v7_125 with typical passives and misses the unity-gain frequency with wcs ones. The figures are in the note on the sizing tool.
    * - R2
      - high
-     - The plan's starting budget (gm1 60 uS, Cc 2.5 pF) gave 2.83 MHz at ss_2v7_125 against the 3 MHz limit.
+     - The starting budget of Dewmoc architecture (gm1 60 uS, Cc 2.5 pF) gave 2.83 MHz at ss_2v7_125 against the 3 MHz limit.
      - The input pair was widened to 8 fingers of 30 um by 2.5 um for gm1 of 77 uS at tt, with Cc at 2.41 pF and the tt supply current near 126 uA.
      - The loop bench at ss_2v7_125 on the extracted netlist, 3.437 MHz in the sign-off run of ``.ci/run`` at commit f82652c.
    * - R3

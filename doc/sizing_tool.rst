@@ -42,7 +42,7 @@ option         meaning
 
 ``schematic`` writes ``miller_opamp.sch`` and ``miller_opamp.sym`` for xschem 3.4 from the device lines of a sizes file (default ``designs/miller_opamp.sizes``) into a folder (default ``xschem/``), with the kit's device symbols. ``make netlist`` writes them under ``build/xschem/`` and netlists them with xschem, and sign-off holds the committed pair equal to the built one. It removes the old netlists first and fails, leaving no netlist, when xschem's output is empty, holds an ``IS MISSING`` line for a symbol it did not find, or has another device count than the sizes file. ``match`` reads two netlists of ``miller_opamp`` and compares every parameter of every device exactly, as written, so ``30u`` and ``30e-6`` agree while ``30.002u`` does not. Each kind takes only the parameters the project writes (w, l, ng and m for the MOS devices, w, l, m and b for rppd, w, l and m for cap_cmim), and ng, m and b must be whole numbers. Any other parameter, a fractional count or a parameter given twice is refused with the device and the parameter named. It prints each difference, a count and ``MATCH`` or ``MISMATCH``, and exits 1 on a difference or a netlist it refuses. ``tests/cases/xschem_match.sh`` holds xschem's netlist of the written schematic to the tool's own this way.
 
-The report lists the devices and then holds, for each corner, the bias currents and node voltages, the model (gm1, go1, gm2, go2, C1, CL, Cc, Rz), the exact and approximate roots, the separation test, the crossover and margin of the two-node model and of the model with the first stage's transfer. It then gives the worst corner of each binding row the tool predicts, the p2 and Rz that the placement rules ask for at each corner beside the design's own, and the fault margins. ``make report`` writes it for the schematic's netlist to ``build/dewmoc/report.txt`` and for the plan's starting budget to ``build/dewmoc/budget.txt``, and sign-off compares them with the committed ``doc/tool_report.txt`` and ``doc/tool_budget_report.txt``. A refusal (a missing or garbled input, a target the rules cannot meet) prints one line starting with ``dewmoc:``, exits with status 1 and writes no file.
+The report lists the devices and then holds, for each corner, the bias currents and node voltages, the model (gm1, go1, gm2, go2, C1, CL, Cc, Rz), the exact and approximate roots, the separation test, the crossover and margin of the two-node model and of the model with the first stage's transfer. It then gives the worst corner of each binding row the tool predicts, the p2 and Rz that the placement rules ask for at each corner beside the design's own, and the fault margins. ``make report`` writes it for the schematic's netlist to ``build/dewmoc/report.txt`` and for the starting budget to ``build/dewmoc/budget.txt``, and sign-off compares them with the committed ``doc/tool_report.txt`` and ``doc/tool_budget_report.txt``. A refusal (a missing or garbled input, a target the rules cannot meet) prints one line starting with ``dewmoc:``, exits with status 1 and writes no file.
 
 The specification is turned into JSON by Python's tomllib and read with tcllib's json package. A corner must give its process (tt, ss, ff, sf, fs), supply, temperature, resistor and capacitor corner (typ, bcs, wcs), vcm and cload.
 
@@ -74,7 +74,7 @@ startup_sense        width and length of XMS2 (um)
 startup_switch       width and length of XMS1 (um)
 ===================  ===================================================================================
 
-The devices follow at the tt corner. The tail and the second-stage load repeat the PMOS unit of the core mirror. Rb is solved so that the core carries the branch current, with XMN2's body effect. The pair and the driver take the gm/ID that their gm needs at their current, with an even number of fingers no wider than the finger width, and a gm/ID that the device cannot reach at its length is refused. Every finger width is rounded up to the 10 nm grid on which the kit's device generator draws, so that the layout holds the sized device exactly and no device comes out narrower than its current and gm/ID asked for. Cc is the square plate of that capacitance, and Rz = 1/gm2 + 1/(zero_ratio gm1) puts the zero at zero_ratio times gm1/Cc. ``designs/starting_budget.txt`` holds the plan's starting budget: 5 uA a branch, a 20 uA tail, 90 uA in the second stage, gm1 70 uS, gm2 0.8 mS and Cc 2.5 pF.
+The devices follow at the tt corner. The tail and the second-stage load repeat the PMOS unit of the core mirror. Rb is solved so that the core carries the branch current, with XMN2's body effect. The pair and the driver take the gm/ID that their gm needs at their current, with an even number of fingers no wider than the finger width, and a gm/ID that the device cannot reach at its length is refused. Every finger width is rounded up to the 10 nm grid on which the kit's device generator draws, so that the layout holds the sized device exactly and no device comes out narrower than its current and gm/ID asked for. Cc is the square plate of that capacitance, and Rz = 1/gm2 + 1/(zero_ratio gm1) puts the zero at zero_ratio times gm1/Cc. ``designs/starting_budget.txt`` holds the starting budget of Dewmoc architecture, section The amplifier: 5 uA a branch, a 20 uA tail, 90 uA in the second stage, gm1 70 uS, gm2 0.8 mS and Cc 2.5 pF.
 
 Two-node model
 --------------
@@ -255,7 +255,7 @@ The margin aim of 58 degrees keeps 3 degrees over the limit for what the tool do
 
 The fault margins of the signed-off design (``doc/tool_report.txt``) predict both layout faults caught: Cc at half area by the margin, 48.71 degrees at ff_2v7_125, and the halved second stage by the margin, 51.78 degrees at ss_3v6_125_rcfast, and by the crossover, 2.690 MHz at ss_2v7_125, against 72.21 degrees and 3.300 MHz clean. Neither moves the gain. The sign-off run of commit 2ffb043 read 47.79 degrees, 51.35 degrees and 2.668 MHz at the same corners on the extracted netlist.
 
-The plan's starting budget (``doc/tool_budget_report.txt``) gives back 70.2 uS, 0.805 mS and 5.03 uA at tt. It meets every binding row the tool predicts: 73.08 dB at ff_2v7_125, 3.198 MHz at ss_2v7_125, 71.21 degrees at ff_2v7_125 and 182.1 uA at ss_3v6_125_rcfast. Its crossover clears the limit by 7 percent where the signed-off design clears it by 10 percent in the tool. The budget's larger gm2 puts p2 far out, so with the second stage halved its worst margin is still 55.12 degrees and that fault would escape the phase_margin row, though its crossover of 2.887 MHz at ss_2v7_125 would fail the unity_gain_frequency row. Cc at half area still fails the margin, at 49.94 degrees.
+The starting budget (``doc/tool_budget_report.txt``) gives back 70.3 uS, 0.806 mS and 5.03 uA at tt. It meets every binding row the tool predicts: 73.07 dB at ff_2v7_125, 3.200 MHz at ss_2v7_125, 71.21 degrees at ff_2v7_125 and 182.1 uA at ss_3v6_125_rcfast. Its crossover clears the limit by 7 percent where the signed-off design clears it by 10 percent in the tool. The budget's larger gm2 puts p2 far out, so with the second stage halved its worst margin is still 55.12 degrees and that fault would escape the phase_margin row, though its crossover of 2.889 MHz at ss_2v7_125 would fail the unity_gain_frequency row. Cc at half area still fails the margin, at 49.93 degrees.
 
 Not modelled
 ------------
