@@ -54,7 +54,7 @@ $(GDS): layout/miller_opamp.tcl $(SIZES) dewmoc/sizes.tcl FORCE
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/miller_opamp.tcl < /dev/null
 	test -s $@
 
-# the tool's reports on the schematic's sizes and on the plan's starting budget, which sign-off
+# the tool's reports on the schematic's sizes and on the starting budget of the architecture, which sign-off
 # compares with the committed copies in doc/
 report: $(REPORT) $(BUDGET)
 
