@@ -1,5 +1,5 @@
 namespace eval ::dewmoc::budget {
-    # every entry of a budget file, with the number of values it takes
+    # entries and their value counts
     variable entries {
         branch_current 1 tail_current 1 second_current 1 gm1 1 gm2 1 cc 1 zero_ratio 1
         finger_width 1 unit_length 1 core_length 1 core_fingers 1 core_ratio 1
@@ -8,7 +8,6 @@ namespace eval ::dewmoc::budget {
     }
 }
 
-# a budget file: one entry a line, name and values, # for comments
 proc ::dewmoc::budget::read {path} {
     variable entries
     ::dewmoc::entries $path budget $entries
@@ -18,10 +17,12 @@ proc ::dewmoc::budget::mos {kind w l ng} {
     dict create kind $kind w [expr {double($w)}] l [expr {double($l)}] ng [expr {int($ng)}]
 }
 
-# gate voltage at which a device of length l reaches a gm/ID, by bisection, since gm/ID falls with VGS above threshold
+# VGS for a gm/ID
 proc ::dewmoc::budget::vgs_for_ratio {state kind l ratio vds name} {
     set process [dict get $state process]
     set temp [dict get $state temp]
+
+    # bracket from 0.2 to 2.5 V
     set low 0.2
     set high 2.5
     set best [dict get [::dewmoc::tables::point $kind $process $temp $l $low $vds 0.0] gm_id]
@@ -32,6 +33,8 @@ proc ::dewmoc::budget::vgs_for_ratio {state kind l ratio vds name} {
     if {$ratio <= [dict get [::dewmoc::tables::point $kind $process $temp $l $high $vds 0.0] gm_id]} {
         ::dewmoc::refuse [format "%s needs a gm/ID of %.3g, under what a %g um %s gives at %.1f V" $name $ratio $l $kind $high]
     }
+
+    # the bisection relies on gm/ID falling as VGS rises above threshold
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {0.5 * ($low + $high)}]
         if {[dict get [::dewmoc::tables::point $kind $process $temp $l $middle $vds 0.0] gm_id] > $ratio} {
@@ -43,7 +46,7 @@ proc ::dewmoc::budget::vgs_for_ratio {state kind l ratio vds name} {
     expr {0.5 * ($low + $high)}
 }
 
-# total width and fingers that carry a current at a gm/ID; fingers no wider than the finger width, an even count
+# width and even finger count
 proc ::dewmoc::budget::width_for {state kind l current ratio vds finger name} {
     set vgs [vgs_for_ratio $state $kind $l $ratio $vds $name]
     set per_um [dict get [::dewmoc::tables::point $kind [dict get $state process] [dict get $state temp] $l $vgs $vds 0.0] id_w]
@@ -52,17 +55,19 @@ proc ::dewmoc::budget::width_for {state kind l current ratio vds finger name} {
     list [finger_grid $kind $width $fingers] $fingers
 }
 
-# a total width whose fingers lie on the 10 nm grid that the kit's device generator draws, rounded up so that a
-# device never comes out narrower than its current and gm/ID asked for, and never under the kit's wmin
+# round each finger up to the 10 nm grid of the kit's device generator and to at least wmin, so that no device
+# comes out narrower than its current and gm/ID ask for; the 1e-6 keeps a width already on the grid from stepping up
 proc ::dewmoc::budget::finger_grid {kind width fingers} {
     set least [expr {ceil([dict get [::dewmoc::tables::kit $kind] wmin] / 0.01 - 1e-6)}]
     set steps [expr {ceil($width / $fingers / 0.01 - 1e-6)}]
     expr {$fingers * max($least, $steps) * 0.01}
 }
 
-# the amplifier's devices from a budget at the tt corner
+# devices sized at tt
 proc ::dewmoc::budget::design {budget spec} {
     dict with budget {}
+
+    # tt conditions
     set corner [::dewmoc::spec::corner $spec tt]
     set vdd [expr {double([dict get $corner vdd])}]
     set vcm [expr {double([dict get $corner params vcm])}]
@@ -72,7 +77,7 @@ proc ::dewmoc::budget::design {budget spec} {
     set state [dict create process [dict get $corner process] temp [::dewmoc::circuit::table_temp $temp] vdd $vdd]
     set design [dict create]
 
-    # current copies of one pmos unit
+    # pmos unit copies
     set tail_units [expr {int(round($tail_current / $branch_current))}]
     set second_units [expr {int(round($second_current / $branch_current))}]
     foreach {name units} [list tail_current $tail_units second_current $second_units] {
@@ -86,10 +91,12 @@ proc ::dewmoc::budget::design {budget spec} {
     dict set design XMP3 [mos $pmos [expr {$tail_units * $finger_width}] $unit_length $tail_units]
     dict set design XMP6 [mos $pmos [expr {$second_units * $finger_width}] $unit_length $second_units]
 
-    # core: XMN2 core_ratio times XMN1, and Rb sized for the branch current at tt
+    # constant-gm core
     set ratio [expr {int(round($core_ratio))}]
     dict set design XMN1 [mos $nmos [expr {$core_fingers * $finger_width}] $core_length $core_fingers]
     dict set design XMN2 [mos $nmos [expr {$ratio * $core_fingers * $finger_width}] $core_length [expr {$ratio * $core_fingers}]]
+
+    # Rb at the branch current
     dict set state design $design
     set vsg [::dewmoc::circuit::diode_voltage $state XMP2 $branch_current]
     set vgs1 [::dewmoc::circuit::diode_voltage $state XMN1 $branch_current]
@@ -108,30 +115,34 @@ proc ::dewmoc::budget::design {budget spec} {
     dict set design XRB [dict create kind rppd w [expr {double($resistor_width)}] \
         l [::dewmoc::passives::length_for [dict get $corner res] $temp $resistor_width $rb] b 0]
 
-    # first stage: the pair at the gm/ID that gives gm1, the mirror as chosen
+    # mirror from the budget
     lassign $mirror mirror_width mirror_length mirror_fingers
     foreach name {XMN3 XMN4} {
         dict set design $name [mos $nmos $mirror_width $mirror_length $mirror_fingers]
     }
+
+    # input pair for gm1
     set half [expr {0.5 * $tail_units * $branch_current}]
     lassign [width_for $state $pmos $pair_length $half [expr {$gm1 / $half}] 1.1 $finger_width gm1] width fingers
     foreach name {XMP4 XMP5} {
         dict set design $name [mos $pmos $width $pair_length $fingers]
     }
 
-    # second stage: the driver at the gm/ID that gives gm2
+    # driver for gm2
     set current [expr {$second_units * $branch_current}]
     lassign [width_for $state $nmos $driver_length $current [expr {$gm2 / $current}] $vcm $finger_width gm2] width fingers
     dict set design XMN5 [mos $nmos $width $driver_length $fingers]
 
-    # compensation: a square Cc, and Rz with the zero at zero_ratio times gm1/Cc in the left half plane
+    # square Cc
     set side [::dewmoc::passives::side_for [dict get $corner cap] $temp $cc]
     dict set design XCC [dict create kind cap_cmim w $side l $side]
+
+    # Rz beyond 1/gm2 moves the zero into the left half plane, to zero_ratio times gm1/Cc
     set rz [expr {1.0 / $gm2 + 1.0 / ($zero_ratio * $gm1)}]
     dict set design XRZ [dict create kind rppd w [expr {double($resistor_width)}] \
         l [::dewmoc::passives::length_for [dict get $corner res] $temp $resistor_width $rz] b 0]
 
-    # start-up leg as chosen
+    # start-up leg from the budget
     foreach {name entry kind} [list XMS3 $startup_pullup $pmos XMS2 $startup_sense $nmos XMS1 $startup_switch $nmos] {
         lassign $entry w l
         dict set design $name [mos $kind $w $l 1]

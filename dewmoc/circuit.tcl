@@ -1,5 +1,5 @@
 namespace eval ::dewmoc::circuit {
-    # instance, nodes and device, in the order that the netlists and the schematic list them
+    # topology in netlist order
     variable topology {
         XMP1 {{nbias pbias VDD VDD} sg13_hv_pmos}
         XMP2 {{pbias pbias VDD VDD} sg13_hv_pmos}
@@ -20,10 +20,12 @@ namespace eval ::dewmoc::circuit {
         XRZ {{cz OUT VSS} rppd}
     }
     variable ports {INP INN OUT VDD VSS}
+
+    # spice scale letters
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
-# a spice number with its scale letter, in SI units
+# spice number to SI
 proc ::dewmoc::circuit::spice_number {text} {
     variable scales
     set text [string tolower $text]
@@ -34,8 +36,7 @@ proc ::dewmoc::circuit::spice_number {text} {
     return -code error "'$text' is not a spice number"
 }
 
-# device sizes of the amplifier from its netlist, widths and lengths in um; with a variable name, each
-# device's parameters as written go there too, for a comparison that rounds nothing
+# sizes in um, and each parameter as written into written_name, for a comparison that rounds nothing
 proc ::dewmoc::circuit::read_netlist {path {written_name {}}} {
     variable topology
     variable ports
@@ -43,6 +44,8 @@ proc ::dewmoc::circuit::read_netlist {path {written_name {}}} {
         upvar 1 $written_name written
     }
     set written [dict create]
+
+    # netlist text
     if {![file readable $path]} {
         ::dewmoc::refuse "netlist $path cannot be read"
     }
@@ -50,11 +53,11 @@ proc ::dewmoc::circuit::read_netlist {path {written_name {}}} {
     set text [read $handle]
     close $handle
 
-    # the parameters the project writes for each kind, and those of them that count
+    # known parameters, whole-number counts
     set known {sg13_hv_nmos {w l ng m} sg13_hv_pmos {w l ng m} rppd {w l m b} cap_cmim {w l m}}
     set counts {ng m b}
 
-    # continuation lines joined first
+    # join continuation lines
     regsub -all {\n\+} $text { } text
     set inside 0
     set found 0
@@ -68,6 +71,8 @@ proc ::dewmoc::circuit::read_netlist {path {written_name {}}} {
         }
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
+
+        # miller_opamp body only
         if {$first eq ".subckt"} {
             if {[lindex $words 1] ne "miller_opamp"} {
                 continue
@@ -86,6 +91,8 @@ proc ::dewmoc::circuit::read_netlist {path {written_name {}}} {
         if {!$inside} {
             continue
         }
+
+        # instance against the topology
         set where "netlist $path line $number"
         set name [string toupper [lindex $words 0]]
         if {![dict exists $topology $name]} {
@@ -97,7 +104,7 @@ proc ::dewmoc::circuit::read_netlist {path {written_name {}}} {
             ::dewmoc::refuse "$where: $name is '[lrange $words 1 [expr {$count + 1}]]', not '$nodes $kind'"
         }
 
-        # every parameter read, and counts taken only as plain whole numbers, so that nothing is rounded away
+        # read every parameter, and take counts only as plain whole numbers so that nothing is rounded away
         set values [dict create]
         set given [dict create]
         foreach pair [lrange $words [expr {$count + 2}] end] {
@@ -126,11 +133,15 @@ proc ::dewmoc::circuit::read_netlist {path {written_name {}}} {
             dict set values $key $parsed
             dict set given $key $value
         }
+
+        # every parameter given
         foreach key [dict get $known $kind] {
             if {![dict exists $values $key]} {
                 ::dewmoc::refuse "$where: $name has no $key"
             }
         }
+
+        # one instance, positive sizes
         if {[dict get $values m] != 1} {
             ::dewmoc::refuse "$where: $name has m = [dict get $values m]; the tool reads single instances only"
         }
@@ -140,7 +151,7 @@ proc ::dewmoc::circuit::read_netlist {path {written_name {}}} {
             }
         }
 
-        # sizes in um, rounded to the picometre so that 30u reads as the table length 30
+        # round to the picometre in um, so that 30u reads as the table length 30
         set device [dict create kind $kind w [expr {round([dict get $values w] * 1e12) / 1e6}] \
             l [expr {round([dict get $values l] * 1e12) / 1e6}]]
         if {$kind in {sg13_hv_nmos sg13_hv_pmos}} {
@@ -157,6 +168,8 @@ proc ::dewmoc::circuit::read_netlist {path {written_name {}}} {
             dict set written $name $key [dict get $given $key]
         }
     }
+
+    # whole topology present
     if {!$found} {
         ::dewmoc::refuse "netlist $path has no .subckt miller_opamp"
     }
@@ -168,7 +181,7 @@ proc ::dewmoc::circuit::read_netlist {path {written_name {}}} {
     return $design
 }
 
-# the tables' temperature for a corner's, which must be one of the three swept
+# snap to a swept temperature
 proc ::dewmoc::circuit::table_temp {temp} {
     foreach known {-40 27 125} {
         if {abs($temp - $known) < 1e-6} {
@@ -178,7 +191,7 @@ proc ::dewmoc::circuit::table_temp {temp} {
     ::dewmoc::refuse "the device tables hold -40, 27 and 125 C, not $temp C"
 }
 
-# drain current of an instance at its terminal voltages (magnitudes for pmos)
+# drain current, magnitudes for pmos
 proc ::dewmoc::circuit::current {state name vgs vds {vsb 0.0}} {
     set device [dict get $state design $name]
     dict with device {}
@@ -198,7 +211,7 @@ proc ::dewmoc::circuit::gate_voltage {state name id vds {vsb 0.0}} {
     ::dewmoc::tables::vgs_for $kind [dict get $state process] [dict get $state temp] $l [expr {$id / $w}] $vds $vsb
 }
 
-# a diode-connected device, vds = vgs
+# diode, iterating vds = vgs
 proc ::dewmoc::circuit::diode_voltage {state name id {vsb 0.0}} {
     set voltage 1.0
     for {set step 0} {$step < 50} {incr step} {
@@ -211,7 +224,7 @@ proc ::dewmoc::circuit::diode_voltage {state name id {vsb 0.0}} {
     ::dewmoc::refuse "the diode $name at [format %.4g $id] A did not settle in 50 steps"
 }
 
-# constant-gm core: XMN1 diode, XMN2 four times wider over XRB, XMP1 and XMP2 mirroring
+# constant-gm core at a trial branch current; residual is XMP1's current less XMN1's, zero at the operating point
 proc ::dewmoc::circuit::core_residual {state current} {
     set vdd [dict get $state vdd]
     set source [expr {$current * [dict get $state rb]}]
@@ -226,7 +239,7 @@ proc ::dewmoc::circuit::core_residual {state current} {
         src $source vsg $vsg mirror_current $supplied
 }
 
-# start-up leg at the core's state: XMS3 pulls su up against XMS2, and XMS1 leaks from pbias at that su
+# leak of the start-up leg
 proc ::dewmoc::circuit::startup_leg {state nbias pbias} {
     set vdd [dict get $state vdd]
     set lowest 0.1
@@ -235,7 +248,7 @@ proc ::dewmoc::circuit::startup_leg {state nbias pbias} {
               - [::dewmoc::circuit::current $state XMS2 $nbias $su]}
     }} $state $nbias $vdd]
 
-    # below the tables' lowest drain voltage su is taken there, which overstates the leak
+    # su is clamped at the tables' lowest drain voltage, which overstates the leak
     if {[{*}$surplus $lowest] <= 0} {
         set su $lowest
     } else {
@@ -244,6 +257,7 @@ proc ::dewmoc::circuit::startup_leg {state nbias pbias} {
         if {[{*}$surplus $high] > 0} {
             set su $high
         } else {
+            # bisection on su
             while {$high - $low > 1e-5} {
                 set middle [expr {0.5 * ($low + $high)}]
                 if {[{*}$surplus $middle] > 0} {
@@ -258,8 +272,7 @@ proc ::dewmoc::circuit::startup_leg {state nbias pbias} {
     dict create su $su pullup [current $state XMS3 $vdd [expr {$vdd - $su}]] leak [current $state XMS1 $su $pbias]
 }
 
-# the core with the start-up leg's leak into pbias, which matters where XMS3 is strong against XMS2; su is a
-# high-gain node, so the leak is found by bisection on its logarithm rather than by plain steps
+# core with the start-up leg's leak into pbias, which matters where XMS3 is strong against XMS2
 proc ::dewmoc::circuit::solve_biased_core {state} {
     set excess [list apply {{state leak} {
         dict set state leak $leak
@@ -267,10 +280,14 @@ proc ::dewmoc::circuit::solve_biased_core {state} {
         set leg [::dewmoc::circuit::startup_leg $state [dict get $core nbias] [dict get $core pbias]]
         list [expr {[dict get $leg leak] - $leak}] [dict merge $core $leg [dict create leak $leak]]
     }} $state]
+
+    # leak negligible
     lassign [{*}$excess 0.0] surplus core
     if {$surplus <= 1e-4 * [dict get $core current]} {
         return [dict replace $core leak $surplus]
     }
+
+    # bisect on the logarithm of the leak rather than stepping, because su is a high-gain node
     set high $surplus
     set low [expr {1e-6 * [dict get $core current]}]
     lassign [{*}$excess $low] surplus core
@@ -293,7 +310,7 @@ proc ::dewmoc::circuit::solve_biased_core {state} {
 }
 
 proc ::dewmoc::circuit::solve_core {state} {
-    # well under the design current, yet above the leakage of a hot, fast diode
+    # start well under the design current, yet above the leakage of a hot, fast diode
     set low 1e-7
     if {[catch {core_residual $state $low} first]} {
         ::dewmoc::refuse "bias core: no table point at [format %.3g $low] A ($first)"
@@ -301,6 +318,8 @@ proc ::dewmoc::circuit::solve_core {state} {
     if {[dict get $first residual] <= 0} {
         ::dewmoc::refuse "bias core: the mirror supplies less than XMN1 sinks even at [format %.3g $low] A, so there is no constant-gm state"
     }
+
+    # bracket in steps of four
     set high $low
     while 1 {
         set high [expr {$high * 4.0}]
@@ -315,6 +334,7 @@ proc ::dewmoc::circuit::solve_core {state} {
         }
         set low $high
     }
+
     # false position on the logarithm of the current, with the Illinois halving so that neither end stalls
     set flow [dict get $first residual]
     set fhigh [dict get $result residual]
@@ -356,8 +376,9 @@ proc ::dewmoc::circuit::solve_core {state} {
     core_residual $state [expr {sqrt($low * $high)}]
 }
 
-# operating point and small-signal model of the follower at vcm, at one corner
+# follower at vcm, one corner
 proc ::dewmoc::circuit::evaluate {design corner} {
+    # corner conditions
     set process [dict get $corner process]
     set temp [table_temp [dict get $corner temp]]
     set vdd [expr {double([dict get $corner vdd])}]
@@ -367,6 +388,7 @@ proc ::dewmoc::circuit::evaluate {design corner} {
     set cap [dict get $corner cap]
     set temperature [dict get $corner temp]
 
+    # passives at the corner
     set rb [::dewmoc::passives::resistance $res $temperature \
         [dict get $design XRB w] [dict get $design XRB l] [dict get $design XRB b]]
     set rz [::dewmoc::passives::resistance $res $temperature \
@@ -379,11 +401,11 @@ proc ::dewmoc::circuit::evaluate {design corner} {
     set vsg_bias [dict get $core vsg]
     set pbias [dict get $core pbias]
 
-    # second stage, OUT held at vcm by the follower
+    # second stage, OUT at vcm
     set second [current $state XMP6 $vsg_bias [expr {$vdd - $vcm}]]
     set n1 [gate_voltage $state XMN5 $second $vcm]
 
-    # first stage, the tail and the pair solved together
+    # tail and pair together
     set tail [expr {$vcm + 1.0}]
     set settled 0
     for {set step 0} {$step < 100} {incr step} {
@@ -399,15 +421,17 @@ proc ::dewmoc::circuit::evaluate {design corner} {
             set settled 1
             break
         }
-        # the tail current and the pair's gate voltage move little with the tail, so the plain step contracts fast
         set tail $next
     }
     if {!$settled} {
         ::dewmoc::refuse "corner [dict get $corner name]: the tail node did not settle in 100 steps"
     }
+
+    # mirror node
     set mir [diode_voltage $state XMN3 $half]
     dict set state mir $mir
 
+    # supply current
     set startup [dict get $core pullup]
     set idd [expr {[dict get $core current] + [dict get $core leak] + [dict get $core mirror_current] + $tail_current
                    + $second + $startup}]
@@ -422,6 +446,7 @@ proc ::dewmoc::circuit::evaluate {design corner} {
 
     lassign [model [dict create XMP4 $p4 XMP5 $p5 XMN3 $n3 XMN4 $n4 XMN5 $n5 XMP6 $p6] $cc $rz $cload] params stage
 
+    # roots and first-stage figures
     set exact [::dewmoc::twonode::exact $params]
     set p3 [point $state XMP3 $vsg_bias [expr {$vdd - $tail}]]
     set first [first_stage $state $vcm $vsg_bias $p3 $p4 $p5 $n3 $n4]
@@ -438,18 +463,20 @@ proc ::dewmoc::circuit::evaluate {design corner} {
         separation [::dewmoc::twonode::separation $params]
 }
 
-# the two-node params and the first stage's transfer from the small-signal points of the stages' devices
+# two-node params, first-stage transfer
 proc ::dewmoc::circuit::model {points cc rz cload} {
     foreach {variable name} {p4 XMP4 p5 XMP5 n3 XMN3 n4 XMN4 n5 XMN5 p6 XMP6} {
         set $variable [dict get $points $name]
     }
+
+    # two-node params
     set gm1 [expr {0.5 * ([dict get $p4 gm] + [dict get $p5 gm])}]
     set go1 [expr {[dict get $p5 gds] + [dict get $n4 gds]}]
     set gm2 [dict get $n5 gm]
     set go2 [expr {[dict get $n5 gds] + [dict get $p6 gds]}]
     set c1 [expr {[dict get $n5 cgg] - [dict get $n5 cgd] + [dict get $p5 cgd] + [dict get $p5 cjd]
                   + [dict get $n4 cgd] + [dict get $n4 cjd]}]
-    # INN's gate loads OUT through the probe, with its source and body half following it
+    # INN's gate loads OUT through the probe at half its capacitance, because its source and body follow halfway
     set cl [expr {$cload + [dict get $n5 cjd] + [dict get $p6 cjd] + [dict get $p6 cgd]
                   + 0.5 * ([dict get $p4 cgg] + [dict get $p4 cgd])}]
     set params [dict create gm1 $gm1 gm2 $gm2 go1 $go1 go2 $go2 c1 $c1 cl $cl \
@@ -459,7 +486,7 @@ proc ::dewmoc::circuit::model {points cc rz cload} {
     set mirror [expr {[dict get $n3 cgg] - [dict get $n3 cgd] - [dict get $n3 cdg] + [dict get $n3 cjd]
                       + [dict get $n4 cgg] + [dict get $p4 cgd] + [dict get $p4 cjd]}]
 
-    # the pair's gate-source voltages are half the input; XMP4's overlap sees all of INN, XMP5's gate is held
+    # the pair's gate-source voltages are half the input, XMP4's overlap sees all of INN and XMP5's gate is held
     set stage [::dewmoc::twonode::first_stage \
         [dict get $p4 gm] [expr {[dict get $p4 cdg] + 2 * [dict get $p4 cgd]}] \
         [dict get $p5 gm] [dict get $p5 cdg] \
@@ -468,13 +495,16 @@ proc ::dewmoc::circuit::model {points cc rz cload} {
     list $params $stage
 }
 
-# offset of the follower at input vin without mismatch: the driver sets n1, the tail and the pair settle, and
-# the surplus current into n1 pulls OUT down until INN takes it back; residual is the pair's current less the
-# tail's at the last newton step, whose currents the offset uses
+# systematic offset at input vin, where the surplus current into n1 pulls OUT down until INN takes it back;
+# residual is the pair's current less the tail's at the last newton step, whose currents the offset uses
 proc ::dewmoc::circuit::follower_offset {state vin vsg_bias} {
     set vdd [dict get $state vdd]
+
+    # driver sets n1
     set second [current $state XMP6 $vsg_bias [expr {$vdd - $vin}]]
     set n1 [gate_voltage $state XMN5 $second $vin]
+
+    # tail and mirror settle
     set tail [expr {$vin + 1.0}]
     set mir [dict get $state mir]
     set settled 0
@@ -507,13 +537,15 @@ proc ::dewmoc::circuit::follower_offset {state vin vsg_bias} {
     if {!$settled} {
         ::dewmoc::refuse "the first stage did not settle in 100 steps at an input of [format %.3f $vin] V"
     }
+
+    # offset from the surplus into n1
     set residual $surplus
     set surplus [expr {[dict get $p5 id] - [current $state XMN4 $mir $n1]}]
     set gm1 [expr {0.5 * ([dict get $p4 gm] + [dict get $p5 gm])}]
     dict create offset [expr {-$surplus / $gm1}] tail $tail mir $mir n1 $n1 residual $residual
 }
 
-# the first stage's dc figures at vcm: systematic offset and common-mode rejection
+# offset and cmrr at vcm
 proc ::dewmoc::circuit::first_stage {state vcm vsg_bias p3 p4 p5 n3 n4} {
     set offset [dict get [follower_offset $state $vcm $vsg_bias] offset]
 
@@ -524,8 +556,7 @@ proc ::dewmoc::circuit::first_stage {state vcm vsg_bias p3 p4 p5 n3 n4} {
     dict create offset $offset rejection [expr {1.0 / ($through + $tail_part)}]
 }
 
-# why an input is outside the range: gain, where the error passes 0.1 percent, or tables, where the first stage
-# leaves the device tables (the tail's drain under 0.1 V), so that the edge found is only a bound
+# gain, tables (first stage off the device tables) or empty inside the range; a tables edge is only a bound
 proc ::dewmoc::circuit::range_cause {error_at vin} {
     if {[catch {{*}$error_at $vin} error options]} {
         ::dewmoc::report::refusal $error $options
@@ -534,24 +565,29 @@ proc ::dewmoc::circuit::range_cause {error_at vin} {
     expr {$error > 1e-3 ? "gain" : ""}
 }
 
-# the follower's input range: the inputs either side of vcm where the gain error, d offset / d input, reaches
-# 0.1 percent; coarse steps outward, then bisection to 1 mV
+# inputs either side of vcm where the gain error, d offset / d input, reaches 0.1 percent
 proc ::dewmoc::circuit::input_range {design corner} {
     set evaluation [evaluate $design $corner]
     set state [dict get $evaluation state]
     set vcm [expr {double([dict get $corner params vcm])}]
     set vsg_bias [dict get $evaluation vsg_bias]
+
+    # gain error by central difference
     set half 0.002
     set error_at [list apply {{state vsg_bias half vin} {
         set low [dict get [::dewmoc::circuit::follower_offset $state [expr {$vin - $half}] $vsg_bias] offset]
         set high [dict get [::dewmoc::circuit::follower_offset $state [expr {$vin + $half}] $vsg_bias] offset]
         expr {abs($high - $low) / (2 * $half)}
     }} $state $vsg_bias $half]
+
+    # no range if vcm fails
     if {[{*}$error_at $vcm] > 1e-3} {
         return [dict create]
     }
+
     set result [dict create]
     foreach {name direction limit} [list low -1 0.05 high 1 [expr {[dict get $state vdd] - 0.3}]] {
+        # 50 mV steps outward
         set good $vcm
         set bad {}
         for {set vin [expr {$vcm + $direction * 0.05}]} {$direction * ($limit - $vin) >= 0} {set vin [expr {$vin + $direction * 0.05}]} {
@@ -565,6 +601,8 @@ proc ::dewmoc::circuit::input_range {design corner} {
         if {$bad eq {}} {
             ::dewmoc::refuse "corner [dict get $corner name]: the gain error stays under 0.1 percent out to [format %.2f $limit] V"
         }
+
+        # bisection to 1 mV
         while {abs($bad - $good) > 0.001} {
             set middle [expr {0.5 * ($good + $bad)}]
             set found [range_cause $error_at $middle]
@@ -581,8 +619,7 @@ proc ::dewmoc::circuit::input_range {design corner} {
     return $result
 }
 
-# the design as a fault would leave it, for the tool's what-if prediction: Cc at half its area, or the second
-# stage at half its width
+# design as a fault leaves it
 proc ::dewmoc::circuit::variant {design fault} {
     switch -- $fault {
         cc_area_halved {

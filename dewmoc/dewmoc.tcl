@@ -5,12 +5,12 @@ namespace eval ::dewmoc {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# errors that a user can act on carry this code, so the command line prints them without a trace
+# user errors carry this code, and the command line prints them without a stack trace
 proc ::dewmoc::refuse {message} {
     return -code error -errorcode {DEWMOC REFUSED} $message
 }
 
-# a file of entries, one a line with its values, # for comments; every entry once, every value a positive number
+# one entry a line with its values, # starting a comment; every entry once, every value positive
 proc ::dewmoc::entries {path what entries} {
     if {![file readable $path]} {
         refuse "$what $path cannot be read"
@@ -18,6 +18,8 @@ proc ::dewmoc::entries {path what entries} {
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
+
+    # entries line by line
     set result [dict create]
     set number 0
     foreach line $lines {
@@ -43,6 +45,8 @@ proc ::dewmoc::entries {path what entries} {
         }
         dict set result $name $rest
     }
+
+    # every entry given
     foreach name [dict keys $entries] {
         if {![dict exists $result $name]} {
             refuse "$what $path has no $name"
@@ -51,6 +55,7 @@ proc ::dewmoc::entries {path what entries} {
     return $result
 }
 
+# load the parts
 foreach part {sizes spec tables passives twonode circuit budget report proof size pages xschem} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -3,7 +3,7 @@ namespace eval ::dewmoc::pages {
     variable config signoff/miller_opamp.toml
     variable header {Row Limit Worst Unit Where Least Greatest Status}
 
-    # corner table: figure, heading, format and how the tool's figure stands beside the bench's
+    # corner table columns
     variable columns {
         op.idd_ua          {idd uA}        %.1f  {compared relative 0.10 %+.1f}
         loop.gain_db       {gain dB}       %.2f  {compared absolute 1.0 %+.2f}
@@ -18,7 +18,7 @@ namespace eval ::dewmoc::pages {
     }
     variable corner_benches {op loop offset psrr startup cmrr}
 
-    # proof: figure, heading, format, reference and how a disagreement is shown
+    # proof page columns
     variable proof_columns {
         p1    {p1 rad/s}    %.4g  .pz    percent
         p2    {p2 rad/s}    %.4g  .pz    percent
@@ -27,15 +27,17 @@ namespace eval ::dewmoc::pages {
         pm    {pm deg}      %.1f  bench  degrees
     }
     variable proof_corners {tt ss_2v7_125 ss_3v6_125_rcfast}
+
+    # netlists and their labels
     variable proof_designs {
         netlist/miller_opamp.spice       signed-off
         tests/cases/hand_design.spice    hand
     }
 }
 
-# an rst simple table whose header groups columns under a spanning heading, or has one line when the sole
-# group's heading is empty
+# rst simple table, groups of columns under spanning headings; a sole group with no heading gets one header line
 proc ::dewmoc::pages::table {groups rows} {
+    # column widths
     set widths {}
     foreach {heading subheadings} $groups {
         foreach subheading $subheadings {
@@ -52,6 +54,8 @@ proc ::dewmoc::pages::table {groups rows} {
             incr index
         }
     }
+
+    # room for long headings
     set first 0
     foreach {heading subheadings} $groups {
         set last [expr {$first + [llength $subheadings] - 1}]
@@ -62,6 +66,7 @@ proc ::dewmoc::pages::table {groups rows} {
         set first [expr {$last + 1}]
     }
 
+    # header lines
     set border [join [lmap width $widths {string repeat = $width}] "  "]
     set top {}
     set spans {}
@@ -82,6 +87,8 @@ proc ::dewmoc::pages::table {groups rows} {
     if {[llength $groups] == 2 && [lindex $groups 0] eq {}} {
         set lines [list $border [string trimright [join $below "  "]] $border]
     }
+
+    # body
     foreach row $rows {
         lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] "  "]]
     }
@@ -102,7 +109,7 @@ proc ::dewmoc::pages::write {path text} {
     ::dewmoc::proof::write $path $text
 }
 
-# the benches run beside signoff's table, each with the kinds of run it holds: at a corner, over samples
+# bench runs by kind
 proc ::dewmoc::pages::signoff_runs {folder} {
     set runs [dict create]
     foreach bench [glob -nocomplain -types d -tails -directory $folder *] {
@@ -113,7 +120,7 @@ proc ::dewmoc::pages::signoff_runs {folder} {
     return $runs
 }
 
-# the bounds of a Limit cell, such as 'at least -0.5, at most 0.5', as min and max
+# a Limit cell such as 'at least -0.5, at most 0.5' as min and max, or empty when it does not read
 proc ::dewmoc::pages::limit_bounds {text} {
     set bounds [dict create]
     foreach part [split $text ,] {
@@ -126,10 +133,10 @@ proc ::dewmoc::pages::limit_bounds {text} {
     return $bounds
 }
 
-# a row's cells against its specification row: the limit and unit as specified, figures that read as numbers
-# where it was measured and no figure where it was not
 proc ::dewmoc::pages::check_signoff_row {row wanted where} {
     set name [dict get $wanted name]
+
+    # limit and unit as specified
     set bounds [limit_bounds [dict get $row limit]]
     if {$bounds eq {}} {
         ::dewmoc::refuse "$where: row $name has the limit '[dict get $row limit]', which does not read as at least or at most a number"
@@ -151,6 +158,7 @@ proc ::dewmoc::pages::check_signoff_row {row wanted where} {
         ::dewmoc::refuse "$where: row $name has the unit '[dict get $row unit]', not the specification's '$unit'"
     }
 
+    # figures only where measured
     if {![regexp {^(met|missed|not measured)(?: |$)} [dict get $row status] -> verdict]} {
         ::dewmoc::refuse "$where: row $name has the status '[dict get $row status]', not met, missed or not measured"
     }
@@ -170,8 +178,7 @@ proc ::dewmoc::pages::check_signoff_row {row wanted where} {
     }
 }
 
-# the rows of the spec/table.md that signoff sim writes, each as a dict by the table's own headings, with the
-# name and figure of the specification's row whose about text the Row cell holds
+# signoff's table rows as dicts by heading, each with its specification row's name and figure
 proc ::dewmoc::pages::signoff_table {path spec} {
     variable header
     if {![file readable $path]} {
@@ -181,7 +188,8 @@ proc ::dewmoc::pages::signoff_table {path spec} {
     if {[dict size $runs] == 0} {
         ::dewmoc::refuse "signoff's table $path has no bench run beside it, so its rows cannot be held to the run"
     }
-    # rows of the benches that ran, a sampled row only where samples ran
+
+    # rows the runs should give
     set names [dict create]
     set expected {}
     foreach row [dict get $spec spec] {
@@ -199,6 +207,7 @@ proc ::dewmoc::pages::signoff_table {path spec} {
         }
     }
 
+    # table lines
     set handle [open $path]
     set lines [split [string trimright [read $handle] \n] \n]
     close $handle
@@ -213,6 +222,8 @@ proc ::dewmoc::pages::signoff_table {path spec} {
         if {[llength $cells] != [llength $header]} {
             ::dewmoc::refuse "$path line $number has [llength $cells] cells, not [llength $header]: $line"
         }
+
+        # heading and its rule
         if {$number == 1} {
             if {$cells ne $header} {
                 ::dewmoc::refuse "$path begins with '$line', not the heading [join $header { | }]"
@@ -225,6 +236,8 @@ proc ::dewmoc::pages::signoff_table {path spec} {
             }
             continue
         }
+
+        # row against the specification
         set row [dict create]
         foreach key $header cell $cells {
             dict set row [string tolower $key] $cell
@@ -253,8 +266,8 @@ proc ::dewmoc::pages::signoff_table {path spec} {
         ::dewmoc::refuse "$path holds no row"
     }
 
-    # signoff writes every row of each bench it ran, measured or not, and a table cut short would read as a
-    # shorter specification
+    # refuse a table with rows missing, because signoff writes every row of each bench it ran, measured or not,
+    # and a table cut short would read as a shorter specification
     set written [lmap row $rows {dict get $row name}]
     set missing {}
     dict for {name bench} $expected {
@@ -268,7 +281,7 @@ proc ::dewmoc::pages::signoff_table {path spec} {
     return $rows
 }
 
-# signoff's own rows as an rst table: worst, where and status as it wrote them
+# signoff's rows as written
 proc ::dewmoc::pages::signoff_rows {rows} {
     set groups [list {} {row limit worst where status}]
     set cells {}
@@ -283,7 +296,7 @@ proc ::dewmoc::pages::signoff_rows {rows} {
     table $groups $cells
 }
 
-# one signoff sim run in a fresh folder, its printout kept beside it as DIR.out
+# one fresh signoff sim run
 proc ::dewmoc::pages::simulate {dir netlist corners samples benches jobs} {
     variable config
     file delete -force $dir $dir.out
@@ -292,7 +305,7 @@ proc ::dewmoc::pages::simulate {dir netlist corners samples benches jobs} {
         --samples $samples -j $jobs --out $dir -D schematic=[file normalize $netlist]]
     set status [catch {exec {*}$command 2>@1} text options]
     write $dir.out $text\n
-    # signoff sim ends with status 1 on a missed row, which its own table shows
+    # accept exit status 1, which signoff sim gives for a missed row that its own table shows
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1} {
@@ -302,7 +315,7 @@ proc ::dewmoc::pages::simulate {dir netlist corners samples benches jobs} {
     return $text
 }
 
-# the bench's last word on a run, to say why a figure is missing
+# why a figure is missing
 proc ::dewmoc::pages::bench_reason {dir bench corner} {
     set log [file join $dir spec $bench $corner run.log]
     if {![file readable $log]} {
@@ -315,8 +328,7 @@ proc ::dewmoc::pages::bench_reason {dir bench corner} {
     return "[lindex $said end] (see $log)"
 }
 
-# the tool's figures of a netlist at every corner, and the input ranges it declined, each with its reason;
-# a netlist it cannot read or a corner it cannot evaluate is refused
+# tool figures at every corner, and the declined input ranges with their reasons
 proc ::dewmoc::pages::tool_figures {netlist spec} {
     set result [dict create]
     set refusals {}
@@ -327,6 +339,8 @@ proc ::dewmoc::pages::tool_figures {netlist spec} {
             ::dewmoc::refuse "the tool cannot evaluate $netlist at $name: [::dewmoc::report::refusal $evaluation $options]"
         }
         set figures [::dewmoc::report::figures $evaluation]
+
+        # range edges, a table bound marked < or >
         if {[catch {::dewmoc::circuit::input_range $design $corner} range options]} {
             lappend refusals "the input range at $name: [::dewmoc::report::refusal $range $options]"
             set range [dict create refused 1]
@@ -341,6 +355,8 @@ proc ::dewmoc::pages::tool_figures {netlist spec} {
                 dict set figures cmrr.range_${side}_v none
             }
         }
+
+        # offset sigma at tt
         if {$name eq "tt"} {
             dict set figures offset.sigma_mv [expr {[::dewmoc::size::offset_sigma $design $evaluation] * 1e3}]
         }
@@ -349,9 +365,11 @@ proc ::dewmoc::pages::tool_figures {netlist spec} {
     list $result $refusals
 }
 
-# the tool's figures beside the bench's at every corner, for one netlist
+# tool beside bench, one netlist
 proc ::dewmoc::pages::corner_rows {spec tool bench} {
     variable columns
+
+    # column groups
     set groups [list .. corner]
     foreach {figure heading format kind} $columns {
         switch -- [lindex $kind 0] {
@@ -368,6 +386,7 @@ proc ::dewmoc::pages::corner_rows {spec tool bench} {
         }
     }
 
+    # one row a corner
     set rows {}
     foreach corner [::dewmoc::spec::corners $spec] {
         set name [dict get $corner name]
@@ -530,7 +549,7 @@ proc ::dewmoc::pages::corners {netlists output jobs command} {
     write $output [join [linsert $sections 0 $intro] "\n\n"]\n
 }
 
-# a root as its real part, or re+im j for a complex one
+# root as text
 proc ::dewmoc::pages::root_text {root format} {
     if {$root eq {}} {
         return none
@@ -564,15 +583,18 @@ proc ::dewmoc::pages::disagreement_text {verdict how} {
     return $text
 }
 
-# the transistor proof page; returns the count of figures outside their tolerance
+# transistor proof page; returns the count of figures outside their tolerance
 proc ::dewmoc::pages::proof {output command} {
     variable limits
     variable proof_columns
     variable proof_corners
     variable proof_designs
     set folder build/proof
+
+    # one thread per ngspice run
     set ::env(OMP_NUM_THREADS) 1
 
+    # netlists and spec
     foreach {netlist label} $proof_designs {
         if {![file readable $netlist]} {
             ::dewmoc::refuse "netlist $netlist cannot be read"
@@ -615,7 +637,7 @@ proc ::dewmoc::pages::proof {output command} {
     }
     set worst [table $groups $rows]
 
-    # the figures beside each other
+    # figures side by side
     set groups [list .. {design corner}]
     foreach {figure heading format reference how} $proof_columns {
         lappend groups $heading [list tool op $reference]
@@ -636,6 +658,7 @@ proc ::dewmoc::pages::proof {output command} {
     }
     set figures [table $groups $rows]
 
+    # page text
     set verdict "Every figure lies within its tolerance at the three corners for both designs."
     if {$misses} {
         set verdict "$misses figures lie outside their tolerance, marked with *."
