@@ -586,5 +586,76 @@ test tables_drain_area_kit {drain_area gives the ad of the kit's subckt for odd 
     set misses
 } -result {}
 
+test tables_unreadable_file {a table path that is a folder is refused as unreadable} -body {
+    set dir [scratch tables_unreadable]
+    file mkdir [file join $dir sg13_hv_nmos tt_27.tsv.gz]
+    ::tables_test::use $dir
+    ::tables_test::refusal {::dewmoc::tables::lengths sg13_hv_nmos tt 27}
+} -cleanup {
+    ::tables_test::use $::tables_test::committed
+} -match glob -result [list {DEWMOC REFUSED} "table [file join $::root build tests tool tables_unreadable sg13_hv_nmos tt_27.tsv.gz] cannot be read: *"]
+
+# the small table has its title on line 1, reference 2, columns 3, cgbov_f cfr_f cfrd_f 4 to 6 and rows 7 to 10;
+# the cases with two faults hold the order in which the checks run
+test tables_header_faults {a small table with a faulty header, row or grid is refused with its path and line} -body {
+    set dir [::tables_test::small_table tables_header_faults]
+    ::tables_test::use $dir
+    set path [file join $dir sg13_hv_nmos tt_27.tsv.gz]
+    set lines [::tables_test::gz_lines $path]
+    set crlf "[lindex $lines 7]\r"
+    set variants [list \
+        reference_width [lreplace $lines 1 1 "# reference w_um 0 ng 1"] \
+        reference_fingers [lreplace $lines 1 1 "# reference w_um 1 ng 1.5"] \
+        reference_short [lreplace $lines 1 1 "# reference w_um 1"] \
+        reference_name [lreplace $lines 1 1 "# reference l_um 1 ng 1"] \
+        no_reference [lreplace $lines 1 1] \
+        no_columns [lreplace $lines 2 2] \
+        no_columns_or_reference [lreplace $lines 1 2] \
+        reference_and_columns [lreplace $lines 1 2 "# reference w_um 0 ng 1"] \
+        odd_pairs [lreplace $lines 4 4 "# cfr_f 1"] \
+        no_pairs [lreplace $lines 4 4 "# cfr_f"] \
+        pair_word [lreplace $lines 4 4 "# cfr_f 1 abc"] \
+        constant_length [lreplace $lines 4 4 "# cfr_f 2 0"] \
+        header_only [lrange $lines 0 5] \
+        crlf_row [lreplace $lines 7 7 $crlf] \
+        vgs_repeated [lreplace $lines 9 9 [lreplace [lindex $lines 9] 3 3 2.0]] \
+        vgs_falling [lreplace $lines 8 9 [lindex $lines 9] [lindex $lines 8]] \
+        no_overlap_and_word [lreplace [lreplace $lines 8 8 [lreplace [lindex $lines 8] 5 5 abc]] 3 3]]
+    set results {}
+    foreach {name text} $variants {
+        ::tables_test::write_gz $path $text
+        ::dewmoc::tables::forget
+        lappend results $name [::tables_test::refusal {::dewmoc::tables::lengths sg13_hv_nmos tt 27}]
+    }
+    set refused [list DEWMOC REFUSED]
+    set expected [list \
+        reference_width [list $refused "table $path line 2: '# reference w_um 0 ng 1' is not '# reference w_um W ng NG'"] \
+        reference_fingers [list $refused "table $path line 2: '# reference w_um 1 ng 1.5' is not '# reference w_um W ng NG'"] \
+        reference_short [list $refused "table $path line 2: '# reference w_um 1' is not '# reference w_um W ng NG'"] \
+        reference_name [list $refused "table $path line 2: '# reference l_um 1 ng 1' is not '# reference w_um W ng NG'"] \
+        no_reference [list $refused "table $path: header has no '# reference' line"] \
+        no_columns [list $refused "table $path: header has no '# columns' line"] \
+        no_columns_or_reference [list $refused "table $path: header has no '# columns' line"] \
+        reference_and_columns [list $refused "table $path line 2: '# reference w_um 0 ng 1' is not '# reference w_um W ng NG'"] \
+        odd_pairs [list $refused "table $path line 5: cfr_f does not hold pairs of l_um and value"] \
+        no_pairs [list $refused "table $path line 5: cfr_f does not hold pairs of l_um and value"] \
+        pair_word [list $refused "table $path line 5: cfr_f holds 'abc', not a number"] \
+        constant_length [list $refused "table $path: cfr_f has no value for l_um 1.0"] \
+        header_only [list $refused "table $path: no rows after the header"] \
+        crlf_row [list $refused "table $path line 8: '$crlf' is not a row"] \
+        vgs_repeated [list $refused "table $path: vgs values 0.0 1.0 2.0 2.0 do not rise"] \
+        vgs_falling [list $refused "table $path: vgs values 0.0 1.0 3.0 2.0 do not rise"] \
+        no_overlap_and_word [list $refused "table $path: header has no '# cgbov_f' line"]]
+    set misses {}
+    foreach {name result} $results {
+        if {$result ne [dict get $expected $name]} {
+            lappend misses "$name: $result"
+        }
+    }
+    set misses
+} -cleanup {
+    ::tables_test::use $::tables_test::committed
+} -result {}
+
 ::tables_test::use $::tables_test::committed
 cleanupTests
