@@ -52,9 +52,17 @@ proc ::dewmoc::tables::table {device process temp} {
 }
 
 proc ::dewmoc::tables::read_table {path} {
-    variable columns
-    variable per_finger
-    variable row
+    set text [read_text $path]
+    set header [read_header $path $text]
+    set first [dict get $header first]
+    set values [read_rows $path [string range $text [dict get $header start] end] $first]
+    set grid [find_grid $path $values]
+    check_grid $path $values $first $grid
+    set constants [finger_constants $path [dict get $header finger] [dict get $grid lengths]]
+    dict create path $path reference [dict get $header reference] {*}$grid constants $constants values $values
+}
+
+proc ::dewmoc::tables::read_text {path} {
     if {![file exists $path]} {
         ::dewmoc::refuse "no table $path (char/all writes sf and fs at 27 C only)"
     }
@@ -68,8 +76,13 @@ proc ::dewmoc::tables::read_table {path} {
     if {[catch {zlib gunzip $data} text]} {
         ::dewmoc::refuse "table $path is not a complete gzip file: $text"
     }
+    return $text
+}
 
-    # header
+# header fields, with its line count (first) and the offset where the rows start (start)
+proc ::dewmoc::tables::read_header {path text} {
+    variable columns
+    variable per_finger
     set reference {}
     set finger {}
     set seen_columns 0
@@ -126,9 +139,13 @@ proc ::dewmoc::tables::read_table {path} {
             ::dewmoc::refuse "table $path: header has no '# $name' line"
         }
     }
+    dict create reference $reference finger $finger first $first start $start
+}
 
-    # rows, as one flat list
-    set body [string range $text $start end]
+# rows as one flat list
+proc ::dewmoc::tables::read_rows {path body first} {
+    variable columns
+    variable row
     if {![regexp "^(?:$row\n)*(?:$row)?\$" $body]} {
         set line_number $first
         foreach line [split $body \n] {
@@ -144,8 +161,14 @@ proc ::dewmoc::tables::read_table {path} {
     if {$count == 0} {
         ::dewmoc::refuse "table $path: no rows after the header"
     }
+    return $values
+}
 
-    # grid, in the order l_um, vsb, vds, vgs
+# grid axes from the first rows, in the order l_um, vsb, vds, vgs
+proc ::dewmoc::tables::find_grid {path values} {
+    variable columns
+    set stride [llength $columns]
+    set count [expr {[llength $values] / $stride}]
     set gates {}
     lassign $values l b d
     for {set r 0} {$r < $count} {incr r} {
@@ -195,6 +218,14 @@ proc ::dewmoc::tables::read_table {path} {
         ::dewmoc::refuse "table $path: $count rows, but the grid of [llength $lengths] l_um, $nb vsb, $nd vds\
             and $ng vgs needs $needed"
     }
+    dict create lengths $lengths bodies $bodies drains $drains gates $gates
+}
+
+# every row on its point of the grid, with a positive current
+proc ::dewmoc::tables::check_grid {path values first grid} {
+    variable columns
+    set stride [llength $columns]
+    dict with grid {}
     set at 0
     set r 0
     foreach l $lengths {
@@ -215,8 +246,11 @@ proc ::dewmoc::tables::read_table {path} {
             }
         }
     }
+}
 
-    # constants of one reference finger by length
+# constants of one reference finger by length
+proc ::dewmoc::tables::finger_constants {path finger lengths} {
+    variable per_finger
     set constants {}
     foreach name $per_finger {
         set list {}
@@ -234,9 +268,7 @@ proc ::dewmoc::tables::read_table {path} {
         }
         dict set constants $name $list
     }
-
-    dict create path $path reference $reference lengths $lengths bodies $bodies drains $drains gates $gates \
-        constants $constants values $values
+    return $constants
 }
 
 # reason a row is not a row of numbers
