@@ -1,5 +1,5 @@
 namespace eval ::dewmoc::size {
-    # every entry of a design file, with the number of values it takes
+    # design file entries
     variable entries {
         unit_current 1 finger_width 1 resistor_width 1
         unit_length 1 core_length 1 pair_length 1 mirror_length 1 driver_length 1
@@ -9,15 +9,19 @@ namespace eval ::dewmoc::size {
         ugf_target 1 pm_target 1 gain_target 1 idd_target 1 offset_sigma_target 1
         zero_ratio 1 cc_min 1 tail_units_max 1 second_units_min 1 second_units_max 1
     }
-    # corners where the search looks first; the others are checked at the end and join them if they bind
+
+    # corners searched first
     variable first_corners {ss_2v7_125 ss_3v6_125_rcfast ff_2v7_125}
+
+    # target units
     variable units {ugf_target MHz pm_target deg gain_target dB idd_target uA}
+
     variable pi [expr {acos(-1)}]
     variable cache
     array set cache {}
 }
 
-# a design file: one entry a line, name and values, # for comments
+# checked design file entries
 proc ::dewmoc::size::read {path} {
     variable entries
     set choices [::dewmoc::entries $path "design file" $entries]
@@ -33,14 +37,14 @@ proc ::dewmoc::size::read {path} {
     return $choices
 }
 
-# each target of the design file against its locked row: a target laxer than the limit is refused
+# targets against their locked rows
 proc ::dewmoc::size::targets {choices spec} {
     set result [dict create]
     foreach {entry figure bound scale} {
         ugf_target loop.ugf_mhz min 1 pm_target loop.pm_deg min 1 gain_target loop.gain_db min 1
         idd_target op.idd_ua max 1 offset_sigma_target offset.vos_mv max 1
     } {
-        # the offset figure names two rows; the target is the sigma's
+        # offset.vos_mv has two rows, and the target is held to the sigma one
         set row [expr {$figure eq "offset.vos_mv" ? [sigma_row $spec] : [::dewmoc::spec::row $spec $figure]}]
         set value [expr {double([dict get $choices $entry])}]
         set limit [dict get $row $bound]
@@ -79,8 +83,7 @@ proc ::dewmoc::size::mismatch {kind} {
     set cache(mismatch,$kind) $result
 }
 
-# predicted offset sigma of the follower at one corner's evaluation: threshold, current factor, width and length
-# of the pair and of the mirror, each pair of devices independent
+# predicted offset sigma in V
 proc ::dewmoc::size::offset_sigma {design evaluation} {
     set state [dict get $evaluation state]
     set params [dict get $evaluation params]
@@ -88,6 +91,8 @@ proc ::dewmoc::size::offset_sigma {design evaluation} {
     set half [expr {[dict get $evaluation currents tail] / 2}]
     set mir [dict get $evaluation voltages mir]
     set gm3 [dict get [::dewmoc::circuit::point $state XMN3 $mir $mir] gm]
+
+    # both matched pairs
     set sum 0.0
     foreach {name transfer} [list XMP5 1.0 XMN3 [expr {$gm3 / $gm1}]] {
         set device [dict get $design $name]
@@ -106,7 +111,7 @@ proc ::dewmoc::size::corner_list {spec names} {
     lmap name $names {::dewmoc::spec::corner $spec $name}
 }
 
-# the figures of a design at some corners, with the worst of each target; a corner the tool cannot solve is a miss
+# worst figure of each target over some corners, where a corner that cannot be solved is a miss
 proc ::dewmoc::size::judge {design spec corners targets} {
     set worst [dict create ugf_target inf pm_target inf gain_target inf idd_target 0.0]
     set where [dict create]
@@ -131,6 +136,8 @@ proc ::dewmoc::size::judge {design spec corners targets} {
             }
         }
     }
+
+    # missed targets
     set met 1
     set misses {}
     foreach entry {ugf_target pm_target gain_target idd_target} {
@@ -145,7 +152,7 @@ proc ::dewmoc::size::judge {design spec corners targets} {
     dict create met $met misses $misses worst $worst where $where evaluations $evaluations
 }
 
-# the devices for one choice of tail and second-stage units and one Cc
+# design for units and Cc
 proc ::dewmoc::size::build {choices spec tail_units second_units cc mirror} {
     dict with choices {}
     set budget [dict create branch_current $unit_current tail_current [expr {$tail_units * $unit_current}] \
@@ -159,23 +166,28 @@ proc ::dewmoc::size::build {choices spec tail_units second_units cc mirror} {
     snap [::dewmoc::budget::design $budget $spec]
 }
 
-# the mirror whose diode voltage at half the tail current equals the driver's gate voltage at its current, at tt;
-# the shortest table length from mirror_length up whose predicted offset sigma meets the target
+# mirror matched to the driver's gate voltage at tt, as width, length, fingers and sigma (mV)
 proc ::dewmoc::size::match_mirror {choices spec design targets} {
     set corner [::dewmoc::spec::corner $spec tt]
     set vcm [expr {double([dict get $corner params vcm])}]
     set state [dict create design $design process [dict get $corner process] \
         temp [::dewmoc::circuit::table_temp [dict get $corner temp]] vdd [dict get $corner vdd]]
+
+    # driver gate voltage
     set unit [dict get $choices unit_current]
     set half [expr {[dict get $design XMP3 ng] * $unit / 2.0}]
     set second [expr {[dict get $design XMP6 ng] * $unit}]
     set gate [::dewmoc::circuit::gate_voltage $state XMN5 $second $vcm]
+
+    # lengths from mirror_length up
     set lengths [lmap l [::dewmoc::tables::lengths sg13_hv_nmos [dict get $state process] [dict get $state temp]] {
         expr {$l >= [dict get $choices mirror_length] - 1e-9 ? $l : [continue]}
     }]
     if {[llength $lengths] == 0} {
         ::dewmoc::refuse "the device tables hold no nmos length of [dict get $choices mirror_length] um or more for the mirror"
     }
+
+    # shortest length that meets
     set target [dict get $targets offset_sigma_target value]
     set best {}
     foreach l $lengths {
@@ -206,10 +218,14 @@ proc ::dewmoc::size::place_cc {choices spec corners targets tail_units second_un
     set floor [expr {[dict get $choices cc_min] * 1e-12}]
     set gm1 [expr {[dict get $choices pair_gm_id] * $tail_units * [dict get $choices unit_current] / 2.0}]
     set cc [expr {max($floor, $gm1 / (2 * $pi * $target * 1e6 * 1.4))}]
+
+    # steps on the worst crossover
     for {set step 0} {$step < 8} {incr step} {
         set design [build $choices $spec $tail_units $second_units $cc $mirror]
         set judged [judge $design $spec $corners $targets]
         set ugf [dict get $judged worst ugf_target]
+
+        # done or stuck
         if {$ugf eq "inf" || ![dict exists $judged where ugf_target]} {
             break
         }
@@ -219,15 +235,17 @@ proc ::dewmoc::size::place_cc {choices spec corners targets tail_units second_un
         if {$ugf < $target && $cc <= $floor * 1.0000001} {
             break
         }
-        # the crossover falls a little slower than 1/Cc, so the step aims half a percent high
+
+        # aim half a percent high, because the crossover falls a little slower than 1/Cc
         set cc [expr {max($floor, $cc * $ugf / ($target * 1.005))}]
     }
     dict create design $design judged $judged cc $cc
 }
 
-# one candidate: the matched mirror, then Cc placed for the crossover
+# mirror first, then Cc
 proc ::dewmoc::size::candidate {choices spec corners targets tail_units second_units} {
     set floor [expr {[dict get $choices cc_min] * 1e-12}]
+    # a stand-in mirror (w 4 um, l 10 um, one finger) holds the place until match_mirror sizes it
     set design [build $choices $spec $tail_units $second_units $floor {4 10 1}]
     lassign [match_mirror $choices $spec $design $targets] width length fingers sigma
     set placed [place_cc $choices $spec $corners $targets $tail_units $second_units [list $width $length $fingers]]
@@ -237,27 +255,32 @@ proc ::dewmoc::size::candidate {choices spec corners targets tail_units second_u
     return $placed
 }
 
-# met but for the supply current
+# met except supply current
 proc ::dewmoc::size::loop_met {judged} {
     expr {![dict exists $judged reason] && [llength [lsearch -all -inline -not [dict get $judged misses] idd_target]] == 0}
 }
 
-# the search: the fewest tail units whose largest second stage meets the loop targets, then by bisection the
-# fewest second-stage units that still meet them; one more tail unit is tried in case it needs fewer
+# fewest units that meet the targets, trying one tail unit more because it may need fewer second-stage units
 proc ::dewmoc::size::search {choices spec} {
     variable first_corners
     set targets [targets $choices $spec]
+
+    # first corners that exist
     set known [lmap corner [::dewmoc::spec::corners $spec] {dict get $corner name}]
     set names [lmap name $first_corners {expr {$name in $known ? $name : [continue]}}]
     if {[llength $names] == 0} {
         set names [lrange $known 0 0]
     }
+
+    # rounds of corners
     set most [dict get $choices second_units_max]
     for {set round 0} {$round < 4} {incr round} {
         set corners [corner_list $spec $names]
         set chosen {}
         set records {}
         set tried 0
+
+        # fewest tail units
         for {set tail_units 1} {$tail_units <= [dict get $choices tail_units_max]} {incr tail_units} {
             if {[catch {candidate $choices $spec $corners $targets $tail_units $most} top options]} {
                 lappend records [dict create tail_units $tail_units second_units $most \
@@ -268,6 +291,8 @@ proc ::dewmoc::size::search {choices spec} {
             if {![loop_met [dict get $top judged]]} {
                 continue
             }
+
+            # fewest second-stage units
             set low [expr {[dict get $choices second_units_min] - 1}]
             set high $most
             set found $top
@@ -287,6 +312,8 @@ proc ::dewmoc::size::search {choices spec} {
                     set low $middle
                 }
             }
+
+            # least supply current
             if {[dict get $found judged met]} {
                 set idd [dict get $found judged worst idd_target]
                 if {$chosen eq {} || $idd < [dict get $chosen judged worst idd_target]} {
@@ -304,7 +331,7 @@ proc ::dewmoc::size::search {choices spec} {
             refuse_best $targets $records
         }
 
-        # every locked corner; one that binds joins the search and the search runs again
+        # judge at every locked corner, and run again with any corner that binds added
         set all [judge [dict get $chosen design] $spec [::dewmoc::spec::corners $spec] $targets]
         if {[dict get $all met]} {
             dict set chosen judged $all
@@ -326,7 +353,7 @@ proc ::dewmoc::size::search {choices spec} {
     ::dewmoc::refuse "the search did not settle on its corners in 4 rounds"
 }
 
-# what one candidate reached: its unit counts, and its worst figures and their corners or why it was not solved
+# unit counts and worst figures of a candidate, or the reason it is unsolved
 proc ::dewmoc::size::outcome {placed} {
     set judged [dict get $placed judged]
     set result [dict create tail_units [dict get $placed tail_units] second_units [dict get $placed second_units]]
@@ -346,14 +373,14 @@ proc ::dewmoc::size::meets {target value} {
     expr {$value <= [dict get $target value]}
 }
 
-# the targets an outcome misses, in the order given
+# missed targets, in order
 proc ::dewmoc::size::missed {targets entries outcome} {
     lmap entry $entries {
         expr {[meets [dict get $targets $entry] [dict get $outcome worst $entry]] ? [continue] : $entry}
     }
 }
 
-# the outcome with the best worst figure of one target; the first of equals
+# outcome with the best worst figure of one target, the first of equals
 proc ::dewmoc::size::best_of {targets entry outcomes} {
     set bound [dict get $targets $entry bound]
     set chosen {}
@@ -389,8 +416,7 @@ proc ::dewmoc::size::words {names} {
     return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
 }
 
-# the refusal of a search that chose nothing: the row that stopped it, the best figure reached for that row and
-# the design and corner that reached it
+# refusal naming the row that stopped the search, its best figure, and the design and corner that reached it
 proc ::dewmoc::size::refuse_best {targets outcomes} {
     set solved [lmap outcome $outcomes {expr {[dict exists $outcome reason] ? [continue] : $outcome}}]
     if {[llength $solved] == 0} {
@@ -403,9 +429,9 @@ proc ::dewmoc::size::refuse_best {targets outcomes} {
         ::dewmoc::refuse $text
     }
 
-    # the search holds the loop rows and only then gives up current, so the current is named only once some design
-    # met the loop rows; Cc is placed for the crossover on every candidate, so a conflict among the loop rows is
-    # named on the gain or the margin first
+    # name the supply current alone only once some design met the loop rows, because the search holds those first.
+    # Name a conflict among the loop rows on the gain or the margin, because Cc is placed for the crossover on every
+    # candidate.
     set loop {ugf_target pm_target gain_target}
     set rows [list {*}$loop idd_target]
     if {[llength [meeting_all $targets $loop $solved]] == 0} {
@@ -420,7 +446,7 @@ proc ::dewmoc::size::refuse_best {targets outcomes} {
     ::dewmoc::refuse $text
 }
 
-# the outcomes that met every one of some targets
+# outcomes meeting all entries
 proc ::dewmoc::size::meeting_all {targets entries outcomes} {
     lmap outcome $outcomes {expr {[llength [missed $targets $entries $outcome]] ? [continue] : $outcome}}
 }
@@ -433,6 +459,7 @@ proc ::dewmoc::size::fewest {misses} {
 # the fewest misses within scope miss, with the rows it conflicts with
 proc ::dewmoc::size::stopped {targets solved order scope} {
     variable units
+    # targets no design met
     set unmet [lmap entry $order {expr {[llength [meeting_all $targets $entry $solved]] ? [continue] : $entry}}]
     if {[llength $unmet]} {
         set entry [lindex $unmet 0]
@@ -446,7 +473,7 @@ proc ::dewmoc::size::stopped {targets solved order scope} {
         return $text
     }
 
-    # a design that missed nothing within scope was chosen or passed over for less current, so it is left out
+    # leave out designs that missed nothing within scope, because the search chose them or passed them over for less current
     set misses [lmap outcome $solved {missed $targets $scope $outcome}]
     set fewest [fewest $misses]
     foreach entry $order {
@@ -461,13 +488,13 @@ proc ::dewmoc::size::stopped {targets solved order scope} {
         }
     }
 
-    # the rows it conflicts with: what the designs that met it miss, at their fewest misses
+    # conflicting rows
     set meeting [lmap missed $misses {expr {$entry in $missed ? [continue] : $missed}}]
     set least [fewest $meeting]
     set conflicts [concat {*}[lmap missed $meeting {expr {[llength $missed] == $least ? $missed : [continue]}}]]
     set names [lmap other $scope {expr {$other in $conflicts ? [dict get $targets $other row] : [continue]}}]
 
-    # the rows that every design of the pool met
+    # rows the whole pool met
     set held [lmap other $scope {
         expr {$other ne $entry && [llength [meeting_all $targets $other $pool]] == [llength $pool] ? [dict get $targets $other row] : [continue]}
     }]
@@ -485,7 +512,7 @@ proc ::dewmoc::size::microns {value} {
     return ${text}u
 }
 
-# every width and length on the 5 nm grid
+# sizes snapped to 5 nm
 proc ::dewmoc::size::snap {design} {
     dict for {name device} $design {
         foreach key {w l} {
@@ -522,6 +549,7 @@ proc ::dewmoc::size::netlist_text {design command} {
 # a start-up leg that leaks into pbias moves the core, most at the fast cold corners where XMS3 is strongest
 proc ::dewmoc::size::startup_check {evaluation} {
     set corner [dict get $evaluation corner]
+    # both currents readable
     foreach {key what} {leak "the start-up leg's leak" branch "the core's branch current"} {
         if {![dict exists $evaluation currents $key]} {
             ::dewmoc::refuse "corner $corner: the evaluation gives no $key current, so the start-up leg cannot be checked"
@@ -531,6 +559,8 @@ proc ::dewmoc::size::startup_check {evaluation} {
             ::dewmoc::refuse "corner $corner: $what is '$value', not a number"
         }
     }
+
+    # leak against the branch
     set leak [dict get $evaluation currents leak]
     set branch [dict get $evaluation currents branch]
     if {$branch <= 0} {
@@ -543,7 +573,7 @@ proc ::dewmoc::size::startup_check {evaluation} {
     }
 }
 
-# the predictions at every locked corner, input range and start-up leg included
+# predictions at every locked corner
 proc ::dewmoc::size::predictions {design spec} {
     set result [dict create]
     foreach corner [::dewmoc::spec::corners $spec] {
@@ -554,6 +584,8 @@ proc ::dewmoc::size::predictions {design spec} {
         dict set figures su_v [dict get $evaluation voltages su]
         dict set figures mir_v [dict get $evaluation voltages mir]
         dict set figures n1_v [dict get $evaluation voltages n1]
+
+        # input range
         set range [::dewmoc::circuit::input_range $design $corner]
         foreach side {low high} {
             if {[dict exists $range $side]} {
@@ -561,6 +593,8 @@ proc ::dewmoc::size::predictions {design spec} {
                 dict set figures cmrr.range_${side}_cause [dict get $range ${side}_cause]
             }
         }
+
+        # offset sigma at tt
         if {$name eq "tt"} {
             dict set figures offset.sigma_mv [expr {[offset_sigma $design $evaluation] * 1e3}]
         }
@@ -602,6 +636,8 @@ proc ::dewmoc::size::sizes_text {chosen predictions spec command} {
     set design [dict get $chosen design]
     set lines [list "# written by $command; regenerate it, do not edit" "" \
         "# devices: name, kind, width and length (um), fingers; Cc and the resistors have no fingers"]
+
+    # device lines
     dict for {name entry} $::dewmoc::circuit::topology {
         set device [dict get $design $name]
         set line [format "device %-5s %-13s %10s %10s" $name [dict get $device kind] \
@@ -611,10 +647,13 @@ proc ::dewmoc::size::sizes_text {chosen predictions spec command} {
         }
         lappend lines [string trimright $line]
     }
+
+    # units and Cc
     lappend lines "" "# units of the pmos sources, and the compensation capacitance the search placed" \
         "units tail [dict get $chosen tail_units] second [dict get $chosen second_units]" \
         [format "cc_pf %.4f" [expr {[dict get $chosen cc] * 1e12}]]
 
+    # corner predictions
     lappend lines "" "# predictions at each locked corner: supply current (uA), gain (dB), crossover (MHz), margin (deg)," \
         "# systematic offset (mV), common-mode rejection (dB), input range (V, - where the gain error at vcm is past" \
         "# 0.1 percent, and < or > where the tail leaves the device tables first, so that the edge is only a bound)," \
@@ -625,7 +664,7 @@ proc ::dewmoc::size::sizes_text {chosen predictions spec command} {
         set cells [list $name]
         foreach {figure format} {op.idd_ua %.2f loop.gain_db %.2f loop.ugf_mhz %.3f loop.pm_deg %.2f offset.vos_mv %.3f
             cmrr.cmrr_db %.1f cmrr.range_low_v %.3f cmrr.range_high_v %.3f mir_v %.3f n1_v %.3f su_v %.3f} {
-            # formatted outside expr, which would turn 0.260 back into the number 0.26
+            # format outside expr, which would turn 0.260 back into 0.26
             if {[dict exists $figures $figure]} {
                 set cell [format $format [dict get $figures $figure]]
                 if {[regexp {^cmrr\.range_(low|high)_v$} $figure -> side]
@@ -639,12 +678,16 @@ proc ::dewmoc::size::sizes_text {chosen predictions spec command} {
         }
         lappend lines [format "%-18s %8s %7s %7s %6s %7s %6s %6s %6s %6s %6s %6s" {*}$cells]
     }
+
+    # offset sigma and merit
     set sigma [dict get $predictions tt offset.sigma_mv]
     set merit [merit $predictions $spec]
     lappend lines "" "# offset sigma at tt from the kit's mismatch coefficients (mV), and the figure of merit: the worst" \
         "# crossover times the load over the worst supply current (MHz pF/mA)" \
         [format "offset_sigma_mv %.3f" $sigma] \
         [format "merit %.1f (crossover %.3f MHz, supply current %.2f uA)" [dict get $merit merit] [dict get $merit ugf_mhz] [dict get $merit idd_ua]]
+
+    # targets by room
     lappend lines "" "# targets by the room left at their worst corner; the first binds"
     foreach entry [binding $chosen] {
         lassign $entry room name value target corner
@@ -653,8 +696,7 @@ proc ::dewmoc::size::sizes_text {chosen predictions spec command} {
     join $lines \n
 }
 
-# every table the locked corners use, read before the search, so that a missing one is not taken for a target
-# out of reach
+# read every table of the locked corners first, so that a missing one is not taken for a target out of reach
 proc ::dewmoc::size::check_tables {spec} {
     set folder $::dewmoc::tables::folder
     if {![file isdirectory $folder]} {
@@ -698,7 +740,8 @@ proc ::dewmoc::size::check_outputs {outputs} {
         if {![file isdirectory $folder]} {
             ::dewmoc::refuse "$what $path cannot be written: there is no folder $folder"
         }
-        # a file made there and removed, because file writable holds for root in any folder
+
+        # probe with a real file, because file writable holds for root in any folder
         set probe [temporary $path]
         if {[catch {close [open $probe {WRONLY CREAT EXCL}]} message options]} {
             ::dewmoc::refuse "$what $path cannot be written: folder $folder takes no new file ([reason $message $options])"
@@ -707,8 +750,7 @@ proc ::dewmoc::size::check_outputs {outputs} {
     }
 }
 
-# each text to a temporary beside its file, then the temporaries renamed; on a failure no file changes and no
-# temporary is left
+# stage each text beside its file and rename at the end, so that a failure changes no file and leaves no temporary
 proc ::dewmoc::size::write_files {files} {
     set staged {}
     foreach {path text} $files {
@@ -736,8 +778,9 @@ proc ::dewmoc::size::discard {staged} {
     }
 }
 
-# the temporaries renamed onto their files; a copy of each old file puts it back if a later rename fails
+# rename the temporaries onto their files, keeping a copy of each old file to put back if a later rename fails
 proc ::dewmoc::size::commit {staged} {
+    # copies of the old files
     set kept {}
     foreach {temporary path} $staged {
         if {![file exists $path]} {
@@ -751,6 +794,8 @@ proc ::dewmoc::size::commit {staged} {
         }
         dict set kept $path $path.[pid].old
     }
+
+    # renames, undone on a failure
     set done {}
     foreach {temporary path} $staged {
         if {[catch {file rename -force $temporary $path} message options]} {

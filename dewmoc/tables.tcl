@@ -1,17 +1,24 @@
 namespace eval ::dewmoc::tables {
+    # table files
     variable folder [file join $::dewmoc::root tables]
     variable devices {sg13_hv_nmos sg13_hv_pmos}
     variable processes {tt ss ff sf fs}
     variable temperatures {-40 27 125}
+
+    # table columns
     variable columns {l_um vsb vds vgs id_w gm_id gds_id cgg_w cgs_w cgd_w cdg_w cjd_w}
     variable quantities {id_w gm_id gds_id cgg_w cgs_w cgd_w cdg_w cjd_w}
     variable per_finger {cgbov_f cfr_f cfrd_f}
+
+    # tables and kit rules read
     variable loaded {}
     variable kits {}
+
+    # a row of twelve numbers
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable row "\[ \t\]*${number}(?:\[ \t\]+${number}){11}\[ \t\]*"
 
-    # interpolation of each quantity along each axis, ln(id_w) standing for id_w
+    # ln(id_w) stands in for id_w in every interpolation, so its end slopes along vgs and vds are gm_id and gds_id
     variable gate_modes {{slope 1} pchip pchip pchip pchip pchip pchip pchip}
     variable drain_modes {{slope 2} pchip log pchip pchip log pchip pchip}
     variable body_modes {pchip pchip pchip pchip pchip pchip pchip pchip}
@@ -89,6 +96,7 @@ proc ::dewmoc::tables::read_header {path text} {
     set first 0
     set start 0
     while {[string index $text $start] eq "#"} {
+        # next header line
         set end [string first \n $text $start]
         if {$end < 0} {
             set end [string length $text]
@@ -97,9 +105,13 @@ proc ::dewmoc::tables::read_header {path text} {
         set start [expr {$end + 1}]
         incr first
         set words [regexp -all -inline {\S+} $line]
+
+        # title line
         if {$first == 1 && ![string match "# written by char/sweep *" $line]} {
             ::dewmoc::refuse "table $path line 1: does not begin with '# written by char/sweep'"
         }
+
+        # reference, columns, constants
         if {[lindex $words 1] eq "reference"} {
             lassign $words - - w_name width ng_name fingers
             if {[llength $words] != 6 || $w_name ne "w_um" || $ng_name ne "ng" || ![is_number $width]
@@ -125,6 +137,8 @@ proc ::dewmoc::tables::read_header {path text} {
             dict set finger [lindex $words 1] $pairs
         }
     }
+
+    # required lines
     if {$first == 0} {
         ::dewmoc::refuse "table $path line 1: no header"
     }
@@ -146,6 +160,8 @@ proc ::dewmoc::tables::read_header {path text} {
 proc ::dewmoc::tables::read_rows {path body first} {
     variable columns
     variable row
+
+    # first garbled row
     if {![regexp "^(?:$row\n)*(?:$row)?\$" $body]} {
         set line_number $first
         foreach line [split $body \n] {
@@ -155,6 +171,8 @@ proc ::dewmoc::tables::read_rows {path body first} {
             }
         }
     }
+
+    # row count
     set values $body
     set stride [llength $columns]
     set count [expr {[llength $values] / $stride}]
@@ -169,6 +187,8 @@ proc ::dewmoc::tables::find_grid {path values} {
     variable columns
     set stride [llength $columns]
     set count [expr {[llength $values] / $stride}]
+
+    # vgs axis
     set gates {}
     lassign $values l b d
     for {set r 0} {$r < $count} {incr r} {
@@ -180,6 +200,8 @@ proc ::dewmoc::tables::find_grid {path values} {
         lappend gates $gr
     }
     set ng [llength $gates]
+
+    # vds axis
     set drains {}
     for {set r 0} {$r < $count} {incr r $ng} {
         set at [expr {$r * $stride}]
@@ -190,6 +212,8 @@ proc ::dewmoc::tables::find_grid {path values} {
         lappend drains $dr
     }
     set nd [llength $drains]
+
+    # vsb axis
     set bodies {}
     for {set r 0} {$r < $count} {incr r [expr {$ng * $nd}]} {
         set at [expr {$r * $stride}]
@@ -200,10 +224,14 @@ proc ::dewmoc::tables::find_grid {path values} {
         lappend bodies $br
     }
     set nb [llength $bodies]
+
+    # l_um axis
     set lengths {}
     for {set r 0} {$r < $count} {incr r [expr {$ng * $nd * $nb}]} {
         lappend lengths [lindex $values [expr {$r * $stride}]]
     }
+
+    # rising axes
     foreach grid {lengths bodies drains gates} name {l_um vsb vds vgs} {
         set previous {}
         foreach value [set $grid] {
@@ -213,6 +241,8 @@ proc ::dewmoc::tables::find_grid {path values} {
             set previous $value
         }
     }
+
+    # rows for the whole grid
     set needed [expr {[llength $lengths] * $nb * $nd * $ng}]
     if {$count != $needed} {
         ::dewmoc::refuse "table $path: $count rows, but the grid of [llength $lengths] l_um, $nb vsb, $nd vds\
@@ -221,7 +251,7 @@ proc ::dewmoc::tables::find_grid {path values} {
     dict create lengths $lengths bodies $bodies drains $drains gates $gates
 }
 
-# every row on its point of the grid, with a positive current
+# rows on their grid points
 proc ::dewmoc::tables::check_grid {path values first grid} {
     variable columns
     set stride [llength $columns]
@@ -248,7 +278,7 @@ proc ::dewmoc::tables::check_grid {path values first grid} {
     }
 }
 
-# constants of one reference finger by length
+# per-finger constants by length
 proc ::dewmoc::tables::finger_constants {path finger lengths} {
     variable per_finger
     set constants {}
@@ -271,7 +301,7 @@ proc ::dewmoc::tables::finger_constants {path finger lengths} {
     return $constants
 }
 
-# reason a row is not a row of numbers
+# why a row is garbled
 proc ::dewmoc::tables::garbled {line} {
     variable columns
     set fields [regexp -all -inline {\S+} $line]
@@ -313,9 +343,11 @@ proc ::dewmoc::tables::length_index {data where l} {
     ::dewmoc::refuse "l $l um is not a table length of $where ([dict get $data lengths])"
 }
 
-# grid step holding x, and the fraction of the way through it
+# step holding x and fraction
 proc ::dewmoc::tables::bracket {grid name x where} {
     numeric $name $x
+
+    # grid range
     set low [lindex $grid 0]
     set high [lindex $grid end]
     set slack 1e-9
@@ -323,10 +355,14 @@ proc ::dewmoc::tables::bracket {grid name x where} {
         set range [expr {$low == $high ? "$low only" : "$low to $high"}]
         ::dewmoc::refuse "$name $x V is outside the table of $where ($range)"
     }
+
+    # single point
     set count [llength $grid]
     if {$count == 1} {
         return {0 0.0}
     }
+
+    # step and fraction
     set index 0
     while {$index < $count - 2 && $x > [lindex $grid $index+1]} {
         incr index
@@ -368,22 +404,28 @@ proc ::dewmoc::tables::inner_slope {before after left right} {
 proc ::dewmoc::tables::curve {grid index t rows modes} {
     set x0 [lindex $grid $index]
     set x1 [lindex $grid $index+1]
-    # doubles, because expr divides a grid and rows written as integers as integers
+    # force doubles, because expr divides integers as integers and a table may be written without decimal points
     set h [expr {double($x1) - $x0}]
     set a [dict get $rows $index]
     set b [dict get $rows [expr {$index + 1}]]
+
+    # neighbour rows
     set previous [expr {$index - 1}]
     set next [expr {$index + 2}]
     set hp [expr {[dict exists $rows $previous] ? double($x0) - [lindex $grid $previous] : 0}]
     set hn [expr {[dict exists $rows $next] ? double([lindex $grid $next]) - $x1 : 0}]
     set p [expr {$hp ? [dict get $rows $previous] : {}}]
     set n [expr {$hn ? [dict get $rows $next] : {}}]
+
+    # hermite basis
     set t2 [expr {$t * $t}]
     set t3 [expr {$t2 * $t}]
     set h00 [expr {2*$t3 - 3*$t2 + 1}]
     set h10 [expr {($t3 - 2*$t2 + $t) * $h}]
     set h01 [expr {3*$t2 - 2*$t3}]
     set h11 [expr {($t3 - $t2) * $h}]
+
+    # each quantity
     set result {}
     set q 0
     foreach mode $modes {
@@ -413,7 +455,7 @@ proc ::dewmoc::tables::curve {grid index t rows modes} {
     return $result
 }
 
-# first and last grid index that a cubic between index and index + 1 reads
+# grid rows a cubic reads
 proc ::dewmoc::tables::span {index t count} {
     if {$count == 1 || $t == 0} {
         return [list $index $index]
@@ -424,7 +466,7 @@ proc ::dewmoc::tables::span {index t count} {
     list [expr {max(0, $index - 1)}] [expr {min($count - 1, $index + 2)}]
 }
 
-# quantities at one vgs of the grid, mixed along vds and then vsb
+# quantities at one grid vgs
 proc ::dewmoc::tables::row_at {data li gi drain body} {
     variable drain_modes
     variable body_modes
@@ -437,10 +479,14 @@ proc ::dewmoc::tables::row_at {data li gi drain body} {
     set bodies [dict get $data bodies]
     set nd [llength $drains]
     set nb [llength $bodies]
+
+    # rows the cubics read
     lassign $drain di dt
     lassign $body bi bt
     lassign [span $di $dt $nd] d0 d1
     lassign [span $bi $bt $nb] b0 b1
+
+    # along vds, then across vsb
     set across {}
     for {set b $b0} {$b <= $b1} {incr b} {
         set along {}
@@ -466,17 +512,23 @@ proc ::dewmoc::tables::point {device process temp l vgs vds vsb} {
     variable gate_modes
     set data [table $device $process $temp]
     set where "$device $process $temp"
+
+    # steps around the point
     set li [length_index $data $where $l]
     set gates [dict get $data gates]
     lassign [bracket $gates vgs $vgs $where] gi gt
     set drain [bracket [dict get $data drains] vds $vds $where]
     set body [bracket [dict get $data bodies] vsb $vsb $where]
+
+    # along vgs
     lassign [span $gi $gt [llength $gates]] g0 g1
     set rows {}
     for {set g $g0} {$g <= $g1} {incr g} {
         dict set rows $g [row_at $data $li $g $drain $body]
     }
     set result [expr {$g0 == $g1 ? [dict get $rows $g0] : [curve $gates $gi $gt $rows $gate_modes]}]
+
+    # id_w from its logarithm
     lset result 0 [expr {exp([lindex $result 0])}]
     set point {}
     foreach name $quantities value $result {
@@ -501,7 +553,7 @@ proc ::dewmoc::tables::vgs_for {device process temp l id_w vds vsb} {
     set gates [dict get $data gates]
     set count [llength $gates]
 
-    # the vgs step that holds the current, by bisection over the grid rows
+    # grid step by bisection
     set low_index 0
     set high_index [expr {$count - 1}]
     set rows [dict create $low_index [row_at $data $li $low_index $drain $body] \
@@ -521,6 +573,8 @@ proc ::dewmoc::tables::vgs_for {device process temp l id_w vds vsb} {
             set high_index $middle
         }
     }
+
+    # rows the cubic reads
     set gi $low_index
     lassign [span $gi 0.5 $count] g0 g1
     for {set g $g0} {$g <= $g1} {incr g} {
@@ -529,6 +583,7 @@ proc ::dewmoc::tables::vgs_for {device process temp l id_w vds vsb} {
         }
     }
 
+    # fraction by bisection
     set low 0.0
     set high 1.0
     for {set iteration 0} {$iteration < 40} {incr iteration} {
@@ -543,7 +598,7 @@ proc ::dewmoc::tables::vgs_for {device process temp l id_w vds vsb} {
     expr {$start + ([lindex $gates $gi+1] - $start) * ($low + $high) / 2}
 }
 
-# spice card starting at the line that matches pattern, with its continuation lines
+# spice card with continuations
 proc ::dewmoc::tables::card {lines pattern} {
     set card {}
     foreach line $lines {
@@ -570,7 +625,7 @@ proc ::dewmoc::tables::read_lines {path} {
     split $text \n
 }
 
-# drain area pitches and outer fringe rule of the kit's subckt and its model
+# kit geometry rules per device
 proc ::dewmoc::tables::kit {device} {
     variable kits
     global env
@@ -580,6 +635,8 @@ proc ::dewmoc::tables::kit {device} {
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         ::dewmoc::refuse "PDK_ROOT is not set, so the kit's geometry rules for $device cannot be read"
     }
+
+    # subckt rules
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set path [file join $models sg13g2_moshv_mod.lib]
     set lines [read_lines $path]
@@ -592,7 +649,7 @@ proc ::dewmoc::tables::kit {device} {
         dict set rules $name [expr {$value * 1e6}]
     }
 
-    # the model card that the subckt instantiates when rfmode is 0, and the file that holds it
+    # model card for rfmode 0
     set inside 0
     set model {}
     set include {}
@@ -617,6 +674,8 @@ proc ::dewmoc::tables::kit {device} {
     if {$model eq "" || $include eq ""} {
         ::dewmoc::refuse "kit model $path: subckt $device names no model card or parameter file"
     }
+
+    # outer fringe rule
     set parameters [file join $models [string trim $include {"'}]]
     set card [card [read_lines $parameters] "^\\.model\\s+$model\\s"]
     if {![regexp {\scfrw\s*=\s*('[^']*'|\S+)} $card -> expression]} {
@@ -632,11 +691,15 @@ proc ::dewmoc::tables::kit {device} {
 proc ::dewmoc::tables::fringe {device ng} {
     set rules [kit $device]
     set expression [dict get $rules cfrw]
+
+    # names it may use
     foreach name [regexp -all -inline {\m[A-Za-z_]\w*\M} $expression] {
         if {$name ni {pre_layout rfmode ng}} {
             ::dewmoc::refuse "kit model [dict get $rules file]: cfrw '$expression' uses $name, which the tables cannot evaluate"
         }
     }
+
+    # value at ng fingers
     set numeric $expression
     foreach {name value} [list pre_layout 1.0 rfmode 0.0 ng [expr {double($ng)}]] {
         regsub -all "\\m$name\\M" $numeric $value numeric
@@ -653,6 +716,8 @@ proc ::dewmoc::tables::drain_area {device w ng} {
     set z1 [dict get $rules z1]
     set z2 [dict get $rules z2]
     set finger [expr {max(double($w) / $ng, [dict get $rules wmin])}]
+
+    # odd and even finger counts
     if {$ng % 2} {
         expr {$finger * ($z1 + ($ng - 1) / 2.0 * $z2)}
     } else {
@@ -670,6 +735,8 @@ proc ::dewmoc::tables::device {device process temp w l ng vgs vds vsb} {
     if {![string is integer -strict $ng] || $ng < 1} {
         ::dewmoc::refuse "ng '$ng' is not a count of fingers"
     }
+
+    # table point and constants
     set point [point $device $process $temp $l $vgs $vds $vsb]
     set data [table $device $process $temp]
     lassign [dict get $data reference] width fingers
@@ -677,6 +744,8 @@ proc ::dewmoc::tables::device {device process temp w l ng vgs vds vsb} {
     foreach name {cgbov_f cfr_f cfrd_f} {
         set $name [lindex [dict get $data constants $name] $li]
     }
+
+    # scaled to w and ng
     set copies [expr {double($w) / $width * $fingers}]
     set base [fringe $device $fingers]
     set change [expr {$base == 0 ? 0.0 : [fringe $device $ng] / $base - 1}]
