@@ -217,6 +217,9 @@ proc ::dewmoc::size::place_cc {choices spec corners targets tail_units second_un
     set target [dict get $targets ugf_target value]
     set floor [expr {[dict get $choices cc_min] * 1e-12}]
     set gm1 [expr {[dict get $choices pair_gm_id] * $tail_units * [dict get $choices unit_current] / 2.0}]
+
+    # start with gm1 / (2 pi Cc) at 1.4 times the target, since the worst corner's crossover falls below that
+    # estimate; the steps below correct the guess
     set cc [expr {max($floor, $gm1 / (2 * $pi * $target * 1e6 * 1.4))}]
 
     # steps on the worst crossover
