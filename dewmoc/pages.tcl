@@ -527,7 +527,8 @@ proc ::dewmoc::pages::corners {netlists output jobs command} {
         margin. The rows' worst figures and their status are signoff sim's own, copied from the ``spec/table.md``\
         of its runs. n/a stands where the tool gives no figure, and a tool range edge with < or > is a bound, where\
         the tail leaves the device tables before the gain error reaches 0.1 percent."
-    write $output [join [linsert $sections 0 $intro] "\n\n"]\n
+    set title "Corner table\n============"
+    write $output [join [linsert $sections 0 $title $intro] "\n\n"]\n
 }
 
 # a root as its real part, or re+im j for a complex one
