@@ -1,10 +1,10 @@
 Design review
 =============
 
-First review of the plan
-------------------------
+Review of the architecture
+--------------------------
 
-The first review of the plan raised ten findings, R1 to R10. Each row gives the case that failed, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its rows stay on ``signoff/pending``.
+The review of Dewmoc architecture before any design work, recorded in the Design review of the plan, raised ten findings, R1 to R10. Each row gives the case that failed, the fix, and the test or run that covers it. A finding whose part is not built yet says so, and its rows stay on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,14 +22,14 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
      - ``tests/tool/corners.test``: the tool's supply current, dc gain, unity-gain frequency and phase margin at all nine corners against ``signoff sim`` of the op and loop benches on the schematic, within 10 percent, 1 dB, 10 percent and 1 degree, for the signed-off netlist, the tool's own and the tool's design at twice the crossover. ``doc/corner_table.rst`` holds both at all nine corners. ``passives_decide_the_rows`` in ``tests/tool/circuit.test``: a design with a 44 um Cc meets every row the tool predicts at ss_2v7_125 with typical passives and misses the unity-gain frequency with wcs ones. The figures are in the note on the sizing tool.
    * - R2
      - high
-     - The starting budget of Dewmoc architecture (gm1 60 uS, Cc 2.5 pF) gave 2.83 MHz at ss_2v7_125 against the 3 MHz limit.
+     - The first starting budget of Dewmoc architecture (gm1 60 uS, Cc 2.5 pF) gave 2.83 MHz at ss_2v7_125 against the 3 MHz limit.
      - The input pair was widened to 8 fingers of 30 um by 2.5 um for gm1 of 77 uS at tt, with Cc at 2.41 pF and the tt supply current near 126 uA.
      - The loop bench at ss_2v7_125 on the extracted netlist, 3.437 MHz in the sign-off run of ``.ci/run`` at commit f82652c.
    * - R3
      - high
      - Halving the driver alone moves the phase margin only 4 to 5 degrees, so a sound design does not catch that fault.
      - The fault halves the whole second stage (XMN5 and XMP6 at half their fingers) in the sizes file, from which the schematic and the layout are both built, so its current halves too. The tool predicts that it also pulls the crossover under its limit, so the fault has a second entry for that row.
-     - The tool's fault margins predict 51.78 degrees at ss_3v6_125_rcfast and 2.690 MHz at ss_2v7_125. The sign-off run at commit 2ffb043 caught ``second_stage_halved`` with 51.35 degrees at ss_3v6_125_rcfast and ``second_stage_halved_crossover`` with 2.668 MHz at ss_2v7_125, both on the extracted netlist. ``tests/cases/fault_layouts_lvs.sh`` holds the faulted layout to LVS.
+     - The tool's fault margins (``doc/tool_report.txt``) predict 51.77 degrees at ss_3v6_125_rcfast and 2.692 MHz at ss_2v7_125. The sign-off run of commit 883d824 caught ``second_stage_halved`` with 51.33 degrees at ss_3v6_125_rcfast and ``second_stage_halved_crossover`` with 2.670 MHz at ss_2v7_125, both on the extracted netlist. ``tests/cases/fault_layouts_lvs.sh`` holds the faulted layout to LVS.
    * - R4
      - high
      - A finger moved out of the common centroid shifts the offset by microvolts, far under what fails the offset row, and an extracted netlist carries no positions to hang a gradient on.
@@ -44,7 +44,7 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
      - medium
      - A wrapped phase read a loop with Cc ineffective as a margin of 352 degrees.
      - Phase from cph(), its sign taken from the 10 Hz reading. A margin outside 0 to 180 degrees or a second crossover prints no figure.
-     - ``tests/cases/loop_cc_removed.sh`` (Cc removed: margin -34 degrees, no figure), ``loop_margin_floor.sh``, ``loop_margin_ceiling.sh`` and ``loop_single_crossover.sh``.
+     - ``tests/cases/loop_cc_removed.sh`` (Cc removed: the bench logs a margin of -32.6 degrees and prints no figure, on the signed-off netlist at commit 5caec9c), ``loop_margin_floor.sh``, ``loop_margin_ceiling.sh`` and ``loop_single_crossover.sh``.
    * - R7
      - medium
      - CACE and signoff cannot agree to 1 percent on a sampled figure, and the phase margin moves about 1 percent between schematic and extraction.
@@ -66,10 +66,10 @@ The first review of the plan raised ten findings, R1 to R10. Each row gives the 
      - None in the topology, because the row is a stretch row. The limit is stated in the notes on the amplifier and the row is printed with its figure.
      - The psrr bench at all nine corners in every sign-off run. At commit f82652c it read 51.03 dB at ss_3v6_125_rcfast and missed 55 dB at eight corners.
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
-Three cases came from a second reading of the plan and the specification. Each held for the plan and was run in the shortest simulation that shows it.
+Three cases came from a second reading of Dewmoc architecture and the specification. Each held for the architecture as it then stood and was run in the shortest simulation that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -117,10 +117,10 @@ A second measurement of the signed-off amplifier, recorded in the Design review 
      - The three benches run at reltol 1e-5, as the cmrr and swing benches already did.
      - ``tests/cases/offset_tolerance.sh``: sample 263 at the deck's tolerance and a decade tighter agrees to 0.01 mV, and a copy of the deck without its tolerance line moves it by 0.58 mV, which the test requires. The sign-off run of commit a280a75 reads a sigma of 0.88839 mV; its 30 sample decks rerun at the default tolerance read 0.88836 mV.
 
-Review of the tool's work orders
---------------------------------
+Review of the tool's planned changes
+------------------------------------
 
-A reading of the work orders for the tool against its code, with three checks in a copy, is recorded in the Design review of the plan, section Review of the tool's work orders (T1 to T5). Each row below gives the project's own runs.
+A reading of the tool's planned repairs, its wider search and its remaining rows against its code, with three checks in a copy, is recorded in the Design review of the plan, findings T1 to T5. Each row below gives the project's own runs.
 
 .. list-table::
    :header-rows: 1
@@ -131,15 +131,15 @@ A reading of the work orders for the tool against its code, with three checks in
      - fix or reason for none
      - test or run
    * - T1
-     - The order for the margin repair named a gate-drain path between n1 and the inverting input, which the circuit does not have: XMP4, whose gate is on INN, drains into mir, and XMP5, which drains into n1, has its gate on INP, held by the bench. A capacitance added along that path could have been tuned until the margin agreed. Scaling gm2 by the tables' 2.7 percent error moves the tool's margin of its own design by 0.86 degrees at tt and 0.84 degrees at ff_2v7_125, so a bound of 0.5 degrees was tighter than the tables support.
+     - The margin repair as planned named a gate-drain path between n1 and the inverting input, which the circuit does not have: XMP4, whose gate is on INN, drains into mir, and XMP5, which drains into n1, has its gate on INP, held by the bench. A capacitance added along that path could have been tuned until the margin agreed. Scaling gm2 by the tables' 2.7 percent error moves the tool's margin of its own design by 0.86 degrees at tt and 0.84 degrees at ff_2v7_125, so a bound of 0.5 degrees was tighter than the tables support.
      - The tables hold PSP's intrinsic drain-gate transcapacitance cdg, and the first stage's transfer carries it only along the paths the circuit has: XMP4 on half of INN into mir, with its gate-drain overlap on all of INN, XMN4 from mir into n1, and XMP5 through its source, which follows half of the input, into n1. XMN3's own gate-drain charges leave the mirror node, which its diode connection shorts, and INN's gate loads OUT by half its gate and half its gate-drain capacitance. No other capacitance is added. The margin is held within 1 degree, with 0.5 as the aim.
      - ``tests/tool/corners.test`` at all nine corners for ``netlist/miller_opamp.spice``, ``netlist/miller_opamp_tool.spice`` and ``tests/cases/fast_crossover.spice`` (twice the crossover, 8.68 MHz at tt), margin within 1 degree of the loop bench. In the corner table of commit 229a533 the worst disagreements are +0.45, -0.40 and -0.52 degrees. ``tables_on_grid_matches_op`` and ``tables_off_grid_matches_op`` in ``tests/tool/tables.test`` hold the tables' cdg to an AC run of the drain current within 1 and 3 percent, and the ``first_stage`` cases in ``tests/tool/twonode.test`` hold the transfer to hand-worked zeros and coefficients.
    * - T4
      - Flipping the convergence test of the pair's Newton steps in ``follower_offset`` left every result of the tool within numerical noise, so a case that failed on it would have pinned noise.
-     - ``follower_offset`` returns the pair's surplus current at its last Newton step, the step whose currents the offset uses, and a case bounds it. The flipped test moves the systematic offset of the signed-off netlist at tt by 0.83 uV (-0.5952 to -0.5944 mV) and the tool's own by about 0.06 nV.
-     - ``follower_newton_residual`` in ``tests/tool/circuit.test``: at tt the residual of the signed-off netlist is 6.3e-10 of the tail current, under the bound of 1e-9, and 1.05e-3 with the test flipped.
+     - ``follower_offset`` returns the pair's surplus current at its last Newton step, the step whose currents the offset uses, and a case bounds it. The flipped test moves the systematic offset of the hand design's netlist (``tests/cases/hand_design.spice``) at tt by 0.83 uV (-0.5952 to -0.5944 mV) and the tool's own by about 0.06 nV.
+     - ``follower_newton_residual`` in ``tests/tool/circuit.test``: at tt the residual of the hand design's netlist is 6.3e-10 of the tail current, under the bound of 1e-9, and 1.05e-3 with the test flipped.
    * - T5
-     - The repair order called the 112.5 uA at ff_3v6_m40_rcslow in the note on the sizing tool unsourced. It is the op bench on the schematic netlist in the corner table of commit dc6e342, while the datasheet's 112.0 uA for the same corner is the extracted netlist's in the sign-off run of commit a280a75, and neither text named its netlist, so the two read as one figure in two values. The same order placed a comment over the proc above ``startup_check`` in ``dewmoc/size.tcl``, but its first line describes ``predictions``, the proc below.
+     - The planned repair called the 112.5 uA at ff_3v6_m40_rcslow in the note on the sizing tool unsourced. It is the op bench on the schematic netlist in the corner table of commit dc6e342, while the datasheet's 112.0 uA for the same corner is the extracted netlist's in the sign-off run of commit a280a75, and neither text named its netlist, so the two read as one figure in two values. It also placed a comment over the proc above ``startup_check`` in ``dewmoc/size.tcl``, but its first line describes ``predictions``, the proc below.
      - Both figures name their netlist and run, and the comment line moved to ``predictions``. The same pass corrected the comments over ``table_temp`` and ``variant`` in ``dewmoc/circuit.tcl`` and the start-up current of XMS3 in the datasheet, which read about 1 uA and is 1.53 uA at tt and 0.68 to 2.42 uA over the nine corners.
      - None beyond the reading. ``benches/operating_point.sh`` at commit 6ced4e4 on the schematic netlist reads 112.55 uA at ff_3v6_m40_rcslow and the XMS3 currents above.
 

@@ -44,7 +44,7 @@ The steps that CI does not run rewrite committed files and are run by hand, each
 
 `signoff` is a tool the project needs and does not build. `signoff run signoff/miller_opamp.toml` prints a verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which CI prints at its end.
 
-CACE, which the architecture names for the datasheet, is not installed by this project yet. Until it is, the plain ngspice decks under `benches/` stand in for it, and the datasheet says which made each figure. OpenVAF, named for a later step, is on the machine's image.
+CACE, which Dewmoc architecture names for the datasheet (section Hand-over views), is not installed by this project yet. Until it is, the plain ngspice decks under `benches/` stand in for it, and the datasheet says which made each figure. OpenVAF, named for a later step, is on the machine's image.
 
 ## Layout of the repository
 
@@ -53,13 +53,13 @@ CACE, which the architecture names for the datasheet, is not installed by this p
 | `dewmoc/`, `bin/dewmoc` | the sizing tool (Tcl package and command) |
 | `char/`, `tables/` | device sweeps and the tables they write |
 | `xschem/` | schematic and symbol, written by `bin/dewmoc schematic` from `designs/miller_opamp.sizes` |
-| `designs/` | the tool's design file and the sizes file that `bin/dewmoc size` writes from it, and the plan's starting budget |
+| `designs/` | the tool's design file and the sizes file that `bin/dewmoc size` writes from it, and the starting budget of Dewmoc architecture |
 | `netlist/` | netlist written by xschem from the schematic that `make netlist` draws under `build/xschem/` (committed copy of `build/netlist/`), and the tool's netlist written by `bin/dewmoc size` |
 | `benches/` | ngspice decks that sign-off runs, and `operating_point.sh`, which prints the operating point that the hand calculation uses |
 | `layout/` | Magic Tcl script of the layout, which takes its devices from `designs/miller_opamp.sizes` |
 | `signoff/` | configuration, the locked specification and the pending list |
 | `tests/` | `run`, test cases (`cases/`), the tool's tcltest suite (`tool/`, run by `tclsh tests/tool/all.tcl`), planted faults (`faults/`), and the benchmark `benchmark/nine_corners.tcl`, run by hand |
 | `crossings/` | crossing runs outside CI, `crossings/run [JOBS]`, which writes `doc/crossings.rst` from the tables of `signoff sim` and exits with its status |
-| `doc/` | documents only: datasheet, design notes, the note on the sizing tool, the hand calculation, the design review and the pages the tool writes (reports, transistor proof, corner table, crossings) |
+| `doc/` | documents only: the datasheet `doc/miller_opamp.rst`, design notes, the note on the sizing tool, the hand calculation, the design review and the pages the tool writes (reports, transistor proof, corner table, crossings) |
 
 `signoff/miller_opamp.limits.toml` is a copy of the locked specification, made by `make lock`, and is never edited.
