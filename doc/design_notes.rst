@@ -6,13 +6,13 @@ The amplifier that sign-off passes is the one that ``bin/dewmoc size`` designs f
 The tool's design
 -----------------
 
-The tool's first design (commit 15b9999, six tail and 14 second-stage units) met every binding row on the schematic, but its rising slew fell to 1.531 V/us at ss_2v7_m40 and 1.662 V/us at ff_3v6_m40_rcslow against the 2 V/us of the stretch row, which the hand design met with 4.70 V/us at its worst (``signoff sim signoff/miller_opamp.toml op loop offset psrr startup cmrr noise step swing --schematic --samples 0 -D schematic=netlist/miller_opamp_tool.spice`` at commit 04a284d). The rising edge is set by the current of the PMOS load XMP6, and the tool has no slew model yet, so the design file holds the search to at least 20 second-stage units (``second_units_min``). The search then takes five tail units and 20 second-stage units, and the same run at commit 7dad415 gave 2.465 V/us at ss_2v7_m40, with every other row met as before except the VSS rejection.
+The tool's first design (commit 15b9999, six tail and 14 second-stage units) met every binding row on the schematic, but its rising slew fell to 1.531 V/us at ss_2v7_m40 and 1.662 V/us at ff_3v6_m40_rcslow against the 2 V/us of the stretch row (``signoff sim signoff/miller_opamp.toml op loop offset psrr startup cmrr noise step swing --schematic --samples 0 -D schematic=netlist/miller_opamp_tool.spice`` at commit 04a284d). The hand design met that row with 4.70 V/us at its worst in the sign-off run of commit a280a75. The rising edge is set by the current of the PMOS load XMP6, and the tool has no slew model yet, so the design file holds the search to at least 20 second-stage units (``second_units_min``). The search then takes five tail units and 20 second-stage units, and the same run at commit 7dad415 gave 2.465 V/us at ss_2v7_m40, with every other row met as before except the VSS rejection.
 
 The first sign-off run of the faults on the tool's layout (commit d868624) caught cc_area_halved, but not by the phase margin that the tool predicts. At eight corners the loop bench printed no margin, and at tt it read a crossover of 31.5 MHz. The extracted netlist of the faulted copy showed Cc's top plate on a net of its own: the TopMetal1 lead from Rz ran at the height of Rz, which the 41.45 um plate reaches and the faulted 29.31 um plate does not. The layout now runs the lead down onto the plate (commit 2ffb043), and ``tests/cases/fault_layouts_lvs.sh`` builds each fault of the sizes file and holds its layout to LVS, with a planted copy of the old lead that LVS must fail. A fault of a size can only be trusted when the layout follows the size and keeps its wiring.
 
-The tool's fault margins predicted that halving the second stage also pulls the crossover under its limit at ss_2v7_125 (2.690 MHz against 3 MHz, with the loop bench on the schematic at 2.677 MHz), so the fault has two entries, one for each row. On the hand design the same fault would have missed the crossover limit by less (2.987 MHz predicted).
+The tool's fault margins (``doc/tool_report.txt`` at commit 2ffb043) predicted that halving the second stage also pulls the crossover under its limit at ss_2v7_125 (2.690 MHz against 3 MHz, with the loop bench on the schematic netlist of that commit, halved as the patch halves it, at 2.677 MHz), so the fault has two entries, one for each row. On the hand design the same fault would have missed the crossover limit by less (2.987 MHz predicted by ``bin/dewmoc report --netlist tests/cases/hand_design.spice`` at commit 5caec9c).
 
-The proof on the transistor netlist agrees for p1, p2, the crossover and the margin on the tool's design at all three corners, but at ss_2v7_125 and ss_3v6_125_rcfast ngspice's .pz returns the zero of Rz and Cc (-4.796e7 rad/s at ss_2v7_125, against the tool's -4.782e7) only at one of its search's start points, with an imaginary part of exactly 1e8, so the proof's picker dropped it and took a right-half-plane zero near 4.8e8 rad/s. The proof now takes the zero from a rational fit of the .ac transfer at every corner, and in the proof of commit c0a1cf2 the tool lies within 0.3 percent of it at both corners. After the widths were put on the generator's grid, .pz lost the zero on the signed-off design at tt as well, which is why the fit replaced .pz for the zero at every corner rather than where .pz fails.
+The proof on the transistor netlist agrees for p1, p2, the crossover and the margin on the tool's design at all three corners, but at ss_2v7_125 and ss_3v6_125_rcfast ngspice's .pz returns the zero of Rz and Cc only at one of its search's start points (-4.796e7 rad/s at ss_2v7_125 against the tool's -4.782e7, in the proof of commit d868624), with an imaginary part of exactly 1e8, so the proof's picker dropped it and took a right-half-plane zero near 4.8e8 rad/s. The proof now takes the zero from a rational fit of the .ac transfer at every corner, and in the proof of commit c0a1cf2 the tool lies within 0.3 percent of it at both corners. After the widths were put on the generator's grid, .pz lost the zero on the signed-off design at tt as well, which is why the fit replaced .pz for the zero at every corner rather than where .pz fails.
 
 The earlier hand-sized design
 -----------------------------
@@ -92,20 +92,20 @@ The VSS rejection at 10 kHz is a stretch row and is missed at eight of the nine 
 
 Per corner, on the extracted netlist of the sign-off run of commit a280a75:
 
-==================  =====  =====  =====  =====  =====  ========  =====  =====  =====  =====  =====
-corner              gain   ugf    pm     idd    psrr   psrr_vss  rise   fall   noise  low    high
-                    (dB)   (MHz)  (deg)  (uA)   (dB)   (dB)      (V/us) (V/us) (nV)   (V)    (V)
-==================  =====  =====  =====  =====  =====  ========  =====  =====  =====  =====  =====
-tt                  95.31  4.531  68.17  126.0  91.29  53.98     6.45   7.04   25.25  0.088  0.081
-ss_2v7_125          87.87  3.437  69.62  133.4  80.47  51.24     4.87   5.74   32.46  0.135  0.176
-ss_2v7_m40          98.44  4.008  70.83  93.0   92.62  52.85     4.70   5.12   22.38  0.061  0.040
-ff_3v6_m40          97.62  5.949  65.52  129.8  93.64  56.56     7.15   8.64   20.04  0.070  0.048
-ff_2v7_125          81.18  4.867  63.60  174.0  75.51  53.64     6.51   9.27   29.51  0.175  0.262
-ss_3v6_125_rcfast   83.39  4.845  63.56  186.9  77.22  51.03     5.83   9.45   30.11  0.179  0.270
-ff_3v6_m40_rcslow   97.81  4.745  73.45  112.0  75.93  54.52     5.72   6.00   20.73  0.065  0.052
-sf_3v3_27           95.51  4.589  67.78  127.3  90.84  54.08     6.52   7.15   24.94  0.089  0.078
-fs_3v3_27           95.06  4.471  68.58  124.6  91.64  53.85     6.36   6.93   25.58  0.086  0.085
-==================  =====  =====  =====  =====  =====  ========  =====  =====  =====  =====  =====
+==================  =====  =====  =====  =====  =====  ========  ======  ======  =====  =====  =====
+corner              gain   ugf    pm     idd    psrr   psrr_vss  rise    fall    noise  low    high
+                    (dB)   (MHz)  (deg)  (uA)   (dB)   (dB)      (V/us)  (V/us)  (nV)   (V)    (V)
+==================  =====  =====  =====  =====  =====  ========  ======  ======  =====  =====  =====
+tt                  95.31  4.531  68.17  126.0  91.29  53.98     6.45    7.04    25.25  0.088  0.081
+ss_2v7_125          87.87  3.437  69.62  133.4  80.47  51.24     4.87    5.74    32.46  0.135  0.176
+ss_2v7_m40          98.44  4.008  70.83  93.0   92.62  52.85     4.70    5.12    22.38  0.061  0.040
+ff_3v6_m40          97.62  5.949  65.52  129.8  93.64  56.56     7.15    8.64    20.04  0.070  0.048
+ff_2v7_125          81.18  4.867  63.60  174.0  75.51  53.64     6.51    9.27    29.51  0.175  0.262
+ss_3v6_125_rcfast   83.39  4.845  63.56  186.9  77.22  51.03     5.83    9.45    30.11  0.179  0.270
+ff_3v6_m40_rcslow   97.81  4.745  73.45  112.0  75.93  54.52     5.72    6.00    20.73  0.065  0.052
+sf_3v3_27           95.51  4.589  67.78  127.3  90.84  54.08     6.52    7.15    24.94  0.089  0.078
+fs_3v3_27           95.06  4.471  68.58  124.6  91.64  53.85     6.36    6.93    25.58  0.086  0.085
+==================  =====  =====  =====  =====  =====  ========  ======  ======  =====  =====  =====
 
 The slopes rise and fall are the step bench's 20 to 80 percent slopes of a 1 V step, noise is the input-referred density at 100 kHz in nV/rtHz, and low and high are the swing bench's distances from VSS and to VDD where the incremental gain of a gain-of-minus-one stage has moved 1 percent from its value at vcm. The rising edge is the slower one at every corner, as the hand calculation explains.
 
@@ -135,10 +135,10 @@ Common-mode rejection
 
 The cmrr bench prints the rejection at 1 kHz and the input range over which the follower's incremental gain stays within 0.1 percent of 1. The stretch rows cmrr_1k, input_range_low and input_range_high use these figures, so sign-off runs the bench at every corner. The range comes from two DC sweeps that start at vcm and walk out towards each rail, the upper one ending 0.3 V short of VDD. Within about 0.2 V of VDD the pair is cut off and OUT jumps to VDD between two 2 mV grid points, and a sweep that ran on to VDD reached the next point only through ngspice's transient fallback (at ss_2v7_m40 and fs_3v3_27 in the sign-off run of commit 1a31d0e). A range that reaches past the sweep's end reads as no range. In the sign-off run of commit 4bb6702 the bench gave no range at fs_3v3_27: on that extraction both sweeps began in a state with OUT at 64 V and 1.1 A flowing into VDD, a solution of plain Newton iteration of the kind the op, offset and psrr benches already refuse. The cmrr bench now starts OUT at vcm as they do, prints nothing for an operating point with OUT outside the rails or no current drawn from VDD, and prints no range unless both sweeps start within 1 mV of the operating point's OUT (the state check is in ``tests/cases/op_state_guard.sh`` and ``tests/cases/cmrr_model.sh``). In the sign-off runs of commits a280a75, 4bb6702 and 079de49 every cmrr run converged by Newton iteration or gmin stepping, and ``tests/cases/cmrr_converges.sh`` holds the bench to that on the schematic at both corners, where a copy that sweeps on to VDD fails it.
 
-The rejection is set by the pair's output conductances. The NMOS mirror diode XMN3 needs far more gate voltage than the driver XMN5, whose gate is n1, so the two halves of the pair see different drain voltages: XMP4, on the diode side, is left with little source-drain voltage and a large output conductance, and the common mode reaches n1 through the difference gds4 - gds5. The rejection is then about gm1 / |gds4 - gds5|. The operating point at each corner (``doc/operating_point.sh CORNER`` on the schematic at commit a280a75) against the cmrr bench on the schematic (``signoff sim signoff/miller_opamp.toml cmrr --schematic --samples 0`` at the same commit) and in the sign-off run on the extracted netlist:
+The rejection is set by the pair's output conductances. The NMOS mirror diode XMN3 needs far more gate voltage than the driver XMN5, whose gate is n1, so the two halves of the pair see different drain voltages: XMP4, on the diode side, is left with little source-drain voltage and a large output conductance, and the common mode reaches n1 through the difference gds4 - gds5. The rejection is then about gm1 / abs(gds4 - gds5). The operating point at each corner (``doc/operating_point.sh CORNER`` on the schematic at commit a280a75) against the cmrr bench on the schematic (``signoff sim signoff/miller_opamp.toml cmrr --schematic --samples 0`` at the same commit) and in the sign-off run on the extracted netlist:
 
 ==================  ========  ========  =======  =======  ==========  ==========  ==========
-corner              VSD4 (V)  VSD5 (V)  gds4     gds5     gm1/|d|     bench,      sign-off
+corner              VSD4 (V)  VSD5 (V)  gds4     gds5     gm1/abs(d)  bench,      sign-off
                                         (nS)     (nS)     (dB)        schematic   (dB)
 ==================  ========  ========  =======  =======  ==========  ==========  ==========
 tt                  0.764     1.174     68       44       70.11       70.02       70.04
@@ -173,9 +173,18 @@ fs_3v3_27           -0.58               0.806 to 2.240
 
 The input range falls short of 0.9 V at its low end at ss_2v7_125 and sf_3v3_27 and of 1.5 V at its high end at ss_2v7_125, where it includes vcm = 1.2 V by only 46 mV. At ff_2v7_125 and ss_3v6_125_rcfast the rejection alone leaves a gain error above 0.1 percent at vcm (1.2e-3 and 2.3e-3 on the extracted netlist), so there is no range at all. A user who needs the follower's gain to 0.1 percent at 125 C must not count on it. The fix is to match the mirror's and the driver's gate-source voltages, which ``bin/dewmoc size`` does. The tool's first design, of commit 15b9999, held the systematic offset within 0.03 mV, the rejection at 109.8 dB or more and the range from 0.38 V or lower to 1.77 V or higher at every corner on the schematic, and the signed-off design that followed it meets all four rows after extraction.
 
-The start-up leg of this design is not fully off at ff_3v6_m40_rcslow. XMS2 (2 um by 1 um) cannot hold su against XMS3 there, su rises to about 0.6 V, and XMS1 leaks about 0.3 uA from pbias, which moves the core current up by about 9 percent in an op run of the schematic. Every binding row was still met there, and the tool's design widens XMS2 to 8 um.
+The start-up leg of this design is not fully off at ff_3v6_m40_rcslow. XMS2 (2 um by 1 um) cannot hold su against XMS3 there, su rises to 0.61 V, and XMS1 leaks 0.29 uA from pbias, which raises the core current from 3.99 to 4.60 uA, by 15 percent (``benches/operating_point.sh ff_3v6_m40_rcslow`` on ``tests/cases/hand_design.spice`` and on a copy with XMS2 at 8 um, at commit 5caec9c). Every binding row was still met there, and the tool's design widens XMS2 to 8 um.
 
 Sizing record
 ~~~~~~~~~~~~~
 
-The starting budget of Dewmoc architecture, section The amplifier (gm1 about 60 uS and Cc about 2.5 pF) gave 2.83 MHz at ss_2v7_125 by hand, under the 3 MHz limit. The pair was widened to 8 fingers of 30 um by 2.5 um and Cc set to the 40 um plate (2.41 pF at tt), which is the design of commit c6698fa. That design met every binding row at all nine corners in the first whole sign-off run (commit 1648d27), with the phase margin at 63.56 degrees at its worst corner, inside the 60 to 65 degrees aimed at, so no further attempt was needed. The schematic and the layout did not change after that run until the tool's design replaced them, and the runs of commits 472ea60 and f82652c gave the same figures.
+The starting budget that Dewmoc architecture held before its review (gm1 about 60 uS and Cc about 2.5 pF) gave 2.83 MHz at ss_2v7_125 by hand, under the 3 MHz limit (Design review of the plan, section R2 Unity-gain frequency budget). The architecture now asks for gm1 of about 70 uS at the same Cc. The pair was widened to 8 fingers of 30 um by 2.5 um and Cc set to the 40 um plate (2.41 pF at tt), which is the design of commit c6698fa. That design met every binding row at all nine corners in the first whole sign-off run (commit 1648d27), with the phase margin at 63.56 degrees at its worst corner, inside the 60 to 65 degrees aimed at, so no further attempt was needed. The schematic and the layout did not change after that run until the tool's design replaced them, and the runs of commits 472ea60 and f82652c gave the same figures.
+
+The datasheet's earlier figures
+-------------------------------
+
+The datasheet sets the sign-off run of commit 883d824 beside the tool's predictions, and most of the gap between the two is the model's own. The same benches on the schematic, in the corner table made at commit 9316ed7 (``doc/corner_table.rst``), read the worst crossover at 3.274 MHz and the worst margin at 72.31 degrees, so the extraction in the run of commit 883d824 moved them by 0.001 MHz and 0.69 degrees.
+
+The tool's fault margins in ``doc/tool_report.txt`` were committed at commit ae242b2, before that run, and the run caught both faults of the sizes file by the rows and at the corners that they name. The fault runs of that sign-off took 179 s on two cores while a crossing run took four others. The crossing run of commit d8aa377 took about 35 min with 4 jobs, on a machine that a sign-off run and the tool's tests shared.
+
+The start-up currents of XMS3 were first taken from op runs at commit 91ade3b, on the tool's design before its finger widths were put on the 10 nm grid. XMS3 has its gate on VSS and stays in saturation with su near VSS, so its current is set by the supply, the process and the temperature, not by the sizes that changed. The same runs at commit 5caec9c, on the netlist signed off at commit 883d824, read the same 1.53 uA at tt, 0.68 uA at ss_2v7_125 and 2.42 uA at ff_3v6_m40, and the hand design reads them too.

@@ -1,7 +1,7 @@
 Hand calculation of miller_opamp
 ================================
 
-This note is of the earlier hand-sized design, whose netlist is kept as ``tests/cases/hand_design.spice``; the signed-off block is the tool's design, which the note on the sizing tool and its transistor proof cover. The amplifier was sized by hand from the starting budget of the architecture (about 120 uA, Cc about 2.5 pF, gm1 about 70 uS, gm2 about 0.8 mS) and then checked with the loop bench. This note gives the hand figures at tt and at the two corners where the budget is weakest, ss_2v7_125 and ss_3v6_125_rcfast, against the loop bench.
+This note is of the earlier hand-sized design, whose netlist is kept as ``tests/cases/hand_design.spice``; the signed-off block is the tool's design, which the note on the sizing tool and its transistor proof cover. The amplifier was sized by hand from the starting budget of Dewmoc architecture, section The amplifier (about 120 uA, Cc about 2.5 pF, gm1 about 70 uS, gm2 about 0.8 mS) and then checked with the loop bench. This note gives the hand figures at tt and at the two corners where the budget is weakest, ss_2v7_125 and ss_3v6_125_rcfast, against the loop bench.
 
 Bias and currents
 -----------------
@@ -83,7 +83,7 @@ pm_deg              68.60     70.02        64.05
 
 The hand figures agree with the bench within 0.2 dB in gain and 3 percent in unity-gain frequency. The hand phase margin is 2.0 to 2.3 degrees high at all three corners. The model leaves out the tail node and the gate-drain capacitance of XMN5, the likeliest sources of that lag, which were not simulated apart.
 
-The unity-gain frequency follows gm1 / Cc, which falls to 0.75 of tt at ss_2v7_125, where rppd sets a lower gm and cap_cmim is 10 percent high. It still clears 3 MHz by about 15 percent. At ss_3v6_125_rcfast the bias current is 1.48 times tt and the first-stage gain falls with go1, which more than triples, so the DC gain is lowest there, about 12 dB under tt. The phase margin is lowest at the fast-passive corners, where Cc is small against CL and p2 moves less than f0.
+The unity-gain frequency follows gm1 / Cc, which falls to 0.75 of tt at ss_2v7_125, where rppd sets a lower gm and cap_cmim is 10 percent high. It still clears 3 MHz by about 15 percent. At ss_3v6_125_rcfast the bias current is 1.49 times tt and the first-stage gain falls with go1, which more than triples, so the DC gain is the lowest of the three corners there, about 12 dB under tt. The phase margin is lowest at the fast-passive corners, where Cc is small against CL and p2 moves less than f0.
 
 Slew
 ----

@@ -76,9 +76,10 @@ Every binding row is met at every corner, and every stretch row but the VSS reje
 
 The loop figures and the supply current at each corner, extracted beside the tool's prediction:
 
-==================  =============  =============  =============  =============
-corner              gain (dB)      ugf (MHz)      pm (deg)       idd (uA)
-..                  run    tool    run    tool    run    tool    run    tool
+==================  =====  ======  =====  ======  =====  ======  =====  ======
+..                  gain (dB)      ugf (MHz)      pm (deg)       idd (uA)
+------------------  -------------  -------------  -------------  -------------
+corner              run    tool    run    tool    run    tool    run    tool
 ==================  =====  ======  =====  ======  =====  ======  =====  ======
 tt                  91.21  91.45   4.340  4.392   76.60  77.14   69.7   69.6
 ss_2v7_125          90.23  90.44   3.273  3.303   78.52  79.02   73.8   74.0
@@ -91,7 +92,7 @@ sf_3v3_27           91.47  91.72   4.393  4.440   76.30  76.78   70.3   70.1
 fs_3v3_27           90.92  91.10   4.285  4.313   76.91  77.50   69.1   69.0
 ==================  =====  ======  =====  ======  =====  ======  =====  ======
 
-The run reads the gain 0.18 to 0.34 dB, the crossover 0.7 to 2.1 percent and the margin 0.44 to 0.59 degrees under the tool's prediction. Most of that is the model's own, because the same benches on the schematic (``doc/corner_table.rst``, made at commit 9316ed7) read the worst crossover at 3.274 MHz and the worst margin at 72.31 degrees, so the extraction moved them by 0.001 MHz and 0.69 degrees.
+The run reads the gain 0.18 to 0.34 dB, the crossover 0.6 to 2.1 percent and the margin 0.44 to 0.59 degrees under the tool's prediction.
 
 The other rows at each corner, from the same run:
 
@@ -110,14 +111,14 @@ sf_3v3_27           100.5  53.34     3.56    4.50    27.50  0.076  0.082  -0.001
 fs_3v3_27           100.6  53.07     3.51    4.41    28.13  0.076  0.085  -0.0006  114.9  0.206  2.412
 ==================  =====  ========  ======  ======  =====  =====  =====  =======  =====  =====  =====
 
-The slopes rise and fall are the step bench's 20 to 80 percent slopes of a 1 V step, noise is the input-referred density at 100 kHz, low and high are the swing bench's distances from VSS and to VDD where the incremental gain of a gain-of-minus-one stage has moved 1 percent from its value at vcm, vos is the offset without mismatch, and the range is the follower's input range within 0.1 percent of gain error. The rising edge is the slower one, and it is slowest at the cold corners, where the core current is lowest.
+The slopes rise and fall are the step bench's 20 to 80 percent slopes of a 1 V step, noise is the input-referred density at 100 kHz, low and high are the swing bench's distances from VSS and to VDD where the incremental gain of a gain-of-minus-one stage has moved 1 percent from its value at vcm, vos is the offset without mismatch, and the range is the follower's input range within 0.1 percent of gain error. The rising edge is the slower one, and it is slowest at ss_2v7_m40 and ff_3v6_m40_rcslow, where the core current is lowest.
 
 The start-up bench runs three transients at each corner: VDD ramped from 0 V in 1 us, in 1 ms, and held at full value from a forced zero-current state. Each run must end with the supply current within 10 percent of the same deck's operating point at full VDD and OUT within 10 mV of INP. In the forced run the initial operating point holds nbias, tail, mir, n1 and OUT at VSS and pbias and su at VDD, and the run prints no figure unless each reads its forced value within 5 mV at t = 0. The layout labels these nodes with their schematic names, so the same deck serves the schematic and the extracted netlist.
 
 Faults
 ------
 
-Six planted faults were caught in the same run. Each patch is applied by signoff to a copy, which is rebuilt and checked. The two faults of the sizes file change the schematic and the layout alike, and the tool's fault margins (``doc/tool_report.txt``) predicted each catch before the run:
+Six planted faults were caught in the same run. Each patch is applied by signoff to a copy, which is rebuilt and checked. The two faults of the sizes file change the schematic and the layout alike, and the tool's fault margins (``doc/tool_report.txt``) predict each catch:
 
 =============================  =======================================  ====================================  ====================================
 fault                          patch                                    tool's prediction                     sign-off run, extracted
@@ -130,12 +131,10 @@ extblock_missing               no EXTBlock over the resistors           n/a     
 miller_factor_dropped          p1 in the tool without Miller's factor   n/a                                   the tool's proof fails
 =============================  =======================================  ====================================  ====================================
 
-The fault runs took 179 s on two cores, while a crossing run took four others.
-
 Crossings
 ---------
 
-The nine locked corners leave out most combinations of process, supply, temperature and passive corner. ``crossings/run`` runs the bench of every binding row on the extracted netlist at 180 crossings: each of the five processes at 2.7 and 3.6 V and at -40 and 125 C, against every pair of resistor and capacitor corners, with 30 mismatch samples for the offset at each. ``doc/crossings.rst`` copies each row's worst figure, the crossing where it fell and its status from the tables that ``signoff sim`` wrote. In the run of commit d8aa377, whose design is the one signed off at commit 883d824 (about 35 min with 4 jobs, on a machine that a sign-off run and the tool's tests shared), every binding row was met at all 180 crossings:
+The nine locked corners leave out most combinations of process, supply, temperature and passive corner. ``crossings/run`` runs the bench of every binding row on the extracted netlist at 180 crossings: each of the five processes at 2.7 and 3.6 V and at -40 and 125 C, against every pair of resistor and capacitor corners, with 30 mismatch samples for the offset at each. ``doc/crossings.rst`` copies each row's worst figure, the crossing where it fell and its status from the tables that ``signoff sim`` wrote. In the run of commit d8aa377, whose design is the one signed off at commit 883d824, every binding row was met at all 180 crossings:
 
 ======================  ===============  ===========  ========================  ======
 row                     limit            worst        crossing                  status
@@ -149,7 +148,7 @@ psrr_10k                at least 55 dB   95.65 dB     x_sf_3v6_125_rwcs_cwcs    
 start_up                at least 1       1            x_tt_2v7_m40_rtyp_ctyp    met
 ======================  ===============  ===========  ========================  ======
 
-The worst crossover and supply current are those of the locked corners ss_2v7_125 and ss_3v6_125_rcfast themselves, and the worst margin falls 0.52 degrees under that of the locked ff_2v7_125. The VSS rejection, a stretch row, reads 50.67 dB at its worst crossing (x_fs_2v7_125_rwcs_cwcs) and is below 55 dB at 168 of the 180. The systematic offset, also a stretch row, stays within 0.029 mV at every crossing.
+The worst crossover falls at the locked corner ss_2v7_125 itself. The worst supply current, 101.8 uA, falls at the crossing that differs from the locked ss_3v6_125_rcfast only in its typical capacitors, which do not set the current, and matches that corner. The worst margin falls 0.52 degrees under that of the locked ff_2v7_125. The VSS rejection, a stretch row, reads 50.67 dB at its worst crossing (x_fs_2v7_125_rwcs_cwcs) and is below 55 dB at 168 of the 180. The systematic offset, also a stretch row, stays within 0.029 mV at every crossing.
 
 Circuit
 -------
@@ -158,7 +157,7 @@ A constant-gm bias core (XMN1, XMN2 with four times the width, XRB in XMN2's sou
 
 The first stage is a PMOS pair (XMP4, XMP5) in an n-well of its own, tied to the tail, with an NMOS mirror load (XMN3, XMN4). Its output is node n1. The mirror is sized so that its diode voltage at half the tail current equals the driver's gate voltage at its current, which holds the systematic offset, the common-mode rejection and the low end of the input range. The second stage is the NMOS driver XMN5 with the PMOS current-source load XMP6, so VDD ripple reaches OUT only through the high output impedance of XMP6. Cc (XCC, cap_cmim) and the nulling resistor Rz (XRZ, rppd) run in series from n1 to OUT, with Cc's bottom plate on n1. Rz is made of the same rppd as the bias resistor, so it tracks 1/gm2 over process and temperature and holds the zero in the left half plane.
 
-The start-up leg keeps the bias out of its zero-current state. The long PMOS XMS3 pulls node su high while the core is off, and XMS1 then pulls pbias down until the core conducts. Once nbias rises, XMS2 pulls su to VSS and XMS1 turns off. While the amplifier runs, XMS3 draws 1.53 uA at tt, 0.68 uA at ss_2v7_125 and 2.42 uA at ff_3v6_m40 (op runs of ``netlist/miller_opamp.spice`` by ``benches/operating_point.sh CORNER`` at commit 91ade3b).
+The start-up leg keeps the bias out of its zero-current state. The long PMOS XMS3 pulls node su high while the core is off, and XMS1 then pulls pbias down until the core conducts. Once nbias rises, XMS2 pulls su to VSS and XMS1 turns off. While the amplifier runs, XMS3 draws 1.53 uA at tt, 0.68 uA at ss_2v7_125 and 2.42 uA at ff_3v6_m40 (op runs of ``netlist/miller_opamp.spice`` by ``benches/operating_point.sh CORNER`` at commit 5caec9c, whose netlist is the one signed off at commit 883d824).
 
 ======  ============  ==========  ======  =======  ================================
 device  type          w (um)      l (um)  fingers  role
@@ -178,11 +177,11 @@ XMN3    sg13_hv_nmos  13.4        4       4        mirror, diode
 XMN4    sg13_hv_nmos  13.4        4       4        mirror
 XMP6    sg13_hv_pmos  80          2       20       second-stage load, 20 I_B
 XMN5    sg13_hv_nmos  31.6        1       8        second-stage driver
-XCC     cap_cmim      41.45 by 41.45               Cc, 2.59 pF (tt)
+XCC     cap_cmim      41.45       41.45            Cc, 2.59 pF (tt)
 XRZ     rppd          1           33.46   bar 0    Rz, 8.67 kOhm (tt)
 ======  ============  ==========  ======  =======  ================================
 
-The resistances and Cc at tt are the tool's, from ``doc/tool_report.txt``. The note on the sizing tool gives the search that chose these sizes. The design file holds the second stage to at least 20 units, because the tool has no slew model yet and the rising slew is set by XMP6's current.
+I_B, the resistances and Cc at tt are the tool's, from ``doc/tool_report.txt``. The note on the sizing tool gives the search that chose these sizes.
 
 Layout
 ------
@@ -198,4 +197,4 @@ The VSS rejection at 10 kHz misses its stretch limit of 55 dB at eight corners, 
 
 The input pair is not drawn in common centroid, and the first stage has no guard ring and n1 no shield yet. The offset sigma of 1.025 mV is the kit's mismatch model alone and holds no process gradient.
 
-The input noise at ss_2v7_125 (36.16 nV/rtHz) keeps about 10 percent to its stretch limit, and the crossover at the same corner keeps 9 percent.
+The input noise at ss_2v7_125 (36.14 nV/rtHz) keeps about 10 percent to its stretch limit, and the crossover at the same corner keeps 9 percent.
