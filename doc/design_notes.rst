@@ -179,3 +179,22 @@ Sizing record
 ~~~~~~~~~~~~~
 
 The starting budget of Dewmoc architecture, section The amplifier (gm1 about 60 uS and Cc about 2.5 pF) gave 2.83 MHz at ss_2v7_125 by hand, under the 3 MHz limit. The pair was widened to 8 fingers of 30 um by 2.5 um and Cc set to the 40 um plate (2.41 pF at tt), which is the design of commit c6698fa. That design met every binding row at all nine corners in the first whole sign-off run (commit 1648d27), with the phase margin at 63.56 degrees at its worst corner, inside the 60 to 65 degrees aimed at, so no further attempt was needed. The schematic and the layout did not change after that run until the tool's design replaced them, and the runs of commits 472ea60 and f82652c gave the same figures.
+
+The sizing tool
+---------------
+
+This section records what earlier runs of the sizing tool found, and the figures of those runs.
+
+The tool first left the drain-gate transcapacitances of the first stage out of its loop figures and read the margin 1.3 to 2.6 degrees above the loop bench at every locked corner, on the hand design and on the tool's design of that time, at crossovers of 4.3 to 4.6 MHz at tt (corner table of commit dc6e342). At twice that crossover it read 3.8 to 5.8 degrees high, a figure that the note on the sizing tool recorded at commit ebe5ae9 without the run that gave it. The transcapacitance cdg was swept into the tables at commit 83357c0 and carried in the first stage's transfer from commit bbf5a2d.
+
+A mirror of 8 um put the mirror pole at 6.9 MHz against a crossover of 4.6 MHz and cost 14 degrees of margin, as the note on the sizing tool recorded at commit b33d41c. The search takes the shortest mirror length that meets the offset target, from the 4 um of the design file, whose comment gives the same reason.
+
+The hand design's XMS2 of 2 um by 1 um cannot hold su against XMS3 at ff_3v6_m40_rcslow. The tool, which models the leak, puts su at 0.64 V there and the leak of XMS1 at 0.32 uA (``::dewmoc::circuit::evaluate`` of ``tests/cases/hand_design.spice`` at commit 5caec9c). The op bench read 112.5 uA of supply current at that corner on the hand design's schematic netlist (corner tables of commits dc6e342 and 15b9999), where the tool had predicted 97.0 uA before it modelled the leak, a figure that the note on the sizing tool recorded at commit b33d41c. The datasheet of that design gave 112.0 uA for the same corner, from the extracted netlist in the sign-off run of commit a280a75. The design file widens XMS2 to 8 um, and its comment gives this leak as the reason.
+
+When the tables were made (commit c119c3e), they gave gm, gds and the gate capacitance within 2.7 percent of a direct ngspice operating point at the hand design's pair, driver and mirror, and the drain junction 5 to 7 percent high for multi-finger devices. The stored gate capacitance of the reference device agreed with an AC measurement of its gate current within 0.01 percent, and the 0.5 um start-up pull-up read about 13 percent low in current, about 0.2 uA of the supply current. With cdg added at commit 83357c0, cdg was within 2.8 percent of an AC run. These figures were recorded in the note on the sizing tool and in the comments of ``tests/tool/tables.test`` without their runs. The same note gave 9 s with four jobs for ``char/all`` at commit 83357c0.
+
+Before its finger widths were put on the 10 nm grid of the kit's generator (commit ae242b2), the tool's design was signed off in the run of commit 2ffb043, which read 89.07 dB at ff_2v7_125, 3.270 MHz at ss_2v7_125, 71.64 degrees at ff_2v7_125 and 101.8 uA at ss_3v6_125_rcfast on the extracted netlist, against the tool's 89.25 dB, 3.300 MHz, 72.21 degrees and 101.9 uA in the sizes written at commit 7dad415. The extraction lowered the worst margin by 0.68 degrees from the 72.32 degrees of ``signoff sim`` on the schematic at commit 7dad415. The tool predicted the faults at 48.71 degrees (cc_area_halved), 51.78 degrees and 2.690 MHz (second_stage_halved), and the same run read 47.79 degrees, 51.35 degrees and 2.668 MHz. The figure of merit was 321 MHz pF/mA after extraction against the tool's 324. The hand design's was 184 MHz pF/mA, from 3.437 MHz and 186.9 uA in the sign-off run of commit a280a75.
+
+The margin aim of 58 degrees was first argued from the hand design's runs. The extraction of its layout in the sign-off run of ``.ci/run`` at commit a362c6a put about 23 fF on n1, 14 fF on mir and 12 fF on OUT, and lowered its worst margin on the bench by 0.49 degrees (64.05 degrees on the schematic to 63.56 degrees after extraction, at ss_3v6_125_rcfast). The crossing run of commit a280a75 found its worst margin 0.55 degrees under its worst locked corner (63.01 against 63.56 degrees).
+
+``tclsh tests/benchmark/nine_corners.tcl --netlist netlist/miller_opamp_tool.spice`` at commit b8acbdb timed one nine-corner evaluation of the tool's design of that time at 1.374 s against 5.588 s for one ``signoff sim --schematic`` run of the op and loop benches at one job, a ratio of 0.246, with the tool's worst disagreement at -0.396 degrees of margin (ff_3v6_m40_rcslow). At commit b33d41c the ratio was 0.179, with 0.838 s for the tool, and 0.355 on the hand design's netlist, whose leaking start-up leg turns the core's solution into a nested search at ff_3v6_m40_rcslow. The printouts of these runs are not in the repository, and their figures are those that the note on the sizing tool recorded at commit ebe5ae9.
