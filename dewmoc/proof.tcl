@@ -1,26 +1,30 @@
 namespace eval ::dewmoc::proof {
-    # op variables of the kit's PSP model, in the order they are printed
+    # op variables of PSP
     variable quantities {ids gm gds cgg cgs cgd cgb cgsol cgdol lp_cgbov cjd cdg}
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
     # relative for the roots and the crossover, degrees for the margin
     variable tolerances {p1 0.15 p2 0.15 zero 0.15 ugf 0.15 pm 3.0}
-    # a pole and a zero this close, relative to the pole, cancel in the transfer
+    # a pole and a zero closer than this share of the pole cancel
     variable doublet 0.02
-    # two .pz runs must return a root this close, relative to its size, for it to count
+
+    # both .pz runs must return a root within this share of its size
     variable agreement 1e-8
-    # ohms between the input source and INP in the second .pz run
+    # ohms from the source to INP in the second .pz run
     variable series 1.0
-    # .ac of the open loop for the fit: points a decade, first and last frequency in Hz
+
+    # .ac sweep: points a decade, first and last frequency in Hz
     variable sweep {50 1e3 1e10}
-    # the fit spans this factor either side of the open loop's unity-gain frequency
+    # fit band, this factor either side of the crossover
     variable span 10.0
-    # the least order whose largest relative misfit over the band is this small is kept
+    # the fit keeps the least order, up to orders, whose worst relative misfit is this small
     variable misfit_bound 1e-6
     variable orders 10
     # passes of the fit, each weighted by the last pass's denominator
     variable passes 5
 }
 
+# file helpers
 proc ::dewmoc::proof::write {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
@@ -34,6 +38,7 @@ proc ::dewmoc::proof::slurp {path} {
     return $text
 }
 
+# mos instances and op paths
 proc ::dewmoc::proof::mos_instances {design} {
     lmap name [dict keys $design] {
         expr {[dict get $design $name kind] in {sg13_hv_nmos sg13_hv_pmos} ? $name : [continue]}
@@ -44,7 +49,7 @@ proc ::dewmoc::proof::device_path {design name} {
     format "@n.xdut.%s.n%s" [string tolower $name] [dict get $design $name kind]
 }
 
-# the corner's kit sections, temperature and bench parameters, as signoff writes them
+# kit sections and bench parameters of a corner, as signoff writes them
 proc ::dewmoc::proof::header {corner} {
     set models [::dewmoc::passives::folder]
     set lines {}
@@ -57,8 +62,9 @@ proc ::dewmoc::proof::header {corner} {
     join $lines \n
 }
 
-# one ngspice run in its own folder with the kit's .spiceinit, which reads PDK
+# run in a folder of its own with the kit's .spiceinit, and set PDK, which that file reads
 proc ::dewmoc::proof::ngspice {dir name deck} {
+    # ngspice and the kit's setup
     if {[auto_execok ngspice] eq {}} {
         ::dewmoc::refuse "ngspice is not on this machine"
     }
@@ -66,6 +72,8 @@ proc ::dewmoc::proof::ngspice {dir name deck} {
     if {![file readable $spiceinit]} {
         ::dewmoc::refuse "the kit has no $spiceinit"
     }
+
+    # run in the folder
     file mkdir $dir
     file copy -force $spiceinit [file join $dir .spiceinit]
     write [file join $dir $name.sp] $deck
@@ -73,6 +81,8 @@ proc ::dewmoc::proof::ngspice {dir name deck} {
     cd $dir
     set status [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $name.sp > $name.log 2>@1} message]
     cd $here
+
+    # exit status and log errors
     set log [file join $dir $name.log]
     if {$status} {
         ::dewmoc::refuse "ngspice $dir/$name.sp failed: [lindex [split $message \n] 0]; see $log"
@@ -84,14 +94,16 @@ proc ::dewmoc::proof::ngspice {dir name deck} {
     return $text
 }
 
-# a value printed as 'name = number', which must be there once
+# one printed 'name = number'
 proc ::dewmoc::proof::printed {log name what} {
     variable number
+    # name as a literal pattern
     set pattern "^[regsub -all {[][().@]} $name {\\&}] = (.*)$"
     set found [regexp -all -inline -line -- $pattern $log]
     if {[llength $found] == 0} {
         ::dewmoc::refuse "$what: ngspice printed no $name"
     }
+    # each match comes with its group, so a single print gives two elements
     if {[llength $found] > 2} {
         ::dewmoc::refuse "$what: ngspice printed $name more than once"
     }
@@ -102,7 +114,7 @@ proc ::dewmoc::proof::printed {log name what} {
     return $value
 }
 
-# the follower at vcm, as benches/operating_point.sh and benches/op.sp set it up
+# the follower at vcm, set up as benches/operating_point.sh and benches/op.sp do
 proc ::dewmoc::proof::operating_point_deck {design netlist corner} {
     variable quantities
     set lines [list "miller_opamp operating point at [dict get $corner name]" [header $corner] \
@@ -110,6 +122,8 @@ proc ::dewmoc::proof::operating_point_deck {design netlist corner} {
         "xdut inp out out vdd 0 miller_opamp" "vdd vdd 0 {vdd}" "vin inp 0 {vcm}" "cl out 0 {cload}" \
         ".nodeset v(out) = {vcm}" ".option reltol = 1e-5" \
         ".control" "set numdgt = 12" "op" "print v(out)"]
+
+    # op variables of each mos
     foreach name [mos_instances $design] {
         set path [device_path $design $name]
         foreach quantity $quantities {
@@ -126,8 +140,8 @@ proc ::dewmoc::proof::operating_point {netlist corner dir} {
     parse_operating_point $log $design "operating point of $netlist at [dict get $corner name]"
 }
 
-# the printed values with the meanings of the tool's tables: the intrinsic charges of PSP plus the
-# overlaps, which hold the outer fringe, and the gate-bulk overlap, which PSP gives per finger
+# the printed values as the tool's tables mean them: PSP's intrinsic charges plus the overlaps, which hold
+# the outer fringe, and the gate-bulk overlap, which PSP gives per finger
 proc ::dewmoc::proof::parse_operating_point {log design what} {
     variable quantities
     set out [printed $log v(out) $what]
@@ -137,10 +151,12 @@ proc ::dewmoc::proof::parse_operating_point {log design what} {
         foreach quantity $quantities {
             set $quantity [printed $log $path\[$quantity\] $what]
         }
-        # a model whose gate charge is not the sum of its parts would not mean what the tables mean
+        # refuse a model whose cgg is not cgs + cgd + cgb, since the tables take it to be
         if {abs($cgg - ($cgs + $cgd + $cgb)) > 1e-3 * abs($cgg)} {
             ::dewmoc::refuse "$what: $name has cgg = $cgg, not cgs + cgd + cgb = [expr {$cgs + $cgd + $cgb}]"
         }
+
+        # overlaps added
         set ng [dict get $design $name ng]
         dict set devices $name [dict create id $ids gm $gm gds $gds \
             cgg [expr {$cgg + $cgsol + $cgdol + $ng * $lp_cgbov}] cgs [expr {$cgs + $cgsol}] \
@@ -149,9 +165,10 @@ proc ::dewmoc::proof::parse_operating_point {log design what} {
     dict create out $out devices $devices design $design
 }
 
-# the two-node params and the first stage by the tool's own formulas, fed by ngspice's operating point
+# tool model on the ngspice op
 proc ::dewmoc::proof::params {point corner} {
     set design [dict get $point design]
+    # passives at the corner
     set temperature [dict get $corner temp]
     set rz [::dewmoc::passives::resistance [dict get $corner res] $temperature \
         [dict get $design XRZ w] [dict get $design XRZ l] [dict get $design XRZ b]]
@@ -171,7 +188,8 @@ proc ::dewmoc::proof::open_loop {netlist corner out input} {
 }
 
 proc ::dewmoc::proof::pole_zero_deck {netlist corner out {series 0}} {
-    # ngspice takes a source on INP without an ac value for a short of the input and aborts .pz
+    # a source right on INP needs an ac value, since ngspice takes one without for a short of the input
+    # and aborts .pz
     if {$series > 0} {
         set input [list "vin src 0 dc {vcm}" "rin src inp $series"]
     } else {
@@ -181,7 +199,7 @@ proc ::dewmoc::proof::pole_zero_deck {netlist corner out {series 0}} {
         ".control" "set numdgt = 12" "op" "print v(out)" "pz inp 0 out 0 vol pz" "print all" ".endc" ".end"] \n
 }
 
-# the same open loop in .ac, with OUT over INP written to transfer.txt as frequency, real and imaginary part
+# the open loop in .ac, OUT over INP written to transfer.txt as frequency, real and imaginary part
 proc ::dewmoc::proof::transfer_deck {netlist corner out} {
     variable sweep
     lassign $sweep points first last
@@ -192,12 +210,13 @@ proc ::dewmoc::proof::transfer_deck {netlist corner out} {
 }
 
 # the .pz search of ngspice gets lost on this netlist and returns stray roots, more zeros than poles and at
-# times unstable poles; driving INP through 1 Ohm moves the stray roots and not the circuit's, so only roots
-# that both runs return count
+# times unstable poles, so a second run drives INP through 1 Ohm, which moves the stray roots but not the
+# circuit's, and only the roots that both runs return are kept
 proc ::dewmoc::proof::pole_zero {netlist corner out dir} {
     variable series
     ::dewmoc::circuit::read_netlist $netlist
     set what "poles and zeros of $netlist at [dict get $corner name]"
+    # plain and series runs
     set runs {}
     foreach {name resistance} [list pz 0 pz_series $series] {
         set log [ngspice $dir $name [pole_zero_deck $netlist $corner $out $resistance]]
@@ -207,6 +226,8 @@ proc ::dewmoc::proof::pole_zero {netlist corner out dir} {
         }
         lappend runs [parse_pole_zero $log "$what ($name)"]
     }
+
+    # roots both runs return
     lassign $runs first second
     set result [dict create]
     foreach kind {poles zeros} {
@@ -216,7 +237,7 @@ proc ::dewmoc::proof::pole_zero {netlist corner out dir} {
     return $result
 }
 
-# every pole(N) and zero(N) line, in rad/s
+# pole and zero lines, rad/s
 proc ::dewmoc::proof::parse_pole_zero {log what} {
     variable number
     if {[regexp -line {^.*aborted.*$} $log line]} {
@@ -242,10 +263,12 @@ proc ::dewmoc::proof::distance {x y} {
     ::dewmoc::twonode::cabs [::dewmoc::twonode::csub $x $y]
 }
 
-# where a search of ngspice starts: real powers of ten, and the imaginary parts 1e4, 1e8 and 1e12 of its complex
-# guesses; a search that stalls returns its start point as a root, the same in every run
+# whether a root is a start point of the search of ngspice (a real power of ten, or an imaginary part of
+# 1e4, 1e8 or 1e12), which a search that stalls returns as a root in both runs, so that agreement alone
+# would keep it
 proc ::dewmoc::proof::search_point {root} {
     lassign $root re im
+    # complex guesses
     if {$im != 0} {
         foreach start {1e4 1e8 1e12} {
             if {abs(abs($im) - $start) <= 1e-9 * $start} {
@@ -254,6 +277,8 @@ proc ::dewmoc::proof::search_point {root} {
         }
         return 0
     }
+
+    # real powers of ten
     if {$re == 0} {
         return 0
     }
@@ -261,7 +286,7 @@ proc ::dewmoc::proof::search_point {root} {
     expr {abs(abs($re) - $decade) <= 1e-9 * $decade}
 }
 
-# the roots of the first run that the second returns as well, each root of the second used once, start points left out
+# roots of the first run that the second also returns, each used once, start points left out
 proc ::dewmoc::proof::confirmed {first second} {
     variable agreement
     set kept {}
@@ -270,6 +295,8 @@ proc ::dewmoc::proof::confirmed {first second} {
         if {[search_point $root]} {
             continue
         }
+
+        # nearest unused root
         set best -1
         set nearest inf
         set index 0
@@ -281,6 +308,8 @@ proc ::dewmoc::proof::confirmed {first second} {
             }
             incr index
         }
+
+        # kept within the agreement
         if {$best >= 0 && $nearest <= $agreement * [::dewmoc::twonode::cabs $root]} {
             lappend kept $root
             set left [lreplace $left $best $best]
@@ -312,10 +341,10 @@ proc ::dewmoc::proof::check_roots {roots kind what} {
     }
 }
 
-# pole-zero pairs less than the doublet share of the pole apart, from sorted lists: the closest pair goes first, so
-# that a zero between two poles goes with the nearer one; returns the poles left, the zeros left and the pairs
+# closest pair first, so that a zero between two poles goes with the nearer one
 proc ::dewmoc::proof::cancel {poles zeros} {
     variable doublet
+    # candidate pairs
     set pairs {}
     set i 0
     foreach pole $poles {
@@ -329,6 +358,8 @@ proc ::dewmoc::proof::cancel {poles zeros} {
         }
         incr i
     }
+
+    # closest first, each root once
     set gone_poles {}
     set gone_zeros {}
     set doublets {}
@@ -341,6 +372,8 @@ proc ::dewmoc::proof::cancel {poles zeros} {
         lappend gone_zeros $j
         lappend doublets [list [lindex $poles $i] [lindex $zeros $j]]
     }
+
+    # roots left
     set left_poles {}
     set i 0
     foreach pole $poles {
@@ -360,9 +393,9 @@ proc ::dewmoc::proof::cancel {poles zeros} {
     list $left_poles $left_zeros $doublets
 }
 
-# p1, p2 and the zero among many roots in rad/s: doublets go, p1 is the least real pole left, p2 the next pole
-# by size with a complex pair counted once, and the zero the least zero left with its sign
+# once doublets are dropped, p1 is the least real pole and p2 the next by size, a complex pair counting once
 proc ::dewmoc::proof::pick {poles zeros {what "the pole pick"}} {
+    # well-formed and stable
     check_roots $poles pole $what
     check_roots $zeros zero $what
     if {[llength $poles] == 0} {
@@ -373,6 +406,8 @@ proc ::dewmoc::proof::pick {poles zeros {what "the pole pick"}} {
             ::dewmoc::refuse "$what: the pole [format {%.6g%+.6gj} {*}$pole] rad/s does not lie in the left half plane, so the loop is not stable"
         }
     }
+
+    # doublets out
     set poles [lsort -command ::dewmoc::proof::by_size $poles]
     set zeros [lsort -command ::dewmoc::proof::by_size $zeros]
     lassign [cancel $poles $zeros] left_poles left_zeros doublets
@@ -395,7 +430,7 @@ proc ::dewmoc::proof::pick {poles zeros {what "the pole pick"}} {
     dict create p1 $p1 p2 $p2 zero $zero doublets $doublets
 }
 
-# one root of a complex pair stands for both
+# pair as its upper root
 proc ::dewmoc::proof::upper {root} {
     list [lindex $root 0] [expr {abs([lindex $root 1])}]
 }
@@ -445,6 +480,8 @@ proc ::dewmoc::proof::parse_sweep {text first last what} {
     if {[llength $points] < 2} {
         ::dewmoc::refuse "$what: [llength $points] points, not a sweep"
     }
+
+    # sweep ends
     set ends [list [lindex $frequencies 0] [lindex $frequencies end]]
     foreach edge $ends expected [list $first $last] {
         if {abs($edge - $expected) > 1e-6 * $expected} {
@@ -474,11 +511,12 @@ proc ::dewmoc::proof::crossing {points what} {
     ::dewmoc::refuse "$what: the gain does not fall through 1"
 }
 
-# least squares by modified Gram-Schmidt on the columns with the right-hand side appended, which is as stable as
-# a QR solve; columns and right-hand side are lists of one length
+# modified Gram-Schmidt on the columns with the right-hand side appended, which is as stable as a QR solve
 proc ::dewmoc::proof::least_squares {columns rhs} {
     set count [llength $columns]
     set work [concat $columns [list $rhs]]
+
+    # orthogonalise the columns
     for {set j 0} {$j < $count} {incr j} {
         set column [lindex $work $j]
         set norm 0.0
@@ -501,6 +539,8 @@ proc ::dewmoc::proof::least_squares {columns rhs} {
             lset work $k [lmap u $unit value $other {expr {$value - $dot * $u}}]
         }
     }
+
+    # back substitution
     set solution [lrepeat $count 0.0]
     for {set j [expr {$count - 1}]} {$j >= 0} {incr j -1} {
         set sum $r($j,$count)
@@ -512,6 +552,7 @@ proc ::dewmoc::proof::least_squares {columns rhs} {
     return $solution
 }
 
+# principal square root
 proc ::dewmoc::proof::csqrt {x} {
     lassign $x re im
     set size [expr {hypot($re, $im)}]
@@ -520,12 +561,12 @@ proc ::dewmoc::proof::csqrt {x} {
     list $real [expr {$im < 0 ? -$imaginary : $imaginary}]
 }
 
-# one root by Laguerre's method, coefficients complex from the constant term up; a fractional step every tenth
-# step breaks a limit cycle
+# one root by Laguerre's method, coefficients complex from the constant term up
 proc ::dewmoc::proof::laguerre {coefficients start} {
     set degree [expr {[llength $coefficients] - 1}]
     set x $start
     for {set step 1} {$step <= 200} {incr step} {
+        # horner with a rounding bound
         set b [lindex $coefficients end]
         set d {0.0 0.0}
         set f {0.0 0.0}
@@ -537,9 +578,13 @@ proc ::dewmoc::proof::laguerre {coefficients start} {
             set b [::dewmoc::twonode::cadd [::dewmoc::twonode::cmul $x $b] [lindex $coefficients $j]]
             set bound [expr {[::dewmoc::twonode::cabs $b] + $size * $bound}]
         }
+
+        # stop at the rounding limit
         if {[::dewmoc::twonode::cabs $b] <= 1e-15 * $bound} {
             return $x
         }
+
+        # step by the larger denominator
         set g [::dewmoc::twonode::cdiv $d $b]
         set g2 [::dewmoc::twonode::cmul $g $g]
         set h [::dewmoc::twonode::csub $g2 [::dewmoc::twonode::cdiv [::dewmoc::twonode::cadd $f $f] $b]]
@@ -557,6 +602,8 @@ proc ::dewmoc::proof::laguerre {coefficients start} {
         if {$next eq $x} {
             return $x
         }
+
+        # take half a step every tenth step, to break a limit cycle
         if {$step % 10} {
             set x $next
         } else {
@@ -566,12 +613,14 @@ proc ::dewmoc::proof::laguerre {coefficients start} {
     ::dewmoc::refuse "Laguerre's method found no root of the polynomial $coefficients in 200 steps"
 }
 
-# the roots of a real polynomial, coefficients from the constant term up: the least first, each divided out, then
-# each polished on the whole polynomial
+# the least root is divided out first, and every root is then polished on the whole polynomial
 proc ::dewmoc::proof::roots {coefficients} {
+    # drop zero leading coefficients
     while {[llength $coefficients] > 1 && [lindex $coefficients end] == 0} {
         set coefficients [lrange $coefficients 0 end-1]
     }
+
+    # deflate root by root
     set whole [lmap coefficient $coefficients {list [expr {double($coefficient)}] 0.0}]
     set left $whole
     set found {}
@@ -586,16 +635,19 @@ proc ::dewmoc::proof::roots {coefficients} {
         lappend found $root
         set left $quotient
     }
+
+    # polish, clearing tiny imaginary parts
     lmap root $found {
         lassign [laguerre $whole $root] re im
         expr {abs($im) <= 1e-12 * abs($re) ? [list $re 0.0] : [list $re $im]}
     }
 }
 
-# N(s) / D(s) of degrees order and order + 1 fitted to points {w re im}, with s scaled by w0 and D(0) = 1; each pass
-# weighs a point by 1 / |H D| of the pass before, so the misfit is relative (the iteration of Sanathanan and Koerner)
+# N(s) / D(s) of degrees order and order + 1 with s scaled by w0 and D(0) = 1, each pass weighing a point by
+# 1 / |H D| of the pass before so that the misfit is relative (the iteration of Sanathanan and Koerner)
 proc ::dewmoc::proof::rational_fit {points order w0} {
     variable passes
+    # first weights 1 / |H|
     set weights [lmap point $points {
         lassign $point w re im
         expr {1.0 / hypot($re, $im)}
@@ -622,6 +674,8 @@ proc ::dewmoc::proof::rational_fit {points order w0} {
             }
             lappend rhs [expr {$weight * $re}] [expr {$weight * $im}]
         }
+
+        # solve, then reweight
         set columns {}
         for {set k 0} {$k <= 2 * $order + 1} {incr k} {
             lappend columns $column($k)
@@ -635,6 +689,8 @@ proc ::dewmoc::proof::rational_fit {points order w0} {
             expr {1.0 / ([::dewmoc::twonode::cabs [::dewmoc::twonode::peval $denominator $s]] * hypot($re, $im))}
         }]
     }
+
+    # worst relative misfit
     set misfit 0.0
     foreach point $points {
         lassign $point w re im
@@ -642,13 +698,15 @@ proc ::dewmoc::proof::rational_fit {points order w0} {
         set model [::dewmoc::twonode::cdiv [::dewmoc::twonode::peval $numerator $s] [::dewmoc::twonode::peval $denominator $s]]
         set misfit [expr {max($misfit, [distance $model [list $re $im]] / hypot($re, $im))}]
     }
+
+    # roots back in rad/s
     set scale [list $w0 0.0]
     dict create misfit $misfit \
         zeros [lmap root [roots $numerator] {::dewmoc::twonode::cmul $root $scale}] \
         poles [lmap root [roots $denominator] {::dewmoc::twonode::cmul $root $scale}]
 }
 
-# the least zero between low and high rad/s with its sign, once doublets are dropped as in the pick; none is {}
+# least zero between low and high rad/s with its sign, doublets dropped as in the pick, or {} for none
 proc ::dewmoc::proof::band_zero {poles zeros low high} {
     set poles [lsort -command ::dewmoc::proof::by_size $poles]
     set zeros [lsort -command ::dewmoc::proof::by_size $zeros]
@@ -666,6 +724,7 @@ proc ::dewmoc::proof::band_zero {poles zeros low high} {
 proc ::dewmoc::proof::fitted_zero {points low high what} {
     variable misfit_bound
     variable orders
+    # points in the band
     set band {}
     foreach point $points {
         lassign $point w re im
@@ -679,6 +738,8 @@ proc ::dewmoc::proof::fitted_zero {points low high what} {
     if {[llength $band] < 2 * $orders + 2} {
         ::dewmoc::refuse "$what: [llength $band] points between $low and $high rad/s, too few for a fit of order $orders"
     }
+
+    # least order that fits
     set w0 [expr {sqrt($low * $high)}]
     set closest inf
     for {set order 1} {$order <= $orders} {incr order} {
@@ -699,7 +760,7 @@ proc ::dewmoc::proof::fit_zero {netlist corner out dir} {
     sweep_zero [transfer $netlist $corner $out $dir] "fit of the open loop of $netlist at [dict get $corner name]"
 }
 
-# the zero of a fit over a span either side of the crossover
+# fitted zero around the crossover
 proc ::dewmoc::proof::sweep_zero {points what} {
     variable span
     set crossover [crossing $points $what]
@@ -716,6 +777,8 @@ proc ::dewmoc::proof::bench {netlist corner dir} {
     if {[auto_execok signoff] eq {}} {
         ::dewmoc::refuse "signoff is not on this machine"
     }
+
+    # bench from the project root
     set name [dict get $corner name]
     file mkdir $dir
     set here [pwd]
@@ -725,6 +788,8 @@ proc ::dewmoc::proof::bench {netlist corner dir} {
         --out [file normalize $dir] 2>@1} log]
     cd $here
     write [file join $dir sim.log] $log
+
+    # figures of this corner
     set what "loop bench on $netlist at $name"
     set printed [sim_figures $log loop "$what (see $dir/sim.log)"]
     if {![dict exists $printed $name]} {
@@ -778,7 +843,6 @@ proc ::dewmoc::proof::model_figures {params stage what} {
         ugf [expr {[dict get $loop ugf_hz] / 1e6}] pm [dict get $loop pm_deg]
 }
 
-# how far a figure lies from its reference: relative for roots and the crossover, degrees for the margin
 proc ::dewmoc::proof::disagreement {figure value reference} {
     if {$value eq {} || $reference eq {}} {
         return inf
@@ -796,8 +860,7 @@ proc ::dewmoc::proof::disagreement {figure value reference} {
     }
 }
 
-# the tool's figures from its tables, and the two-node model fed by the op of ngspice, against the poles of .pz,
-# the zero of the fit and the crossover and margin of the loop bench; .pz's own zero is kept beside the fit's
+# the zero of .pz is kept in the result beside the fitted zero, which is the one judged
 proc ::dewmoc::proof::compare {netlist corner dir} {
     set name [dict get $corner name]
     set design [::dewmoc::circuit::read_netlist $netlist]
@@ -810,7 +873,7 @@ proc ::dewmoc::proof::compare {netlist corner dir} {
     set linked [params $point $corner]
     set model [model_figures [dict get $linked params] [dict get $linked first_stage_transfer] "the op-fed model at $name"]
 
-    # .pz for the poles, the fit for the zero, and the loop bench
+    # ngspice and bench references
     set roots [pole_zero $netlist $corner [dict get $point out] [file join $dir pz]]
     set picked [pick [dict get $roots poles] [dict get $roots zeros] "poles and zeros of $netlist at $name"]
     set fit [fit_zero $netlist $corner [dict get $point out] [file join $dir ac]]
@@ -818,7 +881,7 @@ proc ::dewmoc::proof::compare {netlist corner dir} {
     set reference [dict create p1 [dict get $picked p1] p2 [dict get $picked p2] zero [dict get $fit zero] \
         ugf [dict get $loop ugf_mhz] pm [dict get $loop pm_deg]]
 
-    # verdicts
+    # verdict per figure
     set result [dict create corner $name netlist $netlist doublets [dict get $picked doublets] \
         returned [list [dict get $roots returned_poles] [dict get $roots returned_zeros]] \
         confirmed [list [llength [dict get $roots poles]] [llength [dict get $roots zeros]]] \
@@ -833,7 +896,7 @@ proc ::dewmoc::proof::compare {netlist corner dir} {
     return $result
 }
 
-# the tool and the op-fed model against a reference; the worse of the two decides
+# the tool and the op-fed model against a reference, the worse of the two deciding
 proc ::dewmoc::proof::judge {figure tool model reference} {
     variable tolerances
     if {![dict exists $tolerances $figure]} {

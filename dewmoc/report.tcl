@@ -1,10 +1,11 @@
 namespace eval ::dewmoc::report {
     variable pi [expr {acos(-1)}]
-    # figures the tool predicts, under the names the benches print
+    # predicted figures, bench names
     variable predicted {loop.gain_db loop.ugf_mhz loop.pm_deg op.idd_ua}
 }
 
-# the figures of one corner's evaluation, the first stage's roots included; a margin with no single crossover is left out
+# a corner's figures in bench units, from the loop with the first stage's roots
+# a figure the loop cannot give (no single crossover, a margin outside 0 to 180) is left out
 proc ::dewmoc::report::figures {evaluation} {
     set margin [dict get $evaluation loop]
     set result [dict create loop.gain_db [dict get $margin gain_db] op.idd_ua [expr {[dict get $evaluation idd] * 1e6}]]
@@ -14,6 +15,8 @@ proc ::dewmoc::report::figures {evaluation} {
     if {[dict exists $margin pm_deg]} {
         dict set result loop.pm_deg [dict get $margin pm_deg]
     }
+
+    # first-stage offset and cmrr
     if {[dict exists $evaluation first_stage]} {
         set stage [dict get $evaluation first_stage]
         dict set result offset.vos_mv [expr {[dict get $stage offset] * 1e3}]
@@ -22,7 +25,7 @@ proc ::dewmoc::report::figures {evaluation} {
     return $result
 }
 
-# the worst of {corner value} pairs against a row; a missing value is worst of all
+# the pair with least slack as {corner value met}, where a missing value is worst of all
 proc ::dewmoc::report::worst {pairs row} {
     if {[llength $pairs] == 0} {
         ::dewmoc::refuse "no values to pick the worst of for [dict get $row name]"
@@ -34,6 +37,8 @@ proc ::dewmoc::report::worst {pairs row} {
         if {$value eq {}} {
             return [list $corner {} 0]
         }
+
+        # slack to the nearer bound
         set slack inf
         if {[dict exists $row min]} {
             set slack [expr {min($slack, $value - [dict get $row min])}]
@@ -44,6 +49,7 @@ proc ::dewmoc::report::worst {pairs row} {
         if {$slack eq "inf"} {
             ::dewmoc::refuse "row [dict get $row name] has neither min nor max"
         }
+
         if {$least eq {} || $slack < $least} {
             set least $slack
             set chosen [list $corner $value]
@@ -60,7 +66,7 @@ proc ::dewmoc::report::evaluate_all {design spec} {
     return $results
 }
 
-# worst corner of each predicted row
+# worst corner per predicted row
 proc ::dewmoc::report::rows {spec results} {
     variable predicted
     set summary {}
@@ -89,18 +95,21 @@ proc ::dewmoc::report::limit_text {row} {
     join $parts ", "
 }
 
-# worst margin, crossover and gain over the corners with each fault the tool can plant
+# worst corners per planted fault
 proc ::dewmoc::report::faults {design spec {clean {}}} {
     set rows [dict create pm [::dewmoc::spec::row $spec loop.pm_deg] ugf [::dewmoc::spec::row $spec loop.ugf_mhz] \
         gain [::dewmoc::spec::row $spec loop.gain_db]]
     set summary {}
     foreach fault {clean cc_area_halved second_stage_halved} {
+        # reuse the clean results when given, since evaluating the corners takes a while
         if {$fault eq "clean" && $clean ne {}} {
             set results $clean
         } else {
             set variant [expr {$fault eq "clean" ? $design : [::dewmoc::circuit::variant $design $fault]}]
             set results [evaluate_all $variant $spec]
         }
+
+        # worst corner of each row
         set pairs [dict create pm {} ugf {} gain {}]
         dict for {corner evaluation} $results {
             set values [figures $evaluation]
@@ -123,7 +132,7 @@ proc ::dewmoc::report::faults {design spec {clean {}}} {
     return $summary
 }
 
-# a refusal's message; any other error goes on up
+# refusals only, others rethrown
 proc ::dewmoc::report::refusal {message options} {
     if {[lrange [dict get $options -errorcode] 0 1] ne {DEWMOC REFUSED}} {
         return -options $options $message
@@ -153,6 +162,8 @@ proc ::dewmoc::report::corner_text {corner evaluation} {
     set approximate [dict get $evaluation approximate]
     set separation [dict get $evaluation separation]
     set margin [dict get $evaluation margin]
+
+    # corner, bias, nodes and model
     lappend lines [format "%s: %s, %.2f V, %g C, res %s, cap %s" [dict get $corner name] [dict get $corner process] \
         [dict get $corner vdd] [dict get $corner temp] [dict get $corner res] [dict get $corner cap]]
     lappend lines [format "  bias      I_B %.3f uA, Rb %.3f kOhm, idd %.2f uA (core %.2f, tail %.2f, second stage %.2f, start-up %.3f)" \
@@ -166,6 +177,8 @@ proc ::dewmoc::report::corner_text {corner evaluation} {
         [expr {[dict get $params gm1] * 1e6}] [expr {[dict get $params go1] * 1e6}] [expr {[dict get $params gm2] * 1e3}] \
         [expr {[dict get $params go2] * 1e6}] [expr {[dict get $params c1] * 1e15}] [expr {[dict get $params cl] * 1e12}] \
         [expr {[dict get $params cc] * 1e12}] [expr {[dict get $params rz] / 1e3}]]
+
+    # exact and approximate roots
     lassign [dict get $exact poles] p1 p2 p3
     set zero [lindex [dict get $exact zeros] 0]
     lappend lines [format "  exact     p1 %s, p2 %s, p3 %s, zero %s (%s half plane)" [root_text $p1] [root_text $p2] \
@@ -173,6 +186,8 @@ proc ::dewmoc::report::corner_text {corner evaluation} {
     lappend lines [format "  approx    p1 %.4g Hz, p2 %.4g Hz (Rz left out), p3 %.4g Hz, zero %.4g Hz; Miller capacitance Cc(1 + gm2/go2) %.1f pF" \
         [hz [dict get $approximate p1]] [hz [dict get $approximate p2]] [hz [dict get $approximate p3]] \
         [hz [dict get $approximate zero]] [expr {[dict get $approximate miller_capacitance] * 1e12}]]
+
+    # pole separation
     if {[dict get $separation complex]} {
         lappend lines "  separate  flagged: [dict get $separation reason]"
     } else {
@@ -181,6 +196,8 @@ proc ::dewmoc::report::corner_text {corner evaluation} {
             [expr {[dict get $separation p2_error] * 100}] \
             [expr {[dict get $separation flagged] ? ", flagged: [dict get $separation reason]" : ""}]]
     }
+
+    # two-node loop
     set loop [format "  two-node  gain %.2f dB, GBW gm1/(2 pi Cc) %.4f MHz" [dict get $margin gain_db] [expr {[dict get $margin gbw_hz] / 1e6}]]
     if {[dict exists $margin ugf_hz]} {
         append loop [format ", crossover %.4f MHz" [expr {[dict get $margin ugf_hz] / 1e6}]]
@@ -191,6 +208,8 @@ proc ::dewmoc::report::corner_text {corner evaluation} {
         append loop ", no phase margin: [dict get $margin reason]"
     }
     lappend lines $loop
+
+    # loop with the first stage
     set with [dict get $evaluation loop]
     set stage [::dewmoc::twonode::first_stage_roots [dict get $evaluation first_stage_transfer]]
     set mirror [format "  stage 1   mirror pole %s, zeros %s; with them" [root_text [lindex [dict get $stage poles] 0]] \
@@ -206,16 +225,19 @@ proc ::dewmoc::report::corner_text {corner evaluation} {
     join $lines \n
 }
 
-# the whole report: every corner, the worst of each row, the placement check and the fault margins
 proc ::dewmoc::report::text {design spec source {target {}}} {
-    # the target is checked before the corners are evaluated, which takes a while
+    # phase margin target
     if {$target eq {}} {
         set target [dict get [::dewmoc::spec::row $spec loop.pm_deg] min]
     } elseif {![string is double -strict $target]} {
         ::dewmoc::refuse "the phase margin to place for is '$target', not a number"
     }
+    # try the target on a dummy loop, so that a bad one is refused before the slow evaluation of the corners
     ::dewmoc::twonode::place_p2 1e6 1.0 $target
+
     set results [evaluate_all $design $spec]
+
+    # header and devices
     set lines [list "dewmoc report of $source, written by bin/dewmoc report; regenerate it, do not edit" "" "devices"]
     dict for {name device} $design {
         dict with device {}
@@ -232,10 +254,13 @@ proc ::dewmoc::report::text {design spec source {target {}}} {
         }
     }
     lappend lines ""
+
+    # each corner in full
     foreach corner [::dewmoc::spec::corners $spec] {
         lappend lines [corner_text $corner [dict get $results [dict get $corner name]]] ""
     }
 
+    # worst of each row
     lappend lines "worst corner of each row the tool predicts"
     foreach entry [rows $spec $results] {
         dict with entry {}
@@ -243,6 +268,7 @@ proc ::dewmoc::report::text {design spec source {target {}}} {
         lappend lines [format "  %-22s %-18s %-10s %-20s %s" $row $limit $shown $corner [expr {$met ? "met" : "missed"}]]
     }
 
+    # p2 placement, Rz left out
     lappend lines "" "p2 placed for a phase margin of $target deg with two poles (1 + A0 cos(phi) = w0^2/(w1 w2)), against the design"
     foreach corner [::dewmoc::spec::corners $spec] {
         set evaluation [dict get $results [dict get $corner name]]
@@ -253,6 +279,8 @@ proc ::dewmoc::report::text {design spec source {target {}}} {
             lappend lines [format "  %-18s not placed: %s" [dict get $corner name] [dict get $separation reason]]
             continue
         }
+
+        # p2 needed for the target
         set approximate [::dewmoc::twonode::approximate $without]
         set a0 [expr {[dict get $params gm1] * [dict get $params gm2] / ([dict get $params go1] * [dict get $params go2])}]
         set actual [expr {-[dict get $approximate p2]}]
@@ -263,6 +291,8 @@ proc ::dewmoc::report::text {design spec source {target {}}} {
         }
         append line [format " p2 needed %.4g Hz, design %.4g Hz (%.2f times);" [hz [dict get $placed w2]] [hz $actual] \
             [expr {$actual / [dict get $placed w2]}]]
+
+        # nulling resistor
         if {[catch {::dewmoc::twonode::nulling_resistor $params [dict get $placed w0]} rule options]} {
             append line " no Rz for a zero at w0: [refusal $rule $options]"
         } else {
@@ -274,6 +304,7 @@ proc ::dewmoc::report::text {design spec source {target {}}} {
         lappend lines $line
     }
 
+    # fault margins
     lappend lines "" "fault margins, worst corner of each"
     foreach entry [faults $design $spec $results] {
         dict with entry {}
@@ -291,7 +322,7 @@ proc ::dewmoc::report::text {design spec source {target {}}} {
     join $lines \n
 }
 
-# one line a corner and figure, for scripts
+# plain lines for scripts
 proc ::dewmoc::report::values {design spec} {
     set lines {}
     dict for {corner evaluation} [evaluate_all $design $spec] {

@@ -1,16 +1,19 @@
 package require json
 
 namespace eval ::dewmoc::spec {
+    # corner fields and values
     variable corner_keys {name process vdd temp res cap}
     variable processes {tt ss ff sf fs}
     variable passive_corners {typ bcs wcs}
 }
 
-# the locked limits file, read through python's tomllib
+# checked limits as a dict
 proc ::dewmoc::spec::load {path} {
     if {![file readable $path]} {
         ::dewmoc::refuse "specification $path cannot be read"
     }
+
+    # convert through python's tomllib, because Tcl has no TOML reader of its own
     set script {import json, sys, tomllib
 with open(sys.argv[1], "rb") as handle:
     print(json.dumps(tomllib.load(handle)))}
@@ -18,9 +21,11 @@ with open(sys.argv[1], "rb") as handle:
         set reason [lindex [split [string trim $text] \n] end]
         ::dewmoc::refuse "specification $path is not valid TOML: $reason"
     }
+
     if {[catch {::json::json2dict $text} data]} {
         ::dewmoc::refuse "specification $path gave no readable JSON: $data"
     }
+
     check $path $data
     return $data
 }
@@ -29,12 +34,16 @@ proc ::dewmoc::spec::check {path data} {
     variable corner_keys
     variable processes
     variable passive_corners
+
+    # corner and spec tables
     if {![dict exists $data corner] || [llength [dict get $data corner]] == 0} {
         ::dewmoc::refuse "specification $path has no \[\[corner\]\]"
     }
     if {![dict exists $data spec] || [llength [dict get $data spec]] == 0} {
         ::dewmoc::refuse "specification $path has no \[\[spec\]\] row"
     }
+
+    # corner fields
     foreach corner [dict get $data corner] {
         foreach key $corner_keys {
             if {![dict exists $corner $key]} {
@@ -62,6 +71,8 @@ proc ::dewmoc::spec::check {path data} {
             }
         }
     }
+
+    # spec rows
     foreach row [dict get $data spec] {
         if {![dict exists $row name] || ![dict exists $row figure]} {
             ::dewmoc::refuse "specification $path: a \[\[spec\]\] row lacks its name or figure"
@@ -87,7 +98,7 @@ proc ::dewmoc::spec::corner {data name} {
     ::dewmoc::refuse "no corner $name in the specification"
 }
 
-# a row by its figure, e.g. loop.pm_deg, returned with its bounds; rows with samples are left out
+# binding row of a figure
 proc ::dewmoc::spec::row {data figure} {
     foreach row [dict get $data spec] {
         if {[dict get $row figure] eq $figure && ![dict exists $row samples] && ![dict exists $row stretch]} {
@@ -97,7 +108,6 @@ proc ::dewmoc::spec::row {data figure} {
     ::dewmoc::refuse "the specification has no binding row for $figure"
 }
 
-# whether a value meets a row, and by how much it misses
 proc ::dewmoc::spec::meets {row value} {
     if {[dict exists $row min] && $value < [dict get $row min]} {
         return 0

@@ -1,6 +1,8 @@
 namespace eval ::dewmoc::twonode {
+    # model parameters
     variable keys {gm1 gm2 go1 go2 c1 cl cc rz}
-    # the least ratio of the two poles at which the approximate roots may feed a decision
+
+    # least p2/p1 at which the textbook roots may feed a decision
     variable separation_bound 10.0
     variable pi [expr {acos(-1)}]
 }
@@ -31,7 +33,7 @@ proc ::dewmoc::twonode::cabs {x} {
     expr {hypot([lindex $x 0], [lindex $x 1])}
 }
 
-# polynomial in s, coefficients from the constant term up, at a complex point
+# coefficients constant term first
 proc ::dewmoc::twonode::peval {coefficients s} {
     set value {0.0 0.0}
     foreach coefficient [lreverse $coefficients] {
@@ -56,7 +58,7 @@ proc ::dewmoc::twonode::check {params} {
     }
 }
 
-# denominator a s^2 + b s + c without Rz, and the cubic with Rz in series with Cc
+# denominator without Rz (a, b, c) and with Rz in series with Cc (d0 to d3)
 proc ::dewmoc::twonode::coefficients {params} {
     check $params
     dict with params {}
@@ -70,14 +72,18 @@ proc ::dewmoc::twonode::coefficients {params} {
         d3 [expr {$rz * $cc * $c1 * $cl}]
 }
 
-# roots of a s^2 + b s + c in the form that loses no digits when they are far apart
+# roots through q = -(b + sign(b) sqrt(D)) / 2, which keeps the digits of the small root when the roots lie
+# decades apart
 proc ::dewmoc::twonode::quadratic {a b c} {
+    # first order
     if {$a == 0} {
         if {$b == 0} {
             ::dewmoc::refuse "a quadratic with a = b = 0 has no root"
         }
         return [list [list [expr {-double($c) / $b}] 0.0]]
     }
+
+    # real pair
     set discriminant [expr {double($b) * $b - 4.0 * $a * $c}]
     if {$discriminant >= 0} {
         set root [expr {sqrt($discriminant)}]
@@ -89,17 +95,21 @@ proc ::dewmoc::twonode::quadratic {a b c} {
         set second [expr {$c / $q}]
         return [lsort -real -index 0 -decreasing [list [list $first 0.0] [list $second 0.0]]]
     }
+
+    # complex pair
     set real [expr {-$b / (2.0 * $a)}]
     set imaginary [expr {sqrt(-$discriminant) / (2.0 * abs($a))}]
     list [list $real $imaginary] [list $real [expr {-$imaginary}]]
 }
 
-# one real root of a cubic; the side of zero follows from the signs of d0 and d3, and the bracket is
-# walked and halved in the logarithm of the magnitude, because the roots of a loop lie decades apart
+# one real root of the cubic, on the side of zero that the signs of d0 and d3 give
+# widen and halve the bracket in log magnitude, because the roots of a loop lie decades apart
 proc ::dewmoc::twonode::real_root {d3 d2 d1 d0} {
     if {$d0 == 0} {
         return 0.0
     }
+
+    # widen the bracket
     set side [expr {($d0 > 0) == ($d3 > 0) ? -1.0 : 1.0}]
     set largest [expr {max(abs($d1), abs($d2), abs($d3))}]
     set low [expr {abs($d0) / (abs($d0) + $largest)}]
@@ -113,6 +123,8 @@ proc ::dewmoc::twonode::real_root {d3 d2 d1 d0} {
         }
         set inner $outer
     }
+
+    # geometric bisection
     set outer [expr {min($outer, $high)}]
     for {set step 0} {$step < 200} {incr step} {
         set middle [expr {sqrt($inner * $outer)}]
@@ -133,7 +145,7 @@ proc ::dewmoc::twonode::real_root {d3 d2 d1 d0} {
     expr {$side * sqrt($inner * $outer)}
 }
 
-# newton steps on the full cubic, to polish a root found after deflation
+# newton steps on the whole cubic, to remove the error that deflation leaves
 proc ::dewmoc::twonode::polish {coefficients root} {
     lassign $coefficients d0 d1 d2 d3
     set derivative [list $d1 [expr {2 * $d2}] [expr {3 * $d3}]]
@@ -152,14 +164,15 @@ proc ::dewmoc::twonode::polish {coefficients root} {
     return $root
 }
 
-# the three roots of d3 s^3 + d2 s^2 + d1 s + d0, complex ones kept complex
+# three roots by size
 proc ::dewmoc::twonode::cubic {d3 d2 d1 d0} {
     if {$d3 == 0} {
         return [quadratic $d2 $d1 $d0]
     }
     set real [real_root $d3 $d2 $d1 $d0]
-    # divide out (s - real) from the top when it is the smaller root and from the constant term when it is the
-    # larger, since a root divided out from the wrong end leaves a quotient that has lost the small roots
+
+    # divide out (s - real) from the top for a small root and from the constant term for a large one,
+    # since the wrong end leaves a quotient that has lost the small roots
     if {$real == 0 || $real * $real <= abs($d0 / ($d3 * $real))} {
         set q2 $d3
         set q1 [expr {$d2 + $real * $q2}]
@@ -169,6 +182,8 @@ proc ::dewmoc::twonode::cubic {d3 d2 d1 d0} {
         set q1 [expr {($q0 - $d1) / $real}]
         set q2 [expr {($q1 - $d2) / $real}]
     }
+
+    # polish the other two
     set coefficients [list $d0 $d1 $d2 $d3]
     set roots [list [list $real 0.0]]
     foreach root [quadratic $q2 $q1 $q0] {
@@ -192,7 +207,7 @@ proc ::dewmoc::twonode::complex {roots} {
     return 0
 }
 
-# poles, zero and dc gain of the exact model; poles and zeros are in rad/s, a stable pole negative
+# rad/s, stable poles negative
 proc ::dewmoc::twonode::exact {params} {
     set coefficients [coefficients $params]
     dict with params {}
@@ -203,15 +218,18 @@ proc ::dewmoc::twonode::exact {params} {
         set poles [quadratic $a $b $c]
         set poles [lsort -command ::dewmoc::twonode::by_size $poles]
     }
+
+    # zero of Cc and Rz
     set lag [expr {$cc * (1 - $gm2 * $rz)}]
     set zeros [expr {$lag == 0 ? {} : [list [list [expr {$gm2 / $lag}] 0.0]]}]
+
     dict create poles $poles zeros $zeros complex [complex $poles] \
         a0 [expr {$gm1 * $gm2 / ($go1 * $go2)}] \
         numerator [list [expr {$gm1 * $gm2}] [expr {-$gm1 * $lag}]] \
         denominator [expr {$rz > 0 ? [list $d0 $d1 $d2 $d3] : [list $c $b $a]}]
 }
 
-# the textbook roots, with p1 written through the miller factor of the second stage
+# textbook roots, miller p1
 proc ::dewmoc::twonode::approximate {params} {
     set coefficients [coefficients $params]
     dict with params {}
@@ -222,6 +240,8 @@ proc ::dewmoc::twonode::approximate {params} {
     set result [dict create p1 $p1 p2 $p2 zero [expr {$gm2 / $cc}] \
         miller_factor $miller miller_capacitance [expr {$cc * $miller}] \
         ratio [expr {$b * $b / ($a * $c)}]]
+
+    # zero and p3 with Rz
     if {$rz > 0} {
         set lag [expr {$cc * (1 - $gm2 * $rz)}]
         dict set result zero [expr {$lag == 0 ? "inf" : $gm2 / $lag}]
@@ -230,7 +250,8 @@ proc ::dewmoc::twonode::approximate {params} {
     return $result
 }
 
-# the approximations against the exact roots; a flagged case must not feed a decision
+# textbook against exact roots
+# a flagged case must not feed a decision
 proc ::dewmoc::twonode::separation {params {bound {}}} {
     variable separation_bound
     if {$bound eq {}} {
@@ -242,12 +263,16 @@ proc ::dewmoc::twonode::separation {params {bound {}}} {
     set complex [dict get $exact complex]
     set result [dict create complex $complex bound $bound \
         approximate_ratio [dict get $approximate ratio]]
+
+    # complex poles
     if {$complex} {
         dict set result ratio 1.0
         dict set result flagged 1
         dict set result reason "the poles are complex"
         return $result
     }
+
+    # real poles
     lassign $poles first second
     set p1 [lindex $first 0]
     set p2 [lindex $second 0]
@@ -265,12 +290,14 @@ proc ::dewmoc::twonode::separation {params {bound {}}} {
     return $result
 }
 
-# gain of the loop at w rad/s, against its dc value, and its phase unwrapped from dc in degrees
+# gain at w rad/s scaled to a0 at dc, and phase in degrees
 proc ::dewmoc::twonode::response {exact w} {
     variable pi
     set s [list 0.0 $w]
     set value [cdiv [peval [dict get $exact numerator] $s] [peval [dict get $exact denominator] $s]]
     set dc [expr {[lindex [dict get $exact numerator] 0] / double([lindex [dict get $exact denominator] 0])}]
+
+    # sum the phase root by root, so that it stays unwrapped from dc
     set phase 0.0
     foreach zero [dict get $exact zeros] {
         set phase [expr {$phase + [factor_phase $zero $w]}]
@@ -287,13 +314,16 @@ proc ::dewmoc::twonode::factor_phase {root w} {
     expr {atan2(-[lindex $term 1], 1.0 - [lindex $term 0])}
 }
 
-# every 0 dB crossing of the loop gain, in rad/s
+# 0 dB crossings in rad/s
 proc ::dewmoc::twonode::crossovers {exact} {
+    # scan range and grid
     set sizes [lmap root [concat [dict get $exact poles] [dict get $exact zeros]] {cabs $root}]
     set low [expr {[tcl::mathfunc::min {*}$sizes] * 1e-3}]
     set high [expr {[tcl::mathfunc::max {*}$sizes] * 1e3}]
     set points_per_decade 50
     set count [expr {int(ceil(log10($high / $low) * $points_per_decade))}]
+
+    # bisect each change of side
     set found {}
     set w_before $low
     set above_before [expr {[lindex [response $exact $low] 0] >= 1}]
@@ -325,7 +355,7 @@ proc ::dewmoc::twonode::bisect {exact low high} {
     expr {sqrt($low * $high)}
 }
 
-# polynomial product, coefficients from the constant term up
+# polynomial product, constant term first
 proc ::dewmoc::twonode::pmul {left right} {
     set product [lrepeat [expr {[llength $left] + [llength $right] - 1}] 0.0]
     set i 0
@@ -344,6 +374,7 @@ proc ::dewmoc::twonode::pmul {left right} {
 # mirror (pole gm3 / cm), and each path loses what its drain transcapacitance feeds forward (c5 at XMP5, c4 at XMP4,
 # c_mirror at XMN4)
 proc ::dewmoc::twonode::first_stage {gm4 c4 gm5 c5 gm3 cm gm_mirror c_mirror} {
+    # input checks
     foreach name {gm4 gm5 gm3 cm gm_mirror c4 c5 c_mirror} {
         set value [set $name]
         if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
@@ -353,6 +384,8 @@ proc ::dewmoc::twonode::first_stage {gm4 c4 gm5 c5 gm3 cm gm_mirror c_mirror} {
             ::dewmoc::refuse "the first stage needs a positive $name, not '$value'"
         }
     }
+
+    # n1 current over the input
     dict create \
         numerator [list [expr {0.5 * ($gm5 * $gm3 + $gm_mirror * $gm4)}] \
             [expr {0.5 * ($gm5 * $cm - $c5 * $gm3 - $c_mirror * $gm4 - $gm_mirror * $c4)}] \
@@ -360,7 +393,7 @@ proc ::dewmoc::twonode::first_stage {gm4 c4 gm5 c5 gm3 cm gm_mirror c_mirror} {
         denominator [list $gm3 $cm]
 }
 
-# the first stage's mirror pole and its zeros
+# mirror pole and zeros
 proc ::dewmoc::twonode::first_stage_roots {stage} {
     lassign [dict get $stage numerator] n0 n1 n2
     lassign [dict get $stage denominator] d0 d1
@@ -368,7 +401,7 @@ proc ::dewmoc::twonode::first_stage_roots {stage} {
     dict create poles [list [list [expr {-double($d0) / $d1}] 0.0]] zeros $zeros
 }
 
-# the loop with the first stage's roots, its gain at dc kept, so that gm1 alone sets the dc gain
+# add the first stage's roots, each factor scaled to 1 at dc, so that gm1 alone still sets the dc gain
 proc ::dewmoc::twonode::with_mirror {exact stage} {
     lassign [dict get $stage numerator] n0 n1 n2
     lassign [dict get $stage denominator] d0 d1
@@ -380,7 +413,7 @@ proc ::dewmoc::twonode::with_mirror {exact stage} {
     return $exact
 }
 
-# unity-gain frequency and phase margin, as the loop bench defines them, of the model or of a model with more roots
+# ugf and pm as the loop bench defines them
 proc ::dewmoc::twonode::margin {params {exact {}}} {
     variable pi
     if {$exact eq {}} {
@@ -388,12 +421,16 @@ proc ::dewmoc::twonode::margin {params {exact {}}} {
     }
     set result [dict create gain_db [expr {20 * log10([dict get $exact a0])}] \
         gbw_hz [expr {[dict get $params gm1] / (2 * $pi * [dict get $params cc])}]]
+
+    # single crossover only
     set found [crossovers $exact]
     dict set result crossovers [llength $found]
     if {[llength $found] != 1} {
         dict set result reason "the loop gain crosses 0 dB [llength $found] times"
         return $result
     }
+
+    # margin at the crossover
     set w0 [lindex $found 0]
     dict set result ugf_hz [expr {$w0 / (2 * $pi)}]
     set pm [expr {180 + [lindex [response $exact $w0] 1]}]
@@ -422,6 +459,8 @@ proc ::dewmoc::twonode::place_p2 {a0 w1 phi} {
     if {$sum * $sum < 4 * $product} {
         ::dewmoc::refuse "a dc gain of [format %.4g $a0] cannot reach a phase margin of $phi degrees with two poles"
     }
+
+    # w0 from the larger root
     lassign [quadratic 1.0 [expr {-$sum}] $product] larger smaller
     set x [lindex $larger 0]
     set y [lindex $smaller 0]
@@ -429,9 +468,12 @@ proc ::dewmoc::twonode::place_p2 {a0 w1 phi} {
     dict create w0 $w0 w2 [expr {$w0 * $w0 / ($w1 * $product)}] x $x y $y
 }
 
-# gm2 whose p2 gives the margin phi, then the margin of the exact model with the zero and third pole
+# iterate gm2 until its p2 gives a margin of phi, then check the exact model with the zero and third pole
 proc ::dewmoc::twonode::place {params phi {bound {}}} {
+    # start gm2 at 1 nS at least, because the model check refuses a zero gm2
     set params [dict replace $params gm2 [expr {max([dict get $params gm2], 1e-9)}]]
+
+    # fixed-point iteration on gm2
     for {set step 0} {$step < 60} {incr step} {
         set coefficients [coefficients $params]
         set a0 [expr {[dict get $params gm1] * [dict get $params gm2] / ([dict get $params go1] * [dict get $params go2])}]
@@ -451,6 +493,8 @@ proc ::dewmoc::twonode::place {params phi {bound {}}} {
     if {$change >= 1e-9} {
         ::dewmoc::refuse "gm2 placed for $phi degrees did not settle in 60 steps"
     }
+
+    # separation and exact check
     set separation [separation $params $bound]
     if {[dict get $separation flagged]} {
         ::dewmoc::refuse "the placed case is not separated: [dict get $separation reason]"
@@ -459,17 +503,21 @@ proc ::dewmoc::twonode::place {params phi {bound {}}} {
         check [margin $params] separation $separation
 }
 
-# Rz that puts the zero at ratio times the crossover in the left half plane, and the third pole it brings
+# Rz that puts the zero at ratio times the crossover in the left half plane, with the third pole it brings
 proc ::dewmoc::twonode::nulling_resistor {params w0 {ratio 1.0}} {
     dict with params {}
     if {!($ratio > 0)} {
         ::dewmoc::refuse "the zero must lie a positive ratio of the crossover away, not $ratio"
     }
     set resistance [expr {1.0 / $gm2 + 1.0 / ($ratio * $w0 * $cc)}]
+
+    # exact roots with that Rz
     set with [dict replace $params rz $resistance]
     set exact [exact $with]
     set zero [lindex [dict get $exact zeros] 0 0]
     set third [lindex [dict get $exact poles] end]
+
+    # real p3 above the zero
     if {[dict get $exact complex]} {
         ::dewmoc::refuse "with Rz = [format %.4g $resistance] Ohm p2 and the third pole form a complex pair"
     }

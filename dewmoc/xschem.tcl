@@ -5,7 +5,7 @@ namespace eval ::dewmoc::xschem {
         rppd sg13g2_pr/rppd.sym cap_cmim sg13g2_pr/cap_cmim.sym
     }
 
-    # port: direction, schematic pin and its place, symbol pin and its label
+    # port: direction, pin symbol, schematic place, symbol pin box, label place
     variable pins {
         INP {in ipin {-200 -480} {-100 -40} {-95 -55}}
         INN {in ipin {-200 -450} {-100 40} {-95 25}}
@@ -14,8 +14,8 @@ namespace eval ::dewmoc::xschem {
         VSS {inout iopin {-200 -360} {0 80} {5 60}}
     }
 
-    # each terminal's node in the topology, its offset from the instance and whether its label is flipped;
-    # the pmos has its source on top
+    # terminal node, offset, label flip
+    # pmos source on top
     variable terminals {
         sg13_hv_nmos {{0 20 -30 1} {1 -20 0 0} {2 20 30 1} {3 20 0 1}}
         sg13_hv_pmos {{2 20 -30 1} {1 -20 0 0} {0 20 30 1} {3 20 0 1}}
@@ -30,6 +30,8 @@ namespace eval ::dewmoc::xschem {
         XMP3 {800 -460} XMP4 {700 -300} XMP5 {960 -300} XMN3 {700 -120} XMN4 {960 -120}
         XMP6 {1400 -460} XMN5 {1400 -120} XCC {1200 -360} XRZ {1200 -220}
     }
+
+    # section titles
     variable sections {
         {constant-gm bias and start-up} {-40 -560}
         {first stage} {640 -560}
@@ -51,7 +53,7 @@ proc ::dewmoc::xschem::notice {source} {
     return "written by bin/dewmoc from $source; regenerate it, do not edit"
 }
 
-# the sizes against the topology, device by device
+# sizes against the topology
 proc ::dewmoc::xschem::check {devices source} {
     dict for {name size} $devices {
         if {![dict exists $::dewmoc::circuit::topology $name]} {
@@ -77,30 +79,36 @@ proc ::dewmoc::xschem::schematic {devices source} {
     variable places
     variable sections
     check $devices $source
+
+    # header and section titles
     set lines [list $version "G {}" "K {}" "V {}" "S {}" "E {}"]
     lappend lines "T {[notice $source]} -200 -640 0 0 0.3 0.3 {}"
     foreach {title place} $sections {
         lappend lines "T {$title} [join $place] 0 0 0.4 0.4 {}"
     }
 
+    # port pins
     set count 0
     foreach port $::dewmoc::circuit::ports {
         lassign [dict get $pins $port] direction symbol place
         lappend lines "C {devices/$symbol.sym} [join $place] 0 0 {name=p[incr count] lab=$port}"
     }
 
+    # devices and their pin labels
     set count 0
     dict for {name entry} $::dewmoc::circuit::topology {
         lassign $entry nodes kind
         if {![dict exists $places $name]} {
             ::dewmoc::refuse "the schematic has no place for $name"
         }
+
+        # place and size in um
         lassign [dict get $places $name] x y
         lassign [dict get $devices $name] kind width length fingers
         set w [::dewmoc::size::microns $width]
         set l [::dewmoc::size::microns $length]
 
-        # spiceprefix X turns the kit's instance MP1 into the subcircuit call XMP1
+        # drop the X of the name, since spiceprefix=X puts it back on the subcircuit call
         set instance [string range $name 1 end]
         switch -- $kind {
             sg13_hv_nmos - sg13_hv_pmos {
@@ -115,6 +123,7 @@ proc ::dewmoc::xschem::schematic {devices source} {
         }
         lappend lines "C {[dict get $symbols $kind]} $x $y 0 0 {$attributes}"
 
+        # pin labels
         foreach terminal [dict get $terminals $kind] {
             lassign $terminal node dx dy flip
             lappend lines [format "C {devices/lab_pin.sym} %d %d 0 %d {name=l%d sig_type=std_logic lab=%s}" \
@@ -130,9 +139,13 @@ proc ::dewmoc::xschem::symbol {source} {
     variable properties
     variable outline
     set lines [list $version "G {}" $properties "V {}" "S {}" "E {}"]
+
+    # body outline
     foreach segment $outline {
         lappend lines "L 4 [join $segment] {}"
     }
+
+    # pin boxes and names
     foreach port $::dewmoc::circuit::ports {
         lassign [dict get $pins $port] direction symbol place box
         lassign $box x y
@@ -141,14 +154,16 @@ proc ::dewmoc::xschem::symbol {source} {
     foreach port $::dewmoc::circuit::ports {
         lappend lines "T {$port} [join [lindex [dict get $pins $port] 4]] 0 0 0.2 0.2 {}"
     }
+
+    # name fields
     lappend lines "T {@name} 20 -100 0 0 0.25 0.25 {}" "T {@symname} 20 80 0 0 0.25 0.25 {}"
 
-    # hidden where the symbol is placed, so that only the symbol's own view shows it
+    # hide the notice on instances, so that only the symbol's own view shows it
     lappend lines "T {[notice $source]} -100 120 0 0 0.15 0.15 {hide=instance}"
     join $lines \n
 }
 
-# a spice number as its digits and a power of ten, so that 30u and 30e-6 are one value and nothing is rounded
+# digits and a power of ten, so that 30u and 30e-6 compare equal without rounding
 proc ::dewmoc::xschem::exact {text} {
     if {![regexp {^([-+]?)([0-9]*)(?:\.([0-9]*))?(?:e([-+]?[0-9]+))?(meg|[tgkmunpf])?$} [string tolower $text] \
             -> sign whole fraction exponent scale] || "$whole$fraction" eq {}} {
@@ -158,20 +173,24 @@ proc ::dewmoc::xschem::exact {text} {
     if {$digits eq {}} {
         return 0
     }
+
+    # power of ten
     set power [expr {-[string length $fraction]}]
+    # read the exponent with scan, because Tcl 8.6 takes a leading zero for octal (e-010 as e-8, e-08 as an error)
     if {$exponent ne {}} {
         incr power [scan $exponent %d]
     }
     if {$scale ne {}} {
         incr power [expr {int(round(log10([dict get $::dewmoc::circuit::scales $scale])))}]
     }
+
+    # trailing zeros into the power
     set trimmed [string trimright $digits 0]
     incr power [expr {[string length $digits] - [string length $trimmed]}]
     return "[string map {+ {}} $sign]${trimmed}e$power"
 }
 
-# what differs between two netlists' parameters as read_netlist gives them, value by exact value: a list of
-# name and its differences, each the key and the two values as written
+# name and {key first second} of each parameter whose exact values differ
 proc ::dewmoc::xschem::differences {first second} {
     set result {}
     foreach name [dict keys $::dewmoc::circuit::topology] {
