@@ -296,7 +296,7 @@ Device tables
 
 The device tables under ``tables/`` hold DC characterisations of sg13_hv_nmos and sg13_hv_pmos made with ngspice 45. They cover the mos_tt, mos_ss and mos_ff corners of cornerMOShv.lib at -40, 27 and 125 C, and mos_sf and mos_fs at 27 C only, where the locked corners use them. The skewed corners are not the ss and ff devices mixed, so they have tables of their own. Each table is a gzip file of whitespace-separated rows over a grid of L (0.5, 1, 2, 2.5, 4, 8, 10 and 30 um), VSB (NMOS 0, 0.1, 0.2, 0.4, 0.7 and 1.2 V, PMOS 0), VDS (0.1 to 3.6 V at 14 points, closest around the saturation knee) and VGS (0 to 3.6 V in steps of 0.1 V). For the PMOS the voltages are magnitudes and the current is positive. The reference device is w = 4 um with ng = 1. The columns are the drain current per um of width, gm/ID, gds/ID, the total gate, gate-source and gate-drain capacitances (overlaps included), PSP's intrinsic drain-gate transcapacitance cdg (-dQd/dVg, no overlap) and the drain junction capacitance, all per um of width. The stored gate capacitance adds PSP's intrinsic cgg, both overlaps and the gate-bulk overlap. Header lines give the generating command, the reference geometry, and the gate-bulk overlap and outer fringe of one finger, which ``dewmoc/tables.tcl`` uses to scale to other finger counts. The kit's model is specified only up to L = 10 um, so the 30 um rows serve the start-up pull-up alone. The tables are regenerated with ``char/all [JOBS]`` (``make tables``), or one at a time with ``char/sweep DEVICE PROCESS TEMP``, and are never edited.
 
-Along VGS, ln(ID/W) is interpolated as a cubic whose end slopes are the stored gm/ID, limited so that it never overshoots. Along VDS the same is done with gds/ID as the slope, and gds and the gate-drain capacitance are interpolated on their logarithms, because gds falls by a decade across the saturation knee. VSB and the other quantities take a monotone cubic through the neighbouring points. A length must be one of the table's, and a voltage outside the grid is refused. The drain junction scales with the drain area of the finger count alone, which reads it high for multi-finger devices. Narrow fingers are outside a 4 um table. The 0.5 um start-up pull-up XMS3 reads 1.345 uA at tt, 0.626 uA at ss_2v7_125 and 2.055 uA at ff_3v6_m40 in ``doc/tool_report.txt``, against 1.53, 0.68 and 2.42 uA in the op runs that the datasheet names (commit 91ade3b). That is 8 to 15 percent low, and at most 0.37 uA of the supply current.
+Along VGS, ln(ID/W) is interpolated as a cubic whose end slopes are the stored gm/ID, limited so that it never overshoots. Along VDS the same is done with gds/ID as the slope, and gds and the gate-drain capacitance are interpolated on their logarithms, because gds falls by a decade across the saturation knee. VSB and the other quantities take a monotone cubic through the neighbouring points. A length must be one of the table's, and a voltage outside the grid is refused. The drain junction scales with the drain area of the finger count alone, which reads it high for multi-finger devices. Narrow fingers are outside a 4 um table. The 0.5 um start-up pull-up XMS3 reads 1.345 uA at tt, 0.626 uA at ss_2v7_125 and 2.055 uA at ff_3v6_m40 in ``doc/tool_report.txt``, against 1.53, 0.68 and 2.42 uA in the op runs that the datasheet names (commit 5caec9c). That is 8 to 15 percent low, and at most 0.37 uA of the supply current.
 
 ``tests/tool/tables.test`` holds the tables to ngspice as follows. The direct figures come from an op run (id, gm, gds and the drain junction) and an AC run at 1 MHz (cgg, cgd and cdg) of the same device.
 
