@@ -1,7 +1,7 @@
 Corner table
 ============
 
-Made by ``bin/dewmoc corners --netlist netlist/miller_opamp.spice --netlist tests/cases/hand_design.spice --netlist tests/cases/fast_crossover.spice --out doc/corner_table.rst`` at commit 9316ed7+changes. The tool's figures come from ``::dewmoc::circuit::evaluate`` at each corner of ``signoff/miller_opamp.limits.toml``, the bench figures from ``signoff sim --schematic`` of the op, loop, offset, psrr, startup and cmrr benches without mismatch and of the offset bench at tt with 30 mismatch samples. A difference is the tool's figure less the bench's, relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent for idd and ugf, 1 dB for gain and 1 degree for margin. The rows' worst figures and their status are signoff sim's own, copied from the ``spec/table.md`` of its runs. n/a stands where the tool gives no figure, and a tool range edge with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent.
+Made by ``bin/dewmoc corners --netlist netlist/miller_opamp.spice --netlist tests/cases/hand_design.spice --netlist tests/cases/fast_crossover.spice --out doc/corner_table.rst`` at commit 4f94011. The tool's figures come from ``::dewmoc::circuit::evaluate`` at each corner of ``signoff/miller_opamp.limits.toml``, the bench figures from ``signoff sim --schematic`` of the op, loop, offset, psrr, startup and cmrr benches without mismatch and of the offset bench at tt with 30 mismatch samples. A difference is the tool's figure less the bench's, relative to the bench's for idd and ugf. ``*`` marks a difference outside the tool's agreement bounds, 10 percent for idd and ugf, 1 dB for gain and 1 degree for margin. The rows' worst figures and their status are signoff sim's own, copied from the ``spec/table.md`` of its runs. n/a stands where the tool gives no figure, and a tool range edge with < or > is a bound, where the tail leaves the device tables before the gain error reaches 0.1 percent.
 
 ``netlist/miller_opamp.spice``, with the bench runs in ``build/corner_table/miller_opamp``:
 

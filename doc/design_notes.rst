@@ -183,7 +183,7 @@ The starting budget that Dewmoc architecture held before its review (gm1 about 6
 The datasheet's earlier figures
 -------------------------------
 
-The datasheet sets the sign-off run of commit 883d824 beside the tool's predictions, and most of the gap between the two is the model's own. The same benches on the schematic, in the corner table made at commit 9316ed7 (``doc/corner_table.rst``), read the worst crossover at 3.274 MHz and the worst margin at 72.31 degrees, so the extraction in the run of commit 883d824 moved them by 0.001 MHz and 0.69 degrees.
+The datasheet sets the sign-off run of commit 883d824 beside the tool's predictions, and most of the gap between the two is the model's own. The same benches on the schematic, in the corner table made at commit 4f94011 (``doc/corner_table.rst``), read the worst crossover at 3.274 MHz and the worst margin at 72.31 degrees, so the extraction in the run of commit 883d824 moved them by 0.001 MHz and 0.69 degrees.
 
 The tool's fault margins in ``doc/tool_report.txt`` were committed at commit ae242b2, before that run, and the run caught both faults of the sizes file by the rows and at the corners that they name. The fault runs of that sign-off took 179 s on two cores while a crossing run took four others. The crossing run of commit d8aa377 took about 35 min with 4 jobs, on a machine that a sign-off run and the tool's tests shared.
 

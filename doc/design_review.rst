@@ -204,3 +204,33 @@ circuit.tcl, node capacitances    ``node_capacitances_by_hand``, C1, CL, Cc and 
 ================================  ==========================================================================
 
 The change to the merge of a conjugate pair in the cubic solver altered no result: on 600,000 cubics whose roots the solver returned correctly, the output was the same with and without it, because Newton's polish keeps a pair exactly conjugate. The merge has been removed. Writing these cases found a fault of the solver itself: for (s + 3.1)(s + 4.2)(s + 5e8) it returned -3.65 +- 0.77j, because its first root was the far one and dividing it out from the top lost the two small roots. It now divides a larger first root out from the constant term. ``cubic_close_pair_far_root``, ``cubic_close_pair_near_root`` and ``cubic_real_roots_draw`` (2000 cubics of three real roots from 1 to 1e9 rad/s, seed 30, four of which failed before) hold it. The sizes, the netlist and both tool reports came out unchanged after both changes.
+
+Review of the comments and documents
+------------------------------------
+
+A reading of the tool's code, the documents, the design file and the README against the house style, at commit 5caec9c, found the code sound in structure and the text out of step with the style and, in places, with the design. None of the changes below alters the tool's behaviour: the tool suite gives the same result, and ``bin/dewmoc size`` and ``bin/dewmoc report`` write files identical to the committed sizes file, netlist and report.
+
+Comments that explain where a label serves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Of the 282 comment lines in ``dewmoc/*.tcl``, 20 (7 percent) were labels of two to five words without a period, and many comments restated or defended the line below. The comments now name each step in a bare label, and a sentence stands only for a hazard, a workaround, an unusual value or a unit, giving the action and then its reason. Of 487 comment lines, 306 (63 percent) are now such labels. One comment that claimed ``::dewmoc::spec::meets`` reports by how much a row misses was wrong, since it returns only 0 or 1, and is gone. No code line changed, which ``git diff -w`` shows, and the planted-bug patches under ``tests/`` still apply without fuzz.
+
+History in the reference documents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The datasheet and the note on the sizing tool said what earlier designs and runs had done. Those sentences now stand in the design notes, in the sections "The datasheet's earlier figures" and "The sizing tool", each with the run or commit that gave its figure. The note on the sizing tool now opens with ``bin/dewmoc size``: its options, what it reads and writes, and a run at commit 5caec9c whose sizes file and netlist came out identical to the committed ones.
+
+Figures that did not hold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up section of the note on the sizing tool gave the hand design's XMS2 of 2 um by 1 um and its 112.5 uA at ff_3v6_m40_rcslow as the signed-off design's. It now gives the 8 um by 1 um of the sizes file, su under 0.1 V at every corner, and 53.8 uA in the tool against 54.5 uA after extraction at that corner in the sign-off run of commit 883d824. Every other figure of the documents was read against the run it names; the figures that did not hold were corrected, among them the hand design's start-up leak in the design notes (15 percent of the core current, not 9, from op runs at commit 5caec9c) and the fault margins of the design review, which were those of the design before the finger grid.
+
+Titles and names
+~~~~~~~~~~~~~~~~
+
+The corner table had no title, the README did not name the datasheet's file, and several files called the architecture "the plan" and cited work orders. The corner page's writer now titles the page, the README's table of paths names ``doc/miller_opamp.rst``, and the architecture is called by its title. ``tests/tool/pages.test`` and ``tests/tool/corners.test`` pass with the titled page.
+
+One procedure that read, checked and indexed a table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``read_table`` in ``dewmoc/tables.tcl`` ran to 187 lines. Eight kinds of fault that it refuses had no case, so a split could have changed their message or their order unnoticed. ``tables_unreadable_file`` and ``tables_header_faults`` in ``tests/tool/tables.test`` now reach each refusal by its exact message, the latter with four files of two faults each to hold the order of the checks, and both passed before the split. ``read_table`` now calls ``read_text``, ``read_header``, ``read_rows``, ``find_grid``, ``check_grid`` and ``finger_constants``, and the 22 committed tables read to the same result as before.

@@ -259,7 +259,7 @@ Each PMOS copy is evaluated at its own source-drain voltage: the tail at VDD min
 First stage at dc
 ~~~~~~~~~~~~~~~~~
 
-The systematic offset is found on the follower with no mismatch. The driver sets n1 at the load's current with OUT at the input, the tail and the pair are solved together with the pair at one gate voltage and their own drain voltages (mir and n1), and the mirror's diode voltage follows XMP4's current. The surplus of XMP5's current over what XMN4 sinks at n1 must be taken back by the input, so the offset is minus the surplus over gm1. The common-mode rejection at vcm is 1 / (\|gds5 - gds4\| / gm1 + gds3 (gds5 + gds_n4) / (2 gm1 gm3)), the pair's drain mismatch and the tail's own conductance acting through the mirror. The input range is where the gain error, d offset / d input by a 2 mV central difference, reaches 0.1 percent on either side of vcm, in 50 mV steps and then by bisection to 1 mV. No range is given where the error at vcm is already past 0.1 percent, as the cmrr bench does. Where the tail source's drain voltage falls under 0.1 V before the error reaches its bound, the tables end, and the edge is reported as a bound (``>2.198`` for the upper edge at 3.3 V). In the corner table of commit 9316ed7 the bench's upper edge lies 0.18 to 0.31 V above that bound at every corner on the signed-off and fast-crossover designs.
+The systematic offset is found on the follower with no mismatch. The driver sets n1 at the load's current with OUT at the input, the tail and the pair are solved together with the pair at one gate voltage and their own drain voltages (mir and n1), and the mirror's diode voltage follows XMP4's current. The surplus of XMP5's current over what XMN4 sinks at n1 must be taken back by the input, so the offset is minus the surplus over gm1. The common-mode rejection at vcm is 1 / (\|gds5 - gds4\| / gm1 + gds3 (gds5 + gds_n4) / (2 gm1 gm3)), the pair's drain mismatch and the tail's own conductance acting through the mirror. The input range is where the gain error, d offset / d input by a 2 mV central difference, reaches 0.1 percent on either side of vcm, in 50 mV steps and then by bisection to 1 mV. No range is given where the error at vcm is already past 0.1 percent, as the cmrr bench does. Where the tail source's drain voltage falls under 0.1 V before the error reaches its bound, the tables end, and the edge is reported as a bound (``>2.198`` for the upper edge at 3.3 V). In the corner table of commit 4f94011 the bench's upper edge lies 0.18 to 0.31 V above that bound at every corner on the signed-off and fast-crossover designs.
 
 Model quantities
 ~~~~~~~~~~~~~~~~
@@ -317,7 +317,7 @@ tables_off_grid_hot_corner      the same pair and driver at ss, 125 C           
 Results
 -------
 
-The corner table of commit 9316ed7 (``doc/corner_table.rst``) sets the tool's figures beside ``signoff sim --schematic`` at all nine locked corners for three netlists: the signed-off netlist (the tool's design, netlisted by xschem), the earlier hand-sized design (``tests/cases/hand_design.spice``) and ``tests/cases/fast_crossover.spice``, which the tool sized from ``tests/cases/fast_crossover.design`` with a crossover target of 6.6 MHz (8.68 MHz at tt). ``tests/tool/corners.test`` repeats the op and loop comparison for the three netlists at the nine corners and holds the supply current and the crossover within 10 percent, the gain within 1 dB and the margin within 1 degree. The tool's worst disagreements in that table are:
+The corner table of commit 4f94011 (``doc/corner_table.rst``) sets the tool's figures beside ``signoff sim --schematic`` at all nine locked corners for three netlists: the signed-off netlist (the tool's design, netlisted by xschem), the earlier hand-sized design (``tests/cases/hand_design.spice``) and ``tests/cases/fast_crossover.spice``, which the tool sized from ``tests/cases/fast_crossover.design`` with a crossover target of 6.6 MHz (8.68 MHz at tt). ``tests/tool/corners.test`` repeats the op and loop comparison for the three netlists at the nine corners and holds the supply current and the crossover within 10 percent, the gain within 1 dB and the margin within 1 degree. The tool's worst disagreements in that table are:
 
 ==========================  ==============  ============  ===============  ==================
 netlist                     supply current  dc gain       crossover        phase margin
@@ -338,7 +338,7 @@ The signed-off design comes from ``designs/miller_opamp.design``, which holds th
 
 ====================  =================  =========  =====================  ======================
 row                   corner             tool       schematic, corner      extracted, sign-off
-                                                    table of 9316ed7       run of 883d824
+                                                    table of 4f94011       run of 883d824
 ====================  =================  =========  =====================  ======================
 dc_gain               ff_2v7_125         89.26 dB   89.08 dB               89.08 dB
 unity_gain_frequency  ss_2v7_125         3.303 MHz  3.274 MHz              3.273 MHz
@@ -371,4 +371,4 @@ The starting budget (``doc/tool_budget_report.txt``) gives back 70.3 uS, 0.806 m
 Not modelled
 ------------
 
-The model holds pbias and nbias at ac ground and leaves out the tail node's capacitance and the drain junctions that the pair's n-well on the tail couples to its drains. In the corner table of commit 9316ed7 it reads the margin up to 0.52 degrees under the loop bench on the tool's designs and within 0.45 degrees either way on the hand design. Its loop figures take both pair devices at half the tail current, while the dc figures of the first stage solve them apart. Temperatures other than -40, 27 and 125 C and the skewed processes away from 27 C have no tables and are refused. The upper edge of the input range is a bound where the tail leaves the tables.
+The model holds pbias and nbias at ac ground and leaves out the tail node's capacitance and the drain junctions that the pair's n-well on the tail couples to its drains. In the corner table of commit 4f94011 it reads the margin up to 0.52 degrees under the loop bench on the tool's designs and within 0.45 degrees either way on the hand design. Its loop figures take both pair devices at half the tail current, while the dc figures of the first stage solve them apart. Temperatures other than -40, 27 and 125 C and the skewed processes away from 27 C have no tables and are refused. The upper edge of the input range is a bound where the tail leaves the tables.
