@@ -188,48 +188,14 @@ proc ::dewmoc::tables::find_grid {path values} {
     set stride [llength $columns]
     set count [expr {[llength $values] / $stride}]
 
-    # vgs axis
-    set gates {}
-    lassign $values l b d
-    for {set r 0} {$r < $count} {incr r} {
-        set at [expr {$r * $stride}]
-        lassign [lrange $values $at $at+3] lr br dr gr
-        if {$lr != $l || $br != $b || $dr != $d} {
-            break
-        }
-        lappend gates $gr
-    }
+    # axes, fastest first
+    set gates [axis $values $stride $count 1 3]
     set ng [llength $gates]
-
-    # vds axis
-    set drains {}
-    for {set r 0} {$r < $count} {incr r $ng} {
-        set at [expr {$r * $stride}]
-        lassign [lrange $values $at $at+3] lr br dr
-        if {$lr != $l || $br != $b} {
-            break
-        }
-        lappend drains $dr
-    }
+    set drains [axis $values $stride $count $ng 2]
     set nd [llength $drains]
-
-    # vsb axis
-    set bodies {}
-    for {set r 0} {$r < $count} {incr r [expr {$ng * $nd}]} {
-        set at [expr {$r * $stride}]
-        lassign [lrange $values $at $at+3] lr br
-        if {$lr != $l} {
-            break
-        }
-        lappend bodies $br
-    }
+    set bodies [axis $values $stride $count [expr {$ng * $nd}] 1]
     set nb [llength $bodies]
-
-    # l_um axis
-    set lengths {}
-    for {set r 0} {$r < $count} {incr r [expr {$ng * $nd * $nb}]} {
-        lappend lengths [lindex $values [expr {$r * $stride}]]
-    }
+    set lengths [axis $values $stride $count [expr {$ng * $nd * $nb}] 0]
 
     # rising axes
     foreach grid {lengths bodies drains gates} name {l_um vsb vds vgs} {
@@ -249,6 +215,22 @@ proc ::dewmoc::tables::find_grid {path values} {
             and $ng vgs needs $needed"
     }
     dict create lengths $lengths bodies $bodies drains $drains gates $gates
+}
+
+# values of column, every step rows, while the columns before it hold the first row's values
+proc ::dewmoc::tables::axis {values stride count step column} {
+    set first [lrange $values 0 $column-1]
+    set axis {}
+    for {set r 0} {$r < $count} {incr r $step} {
+        set at [expr {$r * $stride}]
+        foreach value [lrange $values $at [expr {$at + $column - 1}]] start $first {
+            if {$value != $start} {
+                return $axis
+            }
+        }
+        lappend axis [lindex $values [expr {$at + $column}]]
+    }
+    return $axis
 }
 
 # rows on their grid points
