@@ -28,13 +28,15 @@ A refusal prints one line starting with ``dewmoc:`` and exits with status 1. On 
 Worked run
 ~~~~~~~~~~
 
-At commit 5caec9c, on one core, the command
+At commit 8e4595a, on one core, the commands
 
 ::
 
-    PDK=ihp-sg13g2 bin/dewmoc size --sizes /tmp/note/out.sizes --netlist /tmp/note/out.spice --xschem /tmp/note
+    mkdir -p build/size_run
+    PDK=ihp-sg13g2 bin/dewmoc size --sizes build/size_run/miller_opamp.sizes \
+        --netlist build/size_run/miller_opamp.spice --xschem build/size_run
 
-ran for 56 s, printed nothing and exited 0. Its sizes file and netlist were identical to ``designs/miller_opamp.sizes`` and ``netlist/miller_opamp_tool.spice``. Its schematic and symbol differed from those under ``xschem/`` only in the line that names the sizes file they were drawn from. The sizes file gives the unit counts and Cc that the search chose, and ends with the targets in order of the room left at their worst corner, the first being the one that binds:
+ran for 73 s, printed nothing and exited 0. Its sizes file and netlist were identical to ``designs/miller_opamp.sizes`` and ``netlist/miller_opamp_tool.spice``. Its schematic and symbol differed from those under ``xschem/`` only in the line that names the sizes file they were drawn from. The sizes file gives the unit counts and Cc that the search chose, and ends with the targets in order of the room left at their worst corner, the first being the one that binds:
 
 ::
 
