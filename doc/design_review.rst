@@ -213,7 +213,7 @@ A reading of the tool's code, the documents, the design file and the README agai
 Comments that explain where a label serves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Of the 282 comment lines in ``dewmoc/*.tcl``, 20 (7 percent) were labels of two to five words without a period, and many comments restated or defended the line below. The comments now name each step in a bare label, and a sentence stands only for a hazard, a workaround, an unusual value or a unit, giving the action and then its reason. Of 487 comment lines, 306 (63 percent) are now such labels. One comment that claimed ``::dewmoc::spec::meets`` reports by how much a row misses was wrong, since it returns only 0 or 1, and is gone. No code line changed, which ``git diff -w`` shows, and the planted-bug patches under ``tests/`` still apply without fuzz.
+Of the 282 comment lines in ``dewmoc/*.tcl``, 20 (7 percent) were labels of two to five words without a period, and many comments restated or defended the line below. The comments now name each step in a bare label, and a sentence stands only for a hazard, a workaround, an unusual value or a unit, giving the action and then its reason. Of 485 comment lines, 303 (62 percent) are now such labels. One comment that claimed ``::dewmoc::spec::meets`` reports by how much a row misses was wrong, since it returns only 0 or 1, and is gone. The only code that changed is the split of ``read_table`` below and the title of the corner page, which ``git diff -w`` shows, and the planted-bug patches under ``tests/`` still apply without fuzz.
 
 History in the reference documents
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -233,4 +233,4 @@ The corner table had no title, the README did not name the datasheet's file, and
 One procedure that read, checked and indexed a table
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``read_table`` in ``dewmoc/tables.tcl`` ran to 187 lines. Eight kinds of fault that it refuses had no case, so a split could have changed their message or their order unnoticed. ``tables_unreadable_file`` and ``tables_header_faults`` in ``tests/tool/tables.test`` now reach each refusal by its exact message, the latter with four files of two faults each to hold the order of the checks, and both passed before the split. ``read_table`` now calls ``read_text``, ``read_header``, ``read_rows``, ``find_grid``, ``check_grid`` and ``finger_constants``, and the 22 committed tables read to the same result as before.
+``read_table`` in ``dewmoc/tables.tcl`` ran to 187 lines. Eight kinds of fault that it refuses had no case, so a split could have changed their message or their order unnoticed. ``tables_unreadable_file`` and ``tables_header_faults`` in ``tests/tool/tables.test`` now reach each refusal by its exact message, the latter with four files of two faults each to hold the order of the checks, and both passed before the split. ``read_table`` now calls ``read_text``, ``read_header``, ``read_rows``, ``find_grid``, ``check_grid`` and ``finger_constants``, and ``find_grid`` takes each of its four axes from one procedure, ``axis``, where four copies of the same loop stood. The 22 committed tables read to the same result as before: by length and CRC32 of each result after the split, and byte for byte after the axes change.
