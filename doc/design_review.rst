@@ -116,6 +116,11 @@ A second measurement of the signed-off amplifier, recorded in the Design review 
      - The op, offset and psrr benches ran at ngspice's default reltol of 1e-3, at which Newton iteration can stop with OUT short of its solution. On the schematic, mismatch sample 263 of the tt draw reads 1.449 mV there and 0.871 mV at 1e-4 to 1e-7. Each extraction names its nets differently, so which samples move changes from run to run, and the sigma of one design could differ between runs.
      - The three benches run at reltol 1e-5, as the cmrr and swing benches already did.
      - ``tests/cases/offset_tolerance.sh``: sample 263 at the deck's tolerance and a decade tighter agrees to 0.01 mV, and a copy of the deck without its tolerance line moves it by 0.58 mV, which the test requires. The sign-off run of commit a280a75 reads a sigma of 0.88839 mV; its 30 sample decks rerun at the default tolerance read 0.88836 mV.
+   * - inputs
+     - low
+     - The datasheet did not say what drives INP and INN; a series resistance at either input lowers the phase margin and crossover.
+     - The datasheet names the benches' sources and this limitation.
+     - None: no bench runs a resistive source.
 
 Review of the tool's planned changes
 ------------------------------------

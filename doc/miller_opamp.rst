@@ -19,14 +19,15 @@ VSS    supply     ground and substrate
 Operating conditions
 --------------------
 
-==================  ===============================================
-condition           range
-==================  ===============================================
-supply VDD          2.7 to 3.6 V
-temperature         -40 to 125 C
-load at OUT         10 pF
-input common mode   1.2 V, the vcm of every corner
-==================  ===============================================
+=====================  ====================================================================================================================================================================================================
+condition              range
+=====================  ====================================================================================================================================================================================================
+supply VDD             2.7 to 3.6 V
+temperature            -40 to 125 C
+load at OUT            10 pF
+input common mode      1.2 V, the vcm of every corner
+source at INP and INN  INP driven from an ideal source in every bench, and INN tied to OUT, directly or through the loop and cmrr benches' ideal test source, except in the step and swing benches' gain-of-minus-one stage
+=====================  ====================================================================================================================================================================================================
 
 Locked corners
 --------------
@@ -111,7 +112,7 @@ sf_3v3_27           100.5  53.34     3.56    4.50    27.50  0.076  0.082  -0.001
 fs_3v3_27           100.6  53.07     3.51    4.41    28.13  0.076  0.085  -0.0006  114.9  0.206  2.412
 ==================  =====  ========  ======  ======  =====  =====  =====  =======  =====  =====  =====
 
-The slopes rise and fall are the step bench's 20 to 80 percent slopes of a 1 V step, noise is the input-referred density at 100 kHz, low and high are the swing bench's distances from VSS and to VDD where the incremental gain of a gain-of-minus-one stage has moved 1 percent from its value at vcm, vos is the offset without mismatch, and the range is the follower's input range within 0.1 percent of gain error. The rising edge is the slower one, and it is slowest at ss_2v7_m40 and ff_3v6_m40_rcslow, where the core current is lowest.
+The slopes rise and fall are the step bench's 20 to 80 percent slopes of a 1 V output step of the gain-of-minus-one stage (100 kOhm in and in feedback, INP at vcm) driven from an ideal source, noise is the input-referred density at 100 kHz, low and high are the swing bench's distances from VSS and to VDD where the incremental gain of a gain-of-minus-one stage has moved 1 percent from its value at vcm, vos is the offset without mismatch, and the range is the follower's input range within 0.1 percent of gain error. In that stage the rising edge is the slower one, and it is slowest at ss_2v7_m40 and ff_3v6_m40_rcslow, where the core current is lowest.
 
 The start-up bench runs three transients at each corner: VDD ramped from 0 V in 1 us, in 1 ms, and held at full value from a forced zero-current state. Each run must end with the supply current within 10 percent of the same deck's operating point at full VDD and OUT within 10 mV of INP. In the forced run the initial operating point holds nbias, tail, mir, n1 and OUT at VSS and pbias and su at VDD, and the run prints no figure unless each reads its forced value within 5 mV at t = 0. The layout labels these nodes with their schematic names, so the same deck serves the schematic and the extracted netlist.
 
@@ -192,6 +193,8 @@ The pair row has room for its 32 fingers and a dummy at each end, the first stag
 
 Known limitations
 -----------------
+
+A resistance in series with INP, or between OUT and INN, forms a pole with the input pair's gate capacitance inside the loop and lowers the phase margin and the crossover, so a reference or feedback divider of high output resistance can take the phase margin under its limit.
 
 The VSS rejection at 10 kHz misses its stretch limit of 55 dB at eight corners, by most at ss_2v7_125 (50.69 dB). VSS ripple reaches the gate of XMN5 through Cc, so the rejection follows the loop gain at 10 kHz, about the crossover over 10 kHz, and only a higher crossover, at a cost in current, would meet it in this topology.
 
